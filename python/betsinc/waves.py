@@ -1,0 +1,103 @@
+# -----------------------------------------------------------------------------
+# waves.py             ngspice wrdata file reader
+# -----------------------------------------------------------------------------
+
+import warnings
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from betsinc import MeasurementError
+
+
+class WrdataError(MeasurementError):
+    """A wrdata file that is missing, empty or garbled."""
+
+
+@dataclass(frozen=True)
+class Waves:
+    time: np.ndarray
+    values: dict
+
+    def __getitem__(self, name):
+        return self.values[canonical_name(name)]
+
+
+def canonical_name(name):
+    """Lower case, with a node voltage v(x) written as x."""
+    name = name.strip().lower()
+    if name.startswith("v(") and name.endswith(")"):
+        name = name[2:-1]
+    return name
+
+
+def header_names(path):
+    """Vector names from the header line that wr_vecnames writes."""
+    path = Path(path)
+    if not path.is_file():
+        raise WrdataError(f"{path}: no such file")
+    with path.open(errors="replace") as handle:
+        tokens = handle.readline().split()
+    if not tokens or len(tokens) % 2:
+        raise WrdataError(f"{path}: no header line of time and vector pairs")
+    if any(token.lower() != "time" for token in tokens[0::2]):
+        raise WrdataError(f"{path}: header line {' '.join(tokens)!r} is not "
+                          "time and vector pairs")
+    return tokens[1::2]
+
+
+def read_wrdata(path, names):
+    """Read a wrdata file of the vectors in names, in that order.
+
+    Each vector takes two columns (time, value). A header line written
+    with wr_vecnames set is accepted and must name the same vectors.
+    """
+    path = Path(path)
+    expected = [canonical_name(name) for name in names]
+    columns = 2 * len(expected)
+    if not expected or len(set(expected)) != len(expected):
+        raise WrdataError(f"{path}: vector names {expected} are empty or repeated")
+    if not path.is_file():
+        raise WrdataError(f"{path}: no such file")
+
+    # optional header
+    with path.open(errors="replace") as handle:
+        first = handle.readline().split()
+    header = bool(first) and first[0].lower() == "time"
+    if header:
+        found = [canonical_name(token) for token in first[1::2]]
+        if len(first) != columns or found != expected:
+            raise WrdataError(f"{path}: header names {found}, expected {expected}")
+
+    # numbers, every row as wide as the first
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", UserWarning)
+            data = np.loadtxt(path, ndmin=2, comments=None, skiprows=int(header))
+    except ValueError as error:
+        raise WrdataError(f"{path}: {error}") from None
+    if data.size == 0:
+        raise WrdataError(f"{path}: no data rows")
+    if data.shape[1] != columns:
+        raise WrdataError(f"{path}: {data.shape[1]} columns, expected {columns} "
+                          f"for {len(expected)} vectors")
+    bad = ~np.isfinite(data)
+    if bad.any():
+        row, column = np.argwhere(bad)[0]
+        raise WrdataError(f"{path}: non-finite value in data row {row + 1}, "
+                          f"column {column + 1}")
+
+    # time columns
+    time = data[:, 0]
+    for index in range(1, len(expected)):
+        if not np.array_equal(data[:, 2 * index], time):
+            raise WrdataError(f"{path}: time column of {expected[index]} "
+                              "differs from the first")
+    steps = np.diff(time)
+    if (steps <= 0).any():
+        row = int(np.argmax(steps <= 0)) + 2
+        raise WrdataError(f"{path}: time does not increase at data row {row}")
+
+    values = {name: data[:, 2 * index + 1] for index, name in enumerate(expected)}
+    return Waves(time=time, values=values)
