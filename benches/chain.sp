@@ -12,35 +12,7 @@ betsinc chain, whole macro in one transient
 .include ../cells/betsinc.spice
 .include ../rtl/sequencer_cosim.spice
 
-.param vdd=1.8
-.param flo=433.92e6
-.param fif=1e6
-.param vrf=2m
-.param t_edge=50p
-.param t_reset=30n
-
-* supplies
-vdda vdda 0 {vdd}
-vddd vddd 0 {vdd}
-
-* LO and CLK8 through 50 ohm, CLK8 rising with an LO rising edge
-vlo lo_src 0 pulse(0 {vdd} 0 {t_edge} {t_edge} {0.5/flo-t_edge} {1/flo})
-rlo lo_src lo 50
-vclk clk_src 0 pulse(0 {vdd} 0 {t_edge} {t_edge} {4/flo-t_edge} {8/flo})
-rclk clk_src clk8 50
-vrst rst_src 0 pwl(0 0 {t_reset} 0 {t_reset+t_edge} {vdd})
-rrst rst_src rstn 50
-
-* RF at LO + 1 MHz from 50 ohm, 2 mV at the pin
-vrf rf_src 0 sin(0 {vrf} {flo+fif})
-rrf rf_src rfin 50
-
-* every trim code at 4
-xdut rfin lo clk8 rstn 0 0 vddd 0 0 vddd 0 0 vddd 0 0 vddd 0 0 vddd 0 0 vddd 0 0 vddd 0 0 vddd 0 0
-+ vddd 0 0 vddd 0 0 vddd 0 0 vddd 0 0 vddd 0 0 vddd 0 0 vddd 0 0 vddd out vdda vddd 0 betsinc
-
-* next stage
-cload out 0 2p
+.include macro_stimulus.spice
 
 .save v(out) v(rfin) v(xdut.rda_g) v(xdut.rdb_g) v(xdut.fast_g) v(xdut.cb) v(xdut.xbanka.c0)
 

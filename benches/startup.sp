@@ -48,20 +48,23 @@ op
 let ch_final = v(ch)
 let vcm_final = v(vcm)
 let vpre_final = v(vpre)
-tran 10n 200u
+tran 10n 2m
 let err_ch = abs(v(ch) - op1.ch_final)
 let err_vcm = abs(v(vcm) - op1.vcm_final)
 let err_vpre = abs(v(vpre) - op1.vpre_final)
 let err_two = 0.5*(err_ch + err_vcm + abs(err_ch - err_vcm))
 let err = 0.5*(err_two + err_vpre + abs(err_two - err_vpre))
 meas tran last_out when err=5m cross=last
-meas tran err_end find err at=200u
+meas tran err_end find err at=2m
+* A run that ends outside the band prints its own length, a lower bound
+* that already exceeds the limit.
 if err_end < 5m
   let settle_us = last_out/1u
-  print settle_us
 else
   echo "not settled within 5 mV by the end of the run"
+  let settle_us = 2000
 end
+print settle_us
 .endc
 
 .end

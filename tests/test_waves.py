@@ -44,3 +44,13 @@ def test_refuses_bad_file(tmp_path, text):
         path.write_text(text)
     with pytest.raises(WrdataError):
         read_wrdata(path, NAMES)
+
+
+def test_repeated_breakpoint_keeps_later_row(tmp_path):
+    text = GOOD + " 1.0e-12 0.95 1.0e-12 1.7 1.0e-12 0.1\n 2.0e-12 0.96 2.0e-12 1.6 2.0e-12 0.2\n"
+    (tmp_path / "w.txt").write_text(text)
+
+    waves = read_wrdata(tmp_path / "w.txt", NAMES)
+
+    np.testing.assert_array_equal(waves.time, [0.0, 1e-12, 2e-12])
+    np.testing.assert_array_equal(waves["out"], [0.9, 0.95, 0.96])

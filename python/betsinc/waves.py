@@ -95,9 +95,11 @@ def read_wrdata(path, names):
             raise WrdataError(f"{path}: time column of {expected[index]} "
                               "differs from the first")
     steps = np.diff(time)
-    if (steps <= 0).any():
-        row = int(np.argmax(steps <= 0)) + 2
-        raise WrdataError(f"{path}: time does not increase at data row {row}")
+    if (steps < 0).any():
+        row = int(np.argmax(steps < 0)) + 2
+        raise WrdataError(f"{path}: time decreases at data row {row}")
 
-    values = {name: data[:, 2 * index + 1] for index, name in enumerate(expected)}
-    return Waves(time=time, values=values)
+    # ngspice writes a breakpoint twice; the later row holds the solution
+    keep = np.append(steps > 0, True)
+    values = {name: data[keep, 2 * index + 1] for index, name in enumerate(expected)}
+    return Waves(time=time[keep], values=values)

@@ -1,0 +1,75 @@
+# -----------------------------------------------------------------------------
+# Makefile             betsinc builds, benches and recorded runs
+# -----------------------------------------------------------------------------
+
+SIGNOFF ?= signoff
+CONFIG  := signoff/betsinc.toml
+
+.PHONY: all chain test
+
+# typical chain
+all: chain
+
+chain: seq
+	$(SIGNOFF) sim $(CONFIG) chain --corner tt
+
+# continuous integration
+test: seq
+	PYTHONPATH=python python3 -m pytest -q tests
+	$(SIGNOFF) run $(CONFIG)
+
+PDK_ROOT      ?= /opt/pdk
+PYTHON        ?= python3
+SEQ_BUILD     := build/sequencer
+SEQ_LIBERTY   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+SEQ_KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.PHONY: seq logic
+
+seq: $(SEQ_BUILD)/sequencer.vvp $(SEQ_BUILD)/sequencer_gates.spice
+
+# Icarus image for d_cosim
+$(SEQ_BUILD)/sequencer.vvp: rtl/sequencer.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ rtl/sequencer.sv
+
+# Kit cells for the power bench
+# Yosys cannot expand PDK_ROOT, so the Liberty file is linked beside its output.
+$(SEQ_BUILD)/sequencer_gates.spice: rtl/sequencer.sv rtl/sequencer.ys python/betsinc/gates.py
+	@mkdir -p $(@D)
+	ln -sf $(SEQ_LIBERTY) $(SEQ_BUILD)/
+	TMPDIR=/tmp yosys -q -l $(SEQ_BUILD)/yosys.log rtl/sequencer.ys
+	$(PYTHON) python/betsinc/gates.py $(SEQ_BUILD)/sequencer_gates.json \
+	    --kit $(SEQ_KIT_SPICE) --top sequencer -o $@
+
+# Self-checking testbench
+logic: rtl/sequencer.sv rtl/sequencer_tb.sv
+	@mkdir -p $(SEQ_BUILD)
+	iverilog -g2012 -Wall -o $(SEQ_BUILD)/sequencer_tb.vvp rtl/sequencer.sv rtl/sequencer_tb.sv
+	@vvp -n $(SEQ_BUILD)/sequencer_tb.vvp > $(SEQ_BUILD)/logic.log; status=$$?; \
+	    cat $(SEQ_BUILD)/logic.log; \
+	    test $$status -eq 0 || { echo "logic: vvp exited with $$status"; exit 1; }; \
+	    for figure in mismatches unknown_after_reset; do \
+	        grep -q "^$$figure = [0-9][0-9]*$$" $(SEQ_BUILD)/logic.log \
+	            || { echo "logic: no $$figure line"; exit 1; }; \
+	    done
+
+# -----------------------------------------------------------------------------
+# Recorded runs         plain ngspice, results in doc/records
+# -----------------------------------------------------------------------------
+RECORDS := build/records
+
+.PHONY: dr7
+
+# The run folder gets absolute include paths, since ngspice resolves them
+# from its working folder, and the Icarus image's path in place of $ROOT.
+$(RECORDS)/%/run.sp: benches/%.sp
+	@mkdir -p $(@D)
+	printf 'set num_threads=1\nset ngbehavior=hsa\n' > $(@D)/.spiceinit
+	sed -e 's#\.\./cells/#$(CURDIR)/cells/#' -e 's#\.\./rtl/sequencer_cosim.spice#cosim.spice#' \
+	    -e 's#^\.include macro_stimulus#.include $(CURDIR)/benches/macro_stimulus#' $< > $@
+	sed -e 's#\$$ROOT#$(CURDIR)#' rtl/sequencer_cosim.spice > $(@D)/cosim.spice
+
+dr7: seq $(RECORDS)/dr7_step/run.sp
+	cd $(RECORDS)/dr7_step && ngspice -b run.sp > run.log 2>&1
+	grep -E '^(gate_step_mv|ch_step_mv|clocked_gain) = ' $(RECORDS)/dr7_step/run.log
