@@ -18,8 +18,13 @@ betsinc chain, whole macro in one transient
 
 .control
 tran 20p 3.2u 0 20p
-meas tran rfin_pp pp v(rfin) from=2.8u to=2.9u
-let pin_amplitude = rfin_pp/2
+* RF amplitude at the pin by lock-in over one IF period, which leaves out
+* the LO kickback exactly, since it lies 1 MHz away
+let rf_sin = v(rfin)*sin(2*pi*434.92e6*time)
+let rf_cos = v(rfin)*cos(2*pi*434.92e6*time)
+meas tran rf_sin_mean integ rf_sin from=2.0u to=3.0u
+meas tran rf_cos_mean integ rf_cos from=2.0u to=3.0u
+let pin_amplitude = 2*sqrt(rf_sin_mean^2 + rf_cos_mean^2)/1u
 print pin_amplitude
 meas tran cb_max max v(xdut.cb) from=1.8u to=3.2u
 meas tran cb_min min v(xdut.cb) from=1.8u to=3.2u

@@ -15,12 +15,13 @@ betsinc power, whole macro with the sequencer as kit cells
 
 .include macro_stimulus.spice
 
-* The window holds whole frames after the first readouts, so every phase
-* of both banks is counted once per frame.
+* The post averages one frame after the first readouts. A frame is 64 LO
+* periods and holds every phase once, with the banks' roles exchanged in the
+* next, so one frame gives the mean power.
 .save v(vdda) i(vdda) v(vddd) i(vddd)
 
 .control
-tran 20p 0.6u 0 20p
+tran 20p 0.36u 0 20p
 set wr_vecnames
 wrdata power.txt v(vdda) i(vdda) v(vddd) i(vddd)
 .endc

@@ -11,18 +11,18 @@ xmpin    lobar   LO      VDDD    VDDD    sky130_fd_pr__pfet_01v8     w=1.2  l=0.
 * sampling chain, three inverters to lop
 xmns1    sample1 lobar   VSS     VSS     sky130_fd_pr__nfet_01v8     w=1.2  l=0.15 ad=0.348  as=0.348  pd=2.98   ps=2.98   nf=1 $ taper 2
 xmps1    sample1 lobar   VDDD    VDDD    sky130_fd_pr__pfet_01v8     w=2.4  l=0.15 ad=0.696  as=0.696  pd=5.38   ps=5.38   nf=1
-xmns2    sample2 sample1 VSS     VSS     sky130_fd_pr__nfet_01v8     w=4.5  l=0.15 ad=1.305  as=1.305  pd=9.58   ps=9.58   nf=1 $ strong pull-down, fast rise of lop
-xmps2    sample2 sample1 VDDD    VDDD    sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   nf=1 $ weak pull-up, late fall of lop
+xmns2    sample2 sample1 VSS     VSS     sky130_fd_pr__nfet_01v8     w=4.5  l=0.15 ad=1.305  as=1.305  pd=9.58   ps=9.58   nf=1 $ taper 3
+xmps2    sample2 sample1 VDDD    VDDD    sky130_fd_pr__pfet_01v8     w=9    l=0.15 ad=2.61   as=2.61   pd=18.58  ps=18.58  nf=1 $ balanced, lop crosses near VDD/2
 xmns3    lop     sample2 VSS     VSS     sky130_fd_pr__nfet_01v8     w=8    l=0.15 ad=2.32   as=2.32   pd=16.58  ps=16.58  nf=1 $ 30 ps fall into the switch gate
-xmps3    lop     sample2 VDDD    VDDD    sky130_fd_pr__pfet_01v8     w=24   l=0.15 ad=6.96   as=6.96   pd=48.58  ps=48.58  nf=1 $ 30 ps rise, reaches the switch threshold early
+xmps3    lop     sample2 VDDD    VDDD    sky130_fd_pr__pfet_01v8     w=18   l=0.15 ad=5.22   as=5.22   pd=36.58  ps=36.58  nf=1 $ balanced with the pull-down
 
 * dump chain, pass gate in place of one inverter to lon
 xmnd1    lobar   VDDD    dump1   VSS     sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58   ps=3.58   nf=1 $ delay of the first sampling inverter
 xmpd1    lobar   VSS     dump1   VDDD    sky130_fd_pr__pfet_01v8     w=3    l=0.15 ad=0.87   as=0.87   pd=6.58   ps=6.58   nf=1
 xmnd2    dump2   dump1   VSS     VSS     sky130_fd_pr__nfet_01v8     w=4.5  l=0.15 ad=1.305  as=1.305  pd=9.58   ps=9.58   nf=1 $ as sample2
-xmpd2    dump2   dump1   VDDD    VDDD    sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   nf=1
+xmpd2    dump2   dump1   VDDD    VDDD    sky130_fd_pr__pfet_01v8     w=9    l=0.15 ad=2.61   as=2.61   pd=18.58  ps=18.58  nf=1
 xmnd3    lon     dump2   VSS     VSS     sky130_fd_pr__nfet_01v8     w=8    l=0.15 ad=2.32   as=2.32   pd=16.58  ps=16.58  nf=1 $ as lop driver
-xmpd3    lon     dump2   VDDD    VDDD    sky130_fd_pr__pfet_01v8     w=24   l=0.15 ad=6.96   as=6.96   pd=48.58  ps=48.58  nf=1
+xmpd3    lon     dump2   VDDD    VDDD    sky130_fd_pr__pfet_01v8     w=18   l=0.15 ad=5.22   as=5.22   pd=36.58  ps=36.58  nf=1
 
 * crossing alignment
 * The weak cross-coupled pair pulls the two predriver outputs into antiphase,

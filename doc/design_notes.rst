@@ -1,0 +1,103 @@
+..
+   ----------------------------------------------------------------------------
+   design_notes.rst     design failures met on the way, with cause and fix
+   ----------------------------------------------------------------------------
+
+=====================
+betsinc design notes
+=====================
+
+Each note records a first cut that failed, what caused it and what replaced
+it. Figures are from the schematic at tt unless a corner is named.
+
+1  Transconductor
+=================
+
+1.1  Gate bias from a diode-connected pseudo-resistor
+-----------------------------------------------------
+
+Two back-to-back diode-connected PMOS devices measured 2 Tohm, while the
+gate of the inverter leaks about 0.7 pA. The leakage, not CH, would then set
+the gate. A single long PMOS with its gate on VSS gave 12 Gohm at tt but 340
+Gohm at ss_cold and 1.7 Gohm at ff_hot, and at ss_cold the gate leakage
+latched CH at 26 mV in the operating point of the loop bench. The chain now
+takes its gate from a replica PMOS carried by a few nA from a poly-resistor
+reference, so its resistance follows UT/I.
+
+1.2  Offset after FAST falls at ss_cold
+---------------------------------------
+
+With eight chain devices the gate leakage times the bias resistance left CH
+9 mV from its fast-start value at ss_cold, which the loop removes only over
+milliseconds, so the start-up bench never came within 5 mV. Three devices
+measure 2.3 Gohm at tt, 4.3 Gohm at ss_cold and 0.8 Gohm at ff_hot (a DC
+sweep of 20 mV across the chain), and the start-up bench settles in 10.2 us
+at ss_cold. The ff_hot value is below the 1 Gohm that the noise budget
+assumed; the noise estimate must use it.
+
+1.3  Miller feedback of the IF through the gate-drain capacitance
+-----------------------------------------------------------------
+
+The first inverter had no cascode. Its gate-drain capacitance against Cc and
+the gate capacitance put about 6 % of CH's IF back on the gate, which acts
+as a 1 kohm load on CH at the IF. The history pole then lost about 15 dB,
+and the whole chain read 11.5 dB of conversion gain. Cascodes on both sides,
+biased from a poly divider, hold the input drains still; the output
+resistance rose from 4.2 to 25.6 kohm.
+
+2  LO driver
+============
+
+2.1  Crossing below the switch threshold
+----------------------------------------
+
+Balanced chains crossed near VDD/2, below the switch threshold (75 % of the
+supply at tt), so both switches were off for 17 to 38 ps. A skewed driver
+then gave 27 ps of make-before-break overlap at tt, but 41 ps at ff_hot and
+a 19 ps gap at ss_cold, since the threshold moves from 63 to 91 % of the
+supply over the corners.
+
+2.2  Overlap shorts CH to VCM
+-----------------------------
+
+The 27 ps overlap connected CH to VCM through two 50 ohm switches twice per
+LO period, a leak of about 240 uS, or 4 kohm, on CH. The clocked gate-step
+run read a loop gain of 32.6 where the switched loads alone allow about 90,
+and the chain read 15.2 dB of conversion gain. The drivers are balanced
+again, which leaves a gap of 16 to 34 ps at tt; the transconductor current
+then charges IOUT briefly, and that charge is shared onward, not lost.
+
+3  Output follower
+==================
+
+A native follower of w = 10 um gave a gain of 0.853 at ss_cold, limited by
+its output conductance. At w = 40 um in moderate inversion it reads 0.878.
+Lengthening it to 0.9 um instead moved it into the model bin above 0.6 um,
+whose threshold is 0.2 V higher, and put the sink in triode.
+
+4  Sequencer views
+==================
+
+- An input bridge with a gap between in_low and in_high passed X while CLK8
+  rose, and Icarus took both 0 to X and X to 1 as rising edges, so the
+  design stepped twice per clock. Both thresholds are now 0.9 V.
+- The default d_cosim delay of 1 ns put the rotation edges outside the LO
+  high half. It is 100 ps.
+- abc chose a low-power isolation cell; the low-power and probe cells are
+  excluded from mapping.
+- Icarus runs once per ngspice session: after reset a second transient keeps
+  the outputs dead. The rejection record of three runs in one session needs
+  a Verilator view.
+
+5  Benches and measurement
+==========================
+
+- The peak-to-peak RF at the pin read 2.2 mV for a 2 mV source, because the
+  sampler kicks LO back onto RFIN. The pin amplitude is now taken by lock-in
+  at LO + 1 MHz over one IF period, which rejects the kickback exactly.
+- ngspice writes a breakpoint's time twice; the wrdata reader refused the
+  file. It now keeps the later row and still refuses time that goes back.
+- A start-up run that never entered the 5 mV band printed no figure. It now
+  prints its own length, a lower bound above the limit.
+- The power bench with the gate-level sequencer ran past 30 minutes for
+  0.6 us. It now averages one frame, which holds every phase once.
