@@ -13,10 +13,12 @@ all: chain
 chain: seq
 	$(SIGNOFF) sim $(CONFIG) chain --corner tt
 
-# continuous integration
+# continuous integration: every configuration in signoff/, whole
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 test: seq
 	PYTHONPATH=python python3 -m pytest -q tests
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 PDK_ROOT      ?= /opt/pdk
 PYTHON        ?= python3

@@ -44,9 +44,10 @@ xrref VDDA nref VSS sky130_fd_pr__res_high_po_0p35 l=120   $ 10 uA reference
 xmref nref nref VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 nf=1
 xmsink vbr nref VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1   $ about 1/2000, a few nA
 xmb VCM vbr vbr VCM sky130_fd_pr__pfet_01v8_lvt w=42 l=1 ad=12.2 as=12.2 pd=84.58 ps=84.58 nf=1   $ replica of the chain at VCM
-xmr0 FB vbr nr1 FB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1   $ three in series, 2.3 Gohm at tt, 4.3 at ss_cold, 0.8 at ff_hot
+xmr0 FB vbr nr1 FB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1   $ four in series, 3.0 Gohm at tt, 5.7 at ss_cold, 1.0 at ff_hot
 xmr1 nr1 vbr nr2 FB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
-xmr2 nr2 vbr RFIN FB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+xmr2 nr2 vbr nr3 FB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+xmr3 nr3 vbr RFIN FB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 xmf RFIN FAST FB VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1   $ minimum size, 0.1 mV of charge kick
 
 * dump replica, VCM, a sixteenth of one slice

@@ -29,11 +29,11 @@ reference, so its resistance follows UT/I.
 
 With eight chain devices the gate leakage times the bias resistance left CH
 9 mV from its fast-start value at ss_cold, which the loop removes only over
-milliseconds, so the start-up bench never came within 5 mV. Three devices
-measure 2.3 Gohm at tt, 4.3 Gohm at ss_cold and 0.8 Gohm at ff_hot (a DC
-sweep of 20 mV across the chain), and the start-up bench settles in 10.2 us
-at ss_cold. The ff_hot value is below the 1 Gohm that the noise budget
-assumed; the noise estimate must use it.
+milliseconds, so the start-up bench never came within 5 mV. Four devices
+measure 3.0 Gohm at tt, 5.7 Gohm at ss_cold and 1.0 Gohm at ff_hot (a DC
+sweep of 20 mV across the chain), and the start-up bench then settles in
+10.2 us at ss_cold with 2.4 mV left at the end. Three devices gave 0.8 Gohm
+at ff_hot, below the 1 Gohm that the noise budget assumes.
 
 1.3  Miller feedback of the IF through the gate-drain capacitance
 -----------------------------------------------------------------

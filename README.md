@@ -1,0 +1,75 @@
+# betsinc
+
+betsinc is a hard macro for the receive path of a 433.92 MHz ISM sensor-network
+radio in SKY130. It is a charge-domain sampling mixer: an inverter
+transconductor turns the RF voltage into a current, which the LO steers onto
+a 6 pF history capacitor and one of eight rotating 1 pF capacitors while LO is
+high. Two banks of eight capacitors work in ping-pong. While one bank
+integrates, each capacitor for eight LO cycles in turn, the other bank is read
+out onto a 4 pF buffer capacitor and precharged, and a source follower
+delivers one IF sample per 147.5 ns (6.78 MS/s). Capacitor ratios and clock
+counts set the filter, with FIR notches at LO + k x 6.78 MHz; each rotating
+capacitor carries a 3-bit trim of 10 fF units for the first notch.
+
+## 1 Block diagram
+
+```
+RFIN --Cc 2 pF--+--[ta: cascoded inverter, gm]--IOUT--[sample switch, LOP]--+-- CH (Ch 6 pF)
+                |        ^ bias chain, FAST   |                            |
+                +--------+------ CH           +--[dump switch, LON]-- VCM  +--ROTA[k]--[bank A: 8 x Cr + trim]--RDA--+
+                                                                           +--ROTB[k]--[bank B: 8 x Cr + trim]--RDB--+
+  ta replicas --> VCM (dump only), VPRE (precharge, no signal)                            PRE --> VPRE           |
+LO   --[lodrv]--> LOP, LON                                                                    CB (Cb 4 pF) --[sf]--> OUT
+CLK8, RSTN --[sequencer]--> ROTA ROTB RDA RDB PREA PREB FAST --[swdrv]--> switch gates
+TRIM[47:0] --> trim switches, code 4 when untrimmed
+```
+
+## 2 Results
+
+The table gives every row of the specification with the run that made its
+figure. All figures are from schematics (no block is drawn yet), at the
+typical corner unless a corner is named; a row without a figure stands in
+`signoff/pending` with its reason.
+
+RESULTS_TABLE
+
+## 3 Pins
+
+The macro `betsinc` has these pins.
+
+| pin | direction | function |
+|---|---|---|
+| RFIN | input | RF from a 50 ohm source, AC-coupled by Cc |
+| LO | input | 433.92 MHz CMOS clock, 50 % duty |
+| CLK8 | input | LO/8, rising with an LO rising edge |
+| RSTN | input | sequencer reset, active low |
+| TRIM[47:0] | input | static trim word; TRIM[3k+2:3k] is capacitor k of bank A, TRIM[24+3k+2:24+3k] of bank B |
+| OUT | output | buffered IF samples into 2 pF |
+| VDDA, VDDD | supply | 1.62 to 1.98 V |
+| VSS | supply | ground |
+
+## 4 Set-up
+
+The project needs ngspice 45, Icarus Verilog, Yosys with read_slang, the
+sky130A kit under `PDK_ROOT`, Python 3 with numpy, scipy, pytest (and
+matplotlib for the plots), and the sign-off command `signoff`. The
+last line that `signoff` prints decides: only SIGNOFF PASS is signed off.
+
+```
+make          # builds the sequencer views and runs the chain at tt
+make test     # continuous integration: pytest, then signoff run on every configuration
+```
+
+`bash .ci/run` installs the packages and runs `make test` as CI does.
+
+## 5 Layout of the repository
+
+| folder | contents |
+|---|---|
+| cells/ | one SPICE subcircuit a block: ta, lodrv, swdrv, bank, sf and the top level betsinc |
+| rtl/ | the sequencer in SystemVerilog, its testbench, Yosys script and d_cosim view |
+| benches/ | sign-off decks; benches/blocks/ holds the block design benches |
+| python/betsinc/ | measurement code (sine fit, sampling, unmixing, rejection, power), gate netlist converter, plots |
+| tests/ | pytest tests; tests/faults/ holds the deliberate test bugs |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | design review table, design notes, records of recorded runs |
