@@ -75,3 +75,22 @@ $(RECORDS)/%/run.sp: benches/%.sp
 dr7: seq $(RECORDS)/dr7_step/run.sp
 	cd $(RECORDS)/dr7_step && ngspice -b run.sp > run.log 2>&1
 	grep -E '^(gate_step_mv|ch_step_mv|clocked_gain) = ' $(RECORDS)/dr7_step/run.log
+
+# -----------------------------------------------------------------------------
+# Block benches          each block at tt, ss_cold and ff_hot, plain ngspice
+# -----------------------------------------------------------------------------
+BLOCKS  := lodrv sf swdrv
+CORNERS := tt:1.8:27 ss:1.62:-40 ff:1.98:85
+
+.PHONY: blocks
+
+blocks:
+	@mkdir -p build/blocks
+	@for block in $(BLOCKS); do for corner in $(CORNERS); do \
+	    set -- $$(echo $$corner | tr : ' '); \
+	    sed -e "s#^\.lib \(.*\) tt#.lib \1 $$1#" -e "s#^\.param vdd = 1.8#.param vdd = $$2#" \
+	        -e "s#^\.temp 27#.temp $$3#" -e "s#\.\./\.\./cells/#$(CURDIR)/cells/#" \
+	        benches/blocks/$${block}_tb.sp > build/blocks/$${block}_$$1.sp; \
+	    (cd build/blocks && ngspice -b $${block}_$$1.sp > $${block}_$$1.log 2>&1) || exit 1; \
+	    echo "== $$block $$1"; grep -E '^[a-z_0-9]+ = ' build/blocks/$${block}_$$1.log; \
+	done; done

@@ -10,7 +10,7 @@ betsinc bias loop, phase margin with LO held high
 .param vdd=1.8
 * Static stand-in for the clocked load on CH (rotation, IOUT dumping and the
 * half-time output resistance), sized from the clocked gate-step run.
-.param rload_len=1.35
+.param rload_len=2.8
 
 * supplies and static inputs
 vdda vdda 0 {vdd}

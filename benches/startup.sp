@@ -8,7 +8,7 @@ betsinc start-up of the self-biased blocks from a supply ramp
 .include ../cells/lodrv.spice
 
 .param vdd=1.8
-.param rload_len=1.35
+.param rload_len=2.8
 .param t_ramp=10u
 .param t_fast=30u
 

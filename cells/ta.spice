@@ -8,30 +8,23 @@
 * The cascodes keep CH's IF off the gate. Without them the gate-drain
 * capacitance fed back about 1 mS at the IF, which cut the history pole's
 * gain by 15 dB.
-xrb0 VDDA vbn VSS sky130_fd_pr__res_high_po_0p35 l=88   $ 180 kohm string, 10 uA
-xrb1 vbn vbp VSS sky130_fd_pr__res_high_po_0p35 l=39
-xrb2 vbp VSS VSS sky130_fd_pr__res_high_po_0p35 l=49
+xrb0 VDDA vbn VSS sky130_fd_pr__res_high_po_0p35 l=79   $ 180 kohm string, 10 uA, vbn at 0.55 VDDA
+xrb1 vbn vbp VSS sky130_fd_pr__res_high_po_0p35 l=47.5
+xrb2 vbp VSS VSS sky130_fd_pr__res_high_po_0p35 l=49   $ vbp at 0.28 VDDA
 xcbn vbn VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15   $ 0.5 pF, holds the cascode gates
 xcbp vbp VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
-* main inverter, four cascoded slices
-* L = 0.35 um at the input trades gm per gate capacitance against matching
-xmn0 sn RFIN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1   $ 4 mS a slice at tt
-xmcn0 IOUT vbn sn VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1   $ cascode, 0.18 V left on the input device
-xmp0 sp RFIN VDDA VDDA sky130_fd_pr__pfet_01v8 w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58 nf=1   $ 2:1 over NMOS puts the trip near 0.7 V
-xmcp0 IOUT vbp sp VDDA sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58 nf=1   $ cascode, 0.44 V left on the input device
-xmn1 sn RFIN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
-xmcn1 IOUT vbn sn VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
-xmp1 sp RFIN VDDA VDDA sky130_fd_pr__pfet_01v8 w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58 nf=1
-xmcp1 IOUT vbp sp VDDA sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58 nf=1
-xmn2 sn RFIN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
-xmcn2 IOUT vbn sn VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
-xmp2 sp RFIN VDDA VDDA sky130_fd_pr__pfet_01v8 w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58 nf=1
-xmcp2 IOUT vbp sp VDDA sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58 nf=1
-xmn3 sn RFIN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
-xmcn3 IOUT vbn sn VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
-xmp3 sp RFIN VDDA VDDA sky130_fd_pr__pfet_01v8 w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58 nf=1
-xmcp3 IOUT vbp sp VDDA sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58 nf=1
+* main inverter, two cascoded slices
+* Low-threshold devices, because at ss_cold and 1.62 V the two standard
+* thresholds add up to more than the supply and the inverter carried 34 uA.
+xmn0 sn RFIN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1   $ 6 mS a slice at tt, 4 mS at ss_cold
+xmcn0 IOUT vbn sn VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1   $ cascode
+xmp0 sp RFIN VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1   $ half the NMOS width puts the trip near 0.73 V
+xmcp0 IOUT vbp sp VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1   $ cascode
+xmn1 sn RFIN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
+xmcn1 IOUT vbn sn VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
+xmp1 sp RFIN VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
+xmcp1 IOUT vbp sp VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
 
 * gate bias from CH
 * A PMOS chain in weak inversion whose gate tracks a replica at a few nA, so
@@ -44,22 +37,22 @@ xrref VDDA nref VSS sky130_fd_pr__res_high_po_0p35 l=120   $ 10 uA reference
 xmref nref nref VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 nf=1
 xmsink vbr nref VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1   $ about 1/2000, a few nA
 xmb VCM vbr vbr VCM sky130_fd_pr__pfet_01v8_lvt w=42 l=1 ad=12.2 as=12.2 pd=84.58 ps=84.58 nf=1   $ replica of the chain at VCM
-xmr0 FB vbr nr1 FB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1   $ four in series, 3.0 Gohm at tt, 5.7 at ss_cold, 1.0 at ff_hot
+xmr0 FB vbr nr1 FB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1   $ four in series, 2.6 Gohm at tt, 6.8 at ss_cold, 0.5 at ff_hot
 xmr1 nr1 vbr nr2 FB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 xmr2 nr2 vbr nr3 FB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 xmr3 nr3 vbr RFIN FB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 xmf RFIN FAST FB VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1   $ minimum size, 0.1 mV of charge kick
 
-* dump replica, VCM, a sixteenth of one slice
-xmvn vcn VCM VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1   $ 1 mS, under 1 kohm
-xmvcn VCM vbn vcn VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
-xmvp vcp VCM VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
-xmvcp VCM vbp vcp VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
+* dump replica, VCM, an eighth of one slice
+xmvn vcn VCM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1   $ 0.75 mS at tt
+xmvcn VCM vbn vcn VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1
+xmvp vcp VCM VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.73 as=0.73 pd=5.58 ps=5.58 nf=1
+xmvcp VCM vbp vcp VDDA sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.73 as=0.73 pd=5.58 ps=5.58 nf=1
 
-* precharge replica, VPRE, one slice
-xmqn vqn VPRE VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1   $ 4 mS, 250 ohm
-xmqcn VPRE vbn vqn VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
-xmqp vqp VPRE VDDA VDDA sky130_fd_pr__pfet_01v8 w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58 nf=1
-xmqcp VPRE vbp vqp VDDA sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58 nf=1
+* precharge replica, VPRE, half a slice
+xmqn vqn VPRE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1   $ 3 mS, 330 ohm at tt
+xmqcn VPRE vbn vqn VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
+xmqp vqp VPRE VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
+xmqcp VPRE vbp vqp VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 
 .ends ta

@@ -29,11 +29,13 @@ reference, so its resistance follows UT/I.
 
 With eight chain devices the gate leakage times the bias resistance left CH
 9 mV from its fast-start value at ss_cold, which the loop removes only over
-milliseconds, so the start-up bench never came within 5 mV. Four devices
-measure 3.0 Gohm at tt, 5.7 Gohm at ss_cold and 1.0 Gohm at ff_hot (a DC
-sweep of 20 mV across the chain), and the start-up bench then settles in
-10.2 us at ss_cold with 2.4 mV left at the end. Three devices gave 0.8 Gohm
-at ff_hot, below the 1 Gohm that the noise budget assumes.
+milliseconds, so the start-up bench never came within 5 mV. With the
+low-threshold inverter of note 1.4, four devices measure 2.6 Gohm at tt,
+6.8 Gohm at ss_cold and 0.5 Gohm at ff_hot (a DC sweep of 20 mV across the
+chain), and start-up settles in 30 us at ss_cold. Eight devices reach 1.0
+Gohm at ff_hot but take 1 ms to settle at ss_cold. A narrower replica with a
+smaller reference current gave the same spread, so the ff_hot figure stays
+below the 1 Gohm that the noise budget assumes, and is listed as pending.
 
 1.3  Miller feedback of the IF through the gate-drain capacitance
 -----------------------------------------------------------------
@@ -44,6 +46,17 @@ as a 1 kohm load on CH at the IF. The history pole then lost about 15 dB,
 and the whole chain read 11.5 dB of conversion gain. Cascodes on both sides,
 biased from a poly divider, hold the input drains still; the output
 resistance rose from 4.2 to 25.6 kohm.
+
+1.4  Standard-threshold inverter at ss_cold
+------------------------------------------
+
+The cascoded inverter of standard-threshold devices drew 34 uA at ss_cold,
+1.62 V and -40 C, where the two thresholds add up to more than the supply.
+Its gm fell from 15.6 mS at tt to 0.6 mS, and the chain read -26.6 dB of
+conversion gain and -8.4 dB SNDR at ss_cold. Two slices of low-threshold
+devices give 13.3 mS at tt with 0.25 pF of gate capacitance against 0.87 pF
+before, so Cc divides the RF less, and keep the charge nodes between 0.70 V
+(ss_cold) and 0.75 V (ff_hot).
 
 2  LO driver
 ============

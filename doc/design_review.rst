@@ -67,15 +67,16 @@ whose covering run is not built yet says so and stands in ``signoff/pending``.
      - Window of VCM +/- 0.15 V, 2 mV at the pin, an NMOS follower.
      - ``chain`` prints the peak swing at CB and at one Cr;
        ``benches/blocks/sf_tb.sp`` steps +/-0.15 V at every corner. The ROT
-       switch sweep at ss_cold shows the window's top is not usable
-       (section 2); the function row at ss_cold is pending.
+       switch resistance at ss_cold shows the window's top has no overdrive
+       (betsinc records, section 3); listed as pending.
    * - DR7
      - With the LO held high the loop gain is about four times the clocked
        one, so the static decks measure another loop.
      - major
      - Static decks load CH with a kit resistor to VPRE sized to the
        clocked gain.
-     - ``make dr7``: clocked gate step against the loop bench's gain.
+     - ``make dr7``: clocked gate step against the loop bench's gain at tt
+       (betsinc records, section 1); ss_cold and ff_hot pending.
    * - DR8
      - Conjugated, slot-rotated or bank-swapped trim data keeps the
        conjugate symmetry and trims the wrong capacitors.
@@ -98,8 +99,9 @@ whose covering run is not built yet says so and stands in ``signoff/pending``.
      - Retiming ROT with two flip-flops misses the LO-low half at ss_cold.
      - minor
      - No retiming; the sequencer runs on CLK8 and only skew matters.
-     - ``benches/blocks/swdrv_tb.sp`` prints the ROT delays at each corner;
-       the bank and swdrv run against LOP at ss_cold is pending.
+     - ``make blocks`` prints the ROT delays at each corner (betsinc
+       records, section 3); the bank and swdrv run against LOP at ss_cold
+       is pending.
    * - DR12
      - The same case seen from the sequencer; the skew error lacked (1 - a).
      - minor
@@ -124,8 +126,9 @@ whose covering run is not built yet says so and stands in ``signoff/pending``.
      - major
      - Rn taken from .noise at the IF and at RF separately, each band
        weighted with its own.
-     - Section 2 gives the ``ta`` .noise run; the noise_figure row is
-       pending with the model.
+     - The ``ta`` .noise run (betsinc records, section 2) shows the case:
+       Rn is 1.59 kohm at 1 MHz against 0.19 kohm at 400 MHz. The
+       noise_figure row is pending with the model.
    * - R3
      - The tone rectified by the inverter lands at DC like the alias and is
        read as notch residue, a floor near -51 dB.
