@@ -94,3 +94,11 @@ blocks:
 	    (cd build/blocks && ngspice -b $${block}_$$1.sp > $${block}_$$1.log 2>&1) || exit 1; \
 	    echo "== $$block $$1"; grep -E '^[a-z_0-9]+ = ' build/blocks/$${block}_$$1.log; \
 	done; done
+
+# -----------------------------------------------------------------------------
+# Datasheet plot         from the chain run at tt
+# -----------------------------------------------------------------------------
+.PHONY: plot
+
+plot: chain
+	PYTHONPATH=python python3 -m betsinc.plot_chain build/signoff/betsinc.sim.chain/spec/chain/tt doc/chain_tt.png
