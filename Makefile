@@ -63,18 +63,27 @@ RECORDS := build/records
 
 .PHONY: dr7
 
+# One corner a run: make dr7 CORNER=ss_cold (tt, ss_cold or ff_hot).
+CORNER      ?= tt
+corner_tt      := tt 1.8 27
+corner_ss_cold := ss 1.62 -40
+corner_ff_hot  := ff 1.98 85
+corner_words    = $(corner_$(CORNER))
+
 # The run folder gets absolute include paths, since ngspice resolves them
 # from its working folder, and the Icarus image's path in place of $ROOT.
-$(RECORDS)/%/run.sp: benches/%.sp
+$(RECORDS)/%/$(CORNER)/run.sp: benches/%.sp
 	@mkdir -p $(@D)
 	printf 'set num_threads=1\nset ngbehavior=hsa\n' > $(@D)/.spiceinit
 	sed -e 's#\.\./cells/#$(CURDIR)/cells/#' -e 's#\.\./rtl/sequencer_cosim.spice#cosim.spice#' \
-	    -e 's#^\.include macro_stimulus#.include $(CURDIR)/benches/macro_stimulus#' $< > $@
+	    -e 's#^\.include macro_stimulus#.include $(CURDIR)/benches/macro_stimulus#' \
+	    -e 's#^\(\.lib .*\) tt$$#\1 $(word 1,$(corner_words))\n.temp $(word 3,$(corner_words))#' \
+	    -e 's#^\.end$$#.param vdd=$(word 2,$(corner_words))\n.end#' $< > $@
 	sed -e 's#\$$ROOT#$(CURDIR)#' rtl/sequencer_cosim.spice > $(@D)/cosim.spice
 
-dr7: seq $(RECORDS)/dr7_step/run.sp
-	cd $(RECORDS)/dr7_step && ngspice -b run.sp > run.log 2>&1
-	grep -E '^(gate_step_mv|ch_step_mv|clocked_gain) = ' $(RECORDS)/dr7_step/run.log
+dr7: seq $(RECORDS)/dr7_step/$(CORNER)/run.sp
+	cd $(RECORDS)/dr7_step/$(CORNER) && ngspice -b run.sp > run.log 2>&1
+	grep -E '^(gate_step_mv|ch_step_mv|clocked_gain) = ' $(RECORDS)/dr7_step/$(CORNER)/run.log
 
 # -----------------------------------------------------------------------------
 # Block benches          each block at tt, ss_cold and ff_hot, plain ngspice

@@ -75,8 +75,8 @@ whose covering run is not built yet says so and stands in ``signoff/pending``.
      - major
      - Static decks load CH with a kit resistor to VPRE sized to the
        clocked gain.
-     - ``make dr7``: clocked gate step against the loop bench's gain at tt
-       (betsinc records, section 1); ss_cold and ff_hot pending.
+     - ``make dr7``: clocked gate step against the loop bench's gain at
+       each corner, within 1.0 dB (betsinc records, section 1).
    * - DR8
      - Conjugated, slot-rotated or bank-swapped trim data keeps the
        conjugate symmetry and trims the wrong capacitors.

@@ -9,7 +9,9 @@ betsinc records
 
 These runs are make targets or plain ngspice runs outside the sign-off
 configuration. Every figure is from the schematic (no block is drawn yet),
-with the kit's combined models, one thread, no mismatch.
+with the kit's combined models, one thread, no mismatch. Their ss and ff runs
+take the kit's ss and ff sections, whose resistors and capacitors are
+nominal, while the sign-off corners ss_cold and ff_hot move those too.
 
 1  Clocked bias-loop gain (``make dr7``)
 =========================================
@@ -43,8 +45,37 @@ The table lists the two runs made at tt.
 The clocked gain of the last run is gm/2 into about 4 kohm. The switched
 loads alone (rotation 17.7 kohm, IOUT dumping 28 kohm, the output resistance
 during LO high) would allow about twice that. The remaining load is not yet
-explained, and it limits the conversion gain. The run was made at tt only;
-the other corners are still to be recorded.
+explained, and it limits the conversion gain.
+
+The same run at the other corners (``make dr7 CORNER=ss_cold`` and
+``CORNER=ff_hot``) is compared below with the loop bench's static gain at
+the sign-off corners, with the resistor of l = 2.8 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gate step (mV)
+     - CH step (mV)
+     - Clocked gain
+     - Static gain (loop bench)
+   * - tt
+     - 1.667
+     - -45.2
+     - 27.1 (28.7 dB)
+     - 28.7 dB
+   * - ss_cold
+     - 1.690
+     - -51.9
+     - 30.7 (29.7 dB)
+     - 30.7 dB
+   * - ff_hot
+     - 1.623
+     - -35.1
+     - 21.7 (26.7 dB)
+     - 26.3 dB
+
+The static decks stay within 1.0 dB of the clocked gain at every corner.
 
 2  Transconductor noise and bias (plain ngspice)
 ================================================
