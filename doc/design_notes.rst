@@ -8,7 +8,12 @@ betsinc design notes
 =====================
 
 Each note records a first cut that failed, what caused it and what replaced
-it. Figures are from the schematic at tt unless a corner is named.
+it. Every figure is from the schematic, at tt unless a corner is named.
+Conversion gain and SNDR come from the chain bench (``signoff sim
+signoff/betsinc.toml chain``), start-up and loop figures from the startup and
+loop benches, switch, driver and follower figures from ``make blocks``, loop
+gains from ``make dr7``, and bias and gm figures from DC sweeps of ``ta``
+alone in plain ngspice.
 
 1  Transconductor
 =================
