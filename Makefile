@@ -85,6 +85,40 @@ dr7: seq $(RECORDS)/dr7_step/$(CORNER)/run.sp
 	cd $(RECORDS)/dr7_step/$(CORNER) && ngspice -b run.sp > run.log 2>&1
 	grep -E '^(gate_step_mv|ch_step_mv|clocked_gain) = ' $(RECORDS)/dr7_step/$(CORNER)/run.log
 
+# Chain variants: each folder under chain/CORNER gets its own copy of the
+# deck with one change, and the chain's post reads it as signoff would.
+CHAIN_RUN    = $(RECORDS)/chain/$(CORNER)
+CHAIN_POST   = PYTHONPATH=$(CURDIR)/python SIGNOFF_VDD=$(word 2,$(corner_words)) \
+               python3 -m betsinc.chain_post
+
+define chain_variant
+	mkdir -p $(CHAIN_RUN)/$(1)
+	cp $(CHAIN_RUN)/.spiceinit $(CHAIN_RUN)/cosim.spice $(CHAIN_RUN)/$(1)/
+	sed -e '$(2)' $(CHAIN_RUN)/run.sp > $(CHAIN_RUN)/$(1)/run.sp
+endef
+
+.PHONY: dr17 dr20
+
+# forced 20 ps and 10 ps steps, gain within 0.05 dB
+dr17: seq $(CHAIN_RUN)/run.sp
+	$(call chain_variant,step_20p,s#tran 20p#tran 20p#)
+	$(call chain_variant,step_10p,s#tran 20p 3.6u 0 20p#tran 10p 3.6u 0 10p#)
+	for step in 20p 10p; do \
+	    (cd $(CHAIN_RUN)/step_$$step && ngspice -b run.sp > run.log 2>&1) & \
+	done; wait
+	for step in 20p 10p; do echo "== step $$step"; \
+	    SIGNOFF_DIR=$(CHAIN_RUN)/step_$$step $(CHAIN_POST) || exit 1; done
+
+# release capture: the IF at opposite phases when FAST falls
+dr20: seq $(CHAIN_RUN)/run.sp
+	$(call chain_variant,phase_0,s#^\.end$$#.param rf_phase=0\n.end#)
+	$(call chain_variant,phase_180,s#^\.end$$#.param rf_phase=180\n.end#)
+	for phase in 0 180; do \
+	    (cd $(CHAIN_RUN)/phase_$$phase && ngspice -b run.sp > run.log 2>&1) & \
+	done; wait
+	for phase in 0 180; do echo "== IF phase $$phase"; \
+	    SIGNOFF_DIR=$(CHAIN_RUN)/phase_$$phase $(CHAIN_POST) || exit 1; done
+
 # -----------------------------------------------------------------------------
 # Block benches          each block at tt, ss_cold and ff_hot, plain ngspice
 # -----------------------------------------------------------------------------

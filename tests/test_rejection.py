@@ -12,21 +12,27 @@ from betsinc.rejection import rejection
 from betsinc.sampling import B_DEFAULT, FRAME, SLOT, Samples
 
 # ---------------------------------------------------------- record timing ----
-REFERENCE_RUN  = 2.9e-6              # s, run n
-TONE_RUN       = 1.9e-6              # s, runs 0, 90, 180 and 270
-WINDOW         = (1.3e-6, TONE_RUN)
-A1_WINDOW      = (1.3e-6, REFERENCE_RUN)
+RUN_END        = 3.2e-6              # s, every run
+FAST_FALL      = 1.254e-6            # s
+TONE_START     = 1.304e-6            # s
+FIRST_SAMPLE   = 212.0e-9            # s, slot 7 of frame 0
+WINDOW         = (TONE_START + 1.3e-6, RUN_END)
+A1_WINDOW      = (FAST_FALL + 0.5e-6, RUN_END)
 A1             = 0.05                # V, reference peak before Cb
 SETTLE         = 120e-9              # s, alias residue after the tone starts
+PHASE_STEP     = 0.1                 # of A1, the tone's start transient
+PHASE_DECAY    = 180e-9              # s, 3e-4 of A1 after 1.1 us
 
 
-def run(length, alias_of_bank, b, rectified=0.0):
+def run(alias_of_bank, b, rectified=0.0, length=RUN_END):
     """OUT samples of one run from reset, through the memory of Cb.
 
     alias_of_bank maps a bank to the DC that the notch tone leaves in
-    this run. The reference, start-up and drift are those of every run.
+    this run, reached after the tone starts together with a decaying
+    start transient. The reference, start-up and drift are those of
+    every run.
     """
-    times = 3 * SLOT + FRAME + 7.5 * SLOT + FRAME * np.arange(int(length / FRAME))
+    times = FIRST_SAMPLE + FRAME * np.arange(int(length / FRAME) + 1)
     times = times[times <= length]
     banks = np.array(["A", "B"] * len(times))[:len(times)]
 
@@ -34,7 +40,11 @@ def run(length, alias_of_bank, b, rectified=0.0):
     own += np.where(banks == "A", 0.90, 0.87)
     own += 0.08 * np.exp(-times / 250e-9) + 2e-3 * times / 1e-6
     alias = np.array([alias_of_bank[bank] for bank in banks]) + rectified
-    own += alias * (1 - np.exp(-times / SETTLE))
+    since = np.clip(times - TONE_START, 0, None)
+    started = times > TONE_START
+    tone_on = any(alias_of_bank.values()) or rectified
+    own += started * alias * (1 - np.exp(-since / SETTLE))
+    own += started * bool(tone_on) * PHASE_STEP * A1 * np.exp(-since / PHASE_DECAY)
 
     held, previous = np.empty_like(own), 0.9
     for index, value in enumerate(own):
@@ -48,12 +58,12 @@ def record(residue, phases=(0, 90), b=B_DEFAULT, rectified=0.0):
     The tone at phase p leaves Re(z exp(-jp)) at DC, so runs 0 and 90
     read Re(z) and Im(z).
     """
-    reference = run(REFERENCE_RUN, {"A": 0.0, "B": 0.0}, b)
+    reference = run({"A": 0.0, "B": 0.0}, b)
     tones = {}
     for phase in phases:
         turn = np.exp(-1j * math.radians(phase))
         alias = {bank: (value * turn).real for bank, value in residue.items()}
-        tones[phase] = run(TONE_RUN, alias, b, rectified)
+        tones[phase] = run(alias, b, rectified)
     return reference, tones
 
 
@@ -98,8 +108,9 @@ def test_opposite_phases_cancel_rectified_dc():
     assert two["A"] > -50 and two["B"] > -50
 
 
-@pytest.mark.parametrize("fault", ["phase_180_alone", "shifted_run", "nan", "empty_window",
-                                   "window_past_tone_runs"])
+@pytest.mark.parametrize("fault", ["phase_180_alone", "shifted_run", "late_run_2ps", "nan",
+                                   "empty_window", "one_sample_per_bank",
+                                   "tone_run_cut_short"])
 def test_rejection_refuses(fault):
     residue = {"A": planted(-55, 40), "B": planted(-55, -110)}
     reference, tones = record(residue, (0, 90, 180))
@@ -108,12 +119,33 @@ def test_rejection_refuses(fault):
         tones.pop(180, None)
     if fault == "shifted_run":
         tones[90] = Samples(tones[90].times + 1e-9, tones[90].values, tones[90].banks)
+    if fault == "late_run_2ps":
+        tones[0] = Samples(tones[0].times + 2e-12, tones[0].values, tones[0].banks)
     if fault == "nan":
         tones[0].values[-1] = np.nan
     if fault == "empty_window":
-        window = (1.53e-6, 1.60e-6)
-    if fault == "window_past_tone_runs":
-        window = (1.3e-6, REFERENCE_RUN)
+        window = (2.90e-6, 2.95e-6)
+    if fault == "one_sample_per_bank":
+        window = (WINDOW[0], 2.9e-6)
+    if fault == "tone_run_cut_short":
+        tones[90] = run({"A": 0.0, "B": 0.0}, B_DEFAULT, length=3.05e-6)
 
     with pytest.raises(MeasurementError):
         rejection(reference, tones, window, A1_WINDOW)
+
+
+def test_window_holds_two_samples_per_bank():
+    reference, _ = record({"A": 0.0, "B": 0.0})
+    inside = reference.window(*WINDOW)
+
+    assert [int((inside.banks == bank).sum()) for bank in "AB"] == [2, 2]
+
+
+def test_late_run_within_tolerance_is_accepted():
+    residue = {"A": planted(-55, 40), "B": planted(-55, -110)}
+    reference, tones = record(residue)
+    tones[0] = Samples(tones[0].times + 0.5e-12, tones[0].values, tones[0].banks)
+
+    result = rejection(reference, tones, WINDOW, A1_WINDOW)
+
+    assert result.db["A"] == pytest.approx(-55, abs=1.0)

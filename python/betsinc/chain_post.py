@@ -14,7 +14,7 @@ from betsinc.sampling import B_DEFAULT, falling_edges, locate_samples
 from betsinc.waves import read_wrdata
 
 VECTORS      = ["out", "rda", "rdb", "fast"]
-SETTLE       = 500e-9                # s kept out after FAST falls, four IIR time constants
+SETTLE       = 1.0e-6                # s kept out after FAST falls, release kick included
 PIN_PATTERN  = re.compile(r"^\s*pin_amplitude\s*=\s*(\S+)\s*$")
 
 

@@ -11,7 +11,8 @@ from betsinc import MeasurementError
 from betsinc.fit import IF_HZ, fit_sine
 from betsinc.sampling import B_DEFAULT, unmix
 
-TIME_TOLERANCE  = 0.1e-9            # s, between runs of one record
+TIME_TOLERANCE  = 1e-12             # s, between runs of one record
+MIN_PER_BANK    = 2                 # samples of each bank in the window
 PHASE_SETS      = ({0, 90}, {0, 90, 180, 270})
 BANKS           = ("A", "B")
 
@@ -83,8 +84,9 @@ def rejection(reference, tones, window, reference_window, b=B_DEFAULT,
     residue = {}
     for bank in BANKS:
         mask = own["n"].banks == bank
-        if not mask.any():
-            raise MeasurementError(f"no bank {bank} sample in the window")
+        if mask.sum() < MIN_PER_BANK:
+            raise MeasurementError(f"{mask.sum()} bank {bank} samples in the window, "
+                                   f"at least {MIN_PER_BANK} needed")
         residue[bank] = complex(in_phase[mask].mean(), quadrature[mask].mean())
 
     # A1 is fitted before Cb, at the same point in the chain as the residue

@@ -103,3 +103,66 @@ def read_wrdata(path, names):
     keep = np.append(steps > 0, True)
     values = {name: data[keep, 2 * index + 1] for index, name in enumerate(expected)}
     return Waves(time=time[keep], values=values)
+
+
+# -----------------------------------------------------------------------------
+# binary raw files
+# -----------------------------------------------------------------------------
+
+RAW_HEADER_LIMIT = 1 << 20          # bytes searched for the Binary: line
+
+
+def read_raw(path, names):
+    """Read the vectors in names from a real binary raw file of ngspice.
+
+    The file must hold exactly those vectors after time, in any order.
+    Repeated breakpoints are kept, since every run of a record is compared
+    point by point.
+    """
+    path = Path(path)
+    expected = [canonical_name(name) for name in names]
+    if not expected or len(set(expected)) != len(expected):
+        raise WrdataError(f"{path}: vector names {expected} are empty or repeated")
+    if not path.is_file():
+        raise WrdataError(f"{path}: no such file")
+    blob = path.read_bytes()
+    marker = blob.find(b"Binary:\n", 0, RAW_HEADER_LIMIT)
+    if marker < 0:
+        raise WrdataError(f"{path}: no Binary: line, not a binary raw file")
+    lines = blob[:marker].decode(errors="replace").splitlines()
+
+    # header fields
+    fields = {}
+    variables = []
+    for number, line in enumerate(lines):
+        if line.strip() == "Variables:":
+            variables = [entry.split() for entry in lines[number + 1:]]
+            break
+        key, _, value = line.partition(":")
+        fields[key.strip().lower()] = value.strip()
+    if "complex" in fields.get("flags", ""):
+        raise WrdataError(f"{path}: complex data, expected a transient")
+    try:
+        count = int(fields["no. variables"])
+        points = int(fields["no. points"])
+    except (KeyError, ValueError):
+        raise WrdataError(f"{path}: no readable variable or point count") from None
+    if len(variables) != count or any(len(entry) < 3 for entry in variables):
+        raise WrdataError(f"{path}: {len(variables)} variable lines for {count} variables")
+    found = [canonical_name(entry[1]) for entry in variables]
+    if found[0] != "time" or sorted(found[1:]) != sorted(expected):
+        raise WrdataError(f"{path}: vectors {found}, expected time and {expected}")
+
+    # data, one row of doubles a point
+    body = blob[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * count * points:
+        raise WrdataError(f"{path}: {len(body)} data bytes for {points} points "
+                          f"of {count} vectors, file cut short")
+    data = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    if not np.isfinite(data).all():
+        raise WrdataError(f"{path}: non-finite value in the data")
+    time = data[:, 0].copy()
+    if (np.diff(time) < 0).any():
+        raise WrdataError(f"{path}: time decreases")
+    values = {name: data[:, found.index(name)].copy() for name in expected}
+    return Waves(time=time, values=values)

@@ -1,0 +1,66 @@
+betsinc rejection record, one run of three
+* -----------------------------------------------------------------------------
+* record.sp            one run of a rejection record, forced 10 ps step
+* -----------------------------------------------------------------------------
+
+* corner, cells, sequencer and this run's tone, written by the record command
+.include setup.spice
+
+.param flo=433.92e6
+.param fif=1e6
+.param fnotch={flo*65/64}
+.param vref=0.5m
+.param t_edge=50p
+.param t_reset=30n
+.param t_tone=1.304u
+.param t_ramp=20n
+
+* supplies
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+
+* LO and CLK8 through 50 ohm, CLK8 rising with an LO rising edge
+vlo lo_src 0 pulse(0 {vdd} 0 {t_edge} {t_edge} {0.5/flo-t_edge} {1/flo})
+rlo lo_src lo 50
+vclk clk_src 0 pulse(0 {vdd} 0 {t_edge} {t_edge} {4/flo-t_edge} {8/flo})
+rclk clk_src clk8 50
+vrst rst_src 0 pwl(0 0 {t_reset} 0 {t_reset+t_edge} {vdd})
+rrst rst_src rstn 50
+
+* RF from 50 ohm: reference and notch tone
+* The notch tone is a B source in every run, zero amplitude in run n, so all
+* three runs hold the same elements. It is exactly zero before t_tone and
+* fades in over t_ramp, because a SIN source holds its phase before its delay.
+vref ref 0 sin(0 {vref} {flo+fif})
+btone tone ref v = {tone_amp} * (0.5 - 0.5*cos(pi*min(max((time - {t_tone})/{t_ramp}, 0), 1)))
++ * sin(2*pi*{fnotch}*time + {tone_phase}*pi/180)
+rrf tone rfin 50
+
+* macro with this record's trim word
+.include trim.spice
+
+* next stage
+cload out 0 2p
+
+.option xtrtol=7
+.save v(out) v(tone) v(ref)
++ v(xdut.rota0_g) v(xdut.rota1_g) v(xdut.rota2_g) v(xdut.rota3_g)
++ v(xdut.rota4_g) v(xdut.rota5_g) v(xdut.rota6_g) v(xdut.rota7_g)
++ v(xdut.rotb0_g) v(xdut.rotb1_g) v(xdut.rotb2_g) v(xdut.rotb3_g)
++ v(xdut.rotb4_g) v(xdut.rotb5_g) v(xdut.rotb6_g) v(xdut.rotb7_g)
++ v(xdut.rda_g) v(xdut.rdb_g) v(xdut.fast_g)
+
+.control
+tran 10p 3.2u 0 10p
+let timepoints = length(time)
+print timepoints
+set filetype=binary
+write record.raw v(out) v(tone) v(ref)
++ v(xdut.rota0_g) v(xdut.rota1_g) v(xdut.rota2_g) v(xdut.rota3_g)
++ v(xdut.rota4_g) v(xdut.rota5_g) v(xdut.rota6_g) v(xdut.rota7_g)
++ v(xdut.rotb0_g) v(xdut.rotb1_g) v(xdut.rotb2_g) v(xdut.rotb3_g)
++ v(xdut.rotb4_g) v(xdut.rotb5_g) v(xdut.rotb6_g) v(xdut.rotb7_g)
++ v(xdut.rda_g) v(xdut.rdb_g) v(xdut.fast_g)
+.endc
+
+.end

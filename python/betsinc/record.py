@@ -1,0 +1,274 @@
+# -----------------------------------------------------------------------------
+# record.py            Three-run rejection record on transistors
+# -----------------------------------------------------------------------------
+
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from betsinc import MeasurementError
+from betsinc.rejection import rejection
+from betsinc.sampling import B_DEFAULT, Samples, falling_edges, locate_samples
+from betsinc.waves import read_raw
+
+ROOT = Path(__file__).resolve().parents[2]
+
+# ---------------------------------------------------------------- record -----
+REFERENCE_V      = 0.5e-3            # LO + 1 MHz at the pin, every run
+TONE_V           = 2e-3              # notch tone at the pin, runs 0 and 90
+TONE_START       = 1.304e-6          # s, about 50 ns after FAST falls
+WINDOW_DELAY     = 1.3e-6            # s, tone start to the first sample counted
+RUN_END          = 3.2e-6            # s
+A1_SETTLE        = 500e-9            # s after FAST falls, before A1 is fitted
+EDGE_TOLERANCE   = 0.1e-12           # s, any ROT or RD edge between runs
+TONE_QUIET       = 1e-6              # V, the tone source before its start
+RUNS             = {"n": (0.0, 0), "0": (None, 0), "90": (None, 90)}
+
+GATES   = [f"xdut.rot{bank}{index}_g" for bank in "ab" for index in range(8)]
+GATES  += ["xdut.rda_g", "xdut.rdb_g"]
+VECTORS = ["out", "tone", "ref", *GATES, "xdut.fast_g"]
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+TIMEPOINTS = re.compile(r"^\s*timepoints\s*=\s*(\S+)\s*$", re.MULTILINE)
+
+
+@dataclass(frozen=True)
+class Run:
+    name: str
+    folder: Path
+    timepoints: int
+    waves: object
+
+
+# -----------------------------------------------------------------------------
+# trim word
+# -----------------------------------------------------------------------------
+
+def trim_bits(codes_a, codes_b):
+    """The 48 trim pins, TRIM[3k+2:3k] bank A capacitor k, bank B from 24."""
+    bits = []
+    for codes in (codes_a, codes_b):
+        if len(codes) != 8 or any(not 0 <= int(code) <= 7 for code in codes):
+            raise MeasurementError(f"trim codes {list(codes)} are not eight codes 0 to 7")
+        for code in codes:
+            bits += [(int(code) >> bit) & 1 for bit in range(3)]
+    return bits
+
+
+def macro_line(codes_a, codes_b):
+    pins = ["vddd" if bit else "0" for bit in trim_bits(codes_a, codes_b)]
+    lines = ["xdut rfin lo clk8 rstn"]
+    for start in range(0, 48, 12):
+        lines.append("+ " + " ".join(pins[start:start + 12]))
+    lines.append("+ out vdda vddd 0 betsinc")
+    return "\n".join(lines) + "\n"
+
+
+# -----------------------------------------------------------------------------
+# run folders and sessions
+# -----------------------------------------------------------------------------
+
+def write_run(folder, header, netlist, vdd, codes_a, codes_b, amplitude, phase):
+    """One run folder: the deck, its corner and cells, and its tone."""
+    folder.mkdir(parents=True, exist_ok=True)
+    cosim = (ROOT / "rtl" / "sequencer_cosim.spice").read_text()
+    (folder / "cosim.spice").write_text(cosim.replace("$ROOT", str(ROOT)))
+    setup = [
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'cells' / 'betsinc.spice'}",
+        ".include cosim.spice",
+        f".param vdd={vdd}",
+        f".param tone_amp={amplitude!r}",
+        f".param tone_phase={phase}",
+    ]
+    (folder / "setup.spice").write_text("\n".join(setup) + "\n")
+    (folder / "trim.spice").write_text(macro_line(codes_a, codes_b))
+    (folder / "record.sp").write_text((ROOT / "benches" / "record.sp").read_text())
+    (folder / ".spiceinit").write_text(SPICEINIT)
+
+
+def run_sessions(folders):
+    """Each run in its own ngspice session, all at once.
+
+    Icarus starts once per session, so no run can follow another in one.
+    """
+    sessions = []
+    for folder in folders:
+        log = open(folder / "run.log", "w")
+        sessions.append((folder, log, subprocess.Popen(
+            ["ngspice", "-b", "record.sp"], cwd=folder, stdout=log,
+            stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)))
+    failed = []
+    for folder, log, process in sessions:
+        status = process.wait()
+        log.close()
+        if status != 0:
+            failed.append(f"{folder.name} exited with {status}")
+    if failed:
+        raise MeasurementError("ngspice failed: " + ", ".join(failed))
+
+
+def read_run(name, folder):
+    text = (folder / "run.log").read_text(errors="replace")
+    found = TIMEPOINTS.findall(text)
+    if len(found) != 1:
+        raise MeasurementError(f"run {name}: {len(found)} timepoints lines in its log")
+    timepoints = int(float(found[0]))
+    waves = read_raw(folder / "record.raw", VECTORS)
+    if len(waves.time) != timepoints:
+        raise MeasurementError(f"run {name}: {len(waves.time)} points in its data, "
+                               f"{timepoints} in its log")
+    return Run(name, folder, timepoints, waves)
+
+
+# -----------------------------------------------------------------------------
+# checks across the runs
+# -----------------------------------------------------------------------------
+
+def crossings(time, values, level):
+    """Rising and falling crossing times of level, in time order."""
+    above = values >= level
+    index = np.flatnonzero(above[1:] != above[:-1])
+    fraction = (values[index] - level) / (values[index] - values[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def edge_spread(runs, vdd):
+    """Largest time between the same ROT or RD edge in any two runs, s."""
+    first, *others = runs
+    spread = 0.0
+    for gate in GATES:
+        reference = crossings(first.waves.time, first.waves[gate], vdd / 2)
+        if not len(reference):
+            raise MeasurementError(f"run {first.name}: {gate} never switches")
+        for other in others:
+            edges = crossings(other.waves.time, other.waves[gate], vdd / 2)
+            if len(edges) != len(reference):
+                raise MeasurementError(f"{gate} has {len(reference)} edges in run "
+                                       f"{first.name} and {len(edges)} in run {other.name}")
+            spread = max(spread, float(np.abs(edges - reference).max()))
+    return spread
+
+
+def tone_before_start(run):
+    """Largest magnitude of the notch tone source before its start, V."""
+    before = run.waves.time < TONE_START
+    if not before.any():
+        raise MeasurementError(f"run {run.name} holds no point before the tone")
+    return float(np.abs(run.waves["tone"][before] - run.waves["ref"][before]).max())
+
+
+def samples_of(run, vdd):
+    waves = run.waves
+    return locate_samples(waves.time, waves["out"], waves["xdut.rda_g"],
+                          waves["xdut.rdb_g"], vdd)
+
+
+def fast_fall(run, vdd):
+    falls = falling_edges(run.waves.time, run.waves["xdut.fast_g"], vdd / 2)
+    if len(falls) != 1:
+        raise MeasurementError(f"run {run.name}: FAST falls {len(falls)} times, expected once")
+    return float(falls[0])
+
+
+# -----------------------------------------------------------------------------
+# the record
+# -----------------------------------------------------------------------------
+
+def record(folder, header, netlist, vdd, codes_a, codes_b, tone=TONE_V, b=B_DEFAULT):
+    """Run the three sessions and measure; returns the figures to print."""
+    folders = {}
+    for name, (amplitude, phase) in RUNS.items():
+        folders[name] = folder / f"run_{name}"
+        write_run(folders[name], header, netlist, vdd, codes_a, codes_b,
+                  tone if amplitude is None else amplitude, phase)
+    run_sessions(folders.values())
+    runs = [read_run(name, path) for name, path in folders.items()]
+
+    # shared grid
+    spread = edge_spread(runs, vdd)
+    if spread > EDGE_TOLERANCE:
+        raise MeasurementError(f"ROT and RD edges differ by {spread * 1e12:.3f} ps "
+                               f"between runs, over {EDGE_TOLERANCE * 1e12:.1f} ps")
+    quiet = max(tone_before_start(run) for run in runs)
+    if quiet > TONE_QUIET:
+        raise MeasurementError(f"notch tone reads {quiet * 1e6:.3f} uV before its start")
+
+    # per-bank residue and A1
+    samples = {run.name: samples_of(run, vdd) for run in runs}
+    reference = samples["n"]
+    released = fast_fall(runs[0], vdd)
+    window = (TONE_START + WINDOW_DELAY, RUN_END)
+    result = rejection(reference, {0: samples["0"], 90: samples["90"]}, window,
+                       (released + A1_SETTLE, RUN_END), b=b)
+    scale = tone / REFERENCE_V
+    figures = {
+        "a1_mv": 1e3 * result.amplitude * scale,
+        "timepoints_n": runs[0].timepoints,
+        "timepoints_0": runs[1].timepoints,
+        "timepoints_90": runs[2].timepoints,
+        "edge_spread_ps": spread * 1e12,
+        "tone_before_uv": quiet * 1e6,
+    }
+    for bank in "AB":
+        residue = result.residue[bank]
+        figures[f"residue_{bank.lower()}_re_uv"] = 1e6 * residue.real
+        figures[f"residue_{bank.lower()}_im_uv"] = 1e6 * residue.imag
+        level = abs(residue) / (result.amplitude * scale)
+        figures[f"rejection_{bank.lower()}_db"] = 20 * math.log10(level) if level else -math.inf
+    return figures
+
+
+# -----------------------------------------------------------------------------
+# command
+# -----------------------------------------------------------------------------
+
+def environment():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasurementError(f"{', '.join(missing)} not set")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_VDD = {os.environ['SIGNOFF_VDD']!r}") from None
+    tone = float(os.environ.get("BETSINC_TONE", TONE_V))
+    if not (vdd > 0 and tone > 0):
+        raise MeasurementError(f"supply {vdd} V or tone {tone} V is not positive")
+    return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
+            Path(os.environ["SIGNOFF_NETLIST"]), vdd, tone)
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        if isinstance(value, int):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {value:.4f}")
+
+
+def untrimmed():
+    folder, header, netlist, vdd, tone = environment()
+    codes = [4] * 8
+    print_figures(record(folder, header, netlist, vdd, codes, codes, tone))
+
+
+if __name__ == "__main__":
+    try:
+        untrimmed()
+    except MeasurementError as error:
+        print(f"record: {error}", file=sys.stderr)
+        sys.exit(1)
