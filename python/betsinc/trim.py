@@ -1,0 +1,561 @@
+# -----------------------------------------------------------------------------
+# trim.py              First-notch trim from tester data
+# -----------------------------------------------------------------------------
+"""First-notch trim of the rotating capacitors.
+
+The tester measures, for each bank, the seven notch responses at
+k x 6.78 MHz (k = 1..7) relative to the DC response, then steps one named
+capacitor of that bank up by one code and measures the first-notch
+response again. trim() estimates the capacitor errors from these through
+the model core (Gauss-Newton on its notch responses), checks the step
+against the model, and chooses the codes that null the first notch.
+
+The trim bench measures each capacitor and each trim bit by .ac, builds
+a MeasuredBank per bank with measured_bank(), and passes both to
+records_from_capacitances() for the tester's records. trim() then gives
+the codes, trim_word() and trim_pins() the TRIM[47:0] levels, and
+predicted_residue_db() the first notch at those codes from the same
+capacitances.
+
+Observability
+-------------
+The notch data fix seven combinations of the sixteen errors. An error
+common to a slot's two capacitors (A k and B k) leaves every notch exactly
+null, because the charge on CH then repeats every frame. Without
+leakage, bank B's notch responses are the negative of bank A's, because
+every unit of input charge leaves on one bank or the other and a notch
+tone brings no net charge in a frame. A slot's error is therefore
+corrected on either of its two capacitors. The larger one is trimmed
+down, and the smaller raised only when the larger runs out of range.
+
+A trim chosen for each bank on its own would correct every slot twice.
+
+Code choice
+-----------
+The change of each slot's code difference is searched over eight values
+around the real-valued optimum, all 8^8 combinations, against the
+linear prediction with the estimated code unit. The result is certified
+when no code outside that window can do better. Without leakage every
+test case is certified. With leakage the bound is loose and the result
+is usually not.
+
+Leakage (h < 1) makes a slot's common part observable and moving A k no
+longer equal to moving B k the other way. The data then fix up to
+fourteen directions, and the search takes the moved capacitor's own
+effect.
+
+Tester file
+-----------
+Plain text, one record a line, fields separated by blanks. Blank lines
+and lines starting with # are ignored.
+
+========================  ===================================================
+line                      content
+========================  ===================================================
+``betsinc trim data``     title, the first line
+``bank A``                starts a bank, A or B, each exactly once
+``codes c0 .. c7``        present codes of capacitors 0 to 7, integers 0..7
+``notch k re im``         response at k x 6.78 MHz over DC, k = 1..7
+``step n re im``          first-notch response with capacitor n one code up
+``end``                   last line, after both banks
+========================  ===================================================
+
+Every bank holds one codes line, seven notch lines and one step line.
+
+Step check
+----------
+The measured change of the first notch caused by the step is divided by
+the change the model predicts for one nominal code unit (10 fF over the
+present capacitance scale, 1.04 pF unless given). The data
+are refused unless this ratio lies within 30 degrees of the real axis
+and its magnitude between 1/1.5 and 1.5. The stepped capacitor's own
+change must lie at least 30 degrees from the real axis, otherwise
+conjugated data would pass. Capacitor 2 sits near 53 degrees with the
+nominal capacitors. The real part of the ratio gives the bank's code unit.
+"""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from betsinc import MeasurementError
+from betsinc.model import (CH_NOMINAL, CODE_UNTRIMMED, CR_NOMINAL, NOTCH_ORDERS,
+                           SLOTS, TRIM_BITS, TRIM_UNIT, notch_responses)
+
+BANKS           = ("A", "B")
+CODES           = 2 ** TRIM_BITS
+TITLE           = "betsinc trim data"
+STEP_CAPACITOR  = 2
+NOTCH_COUNT     = len(NOTCH_ORDERS)
+
+# ------------------------------------------------------------ step check -----
+STEP_PHASE_DEG  = 30.0
+STEP_RATIO      = 1.5
+STEP_AXIS_DEG   = 30.0
+
+# ------------------------------------------------------------- estimation ----
+RANK_CUTOFF     = 1e-3               # of the largest singular value
+DERIVATIVE_STEP = 1e-4
+ITERATIONS      = 3
+
+# ----------------------------------------------------------------- search ----
+# The other six notches enter at a hundredth of the first notch's
+# amplitude weight. Many code sets null the first notch, and this picks
+# the one that keeps the capacitors matched. One code step is traded
+# against a residue of -120 dB, which bounds the moves along the bank
+# gain difference that no notch sees.
+NOTCH_WEIGHTS   = np.array([1.0] + [0.01] * (len(NOTCH_ORDERS) - 1))
+FLOOR_DB        = -120.0
+SHARE           = 0.9                # step weight on t, the rest on |t|
+WINDOW          = 8                  # codes tried per slot
+CHUNK           = 512
+
+
+@dataclass(frozen=True)
+class BankRecord:
+    codes: tuple
+    notches: np.ndarray              # complex, k = 1..7
+    stepped: int
+    stepped_notch: complex
+
+
+@dataclass(frozen=True)
+class MeasuredBank:
+    capacitances: np.ndarray         # F, at codes
+    bits: np.ndarray                 # F added by each trim bit, (8, 3)
+    codes: tuple
+
+    def at(self, codes):
+        """Capacitances at other codes."""
+        change = _bit_table(_checked_codes(codes)) - _bit_table(self.codes)
+        return self.capacitances + (change * self.bits).sum(axis=1)
+
+
+@dataclass(frozen=True)
+class TrimResult:
+    codes_a: tuple
+    codes_b: tuple
+    errors: np.ndarray               # relative to scale at present codes, A then B
+    units: dict                      # bank -> F per code
+    residue_before: np.ndarray       # first notch, A and B
+    residue_after: np.ndarray        # predicted
+    certified: bool                  # search optimum holds over every code
+    fit_residual: float
+
+    @property
+    def db_before(self):
+        return _db(self.residue_before)
+
+    @property
+    def db_after(self):
+        return _db(self.residue_after)
+
+
+# ============================================================ trim word ======
+def trim_word(codes_a, codes_b):
+    """TRIM[47:0]: 3k+2..3k bank A capacitor k, 24 + 3k+2..3k bank B."""
+    word = 0
+    for offset, codes in ((0, codes_a), (TRIM_BITS * SLOTS, codes_b)):
+        for index, code in enumerate(_checked_codes(codes)):
+            word |= code << (offset + TRIM_BITS * index)
+    return word
+
+
+def trim_pins(word):
+    """Pin levels TRIM[0] to TRIM[47], 0 or 1."""
+    width = 2 * TRIM_BITS * SLOTS
+    if not 0 <= word < 1 << width:
+        raise MeasurementError(f"trim word {word:#x} does not fit {width} bits")
+    return [(word >> bit) & 1 for bit in range(width)]
+
+
+# ====================================================== bench to tester ======
+def measured_bank(capacitances, bits, codes=(CODE_UNTRIMMED,) * SLOTS):
+    """MeasuredBank from eight capacitances and the trim bits' values.
+
+    bits is either eight unit values (the bits then add 1, 2 and 4 units)
+    or eight rows of three bit values, in F.
+    """
+    capacitances = np.asarray(capacitances, dtype=float)
+    bits = np.asarray(bits, dtype=float)
+    if bits.shape == (SLOTS,):
+        bits = np.outer(bits, 2 ** np.arange(TRIM_BITS))
+    if capacitances.shape != (SLOTS,) or bits.shape != (SLOTS, TRIM_BITS):
+        raise MeasurementError(f"{capacitances.shape} capacitances and {bits.shape} "
+                               f"bit values, a bank needs ({SLOTS},) and "
+                               f"({SLOTS}, {TRIM_BITS})")
+    if not (np.isfinite(capacitances).all() and np.isfinite(bits).all()):
+        raise MeasurementError("non-finite capacitance or bit value")
+    if (capacitances <= 0).any() or (bits <= 0).any():
+        raise MeasurementError("capacitances and bit values must be positive")
+    return MeasuredBank(capacitances, bits, _checked_codes(codes))
+
+
+def records_from_capacitances(bank_a, bank_b, steps=(STEP_CAPACITOR, STEP_CAPACITOR),
+                ch=CH_NOMINAL, h=1.0):
+    """What the tester records, from measured capacitances via the model."""
+    banks = dict(zip(BANKS, (bank_a, bank_b)))
+    if len(steps) != len(BANKS) or any(step not in range(SLOTS) for step in steps):
+        raise MeasurementError(f"stepped capacitors {steps} are not one of "
+                               f"0..{SLOTS - 1} per bank")
+    present = notch_responses(bank_a.capacitances, bank_b.capacitances, ch, h)
+
+    data = {}
+    for index, (name, bank) in enumerate(banks.items()):
+        stepped = steps[index]
+        codes = list(bank.codes)
+        if codes[stepped] == CODES - 1:
+            raise MeasurementError(f"bank {name} capacitor {stepped} is at code "
+                                   f"{CODES - 1} and cannot step up")
+        codes[stepped] += 1
+        moved = {**{other: banks[other].capacitances for other in BANKS},
+                 name: bank.at(codes)}
+        after = notch_responses(moved["A"], moved["B"], ch, h)[index, 0]
+        data[name] = BankRecord(bank.codes, present[index], stepped, complex(after))
+    return data
+
+
+def predicted_residue_db(bank_a, bank_b, codes_a, codes_b, ch=CH_NOMINAL, h=1.0):
+    """First-notch residue of bank A and bank B at other codes, in dB."""
+    responses = notch_responses(bank_a.at(codes_a), bank_b.at(codes_b), ch, h)
+    return tuple(_db(responses[:, 0]))
+
+
+# ================================================================= trim ======
+def trim(data, scale=CR_NOMINAL, ch=CH_NOMINAL, h=1.0):
+    """Codes for both banks from tester data, after the step check."""
+    records = [_checked_record(name, data) for name in BANKS]
+    if not (math.isfinite(scale) and scale > 0):
+        raise MeasurementError(f"capacitance scale {scale} is not a positive number")
+    present = np.array([record.codes for record in records])
+    measured = np.concatenate([record.notches for record in records])
+    nominal_unit = TRIM_UNIT / scale
+
+    errors, jacobian, fit, rank = _estimate(measured, scale, ch, h)
+
+    # step check and code unit
+    first = np.array([0, NOTCH_COUNT])
+    units = {}
+    for index, (name, record) in enumerate(zip(BANKS, records)):
+        row, column = first[index], index * SLOTS + record.stepped
+        predicted = jacobian[row, column] * nominal_unit
+        change = record.stepped_notch - record.notches[0]
+        ratio = _step_ratio(name, record.stepped, predicted, change)
+        units[name] = nominal_unit * ratio.real
+
+    # search on the slot differences
+    unit = np.mean(list(units.values()))
+    weights = np.tile(NOTCH_WEIGHTS, 2)[:, None] / math.sqrt(2)
+    slot_effect = weights * (jacobian[:, :SLOTS] - jacobian[:, SLOTS:]) / 2 * unit
+    bank_effect = weights * (jacobian[:, :SLOTS] + jacobian[:, SLOTS:]) / 2 * unit
+
+    # Without leakage the data hold no slot's common part, so which of its
+    # two capacitors moves is not seen either. Its effect is dropped to
+    # avoid trusting the guess the estimate made for it.
+    if rank < SLOTS:
+        bank_effect = np.zeros_like(bank_effect)
+    difference = present[0] - present[1]
+    steps, certified = _search(weights[:, 0] * measured, slot_effect, bank_effect,
+                               difference)
+    codes_a, codes_b = _realise(present, steps)
+
+    # predicted residue at the chosen codes
+    change = np.concatenate([(codes_a - present[0]) * units["A"],
+                             (codes_b - present[1]) * units["B"]])
+    after = measured[first] + jacobian[first] @ change
+
+    return TrimResult(codes_a=tuple(int(code) for code in codes_a),
+                      codes_b=tuple(int(code) for code in codes_b),
+                      errors=errors,
+                      units={name: value * scale for name, value in units.items()},
+                      residue_before=measured[first],
+                      residue_after=after,
+                      certified=certified,
+                      fit_residual=fit)
+
+
+def _responses(errors, scale, ch, h):
+    return notch_responses(scale * (1 + errors[:SLOTS]),
+                           scale * (1 + errors[SLOTS:]), ch, h).ravel()
+
+
+def _jacobian(errors, scale, ch, h):
+    columns = []
+    for index in range(2 * SLOTS):
+        step = np.zeros(2 * SLOTS)
+        step[index] = DERIVATIVE_STEP
+        columns.append(_responses(errors + step, scale, ch, h)
+                       - _responses(errors - step, scale, ch, h))
+    return np.array(columns).T / (2 * DERIVATIVE_STEP)
+
+
+def _estimate(measured, scale, ch, h):
+    """Gauss-Newton on the sixteen errors in their observable directions.
+
+    Without leakage seven directions are observable, with leakage up to
+    fourteen. Dropping the others leaves the smallest-norm errors that
+    explain the data.
+    """
+    errors = np.zeros(2 * SLOTS)
+    for _ in range(ITERATIONS):
+        jacobian = _jacobian(errors, scale, ch, h)
+        misfit = measured - _responses(errors, scale, ch, h)
+        real = np.vstack([jacobian.real, jacobian.imag])
+        left, values, right = np.linalg.svd(real, full_matrices=False)
+        kept = values > RANK_CUTOFF * values[0]
+        target = np.concatenate([misfit.real, misfit.imag])
+        errors = errors + right[kept].T @ ((left[:, kept].T @ target) / values[kept])
+
+    jacobian = _jacobian(errors, scale, ch, h)
+    misfit = measured - _responses(errors, scale, ch, h)
+    fit = float(np.sqrt(np.mean(np.abs(misfit) ** 2)))
+    return errors, jacobian, fit, int(kept.sum())
+
+
+def _step_ratio(bank, capacitor, predicted, change):
+    axis = math.degrees(abs(math.atan(predicted.imag / predicted.real))) \
+        if predicted.real else 90.0
+    if axis < STEP_AXIS_DEG:
+        raise MeasurementError(
+            f"bank {bank} capacitor {capacitor} moves the first notch "
+            f"{axis:.0f} degrees from the real axis, under {STEP_AXIS_DEG:.0f}, "
+            f"so conjugated data would pass; step capacitor {STEP_CAPACITOR}")
+    if change == 0:
+        raise MeasurementError(f"bank {bank} step of capacitor {capacitor} left the "
+                               "first notch unchanged")
+    ratio = change / predicted
+    phase = math.degrees(np.angle(ratio))
+    if abs(phase) > STEP_PHASE_DEG or not 1 / STEP_RATIO <= abs(ratio) <= STEP_RATIO:
+        raise MeasurementError(
+            f"bank {bank} step of capacitor {capacitor} moved the first notch by "
+            f"{abs(ratio):.2f} times the model at {phase:+.0f} degrees; the step "
+            f"check allows {1 / STEP_RATIO:.2f} to {STEP_RATIO:.2f} times within "
+            f"+/-{STEP_PHASE_DEG:.0f} degrees (conjugated, slot-rotated or "
+            "bank-swapped data?)")
+    return ratio
+
+
+# ================================================================ search =====
+def _search(residue, slot_effect, bank_effect, difference):
+    """Integer change of each slot's code difference (A k minus B k).
+
+    Cost is the weighted squared residue of every notch of both banks
+    plus one floor squared per squared code step. Eight values around the
+    real optimum are tried for every slot, all 8^8 combinations. The
+    result is certified when no combination outside the window can cost
+    less.
+    """
+    weight = 10 ** (FLOOR_DB / 10)
+    effect = np.vstack([slot_effect.real, slot_effect.imag])
+    uneven = np.vstack([bank_effect.real, bank_effect.imag])
+    offset = np.concatenate([residue.real, residue.imag])
+
+    # real optimum with |t| taken as free, a lower bound for every code set
+    free = np.hstack([effect, -uneven])
+    share = np.concatenate([np.full(SLOTS, SHARE), np.full(SLOTS, 1 - SHARE)])
+    hessian = free.T @ free + weight * np.diag(share)
+    optimum = np.linalg.solve(hessian, -free.T @ offset)
+    residual = offset + free @ optimum
+    relaxed_cost = float(residual @ residual + weight * optimum @ (share * optimum))
+    relaxed = optimum[:SLOTS]
+
+    # window inside the reachable range
+    lowest, highest = -(CODES - 1) - difference, (CODES - 1) - difference
+    start = np.clip(np.floor(relaxed).astype(int) - WINDOW // 2 + 1,
+                    lowest, highest - WINDOW + 1)
+    candidates = start[:, None] + np.arange(WINDOW)
+
+    # two halves of four slots, every pair of halves
+    half = SLOTS // 2
+    left, right = slice(0, half), slice(half, SLOTS)
+    left_steps, left_vector = _half(candidates[left], effect[:, left], uneven[:, left])
+    right_steps, right_vector = _half(candidates[right], effect[:, right], uneven[:, right])
+    left_vector = left_vector + offset
+    left_cost = (left_vector ** 2).sum(axis=1) + weight * (left_steps ** 2).sum(axis=1)
+    right_cost = (right_vector ** 2).sum(axis=1) + weight * (right_steps ** 2).sum(axis=1)
+    best_cost, best = math.inf, None
+    for begin in range(0, len(left_steps), CHUNK):
+        rows = slice(begin, begin + CHUNK)
+        cost = left_cost[rows, None] + right_cost[None] \
+            + 2 * left_vector[rows] @ right_vector.T
+        index = np.unravel_index(np.argmin(cost), cost.shape)
+        if cost[index] < best_cost:
+            best_cost = float(cost[index])
+            best = np.concatenate([left_steps[begin + index[0]], right_steps[index[1]]])
+
+    # with slot j held at t the cost is at least (t - relaxed_j)^2 / inverse_jj
+    below = np.where(start > lowest, relaxed - (start - 1), math.inf)
+    above = np.where(start + WINDOW - 1 < highest, (start + WINDOW) - relaxed, math.inf)
+    outside = np.minimum(below, above) ** 2 / np.diag(np.linalg.inv(hessian))[:SLOTS]
+    certified = best_cost <= relaxed_cost + float(outside.min())
+    return best, certified
+
+
+def _half(candidates, effect, uneven):
+    grids = np.meshgrid(*candidates, indexing="ij")
+    steps = np.stack([grid.ravel() for grid in grids], axis=1)
+    return steps, steps @ effect.T - np.abs(steps) @ uneven.T
+
+
+def _realise(present, steps):
+    """Codes for both banks that change each slot's difference by steps."""
+    codes_a, codes_b = present[0].copy(), present[1].copy()
+    for slot, step in enumerate(steps):
+        if step < 0:
+            down = min(-step, codes_a[slot])
+            codes_a[slot] -= down
+            codes_b[slot] += -step - down
+        elif step > 0:
+            down = min(step, codes_b[slot])
+            codes_b[slot] -= down
+            codes_a[slot] += step - down
+    return codes_a, codes_b
+
+
+# ============================================================ tester file ====
+def write_tester_data(path, data):
+    lines = [TITLE]
+    for name in BANKS:
+        record = _checked_record(name, data)
+        lines.append(f"bank {name}")
+        lines.append("codes    " + " ".join(str(code) for code in record.codes))
+        for order, value in zip(NOTCH_ORDERS, record.notches):
+            lines.append(f"notch {order}  {value.real: .10e} {value.imag: .10e}")
+        value = record.stepped_notch
+        lines.append(f"step {record.stepped}   {value.real: .10e} {value.imag: .10e}")
+    lines.append("end")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def read_tester_data(path):
+    """Tester data from a file, refused whole if any line is wrong."""
+    with open(path) as handle:
+        lines = [(number, line.split()) for number, line in enumerate(handle, 1)
+                 if line.strip() and not line.lstrip().startswith("#")]
+    if not lines or " ".join(lines[0][1]) != TITLE:
+        raise MeasurementError(f"{path}: first line is not '{TITLE}'")
+
+    banks, bank, ended = {}, None, False
+    for number, fields in lines[1:]:
+        where = f"{path} line {number}"
+        key = fields[0]
+        if ended:
+            raise MeasurementError(f"{where}: text after 'end'")
+        if key == "end" and len(fields) == 1:
+            ended = True
+        elif key == "bank":
+            name = _fields(where, fields, 2)[1]
+            if name not in BANKS:
+                raise MeasurementError(f"{where}: unknown bank '{name}'")
+            if name in banks:
+                raise MeasurementError(f"{where}: bank {name} appears twice")
+            bank = banks[name] = {"notches": {}}
+        elif bank is None:
+            raise MeasurementError(f"{where}: '{key}' before any bank line")
+        elif key == "codes":
+            _once(where, bank, key)
+            bank[key] = tuple(_integer(where, text) for text in
+                              _fields(where, fields, SLOTS + 1)[1:])
+        elif key == "notch":
+            _, order, real, imag = _fields(where, fields, 4)
+            order = _integer(where, order)
+            if order not in NOTCH_ORDERS or order in bank["notches"]:
+                raise MeasurementError(f"{where}: notch {order} is out of range "
+                                       "or repeated")
+            bank["notches"][order] = _complex(where, real, imag)
+        elif key == "step":
+            _once(where, bank, key)
+            _, stepped, real, imag = _fields(where, fields, 4)
+            bank[key] = (_integer(where, stepped), _complex(where, real, imag))
+        else:
+            raise MeasurementError(f"{where}: unknown key '{' '.join(fields)}'")
+
+    # completeness
+    if not ended:
+        raise MeasurementError(f"{path}: no 'end' line, the file is truncated")
+    data = {}
+    for name in BANKS:
+        bank = banks.get(name)
+        if bank is None:
+            raise MeasurementError(f"{path}: bank {name} is missing")
+        missing = [f"notch {order}" for order in NOTCH_ORDERS
+                   if order not in bank["notches"]]
+        missing += [key for key in ("codes", "step") if key not in bank]
+        if missing:
+            raise MeasurementError(f"{path}: bank {name} lacks {', '.join(missing)}")
+        notches = np.array([bank["notches"][order] for order in NOTCH_ORDERS])
+        data[name] = BankRecord(bank["codes"], notches, *bank["step"])
+        _checked_record(name, data)
+    return data
+
+
+def _fields(where, fields, count):
+    if len(fields) != count:
+        raise MeasurementError(f"{where}: '{fields[0]}' takes {count - 1} values, "
+                               f"found {len(fields) - 1}")
+    return fields
+
+
+def _once(where, bank, key):
+    if key in bank:
+        raise MeasurementError(f"{where}: second '{key}' line in one bank")
+
+
+def _integer(where, text):
+    try:
+        return int(text)
+    except ValueError:
+        raise MeasurementError(f"{where}: '{text}' is not an integer") from None
+
+
+def _complex(where, real, imag):
+    try:
+        value = complex(float(real), float(imag))
+    except ValueError:
+        raise MeasurementError(f"{where}: '{real} {imag}' is not a pair of numbers") \
+            from None
+    if not (math.isfinite(value.real) and math.isfinite(value.imag)):
+        raise MeasurementError(f"{where}: non-finite value")
+    return value
+
+
+# ================================================================ checks =====
+def _checked_codes(codes):
+    codes = np.asarray(codes)
+    if codes.shape != (SLOTS,) or not np.issubdtype(codes.dtype, np.integer):
+        raise MeasurementError(f"codes {codes.tolist()} are not {SLOTS} integers")
+    if ((codes < 0) | (codes >= CODES)).any():
+        raise MeasurementError(f"codes {codes.tolist()} leave 0..{CODES - 1}")
+    return tuple(int(code) for code in codes)
+
+
+def _checked_record(name, data):
+    if name not in data:
+        raise MeasurementError(f"no data for bank {name}")
+    record = data[name]
+    _checked_codes(record.codes)
+    notches = np.asarray(record.notches)
+    if notches.shape != (NOTCH_COUNT,):
+        raise MeasurementError(f"bank {name} holds {notches.size} notch responses, "
+                               f"{NOTCH_COUNT} needed")
+    if not (np.isfinite(notches).all() and np.isfinite(record.stepped_notch)):
+        raise MeasurementError(f"bank {name} holds a non-finite response")
+    if record.stepped not in range(SLOTS):
+        raise MeasurementError(f"bank {name} stepped capacitor {record.stepped} "
+                               f"is not 0..{SLOTS - 1}")
+    if record.codes[record.stepped] == CODES - 1:
+        raise MeasurementError(f"bank {name} capacitor {record.stepped} is at code "
+                               f"{CODES - 1} and cannot have been stepped up")
+    return record
+
+
+def _bit_table(codes):
+    return (np.asarray(codes)[:, None] >> np.arange(TRIM_BITS)) & 1
+
+
+def _db(values):
+    magnitude = np.abs(np.asarray(values))
+    with np.errstate(divide="ignore"):
+        return 20 * np.log10(magnitude)

@@ -1,0 +1,140 @@
+# -----------------------------------------------------------------------------
+# test_model.py        Sampler model factors and full response tests
+# -----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from betsinc import MeasurementError
+from betsinc.model import (CH_NOMINAL, CR_NOMINAL, FRAME_RATE, SLOT_RATE,
+                           bank_responses, buffer_memory, history_pole,
+                           integration_sinc, leakage, moving_average, notch_responses,
+                           pole_corner, pole_response, settled)
+from betsinc.sampling import B_DEFAULT
+
+EQUAL = np.full(8, CR_NOMINAL)
+
+
+def random_bank(seed, spread=0.01):
+    return CR_NOMINAL * (1 + np.random.default_rng(seed).normal(0, spread, 8))
+
+
+# ---------------------------------------------------------------- factors ----
+@pytest.mark.parametrize("capacitor", range(8))
+def test_moving_average_one_capacitor_high(capacitor):
+    errors = np.zeros(8)
+    errors[capacitor] = 0.01
+
+    residue = np.abs(moving_average(np.arange(1, 8) * FRAME_RATE, errors))
+
+    np.testing.assert_allclose(residue, 1.25e-3, rtol=1e-9)
+    assert moving_average(0.0, errors) == pytest.approx(1.00125, rel=1e-12)
+
+
+def test_history_pole_corner():
+    a = 6 / 7
+    corner = pole_corner(a, SLOT_RATE)
+
+    assert SLOT_RATE == pytest.approx(54.24e6, rel=1e-12)
+    assert corner == pytest.approx(1.33e6, abs=0.005e6)
+    assert abs(pole_response(corner, a, SLOT_RATE)) == pytest.approx(1 / math.sqrt(2))
+    assert history_pole(6e-12, 1e-12) == pytest.approx(a)
+
+
+def test_buffer_memory():
+    assert buffer_memory(4e-12, EQUAL) == pytest.approx(B_DEFAULT, rel=1e-12)
+
+
+def test_switch_settling():
+    assert settled(100e-12, 100, 1e-12) == pytest.approx(0.632, abs=5e-4)
+    assert settled(250e-12, 100, 1e-12) == pytest.approx(0.918, abs=5e-4)
+
+
+def test_integration_null_fills_with_leakage():
+    leaks = [0.99, 0.95, 0.9, 0.85, 0.8]
+
+    depths = [abs(integration_sinc(SLOT_RATE, h)) for h in leaks]
+
+    print("null at LO + 54.24 MHz: " + ", ".join(
+        f"h = {h}: {20 * math.log10(depth):.1f} dB" for h, depth in zip(leaks, depths)))
+    assert abs(integration_sinc(SLOT_RATE, 1.0)) < 1e-12
+    assert np.all(np.diff(depths) > 0)
+    # eps 8 / (2 sin(pi/8)) / 8 to first order in eps = 1 - h, -37.4 dB at 0.99
+    assert 20 * math.log10(depths[0]) == pytest.approx(-37.6, abs=0.1)
+    assert 20 * math.log10(depths[-1]) == pytest.approx(-11.0, abs=0.1)
+    assert integration_sinc(0.0, 0.8) == pytest.approx(1.0)
+
+
+def test_leakage_of_output_resistance():
+    h = leakage(100e3, 7e-12)
+
+    assert h == pytest.approx(math.exp(-1 / (433.92e6 * 2 * 100e3 * 7e-12)))
+    assert 0.99 < h < 1
+
+
+# ------------------------------------------------------------- full model ----
+@pytest.mark.parametrize("ch, h", [(CH_NOMINAL, 1.0), (3e-12, 1.0), (CH_NOMINAL, 0.95)])
+def test_equal_capacitors_null_every_notch(ch, h):
+    assert np.abs(notch_responses(EQUAL, EQUAL, ch, h)).max() < 1e-12
+    scaled = EQUAL * 1.07
+    assert np.abs(notch_responses(scaled, scaled, ch, h)).max() < 1e-12
+
+
+def test_ideal_dc_response_is_one():
+    assert bank_responses(0.0, EQUAL, EQUAL) == pytest.approx((1.0, 1.0), abs=1e-12)
+    assert bank_responses(0.0, EQUAL, EQUAL, h=0.9) == pytest.approx((1.0, 1.0),
+                                                                    abs=1e-12)
+
+
+def test_charge_leaves_on_one_bank_or_the_other():
+    caps_a, caps_b = random_bank(1), random_bank(2)
+
+    dc_a, dc_b = bank_responses(0.0, caps_a, caps_b)
+    notches = notch_responses(caps_a, caps_b)
+
+    assert (dc_a + dc_b) / 2 == pytest.approx(1.0, abs=1e-12)
+    assert abs(dc_a - 1) > 1e-5
+    np.testing.assert_allclose(notches[1], -notches[0], rtol=0, atol=1e-15)
+    assert np.abs(notches).min() > 1e-6
+
+
+def test_common_slot_errors_leave_notches_null():
+    caps = random_bank(3, spread=0.03)
+
+    assert np.abs(notch_responses(caps, caps)).max() < 1e-12
+
+
+def test_first_notch_of_one_capacitor_high():
+    """Bank A capacitor 2 one per cent high against a first-order derivation.
+
+    The larger capacitor leaves with a e x_2 more charge, and CH is short
+    by (1 - a) e x_2, which decays by a every later slot. Summed over every
+    period, bank A keeps w_2 = a - (a - a^6 + a^14 - a^17) / (1 - a^16) of
+    e x_2, where x_2 is the charge on an ideal capacitor in slot 2.
+    """
+    error, slot = 0.01, 2
+    a = CH_NOMINAL / (CH_NOMINAL + CR_NOMINAL)
+    omega = 2 * math.pi / 8
+    slot_charge = sum(np.exp(2j * math.pi * cycle / 64) for cycle in range(8))
+    pole = (1 - a) / (1 - a * np.exp(-1j * omega))
+    charge = pole * slot_charge * np.exp(1j * omega * slot)
+    kept = a - (a - a ** (8 - slot) + a ** (16 - slot) - a ** 17) / (1 - a ** 16)
+    expected = error * kept * charge / 64
+
+    caps_a = EQUAL.copy()
+    caps_a[slot] *= 1 + error
+    first_a, first_b = notch_responses(caps_a, EQUAL)[:, 0]
+
+    assert abs(first_a - expected) < 0.02 * abs(expected)
+    assert abs(first_b + expected) < 0.02 * abs(expected)
+
+
+def test_model_refuses_bad_capacitances():
+    with pytest.raises(MeasurementError):
+        notch_responses(EQUAL[:7], EQUAL)
+    bad = EQUAL.copy()
+    bad[4] = np.nan
+    with pytest.raises(MeasurementError):
+        notch_responses(EQUAL, bad)
