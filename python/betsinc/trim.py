@@ -370,7 +370,8 @@ def _search(residue, slot_effect, bank_effect, difference):
     half = SLOTS // 2
     left, right = slice(0, half), slice(half, SLOTS)
     left_steps, left_vector = _half(candidates[left], effect[:, left], uneven[:, left])
-    right_steps, right_vector = _half(candidates[right], effect[:, right], uneven[:, right])
+    right_steps, right_vector = _half(candidates[right], effect[:, right],
+                                      uneven[:, right])
     left_vector = left_vector + offset
     left_cost = (left_vector ** 2).sum(axis=1) + weight * (left_steps ** 2).sum(axis=1)
     right_cost = (right_vector ** 2).sum(axis=1) + weight * (right_steps ** 2).sum(axis=1)
