@@ -99,14 +99,14 @@ endef
 
 .PHONY: dr17 dr20
 
-# forced 20 ps and 10 ps steps, gain within 0.05 dB
+# forced 10 ps and 5 ps steps, gain within 0.05 dB
 dr17: seq $(CHAIN_RUN)/run.sp
-	$(call chain_variant,step_20p,s#tran 20p#tran 20p#)
-	$(call chain_variant,step_10p,s#tran 20p 3.6u 0 20p#tran 10p 3.6u 0 10p#)
-	for step in 20p 10p; do \
+	$(call chain_variant,step_10p,s#tran 10p#tran 10p#)
+	$(call chain_variant,step_5p,s#tran 10p 3.6u 0 10p#tran 5p 3.6u 0 5p#)
+	for step in 10p 5p; do \
 	    (cd $(CHAIN_RUN)/step_$$step && ngspice -b run.sp > run.log 2>&1) & \
 	done; wait
-	for step in 20p 10p; do echo "== step $$step"; \
+	for step in 10p 5p; do echo "== step $$step"; \
 	    SIGNOFF_DIR=$(CHAIN_RUN)/step_$$step $(CHAIN_POST) || exit 1; done
 
 # release capture: the IF at opposite phases when FAST falls
@@ -118,6 +118,44 @@ dr20: seq $(CHAIN_RUN)/run.sp
 	done; wait
 	for phase in 0 180; do echo "== IF phase $$phase"; \
 	    SIGNOFF_DIR=$(CHAIN_RUN)/phase_$$phase $(CHAIN_POST) || exit 1; done
+
+# Rejection records outside sign-off: no mismatch, one corner a run
+RECORD       = PYTHONPATH=$(CURDIR)/python python3 -m betsinc.record
+RECORD_CELLS = $(RECORDS)/cells.spice
+RECORD_ARGS  = --header benches/corners/$(CORNER).spice --netlist $(RECORD_CELLS) \
+               --vdd $(word 2,$(corner_words))
+
+$(RECORD_CELLS): cells/ta.spice cells/lodrv.spice cells/swdrv.spice cells/bank.spice cells/sf.spice
+	@mkdir -p $(@D)
+	cat $^ > $@
+
+define record_run
+	@mkdir -p $(RECORDS)/$(1)
+	$(RECORD) --dir $(RECORDS)/$(1)/$(CORNER) $(RECORD_ARGS) $(2) > $(RECORDS)/$(1)/$(CORNER).txt
+	@cat $(RECORDS)/$(1)/$(CORNER).txt
+endef
+
+.PHONY: dr1 floor step5 level dr3
+
+# every code at 4, with the 180 and 270 degree runs as a diagnostic
+dr1: seq $(RECORD_CELLS)
+	$(call record_run,dr1,--opposite)
+
+# notch tone at 2 uV: the true figure is near -110 dB
+floor: seq $(RECORD_CELLS)
+	$(call record_run,floor,--tone 2e-6)
+
+# forced 5 ps step, against the 10 ps record
+step5: seq $(RECORD_CELLS)
+	$(call record_run,step5,--step 5p)
+
+# notch tone at 1 mV: the alias halves, rectification quarters
+level: seq $(RECORD_CELLS)
+	$(call record_run,level,--tone 1e-3 --opposite)
+
+# bank A capacitor 2 three codes high, against the model
+dr3: seq $(RECORD_CELLS)
+	$(call record_run,dr3,--opposite --codes 4,4,7,4,4,4,4,4,4,4,4,4,4,4,4,4)
 
 # -----------------------------------------------------------------------------
 # Block benches          each block at tt, ss_cold and ff_hot, plain ngspice

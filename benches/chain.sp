@@ -19,7 +19,7 @@ betsinc chain, whole macro in one transient
 .option xtrtol=7
 
 .control
-tran 20p 3.6u 0 20p
+tran 10p 3.6u 0 10p
 let timepoints = length(time)
 print timepoints
 * RF amplitude at the pin by lock-in over one IF period, which leaves out

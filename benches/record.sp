@@ -49,6 +49,11 @@ cload out 0 2p
 + v(xdut.rotb0_g) v(xdut.rotb1_g) v(xdut.rotb2_g) v(xdut.rotb3_g)
 + v(xdut.rotb4_g) v(xdut.rotb5_g) v(xdut.rotb6_g) v(xdut.rotb7_g)
 + v(xdut.rda_g) v(xdut.rdb_g) v(xdut.fast_g)
++ v(xdut.rota0) v(xdut.rota1) v(xdut.rota2) v(xdut.rota3)
++ v(xdut.rota4) v(xdut.rota5) v(xdut.rota6) v(xdut.rota7)
++ v(xdut.rotb0) v(xdut.rotb1) v(xdut.rotb2) v(xdut.rotb3)
++ v(xdut.rotb4) v(xdut.rotb5) v(xdut.rotb6) v(xdut.rotb7)
++ v(xdut.rda) v(xdut.rdb)
 
 .control
 tran 10p 3.2u 0 10p
@@ -61,6 +66,11 @@ write record.raw v(out) v(tone) v(ref)
 + v(xdut.rotb0_g) v(xdut.rotb1_g) v(xdut.rotb2_g) v(xdut.rotb3_g)
 + v(xdut.rotb4_g) v(xdut.rotb5_g) v(xdut.rotb6_g) v(xdut.rotb7_g)
 + v(xdut.rda_g) v(xdut.rdb_g) v(xdut.fast_g)
++ v(xdut.rota0) v(xdut.rota1) v(xdut.rota2) v(xdut.rota3)
++ v(xdut.rota4) v(xdut.rota5) v(xdut.rota6) v(xdut.rota7)
++ v(xdut.rotb0) v(xdut.rotb1) v(xdut.rotb2) v(xdut.rotb3)
++ v(xdut.rotb4) v(xdut.rotb5) v(xdut.rotb6) v(xdut.rotb7)
++ v(xdut.rda) v(xdut.rdb)
 .endc
 
 .end

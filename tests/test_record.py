@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from betsinc import MeasurementError
-from betsinc.record import (GATES, TONE_START, Run, crossings, edge_spread, macro_line,
+from betsinc.record import (GATES, PHASES, TONE_START, Run, crossings, edge_spread, macro_line,
                             tone_before_start, trim_bits)
 from betsinc.waves import Waves
 
@@ -19,10 +19,11 @@ def gate_waves(shift=0.0, tone_before=0.0, drop_gate=None):
     """Gates toggling every 18.44 ns on a 10 ps grid, with linear edges."""
     time = np.arange(0, END, STEP)
     values = {}
-    for index, gate in enumerate(GATES):
+    for index, (phase_name, gate) in enumerate(zip(PHASES, GATES)):
         phase = ((time - shift - index * 1e-9) % 36.88e-9) / 36.88e-9
         level = np.clip(np.minimum(phase, 0.5 - phase + 0.5) * 40, 0, 1)
-        values[gate] = VDD * (level if gate != drop_gate else np.zeros_like(time))
+        values[phase_name] = VDD * (level if phase_name != drop_gate else 0 * time)
+        values[gate] = VDD * level
     values["ref"] = np.zeros_like(time)
     values["tone"] = np.where(time < TONE_START, tone_before, 0.0)
     return Waves(time=time, values=values)
@@ -82,7 +83,7 @@ def test_edge_spread_reads_a_late_run():
 
 def test_edge_count_mismatch_refused():
     with pytest.raises(MeasurementError):
-        edge_spread(runs(**{"0": {"drop_gate": GATES[3]}}), VDD)
+        edge_spread(runs(**{"0": {"drop_gate": PHASES[3]}}), VDD)
 
 
 def test_tone_before_start():

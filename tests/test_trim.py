@@ -304,3 +304,25 @@ def test_file_missing_lines_refused(tmp_path):
 
     with pytest.raises(MeasurementError, match="bank A lacks notch 6"):
         read_tester_data(path)
+
+
+BITS = np.tile([11.648e-15, 21.695e-15, 41.578e-15], (8, 1))
+
+
+def test_residue_far_below_the_row_keeps_its_codes():
+    # Capacitances of one mismatch sample at tt, as the trim bench measured
+    # them. They leave about -106 dB, where the linear search found three
+    # code moves that the whole model reads at -95 dB.
+    bank_a = measured_bank(1e-15 * np.array([1065.917, 1066.430, 1066.346, 1066.199,
+                                             1066.232, 1066.096, 1066.400, 1066.110]),
+                           BITS)
+    bank_b = measured_bank(1e-15 * np.array([1065.874, 1066.403, 1066.092, 1066.293,
+                                             1066.001, 1065.980, 1066.332, 1066.295]),
+                           BITS)
+
+    result = trim(records_from_capacitances(bank_a, bank_b), scale=1.0662e-12,
+                  bits=BITS[0])
+    after = predicted_residue_db(bank_a, bank_b, result.codes_a, result.codes_b)
+
+    assert max(after) <= max(result.db_before) + 1e-9
+    assert max(after) < -100

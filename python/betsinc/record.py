@@ -2,6 +2,7 @@
 # record.py            Three-run rejection record on transistors
 # -----------------------------------------------------------------------------
 
+import argparse
 import math
 import os
 import re
@@ -28,11 +29,13 @@ RUN_END          = 3.2e-6            # s
 A1_SETTLE        = 500e-9            # s after FAST falls, before A1 is fitted
 EDGE_TOLERANCE   = 0.1e-12           # s, any ROT or RD edge between runs
 TONE_QUIET       = 1e-6              # V, the tone source before its start
+STEP             = "10p"             # forced maximum step of every run
 RUNS             = {"n": (0.0, 0), "0": (None, 0), "90": (None, 90)}
 
-GATES   = [f"xdut.rot{bank}{index}_g" for bank in "ab" for index in range(8)]
-GATES  += ["xdut.rda_g", "xdut.rdb_g"]
-VECTORS = ["out", "tone", "ref", *GATES, "xdut.fast_g"]
+PHASES  = [f"xdut.rot{bank}{index}" for bank in "ab" for index in range(8)]
+PHASES += ["xdut.rda", "xdut.rdb"]
+GATES   = [f"{phase}_g" for phase in PHASES]
+VECTORS = ["out", "tone", "ref", *PHASES, *GATES, "xdut.fast_g"]
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -80,7 +83,8 @@ def macro_line(codes_a, codes_b):
 # run folders and sessions
 # -----------------------------------------------------------------------------
 
-def write_run(folder, header, netlist, vdd, codes_a, codes_b, amplitude, phase):
+def write_run(folder, header, netlist, vdd, codes_a, codes_b, amplitude, phase,
+              step=STEP):
     """One run folder: the deck, its corner and cells, and its tone."""
     folder.mkdir(parents=True, exist_ok=True)
     cosim = (ROOT / "rtl" / "sequencer_cosim.spice").read_text()
@@ -96,7 +100,13 @@ def write_run(folder, header, netlist, vdd, codes_a, codes_b, amplitude, phase):
     ]
     (folder / "setup.spice").write_text("\n".join(setup) + "\n")
     (folder / "trim.spice").write_text(macro_line(codes_a, codes_b))
-    (folder / "record.sp").write_text((ROOT / "benches" / "record.sp").read_text())
+    deck = (ROOT / "benches" / "record.sp").read_text()
+    if step != STEP:
+        forced = f"tran {STEP} 3.2u 0 {STEP}"
+        if deck.count(forced) != 1:
+            raise MeasurementError(f"record deck has no single line {forced!r}")
+        deck = deck.replace(forced, f"tran {step} 3.2u 0 {step}")
+    (folder / "record.sp").write_text(deck)
     (folder / ".spiceinit").write_text(SPICEINIT)
 
 
@@ -146,11 +156,15 @@ def crossings(time, values, level):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def edge_spread(runs, vdd):
-    """Largest time between the same ROT or RD edge in any two runs, s."""
+def edge_spread(runs, vdd, signals=PHASES):
+    """Largest time between the same ROT or RD edge in any two runs, s.
+
+    The sequencer's outputs show where d_cosim took each CLK8 crossing.
+    The buffered gates also move with what their switches carry.
+    """
     first, *others = runs
     spread = 0.0
-    for gate in GATES:
+    for gate in signals:
         reference = crossings(first.waves.time, first.waves[gate], vdd / 2)
         if not len(reference):
             raise MeasurementError(f"run {first.name}: {gate} never switches")
@@ -188,13 +202,22 @@ def fast_fall(run, vdd):
 # the record
 # -----------------------------------------------------------------------------
 
-def record(folder, header, netlist, vdd, codes_a, codes_b, tone=TONE_V, b=B_DEFAULT):
-    """Run the three sessions and measure; returns the figures to print."""
+def record(folder, header, netlist, vdd, codes_a, codes_b, tone=TONE_V, b=B_DEFAULT,
+           step=STEP, opposite=False):
+    """Run the sessions and measure; returns the figures to print.
+
+    opposite adds runs at 180 and 270 degrees, whose half differences
+    split the alias from what the tone leaves at DC whatever its phase.
+    They are a diagnostic and never make the rejection figure.
+    """
+    plan = dict(RUNS)
+    if opposite:
+        plan.update({"180": (None, 180), "270": (None, 270)})
     folders = {}
-    for name, (amplitude, phase) in RUNS.items():
+    for name, (amplitude, phase) in plan.items():
         folders[name] = folder / f"run_{name}"
         write_run(folders[name], header, netlist, vdd, codes_a, codes_b,
-                  tone if amplitude is None else amplitude, phase)
+                  tone if amplitude is None else amplitude, phase, step)
     run_sessions(folders.values())
     runs = [read_run(name, path) for name, path in folders.items()]
 
@@ -203,6 +226,7 @@ def record(folder, header, netlist, vdd, codes_a, codes_b, tone=TONE_V, b=B_DEFA
     if spread > EDGE_TOLERANCE:
         raise MeasurementError(f"ROT and RD edges differ by {spread * 1e12:.3f} ps "
                                f"between runs, over {EDGE_TOLERANCE * 1e12:.1f} ps")
+    gate_shift = edge_spread(runs, vdd, GATES)
     quiet = max(tone_before_start(run) for run in runs)
     if quiet > TONE_QUIET:
         raise MeasurementError(f"notch tone reads {quiet * 1e6:.3f} uV before its start")
@@ -215,20 +239,29 @@ def record(folder, header, netlist, vdd, codes_a, codes_b, tone=TONE_V, b=B_DEFA
     result = rejection(reference, {0: samples["0"], 90: samples["90"]}, window,
                        (released + A1_SETTLE, RUN_END), b=b)
     scale = tone / REFERENCE_V
-    figures = {
-        "a1_mv": 1e3 * result.amplitude * scale,
-        "timepoints_n": runs[0].timepoints,
-        "timepoints_0": runs[1].timepoints,
-        "timepoints_90": runs[2].timepoints,
+    figures = {"a1_mv": 1e3 * result.amplitude * scale}
+    figures.update({f"timepoints_{run.name}": run.timepoints for run in runs})
+    figures.update({
         "edge_spread_ps": spread * 1e12,
+        "gate_edge_shift_ps": gate_shift * 1e12,
         "tone_before_uv": quiet * 1e6,
-    }
+    })
     for bank in "AB":
         residue = result.residue[bank]
         figures[f"residue_{bank.lower()}_re_uv"] = 1e6 * residue.real
         figures[f"residue_{bank.lower()}_im_uv"] = 1e6 * residue.imag
         level = abs(residue) / (result.amplitude * scale)
         figures[f"rejection_{bank.lower()}_db"] = 20 * math.log10(level) if level else -math.inf
+
+    if opposite:
+        split = rejection(reference, {phase: samples[str(phase)] for phase in (0, 90, 180, 270)},
+                          window, (released + A1_SETTLE, RUN_END), b=b)
+        for bank in "AB":
+            alias = split.residue[bank]
+            level = abs(alias) / (split.amplitude * scale)
+            figures[f"alias_{bank.lower()}_db"] = 20 * math.log10(level) if level else -math.inf
+            common = result.residue[bank] - alias
+            figures[f"phase_free_dc_{bank.lower()}_uv"] = 1e6 * (common.real + common.imag) / 2
     return figures
 
 
@@ -245,9 +278,9 @@ def environment():
         vdd = float(os.environ["SIGNOFF_VDD"])
     except ValueError:
         raise MeasurementError(f"SIGNOFF_VDD = {os.environ['SIGNOFF_VDD']!r}") from None
-    tone = float(os.environ.get("BETSINC_TONE", TONE_V))
-    if not (vdd > 0 and tone > 0):
-        raise MeasurementError(f"supply {vdd} V or tone {tone} V is not positive")
+    tone = TONE_V
+    if not vdd > 0:
+        raise MeasurementError(f"supply {vdd} V is not positive")
     return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
             Path(os.environ["SIGNOFF_NETLIST"]), vdd, tone)
 
@@ -260,15 +293,44 @@ def print_figures(figures):
             print(f"{name} = {value:.4f}")
 
 
-def untrimmed():
-    folder, header, netlist, vdd, tone = environment()
-    codes = [4] * 8
-    print_figures(record(folder, header, netlist, vdd, codes, codes, tone))
+def main():
+    parser = argparse.ArgumentParser(
+        description="Rejection record. Without options it is the untrimmed bench "
+                    "and reads its corner from signoff's environment.")
+    parser.add_argument("--dir", type=Path, help="run folder")
+    parser.add_argument("--header", type=Path, help="models, corner and seed")
+    parser.add_argument("--netlist", type=Path, help="cells")
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--tone", type=float, default=TONE_V, help="notch tone at the pin, V")
+    parser.add_argument("--step", default=STEP, help="forced maximum step")
+    parser.add_argument("--codes", help="sixteen codes, bank A first, comma separated")
+    parser.add_argument("--opposite", action="store_true",
+                        help="add runs at 180 and 270 degrees as a diagnostic")
+    options = parser.parse_args()
+
+    if options.dir is None:
+        folder, header, netlist, vdd, tone = environment()
+    else:
+        if None in (options.header, options.netlist, options.vdd):
+            raise MeasurementError("--dir needs --header, --netlist and --vdd")
+        folder, header, netlist, vdd, tone = (options.dir, options.header.resolve(),
+                                              options.netlist.resolve(), options.vdd,
+                                              options.tone)
+    codes = [4] * 16
+    if options.codes:
+        try:
+            codes = [int(code) for code in options.codes.split(",")]
+        except ValueError:
+            raise MeasurementError(f"codes {options.codes!r} are not integers") from None
+        if len(codes) != 16:
+            raise MeasurementError(f"{len(codes)} codes given, sixteen needed")
+    print_figures(record(folder, header, netlist, vdd, codes[:8], codes[8:], tone,
+                         step=options.step, opposite=options.opposite))
 
 
 if __name__ == "__main__":
     try:
-        untrimmed()
+        main()
     except MeasurementError as error:
         print(f"record: {error}", file=sys.stderr)
         sys.exit(1)

@@ -223,8 +223,17 @@ def predicted_residue_db(bank_a, bank_b, codes_a, codes_b, ch=CH_NOMINAL, h=1.0)
 
 
 # ================================================================= trim ======
-def trim(data, scale=CR_NOMINAL, ch=CH_NOMINAL, h=1.0):
-    """Codes for both banks from tester data, after the step check."""
+def trim(data, scale=CR_NOMINAL, ch=CH_NOMINAL, h=1.0, bits=None):
+    """Codes for both banks from tester data, after the step check.
+
+    bits gives the capacitance that each trim bit adds, in F, where the
+    switch parasitics make the code steps unequal (default: 1, 2 and 4
+    units). The step check scales them like the unit.
+    """
+    bits = TRIM_UNIT * 2.0 ** np.arange(TRIM_BITS) if bits is None else \
+        np.asarray(bits, dtype=float)
+    if bits.shape != (TRIM_BITS,) or not (np.isfinite(bits).all() and (bits > 0).all()):
+        raise MeasurementError(f"trim bit values {bits} are not {TRIM_BITS} positive numbers")
     records = [_checked_record(name, data) for name in BANKS]
     if not (math.isfinite(scale) and scale > 0):
         raise MeasurementError(f"capacitance scale {scale} is not a positive number")
@@ -260,10 +269,21 @@ def trim(data, scale=CR_NOMINAL, ch=CH_NOMINAL, h=1.0):
                                difference)
     codes_a, codes_b = _realise(present, steps)
 
-    # predicted residue at the chosen codes
-    change = np.concatenate([(codes_a - present[0]) * units["A"],
-                             (codes_b - present[1]) * units["B"]])
-    after = measured[first] + jacobian[first] @ change
+    # predicted residue at the chosen codes, from the whole model
+    # The linear prediction misses the change of the history poles when
+    # several codes move, so a set the whole model does not prefer is
+    # dropped for the present codes.
+    change = []
+    for name, record, codes, old in zip(BANKS, records, (codes_a, codes_b), present):
+        code = record.codes[record.stepped]
+        stepped = float((_bit_table([code + 1]) - _bit_table([code]))[0] @ bits)
+        measured_bits = bits * units[name] / nominal_unit * TRIM_UNIT / stepped
+        change.append((_bit_table(codes) - _bit_table(old)) @ measured_bits / scale)
+    change = np.concatenate(change)
+    after = _responses(errors + change, scale, ch, h)[first]
+    if np.abs(after).max() >= np.abs(measured[first]).max():
+        codes_a, codes_b = present[0].copy(), present[1].copy()
+        after = measured[first]
 
     return TrimResult(codes_a=tuple(int(code) for code in codes_a),
                       codes_b=tuple(int(code) for code in codes_b),

@@ -1,0 +1,69 @@
+# -----------------------------------------------------------------------------
+# trim_bench.py        Codes chosen at typical, verified at the corner
+# -----------------------------------------------------------------------------
+
+import sys
+
+import numpy as np
+
+from betsinc import MeasurementError
+from betsinc import capacitance
+from betsinc.record import environment, print_figures, record
+from betsinc.trim import (CODE_UNTRIMMED, measured_bank, predicted_residue_db,
+                          records_from_capacitances, trim, trim_word)
+
+UNTRIMMED = np.full((2, 8), CODE_UNTRIMMED)
+
+
+def banks_at(capacitances, codes):
+    """The trim procedure's view of both banks at codes."""
+    values = capacitances.at(codes)
+    return [measured_bank(values[bank], capacitances.units[bank].T, tuple(codes[bank]))
+            for bank in range(2)]
+
+
+def deviations(capacitances):
+    """Each capacitor against its bank's mean, at code 4."""
+    values = capacitances.at(UNTRIMMED)
+    return values / values.mean(axis=1, keepdims=True) - 1
+
+
+def main():
+    folder, header, netlist, vdd, tone = environment()
+
+    # codes at typical, with this sample's draw
+    typical = folder / "typical.spice"
+    typical.write_text(capacitance.typical_header(header.read_text()))
+    chosen_at = capacitance.measure(folder / "capacitance_tt", typical, netlist, 1.8)
+    bank_a, bank_b = banks_at(chosen_at, UNTRIMMED)
+    result = trim(records_from_capacitances(bank_a, bank_b),
+                  scale=float(chosen_at.at(UNTRIMMED).mean()),
+                  bits=chosen_at.units.mean(axis=(0, 2)))
+    codes = np.array([result.codes_a, result.codes_b])
+
+    # the same draw at this corner
+    own = capacitance.measure(folder / "capacitance_own", header, netlist, vdd)
+    moved = np.abs(deviations(own) - deviations(chosen_at)).max()
+    before = predicted_residue_db(*banks_at(own, UNTRIMMED), *UNTRIMMED)
+    after = predicted_residue_db(*banks_at(own, UNTRIMMED), *codes)
+
+    figures = {f"code_{bank}{index}": int(codes[row, index])
+               for row, bank in enumerate("ab") for index in range(8)}
+    figures.update({
+        "model_untrimmed_a_db": before[0],
+        "model_untrimmed_b_db": before[1],
+        "model_trimmed_a_db": after[0],
+        "model_trimmed_b_db": after[1],
+        "draw_moved_ppm": 1e6 * moved,
+    })
+    print(f"trim word {trim_word(*codes):#014x}")
+    print_figures(figures)
+    print_figures(record(folder, header, netlist, vdd, codes[0], codes[1], tone))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"trim: {error}", file=sys.stderr)
+        sys.exit(1)
