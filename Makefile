@@ -111,8 +111,8 @@ dr17: seq $(CHAIN_RUN)/run.sp
 
 # release capture: the IF at opposite phases when FAST falls
 dr20: seq $(CHAIN_RUN)/run.sp
-	$(call chain_variant,phase_0,s#^\.end$$#.param rf_phase=0\n.end#)
-	$(call chain_variant,phase_180,s#^\.end$$#.param rf_phase=180\n.end#)
+	$(call chain_variant,phase_0,s#^\.end$$#.param if_phase=0\n.end#)
+	$(call chain_variant,phase_180,s#^\.end$$#.param if_phase=180\n.end#)
 	for phase in 0 180; do \
 	    (cd $(CHAIN_RUN)/phase_$$phase && ngspice -b run.sp > run.log 2>&1) & \
 	done; wait
@@ -122,7 +122,7 @@ dr20: seq $(CHAIN_RUN)/run.sp
 # Rejection records outside sign-off: no mismatch, one corner a run
 RECORD       = PYTHONPATH=$(CURDIR)/python python3 -m betsinc.record
 RECORD_CELLS = $(RECORDS)/cells.spice
-RECORD_ARGS  = --header benches/corners/$(CORNER).spice --netlist $(RECORD_CELLS) \
+RECORD_ARGS  = --header benches/headers/$(CORNER).spice --netlist $(RECORD_CELLS) \
                --vdd $(word 2,$(corner_words))
 
 $(RECORD_CELLS): cells/ta.spice cells/lodrv.spice cells/swdrv.spice cells/bank.spice cells/sf.spice

@@ -6,7 +6,7 @@
 .param flo=433.92e6
 .param fif=1e6
 .param vrf=2m
-.param rf_phase=0
+.param if_phase=0
 .param t_edge=50p
 .param t_reset=30n
 .param vstep=0
@@ -26,7 +26,7 @@ rrst rst_src rstn 50
 
 * RF at LO + 1 MHz from 50 ohm, 2 mV at the pin, and a DC step that the
 * clocked loop-gain run sets (zero otherwise)
-vrf rf_src rf_step sin(0 {vrf} {flo+fif} 0 0 {rf_phase})
+vrf rf_src rf_step sin(0 {vrf} {flo+fif} 0 0 {if_phase})
 vstep rf_step 0 pwl(0 0 {t_step} 0 {t_step+t_edge} {vstep})
 rrf rf_src rfin 50
 

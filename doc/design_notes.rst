@@ -104,8 +104,8 @@ whose threshold is 0.2 V higher, and put the sink in triode.
 - abc chose a low-power isolation cell; the low-power and probe cells are
   excluded from mapping.
 - Icarus runs once per ngspice session: after reset a second transient keeps
-  the outputs dead. The rejection record of three runs in one session needs
-  a Verilator view.
+  the outputs dead. Each run of a rejection record is therefore its own
+  ngspice session, started by the record command.
 
 5  Benches and measurement
 ==========================
@@ -119,3 +119,24 @@ whose threshold is 0.2 V higher, and put the sink in triode.
   prints its own length, a lower bound above the limit.
 - The power bench with the gate-level sequencer ran past 30 minutes for
   0.6 us. It now averages one frame, which holds every phase once.
+
+6  Rejection record
+===================
+
+- The first record checked the buffered ROT and RD gates and refused every
+  tt record at 0.33 ps, although the three runs took the same 339,333
+  timepoints, equal to 2e-18 s. The gates move with what their switches
+  carry, so their edges shift with the tone. The record now checks the
+  sequencer's outputs, where d_cosim's timing shows (equal to 0.000 ps),
+  and prints the gate shift as gate_edge_shift_ps.
+- Corner headers for the recorded runs first stood in benches/corners/.
+  Every deck that included a file from benches/ then read the kit's
+  relative corners/tt.spice from that folder, loaded the models twice and
+  stopped on the MIM capacitor's parameters. The headers are now in
+  benches/headers/.
+- The trim procedure's linear search, on a sample whose residue was
+  already -106 dB, moved three codes of bank B for a predicted -116 dB,
+  and the whole model read -95 dB. The bits of one code differ (11.6, 21.7
+  and 41.6 fF with their switches), so the 4 to 3 step is 8.2 fF and not
+  11.6 fF. The procedure now takes the bit values, checks its choice with
+  the whole model, and keeps the present codes unless the model improves.

@@ -10,10 +10,13 @@ betsinc design review
 1  Findings
 ===========
 
-The plan was broken by hand calculation before design work started, and a
-second reading added three more cases (R1 to R3). Each row gives the failing
-case, its severity, the fix taken, and the run or test that covers it. A row
-whose covering run is not built yet says so and stands in ``signoff/pending``.
+The plan was broken by hand calculation before design work started (DR1 to
+DR13), a second reading added three more cases (R1 to R3), and the first
+landing was rerun and reviewed (DR14 to DR21), followed by its changed plan
+(DR22 to DR26). Each row gives the failing case, its severity, the fix taken,
+and the run or test that covers it. Records are in the betsinc records
+(``doc/records.rst``), by section. A row whose covering run is not built yet
+says so and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -30,36 +33,40 @@ whose covering run is not built yet says so and stands in ``signoff/pending``.
      - blocker
      - Precharge from VPRE, a second replica with no signal current; VCM
        takes the dump only (``ta``, ``bank``).
-     - ``make dr1``: untrimmed bench at tt without mismatch, below -70 dB.
-       Pending, the untrimmed bench is not built yet.
+     - ``make dr1`` (records, section 4): every code at 4, tt, no mismatch.
+       The alias alone (opposite-phase runs) reads -78.9 and -75.1 dB. The
+       row's figure reads -48.0 dB, set by the tone's rectification (DR16).
    * - DR2
      - Single-ended sampling folds the baseband, image and odd harmonics,
        pi^2/2 in all; 15.1 dB at ss and 85 C.
      - blocker
      - 12 mS or more at ss, 85 C, 1.62 V; gate bias of 1 Gohm or more;
        Cc of 2 pF; an estimate that folds every band.
-     - Estimator test and the noise_figure row. Pending, the model is not
-       built yet.
+     - Estimator test and the noise_figure row. Pending, the model bench is
+       not built yet.
    * - DR3
      - Three separate 1.5 us segments leave the 1 MHz reference in the
        aliased DC; a perfect bank reads -10 dB.
      - blocker
-     - One session, three runs from one reset, subtracted sample by sample.
-     - ``tests/test_rejection.py`` (planted residues); trim bench with one
-       capacitor three codes high pending, the trim bench is not built yet.
+     - Three runs from one reset, each its own ngspice session on one
+       timepoint grid, subtracted sample by sample.
+     - ``tests/test_rejection.py`` (planted residues on the record timing);
+       ``make dr3`` (records, section 6): capacitor A2 three codes high
+       against the model core.
    * - DR4
      - The notch tone's transient outlasts a 1.5 us segment.
      - major
-     - Runs 0 and 90 of 1.9 us, window from 1.3 us; run n of 2.9 us.
-     - ``tests/test_rejection.py``: a -55 dB residue on the run timing reads
-       within 1 dB.
+     - Runs of 3.2 us, window from 1.3 us after the tone starts.
+     - ``tests/test_rejection.py``: a -55 dB residue with a decaying start
+       transient, on the record timing, reads within 1 dB.
    * - DR5
      - The bias loop drifts through a run after the fast start.
      - major
      - FAST held until eight frames after reset; drift cancels in the
        subtraction.
-     - Sequencer bench (FAST edge) passes; ``make dr5``, the trim record with
-       no notch tone below -80 dB, pending with the trim bench.
+     - Sequencer bench (FAST edge); ``make floor`` (records, section 5), the
+       record with the notch tone at 2 uV (DR22 replaced the tone-free
+       record, which cannot fail).
    * - DR6
      - At ss_cold an NMOS switch loses its overdrive 0.2 V above VCM, and a
        PMOS follower has no range.
@@ -68,7 +75,7 @@ whose covering run is not built yet says so and stands in ``signoff/pending``.
      - ``chain`` prints the peak swing at CB and at one Cr;
        ``benches/blocks/sf_tb.sp`` steps +/-0.15 V at every corner. The ROT
        switch resistance at ss_cold shows the window's top has no overdrive
-       (betsinc records, section 3); listed as pending.
+       (records, section 3); listed as pending.
    * - DR7
      - With the LO held high the loop gain is about four times the clocked
        one, so the static decks measure another loop.
@@ -76,19 +83,21 @@ whose covering run is not built yet says so and stands in ``signoff/pending``.
      - Static decks load CH with a kit resistor to VPRE sized to the
        clocked gain.
      - ``make dr7``: clocked gate step against the loop bench's gain at
-       each corner, within 1.0 dB (betsinc records, section 1).
+       each corner, within 1.0 dB (records, section 1).
    * - DR8
      - Conjugated, slot-rotated or bank-swapped trim data keeps the
        conjugate symmetry and trims the wrong capacitors.
      - major
      - One code stepped by one; data refused unless the change matches in
        sign and phase.
-     - Trim procedure tests. Pending, the trim procedure is not built yet.
+     - ``tests/test_trim.py``: conjugated, one-slot and four-slot rotated
+       and bank-swapped data are each refused.
    * - DR9
      - A typical point with both records took 36 minutes against 30.
      - major
-     - untrimmed is its own bench, each record 6.7 us, minutes = 45.
-     - CI log's per-bench wall times; pending with the trim benches.
+     - untrimmed is its own bench, each record's three sessions run at
+       once, minutes = 45.
+     - The CI log's per-run wall times.
    * - DR10
      - Cb keeps b of the previous sample, so bank figures mix.
      - minor
@@ -99,9 +108,9 @@ whose covering run is not built yet says so and stands in ``signoff/pending``.
      - Retiming ROT with two flip-flops misses the LO-low half at ss_cold.
      - minor
      - No retiming; the sequencer runs on CLK8 and only skew matters.
-     - ``make blocks`` prints the ROT delays at each corner (betsinc
-       records, section 3); the bank and swdrv run against LOP at ss_cold
-       is pending.
+     - ``make blocks`` prints the ROT delays at each corner (records,
+       section 3); the bank and swdrv run against LOP at ss_cold is
+       pending.
    * - DR12
      - The same case seen from the sequencer; the skew error lacked (1 - a).
      - minor
@@ -111,28 +120,124 @@ whose covering run is not built yet says so and stands in ``signoff/pending``.
      - MIM mismatch taken as 0.13 % for 1 pF.
      - not upheld
      - None; the kit gives 0.021 %.
-     - None needed.
+     - None needed. The trim bench's .ac run reads a spread of about
+       0.05 % between the effective capacitances of one sample, switch
+       parasitics included.
    * - R1
      - The rejection window opens 0.1 us after FAST falls, while the loop
        still settles and the alias tone has left charge on the gate in runs
        0 and 90 only.
      - major
-     - The notch tone starts after FAST falls and the window 1.3 us after
-       that; the record and CI budget grow to match.
-     - Pending with the trim and untrimmed benches.
+     - The notch tone starts 50 ns after FAST falls and the window 1.3 us
+       after that.
+     - ``benches/record.sp`` and ``tests/test_rejection.py`` (record timing).
    * - R2
      - The noise budget takes one thermal Rn for every band, but the
        baseband band (weight 2.47) carries flicker noise at the IF.
      - major
      - Rn taken from .noise at the IF and at RF separately, each band
        weighted with its own.
-     - The ``ta`` .noise run (betsinc records, section 2) shows the case:
-       Rn is 1.59 kohm at 1 MHz against 0.19 kohm at 400 MHz. The
-       noise_figure row is pending with the model.
+     - The ``ta`` .noise run (records, section 2) shows the case: Rn is
+       1.59 kohm at 1 MHz against 0.19 kohm at 400 MHz. The noise_figure
+       row is pending with the model.
    * - R3
      - The tone rectified by the inverter lands at DC like the alias and is
-       read as notch residue, a floor near -51 dB.
+       read as notch residue.
      - major
-     - Runs at 180 and 270 degrees as well, and half the differences.
+     - Runs at 180 and 270 degrees split it off, as a diagnostic only
+       (DR16); the row keeps the specification's figure.
      - ``tests/test_rejection.py`` (four-run set removes a planted
-       rectified DC); pending with the trim bench.
+       rectified DC); ``make dr1`` and ``make level`` print the split.
+   * - DR14
+     - Runs of a comparison on the solver's own steps disagree by 0.02 to
+       2.4 mV at OUT, because d_cosim takes CLK8's crossing at a solver
+       timepoint.
+     - blocker
+     - Every run of a record uses a forced 10 ps step and ``.option
+       xtrtol=7``, and prints its number of timepoints; the record refuses
+       runs whose sequencer edges differ by more than 0.1 ps.
+     - ``make dr1``, ``make floor`` and ``make step5`` (records, sections 4
+       and 5): 339,333 timepoints in every run, sequencer edges equal.
+   * - DR15
+     - SIN holds VA sin(phase) before its delay; the 90 degree run read
+       +6.6 dB.
+     - blocker
+     - The notch tone is one B source, zero before its start, in all three
+       runs (zero amplitude in run n).
+     - Every record prints the tone source's largest value before its
+       start and fails above 1 uV (0.000 uV in every record so far).
+   * - DR16
+     - The tone leaves a phase-independent DC of about 0.06 mV at OUT; the
+       record reads -48 dB with no capacitor error.
+     - blocker
+     - Bring the DC down in the circuit; runs at 180 and 270 degrees never
+       make the figure.
+     - The rejection rows at every corner (pending while missed);
+       ``make dr1`` and ``make level`` record the split at 2 and 1 mV
+       (records, section 4).
+   * - DR17
+     - A1 read 20.60 mV at a forced 20 ps step and 19.52 mV on the solver's
+       own steps.
+     - major
+     - The chain runs on a forced 10 ps step, shown within 0.05 dB of a
+       5 ps run.
+     - ``make dr17`` (records, section 7).
+   * - DR18
+     - The pending list gave a wrong cost and asked for a Verilator view.
+     - major
+     - Each run of a record is its own ngspice session, in one command
+       bench.
+     - ``signoff/pending``; the CI log's record wall times.
+   * - DR19
+     - Twelve records add about 300 core-minutes to CI.
+     - major
+     - Records of three 3.2 us runs, no run that CI does not need.
+     - ``.ci/run`` prints each run's wall time and the total
+       core-minutes.
+   * - DR20
+     - The operating point after FAST falls depends on the IF phase at that
+       moment (28 mV apart at OUT for opposite phases).
+     - minor
+     - No change in this landing, because every run of a record shares its
+       reset and the notch tone starts after FAST falls; a slower or
+       filtered release is listed in ``signoff/pending``.
+     - ``make dr20`` (records, section 7).
+   * - DR21
+     - The chain's SNDR window opened inside the release kick.
+     - minor
+     - The window opens 1.0 us after FAST falls, and the chain runs 3.6 us.
+     - ``chain`` bench.
+   * - DR22
+     - A floor record without a tone cannot fail.
+     - major
+     - The floor record carries the notch tone at 2 uV.
+     - ``make floor`` at tt and ss_cold (records, section 5).
+   * - DR23
+     - A count of timepoints neither proves nor refuses a shared grid, and
+       a 100 ps sample-time tolerance passes the solver's shifts.
+     - major
+     - One B-source tone in all runs; sequencer edges equal within 0.1 ps;
+       sample times within 1 ps.
+     - ``tests/test_record.py`` (a run 2 ps late is read as such);
+       ``tests/test_rejection.py`` (samples 2 ps late are refused).
+   * - DR24
+     - A 2.9 us run leaves one sample per bank.
+     - major
+     - Runs of 3.2 us, four samples in the window.
+     - ``tests/test_rejection.py``: the window holds two samples per bank,
+       and a window with one is refused.
+   * - DR25
+     - A record's three sessions in series hold one slot for 25 minutes.
+     - major
+     - The three sessions run at once inside the command; the proofs are
+       make targets outside CI.
+     - ``.ci/run``'s printed wall times.
+   * - DR26
+     - The bank's row ran at typical only, and the kit draws MIM mismatch
+       instance by instance.
+     - major
+     - Codes chosen at typical with the same seed and scored at every
+       corner; the .ac deck holds the record's instances in the same order.
+     - The trim bench prints how far the per-capacitor deviations moved
+       between the typical and the own corner (draw_moved_ppm); the bank's
+       own row is pending with the bank layout.
