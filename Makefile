@@ -135,7 +135,7 @@ define record_run
 	@cat $(RECORDS)/$(1)/$(CORNER).txt
 endef
 
-.PHONY: dr1 floor step5 level dr3
+.PHONY: dr1 floor step5 level dr3 dr26
 
 # every code at 4, with the 180 and 270 degree runs as a diagnostic
 dr1: seq $(RECORD_CELLS)
@@ -156,6 +156,13 @@ level: seq $(RECORD_CELLS)
 # bank A capacitor 2 three codes high, against the model
 dr3: seq $(RECORD_CELLS)
 	$(call record_run,dr3,--opposite --codes 4,4,7,4,4,4,4,4,4,4,4,4,4,4,4,4)
+
+# one sample's draw at ss_cold and at typical with the same seed
+dr26: $(RECORD_CELLS)
+	@mkdir -p $(RECORDS)/dr26
+	PYTHONPATH=$(CURDIR)/python python3 -m betsinc.capacitance --dir $(RECORDS)/dr26 \
+	    --header tests/cases/header_ss_cold.spice --netlist $(RECORD_CELLS) --vdd 1.62 \
+	    | tee $(RECORDS)/dr26/side_by_side.txt
 
 # -----------------------------------------------------------------------------
 # Block benches          each block at tt, ss_cold and ff_hot, plain ngspice

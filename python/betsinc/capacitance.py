@@ -2,8 +2,10 @@
 # capacitance.py       Rotating capacitors measured by .ac
 # -----------------------------------------------------------------------------
 
+import argparse
 import re
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -154,3 +156,44 @@ def typical_header(text):
             raise MeasurementError(f"header has {count} lines matching {pattern!r}, "
                                    f"expected {expected}")
     return text
+
+
+# -----------------------------------------------------------------------------
+# draw at two corners, side by side
+# -----------------------------------------------------------------------------
+
+def main():
+    parser = argparse.ArgumentParser(
+        description="Each capacitor's deviation from its bank's mean at code 4, "
+                    "at the header's corner and at typical with the same seed.")
+    parser.add_argument("--dir", type=Path, required=True)
+    parser.add_argument("--header", type=Path, required=True)
+    parser.add_argument("--netlist", type=Path, required=True)
+    parser.add_argument("--vdd", type=float, required=True)
+    options = parser.parse_args()
+
+    options.dir.mkdir(parents=True, exist_ok=True)
+    typical = options.dir / "typical.spice"
+    typical.write_text(typical_header(options.header.read_text()))
+    codes = np.full((2, 8), 4)
+    own = measure(options.dir / "own", options.header.resolve(), options.netlist.resolve(),
+                  options.vdd).at(codes)
+    base = measure(options.dir / "typical", typical.resolve(), options.netlist.resolve(),
+                   1.8).at(codes)
+    print(f"{'capacitor':<10} {'own (fF)':>10} {'typical (fF)':>13} "
+          f"{'own (ppm)':>10} {'typical (ppm)':>14}")
+    for bank in range(2):
+        own_ppm = 1e6 * (own[bank] / own[bank].mean() - 1)
+        base_ppm = 1e6 * (base[bank] / base[bank].mean() - 1)
+        for index in range(8):
+            print(f"{'AB'[bank]}{index:<9} {own[bank, index] * 1e15:>10.3f} "
+                  f"{base[bank, index] * 1e15:>13.3f} {own_ppm[index]:>10.1f} "
+                  f"{base_ppm[index]:>14.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"capacitance: {error}", file=sys.stderr)
+        sys.exit(1)
