@@ -153,9 +153,16 @@ step5: seq $(RECORD_CELLS)
 level: seq $(RECORD_CELLS)
 	$(call record_run,level,--tone 1e-3 --opposite)
 
-# bank A capacitor 2 three codes high, against the model
+# bank A capacitor 2 three codes high, against the model core
+DR3_CODES = 4,4,7,4,4,4,4,4,4,4,4,4,4,4,4,4
+
 dr3: seq $(RECORD_CELLS)
-	$(call record_run,dr3,--opposite --codes 4,4,7,4,4,4,4,4,4,4,4,4,4,4,4,4)
+	@mkdir -p $(RECORDS)/dr3
+	PYTHONPATH=$(CURDIR)/python python3 -m betsinc.trim_bench predict \
+	    --dir $(RECORDS)/dr3/$(CORNER)_capacitance $(RECORD_ARGS) --codes $(DR3_CODES) \
+	    > $(RECORDS)/dr3/$(CORNER)_model.txt
+	$(call record_run,dr3,--opposite --codes $(DR3_CODES))
+	@cat $(RECORDS)/dr3/$(CORNER)_model.txt
 
 # one sample's draw at ss_cold and at typical with the same seed
 dr26: $(RECORD_CELLS)

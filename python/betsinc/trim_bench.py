@@ -2,7 +2,9 @@
 # trim_bench.py        Codes chosen at typical, verified at the corner
 # -----------------------------------------------------------------------------
 
+import argparse
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -61,9 +63,28 @@ def main():
     print_figures(record(folder, header, netlist, vdd, codes[0], codes[1], tone))
 
 
+def predict():
+    """The model core's first-notch residue at given codes, from .ac values."""
+    parser = argparse.ArgumentParser(description=predict.__doc__)
+    parser.add_argument("--dir", type=Path, required=True)
+    parser.add_argument("--header", type=Path, required=True)
+    parser.add_argument("--netlist", type=Path, required=True)
+    parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--codes", required=True, help="sixteen codes, bank A first")
+    options = parser.parse_args(sys.argv[2:])
+    try:
+        codes = np.array([int(code) for code in options.codes.split(",")]).reshape(2, 8)
+    except ValueError:
+        raise MeasurementError(f"codes {options.codes!r} are not sixteen integers") from None
+    measured = capacitance.measure(options.dir, options.header.resolve(),
+                                   options.netlist.resolve(), options.vdd)
+    residue = predicted_residue_db(*banks_at(measured, UNTRIMMED), *codes)
+    print_figures({"model_a_db": residue[0], "model_b_db": residue[1]})
+
+
 if __name__ == "__main__":
     try:
-        main()
+        predict() if sys.argv[1:2] == ["predict"] else main()
     except MeasurementError as error:
         print(f"trim: {error}", file=sys.stderr)
         sys.exit(1)
