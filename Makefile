@@ -104,6 +104,22 @@ blocks:
 	    echo "== $$block $$1"; grep -E '^[a-z_0-9]+ = ' build/blocks/$${block}_$$1.log; \
 	done; done
 
+# Notch-tone rectification of ta and the sampler, the three corners at once
+.PHONY: rectify
+
+rectify:
+	@mkdir -p build/blocks
+	@for corner in $(CORNERS); do \
+	    set -- $$(echo $$corner | tr : ' '); \
+	    sed -e "s#^\.lib \(.*\) tt#.lib \1 $$1#" -e "s#^\.param vdd = 1.8#.param vdd = $$2#" \
+	        -e "s#^\.temp 27#.temp $$3#" -e "s#\.\./\.\./cells/#$(CURDIR)/cells/#" \
+	        benches/blocks/rectify_tb.sp > build/blocks/rectify_$$1.sp; \
+	    (cd build/blocks && ngspice -b rectify_$$1.sp > rectify_$$1.log 2>&1) & \
+	done; wait
+	@for process in tt ss ff; do \
+	    echo "== rectify $$process"; grep -E '^(gm_ms|ta_power_mw) = |^(run|mode)' build/blocks/rectify_$$process.log; \
+	done
+
 # -----------------------------------------------------------------------------
 # Datasheet plot         from the chain run at tt
 # -----------------------------------------------------------------------------

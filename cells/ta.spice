@@ -5,12 +5,16 @@
 .subckt ta RFIN FB FAST IOUT VCM VPRE VDDA VSS
 
 * cascode bias
-* The cascodes keep CH's IF off the gate. Without them the gate-drain
-* capacitance fed back about 1 mS at the IF, which cut the history pole's
-* gain by 15 dB.
-xrb0 VDDA vbn VSS sky130_fd_pr__res_high_po_0p35 l=79   $ 180 kohm string, 10 uA, vbn at 0.55 VDDA
-xrb1 vbn vbp VSS sky130_fd_pr__res_high_po_0p35 l=47.5
-xrb2 vbp VSS VSS sky130_fd_pr__res_high_po_0p35 l=49   $ vbp at 0.28 VDDA
+* The NMOS cascode gate comes from a diode at a slice's current density, so
+* the input devices sit at the edge of saturation at every corner. There the
+* loss of drain voltage as the current rises cancels their square-law term,
+* which rectified the notch tone (0.0074 A/V^2 a slice at tt, 0.013 at
+* ss_cold). A fixed divider tap nulled it at one corner only.
+xrb0 VDDA vbp VSS sky130_fd_pr__res_high_po_0p35 l=126.5   $ 180 kohm string, 10 uA, vbp at 0.28 VDDA
+xrb2 vbp VSS VSS sky130_fd_pr__res_high_po_0p35 l=49
+xmbp nb VPRE VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1   $ a tenth of a slice, 60 uA at tt
+xmbpc vbn vbp nb VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xmbn vbn vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.18 l=0.35 ad=0.34 as=0.34 pd=2.94 ps=2.94 nf=1   $ 3.4 times a slice's density, sets the input drains
 xcbn vbn VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15   $ 0.5 pF, holds the cascode gates
 xcbp vbp VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
@@ -37,6 +41,7 @@ xrref VDDA nref VSS sky130_fd_pr__res_high_po_0p35 l=120   $ 10 uA reference
 xmref nref nref VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 nf=1
 xmsink vbr nref VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1   $ about 1/2000, a few nA
 xmb VCM vbr vbr VCM sky130_fd_pr__pfet_01v8_lvt w=42 l=1 ad=12.2 as=12.2 pd=84.58 ps=84.58 nf=1   $ replica of the chain at VCM
+xcbr vbr VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2   $ 1 pF, keeps the dump ripple on VCM off the chain gates
 xmr0 FB vbr nr1 FB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1   $ four in series, 2.6 Gohm at tt, 6.8 at ss_cold, 0.5 at ff_hot
 xmr1 nr1 vbr nr2 FB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 xmr2 nr2 vbr nr3 FB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1

@@ -63,6 +63,72 @@ devices give 13.3 mS at tt with 0.25 pF of gate capacitance against 0.87 pF
 before, so Cc divides the RF less, and keep the charge nodes between 0.70 V
 (ss_cold) and 0.75 V (ff_hot).
 
+1.5  Rectification of the notch tone
+------------------------------------
+
+The notch tone at 2 mV left a DC at OUT that read -48 dB in the rejection
+record. The rectify bench (``make rectify``) holds CH at the precharge level,
+clocks the sampler and measures the DC current into CH against the tone's own
+6.78 MHz current, which it converts to the record's dB. Before the change it
+split as follows at tt and 2 mV.
+
+=============================================  ==========  ============
+part                                           DC at CH    record
+=============================================  ==========  ============
+ta alone, LO held high (half of its DC)        -11.3 nA    -52.2 dB
+ta and switches, VCM held                      -11.9 nA    -51.7 dB
+as in the macro, VCM self-biased               -16.6 nA    -48.1 dB
+=============================================  ==========  ============
+
+The square-law term of the input NMOS (0.0074 A/V^2 a slice at tt, 0.013 at
+ss_cold) gave two thirds of it, and the VCM replica, rectifying 6.8 mV of
+dump ripple into a 43 uV drop of VCM, gave the rest. The switches and the
+gate bias chain added little at tt. The NMOS cascode gate now comes from a
+diode at 3.4 times a slice's current density, fed by a tenth of a slice's
+PMOS. The input devices then sit at the edge of saturation at every corner,
+where the loss of drain voltage as the current rises cancels the square-law
+term. The VCM replica shares the cascode bias, so its rectification falls
+with it. At ff_hot the gate bias chain, whose gate replica followed VCM's
+ripple through its gate-bulk capacitance, moved the ta gate by 1.3 uV/us in
+the tone run, about 14 nA at CH by the middle of the record's window. A 1 pF
+capacitor now holds the chain's gate, and the drift is 0.07 uV/us.
+
+The bench reads as follows with VCM self-biased, before and after.
+
+=========  =====================  =====================
+corner     before (1, 2, 4 mV)    after (1, 2, 4 mV)
+=========  =====================  =====================
+tt         -53.4  -48.1  -42.5    -74.8  -66.5  -59.2
+ss_cold    -46.3  -40.5  -34.6    -57.2  -51.2  -45.2
+ff_hot     -56.7  -52.1  -46.9    -80.4  -69.5  -63.1
+=========  =====================  =====================
+
+The residue at ss_cold is of the other sign (+6.0 nA at 2 mV), half from ta
+and a third from VCM. The price is gm, since the input devices leave deep
+saturation.
+
+Ideas that did not hold:
+
+- Balancing the NMOS and PMOS second-order terms. In DC sweeps of one
+  slice, over every width ratio and PMOS cascode bias tried, g2/gm depended
+  on the trip point alone (-0.76 /V at 0.748 V for three different sizings)
+  and crossed zero near 0.785 V at tt, outside the charge-node window. The
+  PMOS under its cascode sits in triode and gives only 0.84 mS of a slice's
+  5.94 mS.
+- A poly resistor in the PMOS source, decoupled at RF. A DC sweep with the
+  source held nulled g2 at a 0.717 V trip with 52 % more gm (800 ohm, 120 um
+  of PMOS a slice), but the rectified current is DC, where the resistor
+  divides the PMOS share by 1 + gm R, about 4, and the cancellation is lost.
+  A weak-inversion PMOS fed from a current source fails the same way, and
+  needs over 300 um to match the NMOS.
+- A lower tap for the NMOS cascode gate on the resistor string. It nulls the
+  term at one corner only, because the best offset is 80 mV at ss_cold,
+  95 mV at tt and 125 mV at ff_hot.
+
+The diode bias overcompensates at ss 1.62 V 85 C (g2/gm of +0.66 /V against
+-0.71 /V before, a DC sweep), which is not a sign-off corner, and there gm
+falls from 7.3 to 6.0 mS.
+
 2  LO driver
 ============
 
@@ -109,6 +175,12 @@ whose threshold is 0.2 V higher, and put the sink in triode.
 
 5  Benches and measurement
 ==========================
+
+- At ngspice's default tolerances the rectify bench moved the ta gate by up
+  to 1 uV between runs, 12 nA at the output, so the DC of the 1 mV tone read
+  near zero. The bench sets reltol to 1e-7 and vntol to 0.1 nV, and trtol to
+  1e7 so that every run keeps the same 10 ps steps. An abstol of 1 fA failed
+  the operating point at ss_cold, which fell back to a latched gate.
 
 - The peak-to-peak RF at the pin read 2.2 mV for a 2 mV source, because the
   sampler kicks LO back onto RFIN. The pin amplitude is now taken by lock-in
