@@ -5,6 +5,9 @@
 .subckt ta RFIN FB FAST IOUT VCM VPRE VDDA VSS
 
 * cascode bias
+* The cascodes keep CH's IF off the gate. Without them the gate-drain
+* capacitance fed back about 1 mS at the IF, which cut the history pole's
+* gain by 15 dB.
 * The NMOS cascode gate comes from a diode at a slice's current density, so
 * the input devices sit at the edge of saturation at every corner. There the
 * loss of drain voltage as the current rises cancels their square-law term,
