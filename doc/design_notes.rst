@@ -106,10 +106,13 @@ ff_hot     -56.7  -52.1  -46.9    -80.4  -69.5  -63.1
 The residue at ss_cold is of the other sign (+6.0 nA at 2 mV), half from ta
 and a third from VCM. The price is gm and output resistance, since the input
 devices leave deep saturation. The chain reads 15.9 dB of conversion gain at
-tt (18.3 before) and 14.2 dB at ss_cold (18.2), and its SNDR at ss_cold falls
-from 37.6 to 29.8 dB, below the 30 dB row. A fit with a drift term gives
-35.2 dB there, so most of the loss is the slower settling after FAST falls
-(-0.47 mV/us at OUT over the window). The clocked loop gain (``make dr7``) is
+tt (18.3 before) and 14.2 dB at ss_cold (18.2). With its window 0.5 us after
+FAST falls and a forced 20 ps step, its SNDR at ss_cold fell from 37.6 to
+29.8 dB, below the 30 dB row. A fit with a drift term gave 35.2 dB there, so
+most of the loss was the slower settling after FAST falls (-0.47 mV/us at
+OUT over the window). With the window 1.0 us after FAST falls and a forced
+10 ps step (``signoff sim signoff/betsinc.toml chain``), the chain reads
+55.2, 47.8 and 37.1 dB at tt, ss_cold and ff_hot. The clocked loop gain (``make dr7``) is
 26.6 dB at tt and ss_cold and 25.3 dB at ff_hot, against 27.2, 30.4 and
 25.2 dB in the static loop bench, so its load resistor no longer matches at
 ss_cold. The phase margin stays between 92 and 94 degrees for any resistor
