@@ -75,7 +75,13 @@ the sign-off corners, with the resistor of l = 2.8 um.
      - 21.7 (26.7 dB)
      - 26.3 dB
 
-The static decks stay within 1.0 dB of the clocked gain at every corner.
+The static decks stayed within 1.0 dB of the clocked gain at every corner
+with the first transconductor. After the cascode bias change (design notes,
+section 1.5) the same runs read a clocked gain of 26.6 dB at tt and ss_cold
+and 25.3 dB at ff_hot, against 27.2, 30.4 and 25.2 dB in the loop bench, so
+the static load no longer matches at ss_cold (3.8 dB). The phase margin stays
+between 92 and 94 degrees for every load resistor from l = 1.2 to 2.8 um, so
+the loop row does not depend on the match.
 
 2  Transconductor noise and bias (plain ngspice)
 ================================================
@@ -157,3 +163,204 @@ a negative value is a gap.
 
 The lodrv switch resistance at ss_cold shows that the top of the VCM +/- 0.15
 V window has no overdrive there; the item stands in the pending list.
+
+4  Rejection records without mismatch
+=====================================
+
+A record is three ngspice sessions from one reset (``make dr1``, ``make
+level``, ``make floor``, ``make dr3``, with ``CORNER=ss_cold`` for the slow
+corner). Every run uses a forced 10 ps step and the Newton tolerances of
+``benches/record.sp``, and the record refuses runs whose sequencer edges
+differ by more than 0.1 ps. ``--opposite`` adds runs at 180 and 270 degrees,
+whose half differences give the alias alone. The rest of the residue is the
+DC that the tone leaves whatever its phase. It is given in the table as the
+mean of its in-phase and quadrature parts, at OUT before Cb.
+
+The table lists the records made so far, every code at 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit, corner, tone
+     - A1 (mV)
+     - Rejection A / B (dB)
+     - Alias alone A / B (dB)
+     - Phase-free DC A / B (uV)
+   * - first landing, tt, 2 mV
+     - 20.73
+     - -48.0 / -48.0
+     - -78.9 / -75.1
+     - -57.0 / -55.9
+   * - cascode bias from a diode, tt, 2 mV
+     - 15.79
+     - -53.2 / -52.5
+     - -76.6 / -81.5
+     - +25.4 / +26.6
+   * - cascode bias from a diode, ss_cold, 2 mV
+     - 12.76
+     - -44.6 / -44.3
+     - -65.1 / -63.0
+     - +48.2 / +48.5
+LEVEL_ROWS
+
+The first record ran at the solver's default tolerances with ``.option
+xtrtol=7``. Every run of every record took the same number of timepoints
+(339,333 at tt, 340,353 at ss_cold), its sequencer edges agreed to 0.000 ps,
+and the tone source read 0.000 uV before its start. The buffered ROT and RD
+gates move by 0.24 to 0.34 ps with a 2 mV tone, because their switches carry
+it. That is part of the circuit's response and is printed as
+gate_edge_shift_ps.
+
+With the cascode bias from a diode, the DC changed sign and fell by 7 dB at
+tt, and the record meets -50 dB there with no mismatch. At ss_cold it is the
+DC, not the alias, that misses: 48 uV at OUT in both tone runs adds about
+68 uV to the residue, where -50 dB of A1 is 40 uV, and the alias alone reads
+-63 to -65 dB. This is the second of three attempts on
+the rejection rows.
+
+5  Floor of the record
+======================
+
+A floor record carries the notch tone at 2 uV through the same source. The
+rectified part then falls by 60 dB, while the alias keeps its level relative
+to A1, so the floor record reads the alias plus whatever the solver adds.
+The table gives the records made at the default Newton tolerances (reltol
+1e-3, trtol 7), at reltol 1e-6 with trtol 7000 (the record's setting), and
+once at reltol 1e-7 with trtol 70000, all with the first landing's
+transconductor, and then the record's setting with the present one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit, tolerances
+     - tt, A / B (dB)
+     - ss_cold, A / B (dB)
+   * - first landing, reltol 1e-3
+     - -53.4 / -57.5
+     - -71.2 / -72.5
+   * - first landing, reltol 1e-6
+     - -74.0 / -89.5
+     - -82.0 / -73.9
+   * - first landing, reltol 1e-7
+     - -83.2 / -75.5
+     - not run
+FLOOR_ROWS
+
+At the default tolerances the residue was 0.01 to 0.05 uV at OUT, moving
+from sample to sample. Tighter Newton tolerances brought it to 1 to 4 nV,
+the level of the alias that the 2 mV records show (-75 to -80 dB of A1), and
+the two tighter settings disagree by that much again. The floor record
+therefore misses the -80 dB it must reach by up to 6 dB in one bank at each
+corner, and stands in ``signoff/pending``. In absolute terms the solver adds
+a few nV at OUT, which is about -135 dB of the 2 mV record's A1.
+
+STEP_SECTION
+
+6  Trim
+=======
+
+The trim bench measures every rotating capacitor's effective value by .ac
+from CH, with ROT of that capacitor closed and every other switch open, on
+the record's netlist and instance order. A sample's capacitors at tt read
+about 1066 fF at code 4, 0.05 % apart, and the three bits add 11.6, 21.7
+and 41.6 fF with their switches. The model core gives a first-notch residue
+of about -106 dB for such a spread, so the procedure keeps code 4 on every
+capacitor.
+
+DR3_SECTION
+
+``make dr26`` measures one ss_cold sample (seed 2) and the typical header
+with the same seed, with the present cells. The deviations from each bank's
+mean, in ppm, are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitor
+     - ss_cold (ppm)
+     - typical (ppm)
+   * - A0
+     - -20
+     - -119
+   * - A1
+     - -563
+     - +93
+   * - A2
+     - -6
+     - -96
+   * - A3
+     - +89
+     - -8
+   * - A4
+     - -6
+     - -66
+   * - A5
+     - +158
+     - +63
+   * - A6
+     - +338
+     - +207
+   * - A7
+     - +10
+     - -74
+   * - B0
+     - -197
+     - -266
+   * - B1
+     - -273
+     - -372
+   * - B2
+     - +604
+     - +516
+   * - B3
+     - +143
+     - +14
+   * - B4
+     - +424
+     - +318
+   * - B5
+     - -627
+     - +9
+   * - B6
+     - +75
+     - -8
+   * - B7
+     - -150
+     - -212
+
+Typical headers with the capacitor corner high, -40 C or 1.62 V alone, and
+the ff_hot header, drew the typical deviations within 25 ppm (first-landing
+cells). The ss process moves them by up to 650 ppm, so at ss_cold the trim
+bench scores its typical codes on capacitors that differ by more than the
+mismatch itself. The deviations also moved when the transconductor gained
+devices ahead of the bank, since the kit draws mismatch instance by
+instance. At 10 fF a code these differences do not change the chosen codes.
+
+7  Chain step and release
+=========================
+
+``make dr17`` runs the chain at tt at three forced steps, with the present
+transconductor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Forced step
+     - Gain (dB)
+     - SNDR (dB)
+   * - 20 ps
+     - 16.035
+     - 38.0
+   * - 12.5 ps
+     - 15.961
+     - 58.0
+   * - 10 ps
+     - 15.979
+     - 55.2
+
+The 12.5 and 10 ps runs agree within 0.018 dB, and the chain runs at 10 ps.
+At 8, 7 and 5 ps the chain stopped with a timestep too small at the
+sequencer's output bridge (first-landing transconductor), so no smaller
+step was compared.
+
+DR20_SECTION

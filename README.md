@@ -28,44 +28,44 @@ TRIM[47:0] --> trim switches, code 4 when untrimmed
 
 The table gives every row of the specification with the run that made its
 figure, from the sign-off run of `make test` (`signoff run
-signoff/betsinc.toml`) on a clean clone. All figures are from schematics, as
-no block is drawn yet. Each is the worst over the corners that its row names
-(tt; ss_cold at 1.62 V and -40 C; ff_hot at 1.98 V and 85 C). A row without a
-figure stands in `signoff/pending` with its reason.
+signoff/betsinc.toml`) on a clean clone, CI_RUN_DATE. All figures are from
+schematics, as no block is drawn yet. Each is the worst over the corners and
+mismatch samples that its row names (tt; ss_cold at 1.62 V and -40 C;
+ff_hot at 1.98 V and 85 C; three fixed-seed samples for the rejection rows).
+A row that is missed or not built stands in `signoff/pending` with its
+reason.
 
 | row | limit | figure | where | source |
 |---|---|---|---|---|
-| function_typical: SNDR at 1 MHz IF, both banks | 30 dB or more at tt | 44.2 dB | tt | chain, schematic |
-| function: the same at every corner | 30 dB or more | 37.6 dB | ss_cold | chain, schematic |
-| gain: RF pin to OUT at 1 MHz IF | 12 dB or more | 16.3 dB | ff_hot | chain, schematic |
-| power, whole macro with its logic | 5 mW or less at tt | 3.57 mW | tt | power, schematic (sequencer as kit cells) |
-| bias_loop_stability: phase margin | 45 deg or more | 92.1 deg | ss_cold | loop, schematic |
-| startup: settling within 5 mV | 200 us or less | 30.0 us | ss_cold | startup, schematic |
-| logic_bench: mismatching cycles | 0 | 0 | Icarus | logic, RTL |
-| logic_reset: unknown outputs after reset | 0 | 0 | Icarus | logic, RTL |
-| rejection_a, rejection_b after trim | -50 dB or deeper | not built | | pending |
-| rejection before trim, stretch -58 dB | reported | not built | | pending |
-| bandwidth | 0.75 MHz or more | not built | | pending (model) |
-| noise_figure, estimate | 14 dB or less | not built | | pending (model) |
-| model_agreement | 1 dB or less | not built | | pending (model) |
-| flow_routed, setup and hold slack | 0 violations, 0 ns or more | not built | | pending (flow script) |
+ROWS_TABLE
 
 The chain figures at each corner are given below, from the same run.
 
 | corner | SNDR (dB) | gain (dB) | half peak-to-peak at CB (mV) | half peak-to-peak at one Cr (mV) |
 |---|---|---|---|---|
-| tt | 44.2 | 18.3 | 19.4 | 29.1 |
-| ss_cold | 37.6 | 18.2 | 18.3 | 27.5 |
-| ff_hot | 52.9 | 16.3 | 16.3 | 25.1 |
+CHAIN_TABLE
+
+The rejection benches run a record of three ngspice sessions from one reset
+for every corner and sample: a LO + 1 MHz reference at 0.5 mV in each, and
+the notch tone at 2 mV at 0 and 90 degrees in two of them, on one forced
+10 ps grid. The trim bench chooses the codes at typical with the sample's
+own draw, through the model core and the trim procedure, and verifies them
+at its own corner. The figures per corner and sample are given below.
+
+| bench | corner | sample | codes (bank A, bank B) | bank A (dB) | bank B (dB) |
+|---|---|---|---|---|---|
+REJECTION_TABLE
 
 The plot shows OUT at tt with the samples of both banks and the fitted sine
-(doc/chain_tt.png, written by `make plot` with python/betsinc/plot_chain.py).
+(doc/chain_tt.png, written by `make plot` with python/betsinc/plot_chain.py
+from the chain run at tt).
 
 ![OUT of the chain at tt](doc/chain_tt.png)
 
-Runs outside sign-off (the clocked loop gain, the transconductor noise and
-the block benches) are in doc/records.rst, the design review table in
-doc/design_review.rst, and the design failures met on the way in
+Runs outside sign-off (the rejection records without mismatch and their
+floor, the chain's step pair, the clocked loop gain, the transconductor
+noise and the block benches) are in doc/records.rst, the design review
+table in doc/design_review.rst, and the design failures met on the way in
 doc/design_notes.rst. Everything not met or not built stands in
 signoff/pending, which CI prints.
 
@@ -104,8 +104,8 @@ make test     # continuous integration: pytest, then signoff run on every config
 |---|---|
 | cells/ | one SPICE subcircuit a block: ta, lodrv, swdrv, bank, sf and the top level betsinc |
 | rtl/ | the sequencer in SystemVerilog, its testbench, Yosys script and d_cosim view |
-| benches/ | sign-off decks; benches/blocks/ holds the block design benches |
-| python/betsinc/ | measurement code (sine fit, sampling, unmixing, rejection, power), gate netlist converter, plots |
+| benches/ | sign-off decks; benches/blocks/ holds the block design benches, benches/headers/ the corners of the recorded runs |
+| python/betsinc/ | measurement code (sine fit, sampling, unmixing, rejection, power), the rejection record and trim bench, the model core and trim procedure, gate netlist converter, plots |
 | tests/ | pytest tests; tests/faults/ holds the deliberate test bugs |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review table, design notes, records of recorded runs |
