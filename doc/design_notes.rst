@@ -223,3 +223,13 @@ whose threshold is 0.2 V higher, and put the sink in triode.
   and 41.6 fF with their switches), so the 4 to 3 step is 8.2 fF and not
   11.6 fF. The procedure now takes the bit values, checks its choice with
   the whole model, and keeps the present codes unless the model improves.
+- The model core took h = 1, where all charge stays on CH until a rotating
+  capacitor takes it, so the banks mirror each other and a capacitor error
+  reads about 20 dB deep. The transistor record with bank A capacitor 2
+  three codes high read -52.5 dB against -72.6 dB (``make dr3``), because
+  CH's clocked load drains the history within a frame. The trim bench still
+  passes h = 1; its leakage comes with the model bench's block parameters.
+- A forced step under 10 ps stops the record and the chain at 1.57638 us
+  with a timestep too small, where the end of an LO edge falls 6e-24 s from
+  a forced step. The record runs at 10 ps, and the chain's step pair is
+  12.5 and 10 ps.

@@ -33,9 +33,11 @@ says so and stands in ``signoff/pending``.
      - blocker
      - Precharge from VPRE, a second replica with no signal current; VCM
        takes the dump only (``ta``, ``bank``).
-     - ``make dr1`` (records, section 4): every code at 4, tt, no mismatch.
-       The alias alone (opposite-phase runs) reads -78.9 and -75.1 dB. The
-       row's figure reads -48.0 dB, set by the tone's rectification (DR16).
+     - ``make dr1`` (records, section 4): every code at 4, no mismatch. The
+       alias alone (opposite-phase runs) reads -76.6 and -81.5 dB at tt, but
+       -65.1 and -63.0 dB at ss_cold. The row's figure reads -53.2 and
+       -52.5 dB at tt and -44.6 and -44.3 dB at ss_cold, set by the tone's
+       rectification (DR16).
    * - DR2
      - Single-ended sampling folds the baseband, image and odd harmonics,
        pi^2/2 in all; 15.1 dB at ss and 85 C.
@@ -51,8 +53,9 @@ says so and stands in ``signoff/pending``.
      - Three runs from one reset, each its own ngspice session on one
        timepoint grid, subtracted sample by sample.
      - ``tests/test_rejection.py`` (planted residues on the record timing);
-       ``make dr3`` (records, section 6): capacitor A2 three codes high
-       against the model core.
+       ``make dr3`` (records, section 6): capacitor A2 three codes high reads
+       -52.5 dB against the model core's -72.6 dB at h = 1, so this test is
+       missed and pending.
    * - DR4
      - The notch tone's transient outlasts a 1.5 us segment.
      - major
@@ -66,7 +69,8 @@ says so and stands in ``signoff/pending``.
        subtraction.
      - Sequencer bench (FAST edge); ``make floor`` (records, section 5), the
        record with the notch tone at 2 uV (DR22 replaced the tone-free
-       record, which cannot fail).
+       record, which cannot fail): -90.6 and -83.4 dB at tt, -64.9 and
+       -62.9 dB at ss_cold, pending.
    * - DR6
      - At ss_cold an NMOS switch loses its overdrive 0.2 V above VCM, and a
        PMOS follower has no range.
@@ -156,8 +160,10 @@ says so and stands in ``signoff/pending``.
      - Every run of a record uses a forced 10 ps step and ``.option
        xtrtol=7``, and prints its number of timepoints; the record refuses
        runs whose sequencer edges differ by more than 0.1 ps.
-     - ``make dr1``, ``make floor`` and ``make step5`` (records, sections 4
-       and 5): 339,333 timepoints in every run, sequencer edges equal.
+     - ``make dr1`` and ``make floor`` (records, sections 4 and 5): 339,333
+       timepoints in every tt run and 340,353 at ss_cold, sequencer edges
+       equal to 0.000 ps. ``make step5`` stops on a timestep too small at
+       1.576 us and is pending.
    * - DR15
      - SIN holds VA sin(phase) before its delay; the 90 degree run read
        +6.6 dB.
@@ -165,22 +171,24 @@ says so and stands in ``signoff/pending``.
      - The notch tone is one B source, zero before its start, in all three
        runs (zero amplitude in run n).
      - Every record prints the tone source's largest value before its
-       start and fails above 1 uV (0.000 uV in every record so far).
+       start and fails above 1 uV (0.000 uV in every record of sections 4
+       to 6).
    * - DR16
      - The tone leaves a phase-independent DC of about 0.06 mV at OUT; the
        record reads -48 dB with no capacitor error.
      - blocker
      - Bring the DC down in the circuit; runs at 180 and 270 degrees never
        make the figure.
-     - The rejection rows at every corner (pending while missed);
-       ``make dr1`` and ``make level`` record the split at 2 and 1 mV
-       (records, section 4).
+     - The rejection rows at every corner (pending while missed at
+       ss_cold); ``make dr1`` and ``make level`` record the split at 2 and
+       1 mV (records, section 4). The cascode bias from a diode cut the DC
+       from -57 to +25 uV at tt (design notes, section 1.5).
    * - DR17
      - A1 read 20.60 mV at a forced 20 ps step and 19.52 mV on the solver's
        own steps.
      - major
-     - The chain runs on a forced 10 ps step, shown within 0.05 dB of a
-       5 ps run.
+     - The chain runs on a forced 10 ps step, within 0.018 dB of a 12.5 ps
+       run; at 8 ps and below ngspice stops on a timestep too small.
      - ``make dr17`` (records, section 7).
    * - DR18
      - The pending list gave a wrong cost and asked for a Verilator view.
@@ -201,7 +209,8 @@ says so and stands in ``signoff/pending``.
      - No change in this landing, because every run of a record shares its
        reset and the notch tone starts after FAST falls; a slower or
        filtered release is listed in ``signoff/pending``.
-     - ``make dr20`` (records, section 7).
+     - ``make dr20`` (records, section 7): 21.8 mV between the bank offsets
+       at tt.
    * - DR21
      - The chain's SNDR window opened inside the release kick.
      - minor
@@ -211,7 +220,9 @@ says so and stands in ``signoff/pending``.
      - A floor record without a tone cannot fail.
      - major
      - The floor record carries the notch tone at 2 uV.
-     - ``make floor`` at tt and ss_cold (records, section 5).
+     - ``make floor`` at tt and ss_cold (records, section 5): below -80 dB
+       at tt; at ss_cold it reads the circuit's own alias, -64.9 and
+       -62.9 dB, and is pending.
    * - DR23
      - A count of timepoints neither proves nor refuses a shared grid, and
        a 100 ps sample-time tolerance passes the solver's shifts.
@@ -238,6 +249,8 @@ says so and stands in ``signoff/pending``.
      - major
      - Codes chosen at typical with the same seed and scored at every
        corner; the .ac deck holds the record's instances in the same order.
-     - The trim bench prints how far the per-capacitor deviations moved
-       between the typical and the own corner (draw_moved_ppm); the bank's
-       own row is pending with the bank layout.
+     - ``make dr26`` (records, section 6): the deviations agree within
+       25 ppm for ff_hot, capacitor, temperature and supply changes, but
+       move by up to 650 ppm with the ss process; the trim bench prints
+       draw_moved_ppm for every sample. The bank's own row is pending with
+       the bank layout.

@@ -9,7 +9,8 @@ betsinc records
 
 These runs are make targets or plain ngspice runs outside the sign-off
 configuration. Every figure is from the schematic (no block is drawn yet),
-with the kit's combined models, one thread, no mismatch. Their ss and ff runs
+with the kit's combined models, one thread, no mismatch, except section 6,
+whose capacitances carry one fixed-seed sample. Their ss and ff runs
 take the kit's ss and ff sections, whose resistors and capacitors are
 nominal, while the sign-off corners ss_cold and ff_hot move those too.
 
@@ -201,7 +202,11 @@ The table lists the records made so far, every code at 4.
      - -44.6 / -44.3
      - -65.1 / -63.0
      - +48.2 / +48.5
-LEVEL_ROWS
+   * - cascode bias from a diode, tt, 1 mV
+     - 7.90
+     - -59.8 / -58.4
+     - -76.8 / -81.7
+     - +6.2 / +6.9
 
 The first record ran at the solver's default tolerances with ``.option
 xtrtol=7``. Every run of every record took the same number of timepoints
@@ -244,17 +249,28 @@ transconductor, and then the record's setting with the present one.
    * - first landing, reltol 1e-7
      - -83.2 / -75.5
      - not run
-FLOOR_ROWS
+   * - cascode bias from a diode, reltol 1e-6
+     - -90.6 / -83.4
+     - -64.9 / -62.9
 
-At the default tolerances the residue was 0.01 to 0.05 uV at OUT, moving
-from sample to sample. Tighter Newton tolerances brought it to 1 to 4 nV,
-the level of the alias that the 2 mV records show (-75 to -80 dB of A1), and
-the two tighter settings disagree by that much again. The floor record
-therefore misses the -80 dB it must reach by up to 6 dB in one bank at each
-corner, and stands in ``signoff/pending``. In absolute terms the solver adds
-a few nV at OUT, which is about -135 dB of the 2 mV record's A1.
+The 1 mV record halves A1 and keeps the alias alone within 0.2 dB of the
+2 mV record, while the phase-free DC falls to a quarter (6.2 against
+25.4 uV), so that DC is rectification and the alias is linear.
 
-STEP_SECTION
+At the default tolerances the floor residue was 0.01 to 0.05 uV at OUT,
+moving from sample to sample. Tighter Newton tolerances brought it to 1 to
+4 nV, and the two tighter settings disagreed by about that much, so the
+solver adds a few nV at OUT, about -135 dB of a 2 mV record's A1. With the
+present transconductor the floor record reads below -80 dB at tt. At
+ss_cold it reads -64.9 and -62.9 dB, within 0.2 dB of the alias alone that
+the 2 mV record shows there, because the alias is the circuit's own and
+scales with the tone. The proof's -80 dB is therefore not reached at
+ss_cold, and the item stands in ``signoff/pending``.
+
+The tt record at a forced 5 ps step (``make step5``) did not run: all three
+sessions stopped at 1.57638 us with a timestep too small, where the end of
+an LO edge, a breakpoint of the pulse source, falls 6e-24 s from a forced
+step. It stands in ``signoff/pending``.
 
 6  Trim
 =======
@@ -263,11 +279,23 @@ The trim bench measures every rotating capacitor's effective value by .ac
 from CH, with ROT of that capacitor closed and every other switch open, on
 the record's netlist and instance order. A sample's capacitors at tt read
 about 1066 fF at code 4, 0.05 % apart, and the three bits add 11.6, 21.7
-and 41.6 fF with their switches. The model core gives a first-notch residue
-of about -106 dB for such a spread, so the procedure keeps code 4 on every
-capacitor.
+and 41.6 fF with their switches (first-landing cells, seed 3). The model
+core at h = 1 gives a first-notch residue of about -106 dB for such a
+spread, so the procedure keeps code 4 on every capacitor. The DR3 record
+below shows that the model core at h = 1 reads capacitor errors about 20 dB
+too deep on this chain.
 
-DR3_SECTION
+``make dr3`` runs the record at tt with bank A capacitor 2 three codes high
+(code 7), with the opposite-phase runs, and the model core's prediction from
+the same .ac capacitances. The alias alone reads -52.5 dB for bank A and
+-79.8 dB for bank B, against -72.6 dB for both in the model core at h = 1.
+The model core at h = 1 keeps all charge on CH until a rotating capacitor
+takes it, so the two banks mirror each other. On transistors CH's clocked
+load (about 4 kohm, records section 1) drains the history within a frame,
+and bank B does not see bank A's error. With Ro = 4 kohm the model core
+gives -57.6 and -87.5 dB, still 5 dB short for bank A. The DR3 test is
+therefore missed, and the item stands in ``signoff/pending`` until the model
+bench supplies the block parameters.
 
 ``make dr26`` measures one ss_cold sample (seed 2) and the typical header
 with the same seed, with the present cells. The deviations from each bank's
@@ -363,4 +391,9 @@ At 8, 7 and 5 ps the chain stopped with a timestep too small at the
 sequencer's output bridge (first-landing transconductor), so no smaller
 step was compared.
 
-DR20_SECTION
+``make dr20`` runs the chain at tt with the LO + 1 MHz input at 0 and 180
+degrees. After FAST falls the bank offsets at OUT (before Cb) settle at
+0.8187 and 0.8405 V, 21.8 mV apart, and the SNDR reads 55.2 and 50.8 dB.
+Every run of a rejection record shares its reset and the notch tone starts
+after FAST falls, so the capture is common to the three runs. A slower or
+filtered release is not built and stands in ``signoff/pending``.
