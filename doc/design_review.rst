@@ -242,7 +242,8 @@ says so and stands in ``signoff/pending``.
      - major
      - The three sessions run at once inside the command; the proofs are
        make targets outside CI.
-     - ``.ci/run``'s printed wall times.
+     - ``.ci/run``'s printed wall times: 64.9 minutes and 511 core-minutes
+       on 8 cores, over the 60 minutes planned, pending.
    * - DR26
      - The bank's row ran at typical only, and the kit draws MIM mismatch
        instance by instance.
