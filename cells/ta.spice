@@ -8,11 +8,11 @@
 * The cascodes keep CH's IF off the gate. Without them the gate-drain
 * capacitance fed back about 1 mS at the IF, which cut the history pole's
 * gain by 15 dB.
-* The NMOS cascode gate comes from a diode at a slice's current density, so
-* the input devices sit at the edge of saturation at every corner. There the
-* loss of drain voltage as the current rises cancels their square-law term,
-* which rectified the notch tone (0.0074 A/V^2 a slice at tt, 0.013 at
-* ss_cold). A fixed divider tap nulled it at one corner only.
+* The NMOS cascode gate comes from a diode at 3.4 times a slice's current
+* density, so the input devices sit at the edge of saturation at every
+* corner. There the loss of drain voltage as the current rises cancels their
+* square-law term, which rectified the notch tone (0.0074 A/V^2 a slice at
+* tt, 0.013 at ss_cold). A fixed divider tap nulled it at one corner only.
 xrb0 VDDA vbp VSS sky130_fd_pr__res_high_po_0p35 l=126.5   $ 180 kohm string, 10 uA, vbp at 0.28 VDDA
 xrb2 vbp VSS VSS sky130_fd_pr__res_high_po_0p35 l=49
 xmbp nb VPRE VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1   $ a tenth of a slice, 60 uA at tt
