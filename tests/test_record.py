@@ -7,7 +7,7 @@ import pytest
 
 from betsinc import MeasurementError
 from betsinc.record import (GATES, PHASES, TONE_START, Run, crossings, edge_spread, macro_line,
-                            tone_before_start, trim_bits)
+                            tone_before_start)
 from betsinc.waves import Waves
 
 VDD    = 1.8
@@ -34,26 +34,20 @@ def runs(**late):
             for name in ("n", "0", "90")]
 
 
-def test_trim_bits_of_code_four():
-    bits = trim_bits([4] * 8, [4] * 8)
+def test_macro_line_orders_bits():
+    line = macro_line([1, 0, 0, 0, 0, 0, 0, 6], [0] * 7 + [3])
 
-    assert len(bits) == 48
-    assert [index for index, bit in enumerate(bits) if bit] == list(range(2, 48, 3))
-
-
-def test_trim_bits_order_within_a_code():
-    bits = trim_bits([1, 0, 0, 0, 0, 0, 0, 6], [0] * 7 + [3])
-
-    assert bits[0:3] == [1, 0, 0]
-    assert bits[21:24] == [0, 1, 1]
-    assert bits[45:48] == [1, 1, 0]
-    assert sum(bits) == 5
+    pins = line.replace("+", " ").split()[5:5 + 48]
+    assert pins[0:3] == ["vddd", "0", "0"]
+    assert pins[21:24] == ["0", "vddd", "vddd"]
+    assert pins[45:48] == ["vddd", "vddd", "0"]
+    assert pins.count("vddd") == 5
 
 
 @pytest.mark.parametrize("codes", [[4] * 7, [4] * 7 + [8], [4] * 7 + [-1]])
-def test_trim_bits_refuse(codes):
+def test_macro_line_refuses_codes(codes):
     with pytest.raises(MeasurementError):
-        trim_bits(codes, [4] * 8)
+        macro_line(codes, [4] * 8)
 
 
 def test_macro_line_ties_pins():

@@ -16,6 +16,7 @@ import numpy as np
 from betsinc import MeasurementError
 from betsinc.rejection import rejection
 from betsinc.sampling import B_DEFAULT, Samples, falling_edges, locate_samples
+from betsinc.trim import trim_pins, trim_word
 from betsinc.waves import read_raw
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -59,19 +60,8 @@ class Run:
 # trim word
 # -----------------------------------------------------------------------------
 
-def trim_bits(codes_a, codes_b):
-    """The 48 trim pins, TRIM[3k+2:3k] bank A capacitor k, bank B from 24."""
-    bits = []
-    for codes in (codes_a, codes_b):
-        if len(codes) != 8 or any(not 0 <= int(code) <= 7 for code in codes):
-            raise MeasurementError(f"trim codes {list(codes)} are not eight codes 0 to 7")
-        for code in codes:
-            bits += [(int(code) >> bit) & 1 for bit in range(3)]
-    return bits
-
-
 def macro_line(codes_a, codes_b):
-    pins = ["vddd" if bit else "0" for bit in trim_bits(codes_a, codes_b)]
+    pins = ["vddd" if level else "0" for level in trim_pins(trim_word(codes_a, codes_b))]
     lines = ["xdut rfin lo clk8 rstn"]
     for start in range(0, 48, 12):
         lines.append("+ " + " ".join(pins[start:start + 12]))
