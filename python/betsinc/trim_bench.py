@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from betsinc import MeasurementError
-from betsinc import capacitance
+from betsinc import capacitance, leakage
 from betsinc.record import environment, print_figures, record
 from betsinc.trim import (CODE_UNTRIMMED, measured_bank, predicted_residue_db,
                           records_from_capacitances, trim, trim_word)
@@ -37,17 +37,18 @@ def main():
     typical = folder / "typical.spice"
     typical.write_text(capacitance.typical_header(header.read_text()))
     chosen_at = capacitance.measure(folder / "capacitance_tt", typical, netlist, 1.8)
+    h = leakage.measure(folder / "leakage_tt", typical, netlist, 1.8)
     bank_a, bank_b = banks_at(chosen_at, UNTRIMMED)
-    result = trim(records_from_capacitances(bank_a, bank_b),
-                  scale=float(chosen_at.at(UNTRIMMED).mean()),
+    result = trim(records_from_capacitances(bank_a, bank_b, h=h),
+                  scale=float(chosen_at.at(UNTRIMMED).mean()), h=h,
                   bits=chosen_at.units.mean(axis=(0, 2)))
     codes = np.array([result.codes_a, result.codes_b])
 
     # the same draw at this corner
     own = capacitance.measure(folder / "capacitance_own", header, netlist, vdd)
     moved = np.abs(deviations(own) - deviations(chosen_at)).max()
-    before = predicted_residue_db(*banks_at(own, UNTRIMMED), *UNTRIMMED)
-    after = predicted_residue_db(*banks_at(own, UNTRIMMED), *codes)
+    before = predicted_residue_db(*banks_at(own, UNTRIMMED), *UNTRIMMED, h=h)
+    after = predicted_residue_db(*banks_at(own, UNTRIMMED), *codes, h=h)
 
     figures = {f"code_{bank}{index}": int(codes[row, index])
                for row, bank in enumerate("ab") for index in range(8)}
@@ -57,6 +58,7 @@ def main():
         "model_trimmed_a_db": after[0],
         "model_trimmed_b_db": after[1],
         "draw_moved_ppm": 1e6 * moved,
+        "leakage_h": h,
     })
     print(f"trim word {trim_word(*codes):#014x}")
     print_figures(figures)
@@ -78,8 +80,10 @@ def predict():
         raise MeasurementError(f"codes {options.codes!r} are not sixteen integers") from None
     measured = capacitance.measure(options.dir, options.header.resolve(),
                                    options.netlist.resolve(), options.vdd)
-    residue = predicted_residue_db(*banks_at(measured, UNTRIMMED), *codes)
-    print_figures({"model_a_db": residue[0], "model_b_db": residue[1]})
+    h = leakage.measure(options.dir / "leakage", options.header.resolve(),
+                        options.netlist.resolve(), options.vdd)
+    residue = predicted_residue_db(*banks_at(measured, UNTRIMMED), *codes, h=h)
+    print_figures({"leakage_h": h, "model_a_db": residue[0], "model_b_db": residue[1]})
 
 
 if __name__ == "__main__":
