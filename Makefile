@@ -169,6 +169,14 @@ dr3: seq $(RECORD_CELLS)
 	$(call record_run,dr3,--opposite --codes $(DR3_CODES))
 	@cat $(RECORDS)/dr3/$(CORNER)_model.txt
 
+# history leakage h per LO cycle, kicked against quiet run
+.PHONY: leakage
+
+leakage: $(RECORD_CELLS)
+	@mkdir -p $(RECORDS)/leakage
+	PYTHONPATH=$(CURDIR)/python python3 -m betsinc.leakage --dir $(RECORDS)/leakage/$(CORNER) \
+	    $(RECORD_ARGS) | tee $(RECORDS)/leakage/$(CORNER).txt
+
 # one sample's draw at ss_cold and at typical with the same seed
 dr26: $(RECORD_CELLS)
 	@mkdir -p $(RECORDS)/dr26

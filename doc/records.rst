@@ -292,10 +292,38 @@ the same .ac capacitances. The alias alone reads -52.5 dB for bank A and
 The model core at h = 1 keeps all charge on CH until a rotating capacitor
 takes it, so the two banks mirror each other. On transistors CH's clocked
 load (about 4 kohm, records section 1) drains the history within a frame,
-and bank B does not see bank A's error. With Ro = 4 kohm the model core
-gives -57.6 and -87.5 dB, still 5 dB short for bank A. The DR3 test is
-therefore missed, and the item stands in ``signoff/pending`` until the model
-bench supplies the block parameters.
+and bank B does not see bank A's error.
+
+``make leakage`` measures that drain on transistors. The deck holds ta,
+lodrv, Ch and one rotating capacitor, runs the LO, and puts about 2 mV of
+charge on CH in one LO-low half. The difference from the same run without
+the kick, sampled while CH is isolated, decays geometrically. The table
+gives h, the fraction kept per LO cycle, from a fit over three slots
+(schematic, no mismatch).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - h per LO cycle
+     - h per slot
+   * - tt
+     - 0.933
+     - 0.574
+   * - ss_cold
+     - 0.963
+     - 0.740
+   * - ff_hot
+     - 0.891
+     - 0.397
+
+Ro of ta alone (4.7 kohm at tt) gives h = 0.966, so most of the drain is
+the IOUT node's charge, dumped to VCM every LO cycle. With the measured h
+the model core predicts -54.4 dB for bank A of the DR3 record (``make dr3``
+prediction rerun with the leakage run), 1.9 dB from the transistor record's
+-52.5 dB. The DR3 test asks for 1 dB, so it stays in ``signoff/pending``.
+The trim bench now measures h at typical with the sample's draw and gives it
+to the trim procedure.
 
 ``make dr26`` measures one ss_cold sample (seed 2) and the typical header
 with the same seed, with the present cells. The deviations from each bank's
