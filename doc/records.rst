@@ -309,10 +309,10 @@ gives h, the fraction kept per LO cycle, from a fit over three slots
      - h per slot
    * - tt
      - 0.933
-     - 0.574
+     - 0.573
    * - ss_cold
      - 0.963
-     - 0.740
+     - 0.738
    * - ff_hot
      - 0.891
      - 0.397
