@@ -315,7 +315,7 @@ gives h, the fraction kept per LO cycle, from a fit over three slots
      - 0.738
    * - ff_hot
      - 0.891
-     - 0.397
+     - 0.398
 
 Ro of ta alone (4.7 kohm at tt) gives h = 0.966, so most of the drain is
 the IOUT node's charge, dumped to VCM every LO cycle. With the measured h
