@@ -54,8 +54,9 @@ says so and stands in ``signoff/pending``.
        timepoint grid, subtracted sample by sample.
      - ``tests/test_rejection.py`` (planted residues on the record timing);
        ``make dr3`` (records, section 6): capacitor A2 three codes high reads
-       -52.5 dB against the model core's -72.6 dB at h = 1, so this test is
-       missed and pending.
+       -52.5 dB against the model core's -54.4 dB with the leakage that
+       ``make leakage`` measures (h = 0.933 at tt), 1.9 dB apart, so this
+       test is missed and pending.
    * - DR4
      - The notch tone's transient outlasts a 1.5 us segment.
      - major
