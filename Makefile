@@ -16,7 +16,7 @@ chain: seq
 # continuous integration: every configuration in signoff/, whole
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: seq
+test: seq layout
 	PYTHONPATH=python python3 -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
@@ -55,6 +55,29 @@ logic: rtl/sequencer.sv rtl/sequencer_tb.sv
 	        grep -q "^$$figure = [0-9][0-9]*$$" $(SEQ_BUILD)/logic.log \
 	            || { echo "logic: no $$figure line"; exit 1; }; \
 	    done
+
+# -----------------------------------------------------------------------------
+# Bank layout           Magic on the kit's generators, GDS under build/bank
+# -----------------------------------------------------------------------------
+MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE  ?= python3
+BANK_GDS    := build/bank/bank.gds
+
+.PHONY: layout bank-picture
+
+layout: $(BANK_GDS)
+
+$(BANK_GDS): layout/bank.tcl
+	rm -rf build/bank
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bank.tcl < /dev/null > build/bank.log 2>&1 \
+	    || { tail -20 build/bank.log; exit 1; }
+	@test -s $@ || { echo "layout: $@ was not written"; tail -20 build/bank.log; exit 1; }
+
+# picture of the drawn bank (KLayout's Python module)
+bank-picture: doc/bank_layout.png
+
+doc/bank_layout.png: $(BANK_GDS) layout/plot_bank.py
+	$(PYTHON_EXE) layout/plot_bank.py $(BANK_GDS) $@
 
 # -----------------------------------------------------------------------------
 # Recorded runs         plain ngspice, results in doc/records

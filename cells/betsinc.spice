@@ -89,8 +89,7 @@ cw_prea_g PREA_G VSS 40f
 cw_preb_g PREB_G VSS 40f
 cw_fast_g FAST_G VSS 10f
 
-* bank
-cw_cb CB VSS 60f
+* bank: drawn, its wiring (CB's included) comes from the extraction
 
 * sf
 cw_out OUT VSS 20f
