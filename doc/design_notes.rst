@@ -237,95 +237,119 @@ whose threshold is 0.2 V higher, and put the sink in triode.
 7  Bank layout
 ==============
 
-The bank is drawn by ``layout/bank.tcl`` (``make layout``, GDS in
-build/bank/) on the kit's Magic generators (cap_mim_m3_1 and
-nfet_01v8_lvt), extracted with capacitance only, and signed off alone by
-``signoff run signoff/bank.toml``. ``doc/bank_layout.png`` shows it
-(``make bank-picture``). It is 175 by 134 um.
+The bank is drawn by ``layout/bank.tcl`` on the kit's Magic generators
+(cap_mim_m3_1 and nfet_01v8_lvt). ``make layout`` writes it to build/bank/,
+and ``signoff run signoff/bank.toml`` extracts it with capacitance only and
+signs it off alone. It measures 175 by 134 um. ``doc/bank_layout.png`` is
+drawn from the GDS by ``make bank-picture`` (layout/plot_bank.py).
 
-- Array: the 32 unit MIMs (11.03 um) of the eight capacitors stand in 4 rows
-  of 8 columns at an 18 by 13 um pitch, in a ring of 28 dummies whose top
-  plates are tied to their own bottom plates (VSS), which LVS drops. Row 0
-  holds capacitors 0..7, row 1 the same shifted by four, and rows 3 and 2
-  are rows 0 and 1 turned by 180 degrees, so each capacitor's four units
-  share the array's centre and each capacitor has one unit in every row.
-- Bottom plates form one metal3 sheet on VSS, which also runs under all the
-  wiring of the top plates, so that wiring loads each capacitor to VSS.
-- Wiring: each top plate leaves to the left into a channel beside its
-  column, where four metal4 wires run down, row 0 nearest the column, so no
-  wire crosses another; a 0.3 um VSS shield separates neighbouring wires.
-  A capacitor owns one wire of each length. Below the array eight metal3
-  buses of equal length, with a VSS shield under each (and the sheet over
-  bus 0), collect the four wires of each capacitor, and metal4 drops of
-  equal length take bus k to slice k. A slice holds ROT (w 12), RD and PRE
-  (w 2), the three trim switches (w 1) and the 10, 20 and 40 fF trim units
-  beside them; CH, CB and VPRE are metal2 rails along all slices, with the
-  same stripe and via in every slice. A p-tap strip under the rails ties the
-  substrate to VSS in each slice.
+7.1  Floorplan
+--------------
 
-Extraction (signoff/bank.toml, pex): each capacitor's node carries 157.8 to
-158.0 fF of wiring (capacitor 7: 156.9 fF), 139 fF of it to VSS, 5.2 fF to
-CH, CB and VPRE together, and 8.1 fF to the other seven capacitors (at most
-3.0 fF to any one). CH carries 51 fF and CB 36 fF per bank. All wiring of
-the cell is 1455 fF. The macro's capacitance .ac (python -m
-betsinc.capacitance on ta, lodrv, swdrv, sf and build/extracted/bank.spice,
-header tests/cases/header_ss_cold.spice) reads 1223.4 fF per capacitor at
-typical and code 4 against 1066.1 fF with the schematic bank, and 1363.9 fF
-at ss_cold; the per-capacitor spread is about 1000 ppm, capacitor 7 of both
-banks 500 to 770 ppm low.
+The 32 unit MIMs (11.03 um) of the eight capacitors stand in 4 rows of 8
+columns at a pitch of 18 by 13 um, inside a ring of 28 dummies whose top
+plates are tied to their bottom plates on VSS, so LVS drops them. Row 0
+holds capacitors 0 to 7 and row 1 the same shifted by four. Rows 3 and 2 are
+rows 0 and 1 turned by 180 degrees, so the four units of every capacitor
+share the array's centre, and every capacitor has one unit in each row.
 
-The row bank_residue_after_trim (bench bankcap, python/betsinc/bankcap.py):
-each capacitor, with its ROT closed and the others open, and each trim bit,
-by .ac at 1 MHz from CH on the extracted bank with mismatch; codes chosen
-on the typical header with the sample's seed, then scored at the corner.
-``signoff run -j 2 signoff/bank.toml`` (41 s on 2 cores) read:
+The bottom plates form one metal3 sheet on VSS, which also lies under the
+top-plate wiring. Each top plate leaves to the left into a channel beside
+its column, where four metal4 wires run down with row 0 nearest the column,
+so no wire crosses another. A 0.3 um VSS shield separates neighbouring
+wires, and each capacitor owns one wire of each length. Below the array
+eight metal3 buses of equal length, each with a VSS shield below it (the
+sheet lies above bus 0), collect the wires, and metal4 drops of one length
+take bus k to slice k. A slice under each column holds ROT (w = 12 um), RD
+and PRE (w = 2 um), the three trim switches (w = 1 um) and the 10, 20 and
+40 fF trim units beside them. CH, CB and VPRE are metal2 rails along all
+slices, reached by the same stripe and via in every slice, and a p-tap strip
+ties the substrate to VSS in each slice.
 
-=========  ======  =============  =================  ===================
-corner     sample  untrimmed dB   trimmed dB         codes 0..7
-=========  ======  =============  =================  ===================
-tt         1       -77.7          -87.7              4 4 3 6 3 4 4 5
-tt         2       -80.2          -81.4              2 2 2 2 2 2 2 2
-tt         3       -77.1          -90.9              4 4 3 6 3 4 4 5
-ss_cold    1       -78.2          -81.3              4 4 3 6 3 4 4 5
-ss_cold    2       -80.4          -82.0              2 2 2 2 2 2 2 2
-ss_cold    3       -77.7          -82.8              4 4 3 6 3 4 4 5
-ff_hot     1       -77.2          -89.6              4 4 3 6 3 4 4 5
-ff_hot     2       -79.6          -80.5              2 2 2 2 2 2 2 2
-ff_hot     3       -76.6          -93.5              4 4 3 6 3 4 4 5
-=========  ======  =============  =================  ===================
+7.2  Wiring capacitance
+-----------------------
 
-The limit is -50 dB. The capacitors match to about 0.1 % and a code step is
-1 % (12.7, 24.7 and 46.6 fF per bit at tt with the switch), so trim gains
-little and its codes wander; the MIM mismatch of four 11 um units is about
-0.02 %, so samples differ little, and the residue is mostly the wiring's.
+The extraction (signoff/bank.toml, check pex, extracted layout) gives each
+capacitor's node the wiring below.
 
-Design failures:
+==========================  ===========================
+part                        capacitance
+==========================  ===========================
+capacitors 0 to 6           157.8 to 158.0 fF each
+capacitor 7                 156.9 fF
+of which to VSS             138 to 139 fF
+to CH, CB and VPRE          5.2 fF
+to the other capacitors     8.1 fF (3.0 fF to any one)
+CH and CB, per bank         51 fF and 36 fF
+whole cell (wiring_fF)      1455 fF
+==========================  ===========================
+
+The macro's capacitance .ac (``python -m betsinc.capacitance`` as ``make
+dr26`` runs it, on ta, lodrv, swdrv, sf and build/extracted/bank.spice, header
+tests/cases/header_ss_cold.spice) reads 1223.4 fF per rotating capacitor at
+typical and code 4, against 1066.1 fF with the schematic bank, and 1363.9 fF
+at ss_cold. Capacitor 7 reads 440 to 770 ppm below its bank's mean.
+
+7.3  Residue of the bank alone
+------------------------------
+
+The bench bankcap (python/betsinc/bankcap.py) measures each capacitor with
+its ROT closed and the others open, and each trim bit, by .ac at 1 MHz from
+CH on the extracted bank with mismatch. It chooses codes on the typical
+header with the sample's seed and scores them at its own corner.
+``signoff run -j 2 signoff/bank.toml`` (35 s) gave the residues below against
+the limit of -50 dB.
+
+=========  ======  ============  ==========  =================
+corner     sample  untrimmed dB  trimmed dB  codes 0 to 7
+=========  ======  ============  ==========  =================
+tt         1       -77.7         -87.7       4 4 3 6 3 4 4 5
+tt         2       -80.2         -81.4       2 2 2 2 2 2 2 2
+tt         3       -77.1         -90.9       4 4 3 6 3 4 4 5
+ss_cold    1       -78.2         -81.3       4 4 3 6 3 4 4 5
+ss_cold    2       -80.4         -82.0       2 2 2 2 2 2 2 2
+ss_cold    3       -77.7         -82.8       4 4 3 6 3 4 4 5
+ff_hot     1       -77.2         -89.6       4 4 3 6 3 4 4 5
+ff_hot     2       -79.6         -80.5       2 2 2 2 2 2 2 2
+ff_hot     3       -76.6         -93.5       4 4 3 6 3 4 4 5
+=========  ======  ============  ==========  =================
+
+The capacitors match to about 0.1 % and a code step is 1 % (12.7, 24.7 and
+46.6 fF per bit at tt with the switch), so trim gains little and its codes
+wander. The MIM mismatch of four 11 um units is about 0.02 %, so the samples
+differ little and the residue is mostly the wiring's. The search weighs the
+seven notches as trim.py does (the first at 1, the others at 0.01) with its
+-120 dB floor per code step.
+
+7.4  Design failures
+--------------------
 
 - The kit's Magic search path holds an SRAM cell named bank, which the
-  script loaded and extended. It now searches only its own folder.
+  script loaded and extended. The script now searches its own folder only.
 - The first routing took every top plate up to its own metal5 line over the
-  array. The lines passed over other capacitors' plates and beside each
-  other: 239 to 249 fF of wiring per capacitor, up to 50 fF between two
-  capacitors (183 to 188 fF with each line stopped at its own unit). Metal4 channels with VSS shields and shielded buses cut this
-  to 158 fF and 3 fF.
-- The shields below bus 7 came within 0.8 um of the 40 fF trim units
-  (capm.11 needs 1.34 um of unrelated metal3), and the metal4 pads of the
-  wire-to-bus vias within 0.2 um of the shields (met4.2); the trims moved
-  down and the vias use the 0.4 um wire as their metal4.
-- The drops from the buses had lengths in steps of 2 um, 0.1 fF per step,
-  a slope of 0.8 fF (650 ppm) from capacitor 0 to capacitor 6; they now all
-  reach bus 0. Bus 0 had no shield above it and read 4.8 fF low until the
-  sheet was drawn down over it.
-- The macro's trim procedure, run against an ideal partner bank, made the
-  bank's own residue worse (-68.1 to -60.3 dB at tt sample 1 on the first
-  routing), because the macro's notch, with a partner, depends on each
-  slot's difference and not on the bank's own moving average. bankcap
-  searches all code sets on the bank's own seven notch residues with
-  trim.py's weights and floor. With the first notch alone it nulled it at
-  typical (-110 dB) by moving codes three steps.
+  array. The lines ran over other capacitors' plates and beside each other,
+  which gave 239 to 249 fF of wiring per capacitor and up to 50 fF between
+  two capacitors (183 to 188 fF with each line stopped at its own unit).
+  Metal4 channels with VSS shields and shielded buses cut this to 158 fF and
+  3 fF.
+- The shields below bus 7 came within 0.8 um of the 40 fF trim units, where
+  capm.11 needs 1.34 um of unrelated metal3, and the metal4 pads of the
+  wire-to-bus vias came within 0.2 um of the shields (met4.2). The trims
+  moved down, and those vias use the 0.4 um wire as their metal4.
+- The drops had lengths in steps of 2 um, about 0.1 fF a step, a slope of
+  0.8 fF from capacitor 0 to capacitor 6. All drops now reach bus 0. Bus 0,
+  with no shield above it, read 4.8 fF low until the sheet was drawn over it.
+- The macro's trim procedure, run with an ideal partner bank, made the
+  bank's own residue worse (-68.1 dB to -60.3 dB at tt sample 1, metal5
+  routing), because the macro's notch depends on each slot's difference
+  between the banks. bankcap searches all code sets on the bank's own
+  moving average instead. On the first notch alone that search nulled it at
+  typical (-110 dB) by moving codes three steps, and the other notches now
+  keep the codes closer.
 - ngspice's notes on stderr split a printed capacitance when both streams
-  shared one log (ss_cold sample 1 refused a probe); stderr has its own file.
+  shared one log, and ss_cold sample 1 lost a probe. Stderr now has its own
+  file.
 
-The layout fault tests/faults/bank_unit_miswired.patch wires one unit's top
-plate to its neighbour's wire; LVS refuses it (31 MIM groups against 32,
-and the ports of capacitor 6's and capacitor 1's switches).
+The layout fault in tests/faults/bank_unit_miswired.patch runs one unit's
+top plate on to its neighbour's wire. LVS refuses it with 31 MIM groups
+against 32 in the schematic.

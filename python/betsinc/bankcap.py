@@ -1,28 +1,6 @@
 # -----------------------------------------------------------------------------
 # bankcap.py           The bank alone: effective capacitances and trim
 # -----------------------------------------------------------------------------
-"""Command bench bankcap of signoff/bank.toml.
-
-Measures, by .ac on the (extracted) bank netlist with mismatch, each of the
-eight capacitances seen from CH with its ROT switch closed and every other
-switch open, with all trim units open and with each trim bit closed. Codes
-are chosen at typical with the sample's own draw (typical header from
-$SIGNOFF_HEADER, same seed), by the trim procedure of trim.py, then scored at
-the bench's corner. The figure is the first-notch residue of the eight-tap
-moving average (model.moving_average) at those codes, relative to DC.
-
-Codes: the macro's trim() nulls the first notch of both banks, which
-depends on each slot's difference between the banks. Run against an ideal
-partner bank it chose codes that made the bank's own residue worse (tt
-sample 1: -68.1 dB at code 4, -60.3 dB at its codes), because the macro's
-notch with an ideal partner is not the bank's own moving average. The bank
-alone is therefore trimmed on its own notch residues, from the model core's
-moving average, by an exhaustive search with trim.py's notch weights (the
-first notch 1, the others 0.01), floor and chunks. The drawn bank matches to
-about 0.1 % and a code step is 1 %, so the chosen codes may move two or three
-steps and leave the capacitors up to 3 % apart to null the first notch; the
-row scores the first notch alone.
-"""
 
 import subprocess
 import sys
@@ -70,13 +48,12 @@ class BankCapacitances:
 # -----------------------------------------------------------------------------
 
 def deck(header, netlist, vdd):
-    """The .ac deck on the bank alone, in the order the bank is instanced."""
     trims = [f"vt{pin} t{pin} 0 {{trim_state == {pin % 3 + 1} ? vdd : 0}}"
              for pin in range(3 * SLOTS)]
     rots = [f"vrot{index} rot{index} 0 {{probe == {index} ? vdd : 0}}"
             for index in range(SLOTS)]
-    pins = " ".join(f"rot{index}" for index in range(SLOTS))
-    tpins = " ".join(f"t{pin}" for pin in range(3 * SLOTS))
+    rot_pins = " ".join(f"rot{index}" for index in range(SLOTS))
+    trim_pins = " ".join(f"t{pin}" for pin in range(3 * SLOTS))
     loop = " ".join(str(probe) for probe in PROBES)
     return f"""bank alone, effective capacitances by .ac
 .include {header}
@@ -84,8 +61,8 @@ def deck(header, netlist, vdd):
 .param vdd={vdd}
 .param probe=-1
 .param trim_state=0
-xdut ch cb vpre {pins} rd pre
-+ {tpins} 0 bank
+xdut ch cb vpre {rot_pins} rd pre
++ {trim_pins} 0 bank
 vprobe ch 0 dc {VCHARGE} ac 1
 vcb cb 0 {VCHARGE}
 vvpre vpre 0 {VCHARGE}
@@ -149,8 +126,7 @@ def measure(folder, header, netlist, vdd):
     (folder / "bankcap.sp").write_text(deck(Path(header).resolve(),
                                             Path(netlist).resolve(), vdd))
     (folder / ".spiceinit").write_text(SPICEINIT)
-    # ngspice's notes go to stderr, which would split a printed value if the
-    # two shared one file
+    # ngspice's notes on stderr split printed values when both share a file
     with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as err:
         status = subprocess.run(["ngspice", "-b", "bankcap.sp"], cwd=folder,
                                 stdout=log, stderr=err,
@@ -177,14 +153,12 @@ def residue_db(capacitances):
 
 
 def choose_codes(measured):
-    """Codes that minimise the bank's own notch residues, as trim.py weighs them.
+    """Codes minimising the bank's own notch residues, weighted as trim.py does.
 
-    Notch k of the moving average is |sum C_n w_k^n| / sum C_n, with w_k the
-    k-th notch's turn per slot. As in trim.py the first notch has weight 1,
-    the other six 0.01 in amplitude (which keeps the capacitors matched), and
-    one squared code step away from code 4 costs the power of a -120 dB
-    residue. The search runs over all 8^8 code sets, as two halves of four
-    capacitors (4096 each) against each other.
+    The macro's trim() nulls each slot's difference between the two banks,
+    and against an ideal partner bank it chose codes that made the bank's
+    own residue worse, so the bank is trimmed on its own moving average. All
+    8^8 code sets are searched as two halves of 4096.
     """
     table = np.array(np.meshgrid(*[np.arange(CODES)] * 4, indexing="ij")).reshape(4, -1).T
     turns = np.exp(2j * np.pi * np.outer(NOTCH_ORDERS, np.arange(SLOTS)) * FRAME_RATE * SLOT)
