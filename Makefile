@@ -69,6 +69,7 @@ layout: $(BANK_GDS)
 
 $(BANK_GDS): layout/bank.tcl
 	rm -rf build/bank
+	@mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bank.tcl < /dev/null > build/bank.log 2>&1 \
 	    || { tail -20 build/bank.log; exit 1; }
 	@test -s $@ || { echo "layout: $@ was not written"; tail -20 build/bank.log; exit 1; }
