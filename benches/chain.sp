@@ -16,7 +16,7 @@ betsinc chain, whole macro in one transient
 
 .save v(out) v(rfin) v(xdut.rda_g) v(xdut.rdb_g) v(xdut.fast_g) v(xdut.cb) v(xdut.xbanka.c0)
 
-.option xtrtol=7
+.option klu xtrtol=7
 
 .control
 tran 10p 3.6u 0 10p

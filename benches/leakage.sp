@@ -58,7 +58,7 @@ cw_vcm   vcm      0        40f
 cw_vpre  vpre     0        120f
 cw_ch    ch       0        80f
 
-.option xtrtol=7 reltol=1e-6 vntol=1e-9
+.option klu xtrtol=7 reltol=1e-6 vntol=1e-9
 .save v(ch) v(lo)
 
 .control
