@@ -45,8 +45,8 @@ cload out 0 2p
 * Newton runs to 1e-6 of each node, so a 2 uV tone rises clear of the
 * solver. trtol grows by the same 1000 times, which keeps the truncation
 * error test, and so the 10 ps grid, as at the default reltol.
-* KLU runs these decks about 7 % faster than the sparse solver.
-.option klu xtrtol=7000 reltol=1e-6 vntol=1e-9 itl4=40
+* The sparse solver stays, because KLU raised the floor record at tt to -79 dB.
+.option xtrtol=7000 reltol=1e-6 vntol=1e-9 itl4=40
 .save v(out) v(tone) v(ref)
 + v(xdut.rota0_g) v(xdut.rota1_g) v(xdut.rota2_g) v(xdut.rota3_g)
 + v(xdut.rota4_g) v(xdut.rota5_g) v(xdut.rota6_g) v(xdut.rota7_g)

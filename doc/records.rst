@@ -252,6 +252,9 @@ transconductor, and then the record's setting with the present one.
    * - cascode bias from a diode, reltol 1e-6
      - -90.6 / -83.4
      - -64.9 / -62.9
+   * - the same with the KLU solver
+     - -81.6 / -79.3
+     - not run
 
 The 1 mV record halves A1 and keeps the alias alone within 0.2 dB of the
 2 mV record, while the phase-free DC falls to a quarter (6.2 against
@@ -266,6 +269,12 @@ ss_cold it reads -64.9 and -62.9 dB, within 0.2 dB of the alias alone that
 the 2 mV record shows there, because the alias is the circuit's own and
 scales with the tone. The proof's -80 dB is therefore not reached at
 ss_cold, and the item stands in ``signoff/pending``.
+
+KLU ran a 0.4 us piece of the record about 7 % faster than the sparse
+solver, and OUT agreed within 33 nV. The floor record with KLU read -79.3 dB
+for bank B at tt, a residue of 1.7 nV, so the record keeps the sparse
+solver. The chain, power and leakage decks, which compare no runs at the nV
+level, use KLU.
 
 The tt record at a forced 5 ps step (``make step5``) did not run: all three
 sessions stopped at 1.57638 us with a timestep too small, where the end of
