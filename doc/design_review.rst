@@ -254,5 +254,7 @@ says so and stands in ``signoff/pending``.
      - ``make dr26`` (records, section 6): the deviations agree within
        25 ppm for ff_hot, capacitor, temperature and supply changes, but
        move by up to 650 ppm with the ss process; the trim bench prints
-       draw_moved_ppm for every sample. The bank's own row is pending with
-       the bank layout.
+       draw_moved_ppm for every sample. The bank's own row,
+       bank_residue_after_trim (``signoff/bank.toml``, bench bankcap), runs
+       at tt, ss_cold and ff_hot on the extracted bank with codes chosen at
+       typical: -80.5 dB worst (design notes, section 7).
