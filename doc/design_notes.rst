@@ -140,6 +140,56 @@ The diode bias overcompensates at ss 1.62 V 85 C (g2/gm of +0.66 /V against
 -0.71 /V before, a DC sweep), which is not a sign-off corner, and there gm
 falls from 7.3 to 6.0 mS.
 
+Third attempt: the diode ratio from the record, not the bench. With the
+diode at 3.4 times a slice's density the rejection record (``make dr1``)
+read a phase-free DC at OUT of +25 uV at tt and +48 uV at ss_cold, where the
+rectify bench left +1.8 and +6.1 nA at CH (VCM self-biased, 2 mV). At
+ss_cold that DC is there four frames after the tone starts and then stays
+between 47.2 and 48.6 uV to the end of the window, so it is rectified at
+once, not a drift of the ta gate. The diode ratio moves the bench by about
+the same amount at every corner, so no ratio nulls it at tt and ss_cold
+together (tt near 3.5, ss_cold near 3.75).
+
+=========  ==============  =============  =============
+ratio      tt (nA)         ss_cold (nA)   ff_hot (nA)
+=========  ==============  =============  =============
+3.4        +1.80           +6.10          -1.29
+3.6        -1.62           +2.68          -3.43
+3.85       -5.41           -2.10          -5.66
+4.0        -7.35           -4.24          -6.64
+=========  ==============  =============  =============
+
+A short record at a ratio of 4.0 (runs n, 0 and 180, ended at 2.45 us)
+read -9 uV at ss_cold and about -13 uV at tt (runs n and 0 only, 0.2 us
+before the window). Against the 3.4 record that is 4.1 uV/nA at tt and
+5.6 uV/nA at ss_cold, about the 4 kohm clocked load on CH, on top of a part
+that the bench does not see, +17.6 uV at tt and +13.8 uV at ss_cold. By that
+fit the ratio proposed after the second attempt (3.6) would still leave
+about +11 uV at tt and +29 uV at ss_cold. A ratio of 3.85 (xmbn w = 1.04 um)
+puts the bench at -5.4 nA (tt) and -2.1 nA (ss_cold), and the record reads
+-4.9 and -3.3 uV (banks A and B) at tt and +7.1 and +7.6 uV at ss_cold, so
+the two corners lie on either side of zero. The rectify bench therefore no
+longer reads the record's dB by itself: its -57.1 dB at tt and -61.3 dB at
+ss_cold are the ta share, against which the record's own share is +14 to
++18 uV.
+
+What the record's own share is not: with CH on 7 pF and 10 kohm in place of
+the held source, so that CH swings 11.1 mV (tt) and 7.7 mV (ss_cold) at
+6.78 MHz, the DC into the load was +1.76 and +4.27 nA, within about 0.5 nA
+of the held bench once the output resistance takes its share; VPRE and the
+cascode gates moved by less than 0.5 uV with the tone. It is not yet
+located.
+
+The higher ratio gives the input devices more drain voltage, so gm rises
+(12.28 to 12.72 mS at tt, 7.90 to 8.29 mS at ss_cold, 7.47 to 7.92 mS at ss
+85 C, in the rectify bench's operating point), the charge nodes sit 3 mV
+lower, and the record's A1 rose from 15.79 to 18.01 mV at tt and from 12.76
+to 15.28 mV at ss_cold. The ta draws 2.93 mW at tt against 2.92 mW in the
+same bench. The loop's phase margin reads 92.8, 92.2 and 93.6 degrees at tt,
+ss_cold and ff_hot, and start-up 9.9, 30.0 and 9.9 us. The chain at ss_cold reads
+15.7 dB of conversion gain (14.1 before) and 48.8 dB SNDR (47.8), and the
+clocked loop gain at ss_cold 24.75, 27.9 dB (``make dr7``).
+
 2  LO driver
 ============
 

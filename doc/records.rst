@@ -207,6 +207,16 @@ The table lists the records made so far, every code at 4.
      - -59.8 / -58.4
      - -76.8 / -81.7
      - +6.2 / +6.9
+   * - diode at 3.85 times the density, tt, 2 mV
+     - 18.01
+     - -67.1 / -70.6
+     - -83.5 / -88.0
+     - -4.9 / -3.3
+   * - diode at 3.85 times the density, ss_cold, 2 mV
+     - 15.28
+     - -59.6 / -58.5
+     - -68.0 / -66.3
+     - +7.1 / +7.6
 
 The first record ran at the solver's default tolerances with ``.option
 xtrtol=7``. Every run of every record took the same number of timepoints
@@ -220,8 +230,21 @@ With the cascode bias from a diode, the DC changed sign and fell by 7 dB at
 tt, and the record meets -50 dB there with no mismatch. At ss_cold it is the
 DC, not the alias, that misses: 48 uV at OUT in both tone runs adds about
 68 uV to the residue, where -50 dB of A1 is 40 uV, and the alias alone reads
--63 to -65 dB. This is the second of three attempts on
+-63 to -65 dB. This was the second of three attempts on
 the rejection rows.
+
+The third attempt raised the diode to 3.85 times a slice's current density
+(xmbn w = 1.04 um in place of 1.18 um, cells/ta.spice; design notes,
+section 1.5), chosen from the records at 3.4 and short records at 4.0
+rather than from the rectify bench, which misses a part of the record's DC.
+``make dr1`` and ``make dr1 CORNER=ss_cold`` read -67.1 / -70.6 dB at tt and
+-59.6 / -58.5 dB at ss_cold without mismatch, the phase-free DC lies on
+either side of zero (-4.9 / -3.3 uV at tt, +7.1 / +7.6 uV at ss_cold), and
+at ss_cold the alias alone (-68.0 / -66.3 dB) is now comparable with the DC.
+Every run took the same timepoints as before (339,333 at tt, 340,353 at
+ss_cold), with sequencer edges equal to 0.000 ps. A1 rose with gm, from
+15.79 to 18.01 mV at tt and from 12.76 to 15.28 mV at ss_cold. No ff_hot
+record and no record with mismatch has been made with this circuit.
 
 5  Floor of the record
 ======================
