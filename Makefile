@@ -219,3 +219,64 @@ rectify:
 
 plot: chain
 	PYTHONPATH=python python3 -m betsinc.plot_chain build/signoff/betsinc.sim.chain/spec/chain/tt doc/chain_tt.png
+
+# -----------------------------------------------------------------------------
+# Corner crossings       each block's shortest bench beyond the locked corners
+# -----------------------------------------------------------------------------
+# Outside CI. Every bench runs at the three locked corners for reference and
+# at the crossings that the specification's ranges allow: ss at -40 C and
+# 1.98 V, ss at 85 C and 1.62 V (ta's gm corner), ff at 85 C and 1.62 V, ff at
+# -40 C and 1.98 V, ss_cold with low passives, ff_hot with high passives, and
+# the skewed sf and fs processes at 1.8 V and 27 C. The headers in
+# benches/headers/ replace the bench's .lib line, vdd and temperature.
+# Two runs at a time: make crossings (or CROSS_JOBS=1).
+CROSSINGS      := ss_cold_hv ss_hot_lv ff_hot_lv ff_cold_hv ss_cold_rclow ff_hot_rchigh sf_typ fs_typ
+LOCKED_CORNERS := tt ss_cold ff_hot
+CROSS_CORNERS  := $(LOCKED_CORNERS) $(CROSSINGS)
+CROSS_BENCHES  := blocks/lodrv_tb blocks/swdrv_tb blocks/sf_tb blocks/ta_tb blocks/bank_tb loop startup
+CROSS_DIR      := build/crossings
+CROSS_JOBS     ?= 2
+CROSS_LOGS     := $(foreach c,$(CROSS_CORNERS),$(foreach b,$(CROSS_BENCHES),$(CROSS_DIR)/$(c)/$(b).log))
+
+.PHONY: crossings crossing-runs
+
+crossings:
+	$(MAKE) -j$(CROSS_JOBS) crossing-runs
+	PYTHONPATH=$(CURDIR)/python python3 -m betsinc.crossings $(CROSS_DIR) $(CROSS_CORNERS) \
+	    | tee $(CROSS_DIR)/table.txt
+
+crossing-runs: $(CROSS_LOGS)
+
+# One deck a corner and bench. A run that stops keeps its log, and the table
+# shows its missing figures.
+define cross_rule
+$(CROSS_DIR)/$(1)/%.log: benches/%.sp benches/headers/$(1).spice cells/ta.spice cells/lodrv.spice cells/swdrv.spice cells/bank.spice cells/sf.spice
+	@mkdir -p $$(@D)
+	@printf 'set num_threads=1\n' > $$(@D)/.spiceinit
+	@sed -e 's#^\.lib /opt/pdk/.*sky130\.lib\.spice .*#.include $(CURDIR)/benches/headers/$(1).spice#' \
+	    -e '/^\.param vdd *= *1\.8$$$$/d' -e '/^\.temp 27$$$$/d' \
+	    -e 's#\.\./\.\./cells/#$(CURDIR)/cells/#' -e 's#\.\./cells/#$(CURDIR)/cells/#' $$< > $$(@:.log=.sp)
+	@echo "== $(1) $$*"
+	@cd $$(@D) && { ngspice -b $$(notdir $$(@:.log=.sp)) > $$(notdir $$@).tmp 2>&1 \
+	    || echo "ngspice exited with $$$$?" >> $$(notdir $$@).tmp; } && mv $$(notdir $$@).tmp $$(notdir $$@)
+endef
+$(foreach c,$(CROSS_CORNERS),$(eval $(call cross_rule,$(c))))
+
+# -----------------------------------------------------------------------------
+# DR11                   rotation edges against LOP, one corner a run
+# -----------------------------------------------------------------------------
+# make dr11 CORNER=ss_cold (tt, ss_cold or ff_hot, or any header's name).
+# Prints each ROT edge of bank A after its LOP rise, the time left before LOP
+# falls, and the skew among the eight capacitors.
+DR11_DIR = $(RECORDS)/dr11/$(CORNER)
+
+.PHONY: dr11
+
+dr11: seq
+	@mkdir -p $(DR11_DIR)
+	printf 'set num_threads=1\nset ngbehavior=hsa\n' > $(DR11_DIR)/.spiceinit
+	sed -e 's#^\.lib /opt/pdk/.*sky130\.lib\.spice .*#.include $(CURDIR)/benches/headers/$(CORNER).spice#' \
+	    -e '/^\.param vdd=1\.8$$/d' -e 's#\.\./cells/#$(CURDIR)/cells/#' \
+	    -e 's#\.\./build/#$(CURDIR)/build/#' benches/dr11.sp > $(DR11_DIR)/run.sp
+	cd $(DR11_DIR) && ngspice -b run.sp > run.log 2>&1
+	@grep -E '^(edge |[a-z_0-9]+ = )' $(DR11_DIR)/run.log | tee $(DR11_DIR)/edges.txt

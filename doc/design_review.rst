@@ -112,14 +112,20 @@ says so and stands in ``signoff/pending``.
      - Retiming ROT with two flip-flops misses the LO-low half at ss_cold.
      - minor
      - No retiming; the sequencer runs on CLK8 and only skew matters.
-     - ``make blocks`` prints the ROT delays at each corner (records,
-       section 3); the bank and swdrv run against LOP at ss_cold is
-       pending.
+     - ``make dr11 CORNER=ss_cold`` (also tt and ff_hot; records,
+       section 9): both banks and swdrv with lodrv for LOP and the
+       sequencer as kit cells. Every ROT edge of bank A falls in LO high,
+       34 to 148 ps after the LOP rise at ss_cold (10 to 46 ps at tt, 9 to
+       15 ps at ff_hot) and at least 1.0 ns before LOP falls, with 0.15 ps
+       or less of skew among the eight. At fs_typ the falling edges come
+       8.8 ps before the LOP rise, still within 0.01 ps of each other
+       (pending dr11-fs-falling-edge). ``make blocks`` and ``make
+       crossings`` print the ROT delays (records, sections 3 and 8).
    * - DR12
      - The same case seen from the sequencer; the skew error lacked (1 - a).
      - minor
      - As DR11.
-     - As DR11.
+     - As DR11: ``make dr11`` (records, section 9).
    * - DR13
      - MIM mismatch taken as 0.13 % for 1 pF.
      - not upheld

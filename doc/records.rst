@@ -397,3 +397,623 @@ degrees. After FAST falls the bank offsets at OUT (before Cb) settle at
 Every run of a rejection record shares its reset and the notch tone starts
 after FAST falls, so the capture is common to the three runs. A slower or
 filtered release is not built and stands in ``signoff/pending``.
+
+
+8  Corner crossings (``make crossings``)
+========================================
+
+Each block's shortest bench runs at the three locked corners, for reference,
+and at the crossings that the specification's ranges allow beyond them. The
+headers are in ``benches/headers/`` and carry no mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Header
+     - Process
+     - Resistors and capacitors
+     - Temperature
+     - Supply
+   * - ss_cold_hv
+     - ss
+     - high
+     - -40 C
+     - 1.98 V
+   * - ss_hot_lv
+     - ss
+     - high
+     - 85 C
+     - 1.62 V
+   * - ff_hot_lv
+     - ff
+     - low
+     - 85 C
+     - 1.62 V
+   * - ff_cold_hv
+     - ff
+     - low
+     - -40 C
+     - 1.98 V
+   * - ss_cold_rclow
+     - ss
+     - low
+     - -40 C
+     - 1.62 V
+   * - ff_hot_rchigh
+     - ff
+     - high
+     - 85 C
+     - 1.98 V
+   * - sf_typ
+     - sf
+     - nominal
+     - 27 C
+     - 1.8 V
+   * - fs_typ
+     - fs
+     - nominal
+     - 27 C
+     - 1.8 V
+
+ss_hot_lv is the transconductor's gm corner, ss_cold_rclow and
+ff_hot_rchigh set the passives against the transistors, and the other four
+cross temperature and supply. The benches are ``lodrv_tb``, ``swdrv_tb`` and
+``sf_tb`` of section 3, two new short benches, and the locked decks
+``loop`` and ``startup``:
+
+- ``benches/blocks/ta_tb.sp`` holds LO high so that IOUT sits on CH, and CH
+  at VPRE's level, as the rectify bench does. gm is the sum of the four input
+  devices' gm at that point, the output resistance comes from CH's AC current
+  at 1 MHz while Cc holds the gate, and the replica impedances from AC
+  currents into VPRE and VCM with their decoupling (10 and 5 pF).
+- ``benches/blocks/bank_tb.sp`` closes ROT0 with CH (6 pF) at 0.85 V and the
+  capacitor at 0.55 V, then RD with seven capacitors at 0.85 V and CB (4 pF)
+  at 0.55 V, then PRE to VPRE (0.7 V behind the replica's budget of 300 ohm
+  and its 10 pF), each for its slot, and prints the time after which the
+  node stays within 0.1 % of its step (PRE against VPRE itself, and the
+  residue left when the slot ends). Static copies give the ROT switch at both
+  ends of the window and the effective capacitance through ROT at code 4.
+
+The sed of ``make crossings`` puts the header in place of the bench's
+``.lib`` line, vdd and temperature, and runs two benches at a time
+(77 runs, 15 minutes on one core). Budgets are those of the architecture,
+section 3; the loop and start-up rows are the locked rows
+bias_loop_stability (45 degrees or more) and startup (200 us or less). A
+figure outside its budget carries a star. At the locked corners the headers
+move the passives, which the kit's ss and ff sections of section 3 do not;
+the lodrv, swdrv and sf figures agree with section 3 within the last digit,
+except sf's power and settling, which follow its bias resistor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Budget
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_cold_hv
+     - ss_hot_lv
+     - ff_hot_lv
+     - ff_cold_hv
+     - ss_cold_rclow
+     - ff_hot_rchigh
+     - sf_typ
+     - fs_typ
+   * - lodrv overlap, worst edge (ps)
+     - <= 30
+     - -16
+     - -83
+     - 11
+     - -18
+     - -38
+     - -15
+     - 6
+     - -83
+     - 11
+     - -18
+     - -12
+   * - lodrv overlap, best edge (ps)
+     - none
+     - -34
+     - -93
+     - -19
+     - -35
+     - -52
+     - -36
+     - -24
+     - -93
+     - -19
+     - -37
+     - -31
+   * - lodrv sampling switch at 0.85 V (ohm)
+     - none
+     - 50
+     - 716
+     - 32
+     - 28
+     - 281
+     - 110
+     - 20
+     - 716
+     - 32
+     - 42
+     - 64
+   * - lodrv IOUT capacitance (fF)
+     - <= 100
+     - 81
+     - 86
+     - 75
+     - 84
+     - 89
+     - 77
+     - 72
+     - 86
+     - 75
+     - 73
+     - 89
+   * - lodrv power (mW)
+     - <= 0.6
+     - 0.422
+     - 0.317
+     - 0.599
+     - 0.501
+     - 0.334
+     - 0.356
+     - 0.526
+     - 0.317
+     - 0.599
+     - 0.422
+     - 0.424
+   * - lodrv LOP duty (%)
+     - none
+     - 50.2
+     - 49.2
+     - 50.8
+     - 50.4
+     - 49.0
+     - 50.5
+     - 51.4
+     - 49.2
+     - 50.8
+     - 51.1
+     - 49.4
+   * - swdrv ROT delay (ps)
+     - none
+     - 136
+     - 184
+     - 112
+     - 135
+     - 186
+     - 137
+     - 106
+     - 184
+     - 112
+     - 135
+     - 139
+   * - swdrv ROT delay spread (ps)
+     - <= 50
+     - 0.00
+     - 0.01
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.01
+     - 0.00
+     - 0.00
+     - 0.00
+   * - swdrv readout delay (ps)
+     - none
+     - 162
+     - 222
+     - 132
+     - 160
+     - 223
+     - 163
+     - 125
+     - 222
+     - 132
+     - 161
+     - 166
+   * - sf gain, worst slope 0.55 to 0.85 V
+     - >= 0.85
+     - 0.883
+     - 0.879
+     - 0.891
+     - 0.891
+     - 0.864
+     - 0.861
+     - 0.896
+     - 0.877
+     - 0.893
+     - 0.881
+     - 0.886
+   * - sf settling of 0.15 V to 0.1 % (ns)
+     - <= 60
+     - 7.1
+     - 7.0
+     - 7.0
+     - 5.0
+     - 10.8
+     - 9.5
+     - 4.3
+     - 5.8
+     - 8.4
+     - 7.0
+     - 7.3
+   * - sf power (mW)
+     - <= 0.5
+     - 0.239
+     - 0.175
+     - 0.321
+     - 0.303
+     - 0.159
+     - 0.189
+     - 0.361
+     - 0.218
+     - 0.258
+     - 0.244
+     - 0.234
+   * - ta gm (mS)
+     - >= 12
+     - 12.3
+     - 7.9 *
+     - 14.4
+     - 14.6
+     - 7.5 *
+     - 10.7 *
+     - 20.0
+     - 7.9 *
+     - 14.4
+     - 10.8 *
+     - 13.2
+   * - ta output resistance (kohm)
+     - >= 12
+     - 3.55 *
+     - 8.04 *
+     - 2.13 *
+     - 4.14 *
+     - 5.40 *
+     - 2.61 *
+     - 2.37 *
+     - 7.81 *
+     - 2.16 *
+     - 4.27 *
+     - 2.62 *
+   * - ta power with replicas (mW)
+     - <= 2.5
+     - 2.92 *
+     - 0.99
+     - 5.29 *
+     - 3.44 *
+     - 1.50
+     - 2.39
+     - 5.47 *
+     - 0.99
+     - 5.28 *
+     - 2.34
+     - 3.41 *
+   * - ta VPRE impedance at 1 MHz (ohm)
+     - <= 300
+     - 389 *
+     - 651 *
+     - 318 *
+     - 326 *
+     - 704 *
+     - 437 *
+     - 227
+     - 652 *
+     - 318 *
+     - 441 *
+     - 361 *
+   * - ta VCM impedance at 1 MHz (ohm)
+     - <= 1000
+     - 1573 *
+     - 2614 *
+     - 1289 *
+     - 1332 *
+     - 2703 *
+     - 1812 *
+     - 947
+     - 2619 *
+     - 1289 *
+     - 1776 *
+     - 1472 *
+   * - ta VPRE level (V)
+     - none
+     - 0.732
+     - 0.706
+     - 0.755
+     - 0.783
+     - 0.695
+     - 0.680
+     - 0.771
+     - 0.706
+     - 0.755
+     - 0.671
+     - 0.789
+   * - bias loop phase margin (deg)
+     - >= 45
+     - 93.0
+     - 92.1
+     - 93.8
+     - 92.2
+     - 93.0
+     - 94.3
+     - 92.6
+     - 92.6
+     - 93.5
+     - 93.1
+     - 93.3
+   * - bias loop static gain (dB)
+     - none
+     - 27.2
+     - 30.4
+     - 25.2
+     - 30.7
+     - 26.8
+     - 23.7
+     - 28.7
+     - 28.8
+     - 26.0
+     - 27.0
+     - 26.0
+   * - start-up to 5 mV (us)
+     - <= 200
+     - 9.9
+     - 30.1
+     - 9.9
+     - 10.0
+     - 182.0
+     - 9.9
+     - 9.9
+     - 10.1
+     - 9.9
+     - 9.9
+     - 9.9
+   * - bank ROT switch at 0.85 V (ohm)
+     - <= 300
+     - 201
+     - 3834 *
+     - 127
+     - 112
+     - 1179 *
+     - 440 *
+     - 81
+     - 3834 *
+     - 127
+     - 167
+     - 258
+   * - bank ROT switch at 0.55 V (ohm)
+     - <= 300
+     - 96
+     - 123
+     - 87
+     - 68
+     - 184
+     - 136
+     - 55
+     - 123
+     - 87
+     - 90
+     - 105
+   * - bank Cr at code 4 (fF)
+     - none
+     - 1129
+     - 1273
+     - 992
+     - 1275
+     - 1275
+     - 991
+     - 991
+     - 1002
+     - 1264
+     - 1118
+     - 1139
+   * - bank ROT settling, slot 18.4 ns (ns)
+     - <= 18.44
+     - 1.2
+     - 6.7
+     - 0.8
+     - 0.9
+     - 4.7
+     - 1.8
+     - 0.5
+     - 5.3
+     - 1.0
+     - 1.0
+     - 1.4
+   * - bank RD settling, 55 ns (ns)
+     - <= 55.3
+     - 2.3
+     - 9.9
+     - 1.4
+     - 1.8
+     - 7.9
+     - 3.1
+     - 1.0
+     - 7.7
+     - 1.8
+     - 2.0
+     - 2.8
+   * - bank PRE settling, 37 ns (ns)
+     - <= 36.9
+     - unsettled *
+     - unsettled *
+     - 32.4
+     - unsettled *
+     - unsettled *
+     - 34.8
+     - 31.6
+     - unsettled *
+     - unsettled *
+     - unsettled *
+     - unsettled *
+   * - bank PRE residue at slot end (%)
+     - <= 0.1
+     - 0.117 *
+     - 0.610 *
+     - 0.041
+     - 0.194 *
+     - 0.611 *
+     - 0.069
+     - 0.036
+     - 0.157 *
+     - 0.200 *
+     - 0.107 *
+     - 0.131 *
+
+lodrv, swdrv and sf meet their budgets at every crossing, and no cell was
+changed. The closest figures are lodrv's power, 0.599 mW at ff_hot and
+ff_hot_rchigh against 0.6 mW, its overlap of +11 ps at ff_hot, sf's gain of
+0.861 at ff_hot_lv, and the start-up of 182 us at ss_hot_lv against the
+locked 200 us; every other corner starts within 31 us. The loop's phase
+margin stays between 92 and 94 degrees.
+
+ta misses at every corner. Its output resistance is 2.1 to 8.0 kohm against
+12 kohm, 3.55 kohm at tt: at the trip point the NMOS cascode gives about
+16 kohm a slice and the PMOS cascode about 10 kohm a slice (gds 0.25 mS
+against the input device's 1.26 mS), 3.2 kohm for the two slices in
+parallel. That is the load of about 4 kohm that section 1 left unexplained
+in the clocked gain. gm misses 12 mS at ss_hot_lv (7.5 mS, the pending
+ta-gm-ss-hot), ss_cold (7.9), ss_cold_rclow (7.9), ff_hot_lv (10.7) and
+sf_typ (10.8), and reads 12.3 mS at tt against the plan's 18 mS typical.
+Power exceeds 2.5 mW at tt (2.92), ss_cold_hv (3.44), fs_typ (3.41) and
+the fast high-supply corners (5.28 to 5.47 mW). Only ff_cold_hv meets the
+replica impedances (VPRE 227 ohm, VCM 947 ohm); the slow corners read
+651 to 704 ohm and 2.6 to 2.7 kohm.
+
+The bank's ROT switch misses 300 ohm at the window's top at every 1.62 V
+corner: 3834 ohm at ss_cold and ss_cold_rclow, 1179 ohm at ss_hot_lv and
+440 ohm at ff_hot_lv. The ROT step still settles within 6.7 ns of its
+18.4 ns slot, because the switch gains overdrive as CH falls, so the miss
+bounds the window (pending window-ss-cold), not the settling. PRE leaves
+0.107 to 0.611 % of its step on the capacitors when its slot ends at eight
+corners, worst at ss_cold and ss_hot_lv. With VPRE held by an ideal source
+(``rvpre`` = 1 mohm, runs in build/crossings/diag) the PRE switches settle
+within 0.1 % in 6.1 ns at tt, 18.4 ns at ss_cold, 18.7 ns at ss_hot_lv,
+4.8 ns at ss_cold_hv and 5.1 ns at ff_hot_rchigh. The residue is therefore
+VPRE's recovery from the eight capacitors' charge through 300 ohm into its
+10 pF and the capacitors (about 5.7 ns at tt, 13 % longer at cap high), not
+the bank's switches; the replica's own 389 to 704 ohm lengthens it further.
+
+
+9  Rotation edges against LOP (``make dr11``)
+==============================================
+
+``benches/dr11.sp`` runs swdrv into both banks with lodrv making LOP from the
+same LO, and the sequencer as kit cells (the power bench's netlist from
+Yosys), so the clock-to-output delay of its flip-flops is the corner's. LO
+and CLK8 come from 50 ohm with 50 ps edges, CLK8 rising with an LO rising
+edge; the swdrv outputs carry the macro's estimated wire loads, CH its 6 pF,
+IOUT a stand-in for the transconductor (0.7 V behind 12 kohm), and VCM and
+VPRE sources behind their budgets (1 kohm, 300 ohm) with their decoupling.
+Frame 0 opens at the fourth CLK8 edge (73.75 ns), so ROTA k rises at CLK8
+edge 4 + k and falls at edge 5 + k. An edge is the time at which the ROT
+gate crosses the switch's threshold, V(CH) plus the ROT switch's Vth at the
+operating point, the level at which the sampling switch also starts to
+conduct as LOP rises. Each edge is timed from the LOP rise that the same
+CLK8 edge's LO edge makes, and falls in LO high when it comes after that
+rise and before the next LOP fall. A run is one ngspice session with a
+forced 5 ps step (about 46,400 timepoints), 13 to 15 minutes on one core;
+``make dr11 CORNER=NAME`` takes any header of ``benches/headers/``, and
+prints every edge of bank A. Measured times carry about 0.01 ps of
+rounding.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Threshold (V)
+     - LOP after CLK8 (ps)
+     - ROT fall / rise after CLK8 (ps)
+     - Fall after LOP (ps)
+     - Rise after LOP (ps)
+     - Least time before LOP falls (ps)
+     - Skew fall / rise (ps)
+     - In LO high
+   * - tt
+     - 1.254
+     - 291
+     - 301 / 337
+     - 9.7 to 9.8
+     - 45.8 to 46.0
+     - 1117
+     - 0.10 / 0.15
+     - all 16
+   * - ss_cold
+     - 1.360
+     - 417
+     - 451 / 565
+     - 34.0 to 34.1
+     - 148.0 to 148.1
+     - 1002
+     - 0.10 / 0.14
+     - all 16
+   * - ff_hot
+     - 1.144
+     - 230
+     - 239 / 245
+     - 9.3 to 9.4
+     - 15.2 to 15.3
+     - 1159
+     - 0.10 / 0.10
+     - all 16
+   * - sf_typ
+     - 1.205
+     - 285
+     - 319 / 338
+     - 34.2 to 34.3
+     - 53.1
+     - 1130
+     - 0.10 / 0.04
+     - all 16
+   * - ss_hot_lv
+     - 1.249
+     - 419
+     - 449 / 533
+     - 30.0 to 30.1
+     - 114.5 to 114.7
+     - 1026
+     - 0.10 / 0.15
+     - all 16
+   * - ff_cold_hv
+     - 1.236
+     - 202
+     - 220 / 235
+     - 18.0
+     - 32.1 to 32.2
+     - 1156
+     - 0.00 / 0.10
+     - all 16
+   * - fs_typ
+     - 1.304
+     - 302
+     - 293 / 345
+     - -8.8
+     - 43.1 to 43.2
+     - 1102
+     - 0.01 / 0.10
+     - rises only; falls 8.8 ps before
+
+At the three locked corners and at sf_typ, ss_hot_lv and ff_cold_hv all
+sixteen edges of bank A fall in LO high, at a common delay: the eight
+capacitors' edges agree within 0.15 ps, far below the 50 ps that moves 1.3e-3 of one capacitor's charge
+(architecture, section 4); 0.15 ps moves about 4e-6. Each falling edge
+comes before the next rising one, by 36 ps at tt, 114 ps at ss_cold and
+6 ps at ff_hot, while the IOUT current goes to Ch alone, the same for every
+capacitor. Every edge leaves at least 1.0 ns before LOP falls.
+
+The falling edges sit close to the LOP rise: 9.4 ps after it at ff_hot,
+9.8 ps at tt, and 8.8 ps before it at fs_typ, where the swdrv pull-down
+(fast NMOS) beats lodrv's LOP rise (slow PMOS). There the eight capacitors
+leave CH at the end of LO low, within 0.01 ps of each other, while the
+sampling switch is still open and no current reaches CH, so no charge moves
+with the edge and the skew stays what matters; but the statement that every
+edge falls in LO high does not hold there, and the margin of about 10 ps at
+tt and ff_hot is smaller than the wiring delays that the layout of
+the bank and the LO and ROT routes will add. The figures are on the
+schematic with equal estimated wire loads; the run must be repeated on the
+extracted bank (pending bank-layout), where wiring can make the skew.

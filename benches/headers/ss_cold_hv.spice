@@ -1,0 +1,24 @@
+* -----------------------------------------------------------------------------
+* ss_cold_hv.spice    corner crossing of the block benches, no mismatch
+* -----------------------------------------------------------------------------
+* slow and cold at high supply: ss, res and cap high, -40 C, 1.98 V
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.param corner_factor=1
+.param process_mc_factor=1
+.param mismatch_factor=1
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_ss.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_high.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_global.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_bjt.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_diodes.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_resistors.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_capacitors.spice
+.include /opt/pdk/sky130A/libs.tech/combined/corners/ss.spice
+.include /opt/pdk/sky130A/libs.tech/combined/corners/ss/specialized_cells.spice
+.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_high__cap_high.spice
+.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_high__cap_high__lin.spice
+.temp -40
+.param vdd=1.98
