@@ -1000,8 +1000,8 @@ rounding.
 
 At the three locked corners and at sf_typ, ss_hot_lv and ff_cold_hv all
 sixteen edges of bank A fall in LO high, at a common delay: the eight
-capacitors' edges agree within 0.15 ps, far below the 50 ps that moves 1.3e-3 of one capacitor's charge
-(architecture, section 4); 0.15 ps moves about 4e-6. Each falling edge
+capacitors' edges agree within 0.15 ps, far below the 50 ps that moves
+1.3e-3 of one capacitor's charge (architecture, section 4); 0.15 ps moves about 4e-6. Each falling edge
 comes before the next rising one, by 36 ps at tt, 114 ps at ss_cold and
 6 ps at ff_hot, while the IOUT current goes to Ch alone, the same for every
 capacitor. Every edge leaves at least 1.0 ns before LOP falls.
