@@ -278,6 +278,9 @@ transconductor, and then the record's setting with the present one.
    * - the same with the KLU solver
      - -81.6 / -79.3
      - not run
+   * - attempt 3 (diode at 3.85 times the slice density), reltol 1e-6
+     - -69.9 / -71.8
+     - -68.1 / -66.3
 
 The 1 mV record halves A1 and keeps the alias alone within 0.2 dB of the
 2 mV record, while the phase-free DC falls to a quarter (6.2 against
@@ -298,6 +301,14 @@ solver, and OUT agreed within 33 nV. The floor record with KLU read -79.3 dB
 for bank B at tt, a residue of 1.7 nV, so the record keeps the sparse
 solver. The chain, power and leakage decks, which compare no runs at the nV
 level, use KLU.
+
+With the attempt 3 transconductor (records section 4) the floor record reads
+-68.1 and -66.3 dB at ss_cold, equal to the alias alone of its 2 mV record,
+and -69.9 and -71.8 dB at tt, a residue of 5 to 6 nV at OUT that the 2 mV
+record's alias (-83.5 and -88.0 dB) does not explain. These runs used the
+record command on the attempt 3 cells directly, as ``make floor`` does. The
+proof's -80 dB is not reached at either corner, and the item stands in
+``signoff/pending``.
 
 The tt record at a forced 5 ps step (``make step5``) did not run: all three
 sessions stopped at 1.57638 us with a timestep too small, where the end of
