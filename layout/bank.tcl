@@ -137,10 +137,11 @@ set YT1 [expr {$YT2 - 4.32 / 2 - 1.2 - 3.02 / 2}]
 set YT0 [expr {$YT1 - 3.02 / 2 - 1.2 - 2.09 / 2}]
 set YTRIM [list $YT0 $YT1 $YT2]
 set TRIMB [expr {$YT0 - 2.09 / 2 - 0.2}]
-# metal2 lines ck, t0, t1, t2, VPRE, CB, CH
+# metal2 lines ck, t0, t1, t2, VPRE, VSS, CB, VSS, CH: CB is the output
+# sample, so VSS lines keep CH (9.4 fF beside it) and VPRE off it
 set YL0 [- $TRIMB 2.0]
 proc liney {n} { expr {$::YL0 - 1.0 * $n} }
-set YTAP [- [liney 6] 1.2]
+set YTAP [- [liney 8] 1.2]
 set YDT  [- $YTAP 1.0]             ;# top of every source/drain stripe
 set YRD  [- $YDT 14.0]             ;# gate rails
 set YPRE [- $YDT 15.0]
@@ -149,7 +150,7 @@ set YPIN [- $YDT 16.5]             ;# bottom edge: ROT and T pins
 set SL0 [- [colx 0] 6.0]
 set SR7 [+ [colx 7] 8.0]
 set RAILL [- $SL0 1.5]
-foreach n {4 5 6} { rect m2 $RAILL [- [liney $n] 0.25] $SR7 [+ [liney $n] 0.25] }
+foreach n {4 5 6 7 8} { rect m2 $RAILL [- [liney $n] 0.25] $SR7 [+ [liney $n] 0.25] }
 foreach y [list $YRD $YPRE] { rect m2 $RAILL [- $y 0.25] $SR7 [+ $y 0.25] }
 
 for {set k 0} {$k < 8} {incr k} {
@@ -193,9 +194,11 @@ for {set k 0} {$k < 8} {incr k} {
     via1 $xtap $YTAP
     via2 $xtap $YTAP
     rect m3 [- $xtap 0.25] $YTAP [+ $xtap 0.25] [+ $TRIMB 0.5]
+    # the shield lines beside CB, to VSS on the same strap
+    foreach n {5 7} { via2 $xtap [liney $n] }
     rect m3 [+ $x0 12.3] $TRIMB [+ $xtap 0.25] [+ $TRIMB 0.5]
-    # switches, stripe lines 0 ck, 1-3 t0-t2, 4 VPRE, 5 CB, 6 CH
-    set targets {{6 0} {0 5} {0 4} {0 1} {0 2} {0 3}}
+    # switches, stripe lines 0 ck, 1-3 t0-t2, 4 VPRE, 6 CB, 8 CH
+    set targets {{8 0} {0 6} {0 4} {0 1} {0 2} {0 3}}
     for {set d 0} {$d < 6} {incr d} {
         set w [lindex $WID $d]
         set x [+ $x0 [lindex $DEV $d]]
@@ -226,8 +229,8 @@ rect li $TAPL [- $YTAP 0.3] $SR7 [+ $YTAP 0.3]
 
 # --------------------------------------------------------------- ports -----
 pin VSS  m3 $ARRAYL $ARRAYB [+ $ARRAYL 2.0] [+ $ARRAYB 2.0]
-pin CH   m2 $RAILL [- [liney 6] 0.25] [+ $RAILL 0.5] [+ [liney 6] 0.25]
-pin CB   m2 $RAILL [- [liney 5] 0.25] [+ $RAILL 0.5] [+ [liney 5] 0.25]
+pin CH   m2 $RAILL [- [liney 8] 0.25] [+ $RAILL 0.5] [+ [liney 8] 0.25]
+pin CB   m2 $RAILL [- [liney 6] 0.25] [+ $RAILL 0.5] [+ [liney 6] 0.25]
 pin VPRE m2 $RAILL [- [liney 4] 0.25] [+ $RAILL 0.5] [+ [liney 4] 0.25]
 pin RD   m2 $RAILL [- $YRD 0.25] [+ $RAILL 0.5] [+ $YRD 0.25]
 pin PRE  m2 $RAILL [- $YPRE 0.25] [+ $RAILL 0.5] [+ $YPRE 0.25]
