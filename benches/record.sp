@@ -19,10 +19,13 @@ betsinc rejection record, one run of three
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 
-* LO and CLK8 through 50 ohm, CLK8 rising with an LO rising edge
+* LO and CLK8 through 50 ohm, CLK8 rising with an LO rising edge. CLK8 falls
+* a quarter LO period before an LO rising edge, as the sequencer uses its
+* rising edge only: where the two edges met, their ends lay a few ulps apart,
+* and at a forced 5 ps step the run stopped there with a timestep too small.
 vlo lo_src 0 pulse(0 {vdd} 0 {t_edge} {t_edge} {0.5/flo-t_edge} {1/flo})
 rlo lo_src lo 50
-vclk clk_src 0 pulse(0 {vdd} 0 {t_edge} {t_edge} {4/flo-t_edge} {8/flo})
+vclk clk_src 0 pulse(0 {vdd} 0 {t_edge} {t_edge} {3.75/flo-t_edge} {8/flo})
 rclk clk_src clk8 50
 vrst rst_src 0 pwl(0 0 {t_reset} 0 {t_reset+t_edge} {vdd})
 rrst rst_src rstn 50

@@ -290,7 +290,7 @@ whose threshold is 0.2 V higher, and put the sink in triode.
 The bank is drawn by ``layout/bank.tcl`` on the kit's Magic generators
 (cap_mim_m3_1 and nfet_01v8_lvt). ``make layout`` writes it to build/bank/,
 and ``signoff run signoff/bank.toml`` extracts it with capacitance only and
-signs it off alone. It measures 175 by 134 um. ``doc/bank_layout.png`` is
+signs it off alone. It measures 175 by 136 um. ``doc/bank_layout.png`` is
 drawn from the GDS by ``make bank-picture`` (layout/plot_bank.py).
 
 7.1  Floorplan
@@ -313,8 +313,9 @@ sheet lies above bus 0), collect the wires, and metal4 drops of one length
 take bus k to slice k. A slice under each column holds ROT (w = 12 um), RD
 and PRE (w = 2 um), the three trim switches (w = 1 um) and the 10, 20 and
 40 fF trim units beside them. CH, CB and VPRE are metal2 rails along all
-slices, reached by the same stripe and via in every slice, and a p-tap strip
-ties the substrate to VSS in each slice.
+slices, reached by the same stripe and via in every slice, with a VSS rail
+on each side of CB, and a p-tap strip ties the substrate to VSS in each
+slice.
 
 7.2  Wiring capacitance
 -----------------------
@@ -325,20 +326,24 @@ capacitor's node the wiring below.
 ==========================  ===========================
 part                        capacitance
 ==========================  ===========================
-capacitors 0 to 6           157.8 to 158.0 fF each
-capacitor 7                 156.9 fF
-of which to VSS             138 to 139 fF
-to CH, CB and VPRE          5.2 fF
+capacitors 0 to 6           160.0 to 160.2 fF each
+capacitor 7                 159.1 fF
+of which to VSS             139 to 140 fF
+to CH, CB and VPRE          5.6 fF (2.6 fF to CH)
 to the other capacitors     8.1 fF (3.0 fF to any one)
-CH and CB, per bank         51 fF and 36 fF
-whole cell (wiring_fF)      1455 fF
+CH and CB, per bank         51 fF and 37 fF
+CB to CH, CB to VPRE        0.54 fF and 0.50 fF
+whole cell (wiring_fF)      1497 fF
 ==========================  ===========================
 
 The macro's capacitance .ac (``python -m betsinc.capacitance`` as ``make
 dr26`` runs it, on ta, lodrv, swdrv, sf and build/extracted/bank.spice, header
 tests/cases/header_ss_cold.spice) reads 1223.4 fF per rotating capacitor at
 typical and code 4, against 1066.1 fF with the schematic bank, and 1363.9 fF
-at ss_cold. Capacitor 7 reads 440 to 770 ppm below its bank's mean.
+at ss_cold. Capacitor 7 reads 440 to 770 ppm below its bank's mean. Those
+runs predate the VSS rails beside CB (7.4). With them, the same command on
+the extracted bank with the tt header and no mismatch reads 1225.4 fF per
+rotating capacitor at code 4, capacitor 7 635 ppm below its bank's mean.
 
 7.3  Residue of the bank alone
 ------------------------------
@@ -347,22 +352,26 @@ The bench bankcap (python/betsinc/bankcap.py) measures each capacitor with
 its ROT closed and the others open, and each trim bit, by .ac at 1 MHz from
 CH on the extracted bank with mismatch. It chooses codes on the typical
 header with the sample's seed and scores them at its own corner.
-``signoff run -j 2 signoff/bank.toml`` (35 s) gave the residues below against
-the limit of -50 dB.
+``signoff run -j 2 signoff/bank.toml`` (52 s, with the VSS rails beside
+CB) gave the residues below against the limit of -50 dB.
 
 =========  ======  ============  ==========  =================
 corner     sample  untrimmed dB  trimmed dB  codes 0 to 7
 =========  ======  ============  ==========  =================
-tt         1       -77.7         -87.7       4 4 3 6 3 4 4 5
-tt         2       -80.2         -81.4       2 2 2 2 2 2 2 2
-tt         3       -77.1         -90.9       4 4 3 6 3 4 4 5
-ss_cold    1       -78.2         -81.3       4 4 3 6 3 4 4 5
-ss_cold    2       -80.4         -82.0       2 2 2 2 2 2 2 2
-ss_cold    3       -77.7         -82.8       4 4 3 6 3 4 4 5
-ff_hot     1       -77.2         -89.6       4 4 3 6 3 4 4 5
-ff_hot     2       -79.6         -80.5       2 2 2 2 2 2 2 2
-ff_hot     3       -76.6         -93.5       4 4 3 6 3 4 4 5
+tt         1       -78.7         -83.2       3 3 3 3 3 4 2 4
+tt         2       -79.0         -85.3       3 3 3 3 3 4 2 4
+tt         3       -81.1         -86.8       4 4 4 3 5 3 4 4
+ss_cold    1       -79.1         -76.2       3 3 3 3 3 4 2 4
+ss_cold    2       -79.4         -77.3       3 3 3 3 3 4 2 4
+ss_cold    3       -81.1         -77.9       4 4 4 3 5 3 4 4
+ff_hot     1       -78.2         -95.2       3 3 3 3 3 4 2 4
+ff_hot     2       -78.5         -89.6       3 3 3 3 3 4 2 4
+ff_hot     3       -80.8         -87.3       4 4 4 3 5 3 4 4
 =========  ======  ============  ==========  =================
+
+At ss_cold the codes chosen at typical leave more than code 4 does, because
+the ss process moves the draw (``draw-ss-cold`` in signoff/pending); the
+row is met with 26 dB to spare.
 
 The capacitors match to about 0.1 % and a code step is 1 % (12.7, 24.7 and
 46.6 fF per bit at tt with the switch), so trim gains little and its codes
@@ -399,6 +408,28 @@ seven notches as trim.py does (the first at 1, the others at 0.01) with its
 - ngspice's notes on stderr split a printed capacitance when both streams
   shared one log, and ss_cold sample 1 lost a probe. Stderr now has its own
   file.
+
+- CB ran on metal2 between the VPRE and CH rails, 9.4 fF to each per bank.
+  OUT's samples then carried CH, whose 6.78 MHz beat of the notch tone the
+  bank rate takes to DC past the FIR notch. The untrimmed bench at tt with
+  no mismatch (``signoff sim signoff/betsinc.toml untrimmed --corner tt
+  --samples 0``, extracted bank) read -47.0 and -46.7 dB, against -67.1 and
+  -70.6 dB on the schematic bank, and the record command with the 180 and
+  270 degree runs on the same cells put it in the alias (-46.2 dB for both
+  banks, phase-free DC -5.1 and -3.6 uV). Moving the CB to CH capacitor to
+  VSS in that netlist gave -55.4 and -55.5 dB. A VSS rail now runs on each
+  side of CB (CB to CH 0.54 fF, CB to VPRE 0.50 fF), and the record reads
+  -56.6 dB for both banks (records, section 4).
+- What the shields leave is the capacitance from each capacitor's node to
+  CH, 2.6 fF, of which the ROT switch's own source and drain stripes give
+  1.98 fF (the generator's 12 um device extracted alone). While a bank is
+  read out its eight capacitors are joined to CB, so CB keeps 8 x 2.6 fF
+  over the 13.8 pF of the joined node, about 1.5e-3, of CH's voltage when RD
+  falls. In the record on the new cells, moving those capacitors to VSS on
+  both sides took 28 uV out of the residue (-58.2 and -57.3 dB), and moving
+  the 1.36 fF from each capacitor to CB took 11 uV (-57.2 and -57.6 dB). A
+  T-switch for ROT, two devices in series with the middle node to VSS while
+  open, would isolate CH from the capacitors; it is not built.
 
 The layout fault in tests/faults/bank_unit_miswired.patch runs one unit's
 top plate on to its neighbour's wire. LVS refuses it with 31 MIM groups

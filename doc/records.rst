@@ -246,6 +246,53 @@ ss_cold), with sequencer edges equal to 0.000 ps. A1 rose with gm, from
 15.79 to 18.01 mV at tt and from 12.76 to 15.28 mV at ss_cold. No ff_hot
 record and no record with mismatch has been made with this circuit.
 
+With the drawn bank the records run on its extraction. The untrimmed bench
+at tt with no mismatch (``signoff sim signoff/betsinc.toml untrimmed --corner
+tt --samples 0``) read -47.0 and -46.7 dB (A1 18.04 mV, 339,332 timepoints
+in each run, edges equal to 0.000 ps), and the record command with
+``--opposite`` on the same header and cells gave an alias alone of -46.2 dB
+for both banks and a phase-free DC of -5.1 and -3.6 uV. CB's rail lay beside
+CH's (design notes, section 7.4). After VSS rails were drawn beside CB, the
+record command on the new extraction (tt, no mismatch) read -56.6 dB for
+both banks (A1 18.08 mV). Records on copies of that netlist with some
+coupling capacitors moved to VSS place the rest:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extracted bank, tt, 2 mV, no mismatch
+     - A1 (mV)
+     - Rejection A / B (dB)
+     - Residue A (uV, in phase + quadrature)
+   * - CB beside CH and VPRE (first drawing)
+     - 18.04
+     - -47.0 / -46.7
+     - 67.6 + 44.5j
+   * - the same, its 9.4 fF from CB to CH taken from CB to VSS
+     - 18.09
+     - -55.4 / -55.5
+     - -28.4 + 11.5j
+   * - VSS rails beside CB
+     - 18.08
+     - -56.6 / -56.6
+     - -22.6 + 14.3j
+   * - the same, each capacitor's 1.36 fF to CB split into one to VSS on
+       either node
+     - 18.10
+     - -57.2 / -57.6
+     - -24.7 + 3.1j
+   * - the same, each capacitor's 2.6 fF to CH split into one to VSS on
+       either node
+     - 18.09
+     - -58.2 / -57.3
+     - 4.3 + 21.8j
+
+At ss_cold the untrimmed bench with no mismatch (``signoff sim
+signoff/betsinc.toml untrimmed --corner ss_cold --samples 0``, VSS rails
+beside CB) reads -57.8 and -56.8 dB, A1 15.06 mV, residues 1.2 + 19.4j and
+2.5 + 21.6j uV, against -59.6 and -58.5 dB on the schematic bank. Every run
+took 340,350 timepoints with its edges equal to 0.000 ps.
+
 5  Floor of the record
 ======================
 
