@@ -263,4 +263,5 @@ says so and stands in ``signoff/pending``.
        draw_moved_ppm for every sample. The bank's own row,
        bank_residue_after_trim (``signoff/bank.toml``, bench bankcap), runs
        at tt, ss_cold and ff_hot on the extracted bank with codes chosen at
-       typical: -80.5 dB worst (design notes, section 7).
+       typical: -76.2 dB worst, at ss_cold sample 1 (design notes,
+       section 7.3).
