@@ -11,7 +11,6 @@ betsinc rejection record, one run of three
 .param fnotch={flo*65/64}
 .param vref=0.5m
 .param t_edge=50p
-.param t_clk=1p
 .param t_reset=30n
 .param t_tone=1.304u
 .param t_ramp=20n
@@ -20,13 +19,10 @@ betsinc rejection record, one run of three
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 
-* LO and CLK8 through 50 ohm, CLK8 rising with an LO rising edge, 1 ps
-* after it. Where the two sources' edges ended together their breakpoints lay
-* a few ulps apart, and at a forced 5 ps step the run stopped there with a
-* timestep too small.
+* LO and CLK8 through 50 ohm, CLK8 rising with an LO rising edge
 vlo lo_src 0 pulse(0 {vdd} 0 {t_edge} {t_edge} {0.5/flo-t_edge} {1/flo})
 rlo lo_src lo 50
-vclk clk_src 0 pulse(0 {vdd} {t_clk} {t_edge} {t_edge} {4/flo-t_edge} {8/flo})
+vclk clk_src 0 pulse(0 {vdd} 0 {t_edge} {t_edge} {4/flo-t_edge} {8/flo})
 rclk clk_src clk8 50
 vrst rst_src 0 pwl(0 0 {t_reset} 0 {t_reset+t_edge} {vdd})
 rrst rst_src rstn 50
