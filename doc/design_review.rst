@@ -169,8 +169,9 @@ says so and stands in ``signoff/pending``.
        runs whose sequencer edges differ by more than 0.1 ps.
      - ``make dr1`` and ``make floor`` (records, sections 4 and 5): 339,333
        timepoints in every tt run and 340,353 at ss_cold, sequencer edges
-       equal to 0.000 ps. ``make step5`` stops on a timestep too small at
-       1.576 us and is pending.
+       equal to 0.000 ps. ``make step5`` stops on a timestep too small
+       where an LO and a CLK8 edge end a few ulps apart, after three
+       recorded decks, and is pending (records, section 5).
    * - DR15
      - SIN holds VA sin(phase) before its delay; the 90 degree run read
        +6.6 dB.
@@ -227,9 +228,10 @@ says so and stands in ``signoff/pending``.
      - A floor record without a tone cannot fail.
      - major
      - The floor record carries the notch tone at 2 uV.
-     - ``make floor`` at tt and ss_cold (records, section 5): below -80 dB
-       at tt; at ss_cold it reads the circuit's own alias, -64.9 and
-       -62.9 dB, and is pending.
+     - ``make floor`` at tt and ss_cold (records, section 5): with the
+       attempt 3 transconductor -69.9 and -71.8 dB at tt, a residue of 5 to
+       6 nV, and -68.1 and -66.3 dB at ss_cold, the circuit's own alias;
+       pending.
    * - DR23
      - A count of timepoints neither proves nor refuses a shared grid, and
        a 100 ps sample-time tolerance passes the solver's shifts.

@@ -358,9 +358,29 @@ proof's -80 dB is not reached at either corner, and the item stands in
 ``signoff/pending``.
 
 The tt record at a forced 5 ps step (``make step5``) did not run: all three
-sessions stopped at 1.57638 us with a timestep too small, where the end of
-an LO edge, a breakpoint of the pulse source, falls 6e-24 s from a forced
-step. It stands in ``signoff/pending``.
+sessions stopped at 1.57638 us with a timestep too small, at the node
+xdut.xlo.sample1. That time is the end of an LO rising edge (684 LO periods
+plus 50 ps) and also the end of a CLK8 falling edge, and the two sources
+compute it a few ulps apart. Three decks were tried, each recorded:
+
+- ``.option minbreak=1e-15`` (run n alone, to 1.62 us): stopped at the same
+  time, after five rejected steps of 40 iterations each.
+- CLK8 falling a quarter LO period earlier (its rising edge, the one the
+  sequencer uses, unchanged): run n at 5 ps passed 1.62 us, and ``make dr1``
+  at 10 ps read -67.08 and -70.46 dB (alias alone -83.5 and -88.1 dB, A1
+  18.08 mV, 340,377 timepoints in every run), within 0.15 dB of the CI deck.
+  The three 5 ps sessions then stopped at 2.78397 us, the end of an LO
+  rising edge that a CLK8 rising edge ends with (1,208 LO periods).
+- CLK8 rising 1 ps after LO: the 10 ps runs of ``make dr1`` and ``make
+  floor`` stopped at 0.553 us with a timestep too small at xdut.xlo.lop, at
+  the sequencer's output event 232 ps after a CLK8 edge.
+
+The architecture aligns CLK8's rising edge with an LO rising edge, so the
+record keeps the deck that every CI record ran on (CLK8 from time zero, 50 %
+duty), and the 5 ps proof stands in ``signoff/pending``. A breakpoint or
+event a few ulps from a forced step makes ngspice take a step of about
+1e-22 s, after which Newton fails at reltol 1e-6 however far the step is
+cut.
 
 6  Trim
 =======
