@@ -71,7 +71,8 @@ says so and stands in ``signoff/pending``.
      - Sequencer bench (FAST edge); ``make floor`` (records, section 5), the
        record with the notch tone at 2 uV (DR22 replaced the tone-free
        record, which cannot fail): -90.6 and -83.4 dB at tt, -64.9 and
-       -62.9 dB at ss_cold, pending.
+       -62.9 dB at ss_cold with the attempt 2 transconductor, -69.9 and
+       -71.8 dB and -68.1 and -66.3 dB with attempt 3, pending.
    * - DR6
      - At ss_cold an NMOS switch loses its overdrive 0.2 V above VCM, and a
        PMOS follower has no range.
@@ -209,7 +210,7 @@ says so and stands in ``signoff/pending``.
      - major
      - Records of three 3.2 us runs, no run that CI does not need.
      - ``.ci/run`` prints each run's wall time and the total
-       core-minutes.
+       core-minutes (see DR25); pending.
    * - DR20
      - The operating point after FAST falls depends on the IF phase at that
        moment (28 mV apart at OUT for opposite phases).
@@ -251,8 +252,10 @@ says so and stands in ``signoff/pending``.
      - major
      - The three sessions run at once inside the command; the proofs are
        make targets outside CI.
-     - ``.ci/run``'s printed wall times: 64.9 minutes and 511 core-minutes
-       on 8 cores, over the 60 minutes planned, pending.
+     - ``.ci/run``'s printed wall times: 70.8 minutes and 511.5
+       core-minutes on 8 cores with the extracted bank, trim and untrimmed
+       jobs 30 to 42 minutes each, over the 60 minutes planned; pending
+       (``ci-time``).
    * - DR26
      - The bank's row ran at typical only, and the kit draws MIM mismatch
        instance by instance.

@@ -27,29 +27,33 @@ TRIM[47:0] --> trim switches, code 4 when untrimmed
 ## 2 Results
 
 The table gives every row of the specification with the run that made its
-figure, from the sign-off run of `make test` (`signoff run
-signoff/betsinc.toml`) on a clean clone (`bash .ci/run`, 64.9 minutes and 511 core-minutes on 8
-cores, verdict SIGNOFF OPEN). All figures are from
-schematics, as no block is drawn yet. Each is the worst over the corners and
-mismatch samples that its row names (tt; ss_cold at 1.62 V and -40 C;
-ff_hot at 1.98 V and 85 C; three fixed-seed samples for the rejection rows).
-A row that is missed or not built stands in `signoff/pending` with its
-reason.
+figure. Unless named otherwise, the run is the sign-off run of `make test`
+(`signoff run signoff/betsinc.toml`) in `bash .ci/run` on a clean clone of
+commit c27cbce, with VSS rails beside CB in the bank (70.8 minutes of wall
+time and 511.5 core-minutes on 8 cores, verdict SIGNOFF OPEN). In the chain,
+power and rejection benches ta, lodrv, swdrv and sf are schematics and the
+bank is its extracted layout (capacitance only, layout/bank.tcl); signoff prints these
+runs as "on the schematic" because four of the five blocks are. Each figure
+is the worst over the corners and mismatch samples that its row names (tt;
+ss_cold at 1.62 V and -40 C; ff_hot at 1.98 V and 85 C; three fixed-seed
+samples for the rejection rows). A row that is missed or not built stands in
+`signoff/pending` with its reason.
 
-| row | limit | figure | where | source |
+| row | limit | figure | where | run and source |
 |---|---|---|---|---|
-| function_typical: SNDR at 1 MHz IF, both banks | 30 dB or more at tt | 55.2 dB | tt | chain, schematic |
-| function: the same at every corner | 30 dB or more | 37.1 dB | ff_hot | chain, schematic |
-| gain: RF pin to OUT at 1 MHz IF | 12 dB or more | 14.1 dB | ss_cold | chain, schematic |
-| rejection_a after trim, codes chosen at typical | -50 dB or deeper | -42.9 dB, missed | ss_cold sample 2 | trim, schematic, pending |
-| rejection_b after trim, codes chosen at typical | -50 dB or deeper | -42.5 dB, missed | ss_cold sample 2 | trim, schematic, pending |
-| rejection_a and rejection_b before trim (reported) | none | -50.2 and -49.9 dB (worst) | tt sample 2 | untrimmed, schematic |
-| rejection after trim, stretch | -58 dB or deeper | -42.9 dB, missed | ss_cold sample 2 | trim, schematic |
-| power, whole macro with its logic | 5 mW or less at tt | 3.63 mW | tt | power, schematic (sequencer as kit cells) |
-| bias_loop_stability: phase margin | 45 deg or more | 92.2 deg | ss_cold | loop, schematic |
-| startup: settling within 5 mV | 200 us or less | 30.0 us | ss_cold | startup, schematic |
-| logic_bench: mismatching cycles | 0 | 0 | Icarus | logic, RTL |
-| logic_reset: unknown outputs after reset | 0 | 0 | Icarus | logic, RTL |
+| function_typical: SNDR at 1 MHz IF, both banks | 30 dB or more at tt | 60.4 dB | tt | chain; schematic blocks, extracted bank |
+| function: the same at every corner | 30 dB or more | 36.9 dB | ff_hot | chain; schematic blocks, extracted bank |
+| gain: RF pin to OUT at 1 MHz IF | 12 dB or more | 15.6 dB | ss_cold | chain; schematic blocks, extracted bank |
+| rejection_a after trim, codes chosen at typical | -50 dB or deeper | -49.7 dB, missed | ss_cold sample 2 | trim; schematic blocks, extracted bank, mismatch; pending |
+| rejection_b after trim, codes chosen at typical | -50 dB or deeper | -49.2 dB, missed | ss_cold sample 2 | trim; as above; pending |
+| rejection_a and rejection_b before trim (reported) | none | -54.9 and -55.4 dB (worst) | tt sample 3 | untrimmed; schematic blocks, extracted bank, mismatch |
+| rejection after trim, stretch | -58 dB or deeper | -49.2 dB, missed | ss_cold sample 2 | trim |
+| power, whole macro with its logic | 5 mW or less at tt | 3.65 mW | tt | power; schematic blocks, extracted bank, sequencer as kit cells |
+| bias_loop_stability: phase margin | 45 deg or more | 92.2 deg | ss_cold | loop; schematic (ta, lodrv and the history capacitor) |
+| startup: settling within 5 mV | 200 us or less | 30.0 us | ss_cold | startup; schematic (ta, lodrv and the history capacitor) |
+| logic_bench: mismatching cycles | 0 | 0 | Icarus | logic; RTL |
+| logic_reset: unknown outputs after reset | 0 | 0 | Icarus | logic; RTL |
+| bank_residue_after_trim (signoff/bank.toml) | -50 dB or deeper | -76.2 dB | ss_cold sample 1 | bankcap; extracted bank alone, mismatch (SIGNOFF PASS) |
 | bandwidth | 0.75 MHz or more | not built | | pending (model bench) |
 | noise_figure, estimate | 14 dB or less | not built | | pending (model bench) |
 | model_agreement | 1 dB or less | not built | | pending (model bench) |
@@ -59,39 +63,48 @@ The chain figures at each corner are given below, from the same run.
 
 | corner | SNDR (dB) | gain (dB) | half peak-to-peak at CB (mV) | half peak-to-peak at one Cr (mV) |
 |---|---|---|---|---|
-| tt | 55.2 | 16.0 | 15.2 | 21.1 |
-| ss_cold | 47.8 | 14.1 | 12.2 | 16.1 |
-| ff_hot | 37.1 | 14.8 | 13.9 | 20.4 |
+| tt | 60.4 | 17.2 | 17.2 | 22.5 |
+| ss_cold | 49.8 | 15.6 | 14.3 | 17.6 |
+| ff_hot | 36.9 | 15.7 | 15.3 | 20.9 |
 
 The rejection benches run a record of three ngspice sessions from one reset
 for every corner and sample: a LO + 1 MHz reference at 0.5 mV in each, and
 the notch tone at 2 mV at 0 and 90 degrees in two of them, on one forced
-10 ps grid. The trim bench chooses the codes at typical with the sample's
-own draw, through the model core and the trim procedure, and verifies them
-at its own corner. The figures per corner and sample are given below.
-Codes are listed capacitor 0 first.
+10 ps grid. In every record of the run the ROT and RD edges of the three
+sessions agreed to 0.000 ps. The trim bench chooses the codes at typical
+with the sample's own draw, through the model core and the trim procedure,
+and verifies them at its own corner. The figures per corner and sample are
+given below. Codes are listed capacitor 0 first.
 
-| bench | corner | sample | codes (bank A, bank B) | bank A (dB) | bank B (dB) |
-|---|---|---|---|---|---|
-| untrimmed | tt | 1 | 44444444, 44444444 | -53.3 | -53.1 |
-| untrimmed | tt | 2 | 44444444, 44444444 | -50.2 | -49.9 |
-| untrimmed | tt | 3 | 44444444, 44444444 | -58.2 | -56.4 |
-| trim | tt | 1 | 44444444, 44444444 | -53.3 | -53.1 |
-| trim | tt | 2 | 43443443, 34344434 | -50.3 | -50.1 |
-| trim | tt | 3 | 34344434, 43443443 | -57.9 | -56.6 |
-| trim | ss_cold | 1 | 44444444, 44444444 | -47.4 | -47.1 |
-| trim | ss_cold | 2 | 43443443, 34344434 | -42.9 | -42.5 |
-| trim | ss_cold | 3 | 34344434, 43443443 | -51.0 | -50.5 |
-| trim | ff_hot | 1 | 44444444, 44444444 | -66.5 | -72.9 |
-| trim | ff_hot | 2 | 43443443, 34344434 | -58.4 | -58.3 |
-| trim | ff_hot | 3 | 34344434, 43443443 | -60.7 | -68.2 |
+| bench | corner | sample | codes (bank A, bank B) | A1 (mV) | bank A (dB) | bank B (dB) |
+|---|---|---|---|---|---|---|
+| untrimmed | tt | 1 | 44444444, 44444444 | 17.87 | -56.4 | -55.9 |
+| untrimmed | tt | 2 | 44444444, 44444444 | 17.23 | -56.4 | -56.5 |
+| untrimmed | tt | 3 | 44444444, 44444444 | 18.91 | -54.9 | -55.4 |
+| trim | tt | 1 | 44444444, 44444444 | 17.87 | -56.4 | -55.9 |
+| trim | tt | 2 | 24442444, 44444444 | 17.23 | -56.4 | -56.4 |
+| trim | tt | 3 | 44444444, 44444444 | 18.91 | -54.9 | -55.4 |
+| trim | ss_cold | 1 | 44444444, 44444444 | 15.56 | -58.0 | -58.6 |
+| trim | ss_cold | 2 | 24442444, 44444444 | 13.79 | -49.7 | -49.2 |
+| trim | ss_cold | 3 | 44444444, 44444444 | 16.53 | -52.7 | -53.0 |
+| trim | ff_hot | 1 | 44444444, 44444444 | 15.06 | -53.0 | -52.4 |
+| trim | ff_hot | 2 | 24442444, 44444444 | 14.93 | -53.4 | -53.9 |
+| trim | ff_hot | 3 | 44444444, 44444444 | 15.63 | -52.8 | -52.9 |
 
-The chosen codes move the figure by 0.3 dB at most against code 4 at tt,
-because the residue is the notch tone's rectification, which leaves a DC at
-OUT whatever its phase and which no capacitor code removes. Its spread from
-sample to sample comes from transistor mismatch in ta and its replicas. The
-trim procedure still takes the model core without CH's leakage (h = 1), so
-its codes are not trusted yet (betsinc records, section 6).
+In the sign-off run the trim bench at ss_cold sample 3 chose its codes but
+its record had not finished when its 45-minute limit ran out, with eight
+jobs of three sessions sharing the 8 cores, so the run gave no value there.
+The row above is from `signoff sim signoff/betsinc.toml trim --corner
+ss_cold` on the same circuit, run alone afterwards in 15.9 minutes, which
+also gave samples 1 and 2 exactly as the sign-off run; the limit is now 90
+minutes.
+
+The model core predicts -83 to -96 dB for every sample, so the records are
+set by what the capacitances do not show. On the drawn bank the largest part
+is CH's voltage coupled into the capacitors through the ROT switches' own
+source and drain stripes (2.6 fF each), which CB keeps at every readout;
+at tt without mismatch the record reads -56.6 dB, against -67.1 dB on the
+schematic bank (betsinc records, section 4; design notes, section 7.4).
 
 The plot shows OUT at tt with the samples of both banks and the fitted sine
 (doc/chain_tt.png, written by `make plot` with python/betsinc/plot_chain.py
