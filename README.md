@@ -32,8 +32,8 @@ figure. Unless named otherwise, the run is the sign-off run of `make test`
 commit c27cbce, with VSS rails beside CB in the bank (70.8 minutes of wall
 time and 511.5 core-minutes on 8 cores, verdict SIGNOFF OPEN). In the chain,
 power and rejection benches ta, lodrv, swdrv and sf are schematics and the
-bank is its extracted layout (capacitance only, layout/bank.tcl); signoff prints these
-runs as "on the schematic" because four of the five blocks are. Each figure
+bank is its extracted layout (capacitance only, layout/bank.tcl); signoff's table labels
+these runs "on the schematic". Each figure
 is the worst over the corners and mismatch samples that its row names (tt;
 ss_cold at 1.62 V and -40 C; ff_hot at 1.98 V and 85 C; three fixed-seed
 samples for the rejection rows). A row that is missed or not built stands in
