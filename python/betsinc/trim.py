@@ -1,78 +1,7 @@
 # -----------------------------------------------------------------------------
 # trim.py              First-notch trim from tester data
 # -----------------------------------------------------------------------------
-"""First-notch trim of the rotating capacitors.
-
-The tester measures, for each bank, the seven notch responses at
-k x 6.78 MHz (k = 1..7) relative to the DC response, then steps one named
-capacitor of that bank up by one code and measures the first-notch
-response again. trim() estimates the capacitor errors from these through
-the model core (Gauss-Newton on its notch responses), checks the step
-against the model, and chooses the codes that null the first notch.
-
-The trim bench measures each capacitor and each trim bit by .ac, builds
-a MeasuredBank per bank with measured_bank(), and passes both to
-records_from_capacitances() for the tester's records. trim() then gives
-the codes, trim_word() and trim_pins() the TRIM[47:0] levels, and
-predicted_residue_db() the first notch at those codes from the same
-capacitances.
-
-Observability
--------------
-The notch data fix seven combinations of the sixteen errors. An error
-common to a slot's two capacitors (A k and B k) leaves every notch exactly
-null, because the charge on CH then repeats every frame. Without
-leakage, bank B's notch responses are the negative of bank A's, because
-every unit of input charge leaves on one bank or the other and a notch
-tone brings no net charge in a frame. A slot's error is therefore
-corrected on either of its two capacitors. The larger one is trimmed
-down, and the smaller raised only when the larger runs out of range.
-
-A trim chosen for each bank on its own would correct every slot twice.
-
-Code choice
------------
-The change of each slot's code difference is searched over eight values
-around the real-valued optimum, all 8^8 combinations, against the
-linear prediction with the estimated code unit. The result is certified
-when no code outside that window can do better. Without leakage every
-test case is certified. With leakage the bound is loose and the result
-is usually not.
-
-Leakage (h < 1) makes a slot's common part observable and moving A k no
-longer equal to moving B k the other way. The data then fix up to
-fourteen directions, and the search takes the moved capacitor's own
-effect.
-
-Tester file
------------
-Plain text, one record a line, fields separated by blanks. Blank lines
-and lines starting with # are ignored.
-
-========================  ===================================================
-line                      content
-========================  ===================================================
-``betsinc trim data``     title, the first line
-``bank A``                starts a bank, A or B, each exactly once
-``codes c0 .. c7``        present codes of capacitors 0 to 7, integers 0..7
-``notch k re im``         response at k x 6.78 MHz over DC, k = 1..7
-``step n re im``          first-notch response with capacitor n one code up
-``end``                   last line, after both banks
-========================  ===================================================
-
-Every bank holds one codes line, seven notch lines and one step line.
-
-Step check
-----------
-The measured change of the first notch caused by the step is divided by
-the change the model predicts for one nominal code unit (10 fF over the
-present capacitance scale, 1.04 pF unless given). The data
-are refused unless this ratio lies within 30 degrees of the real axis
-and its magnitude between 1/1.5 and 1.5. The stepped capacitor's own
-change must lie at least 30 degrees from the real axis, otherwise
-conjugated data would pass. Capacitor 2 sits near 53 degrees with the
-nominal capacitors. The real part of the ratio gives the bank's code unit.
-"""
+"""First-notch trim of the rotating capacitors from tester data."""
 
 import math
 from dataclasses import dataclass
@@ -357,6 +286,9 @@ def _step_ratio(bank, capacitor, predicted, change):
 
 
 # ================================================================ search =====
+# An error common to A k and B k leaves every notch null without leakage,
+# since CH's charge then repeats every frame, so a slot is corrected on
+# either of its two capacitors: the larger is trimmed down first.
 def _search(residue, slot_effect, bank_effect, difference):
     """Integer change of each slot's code difference (A k minus B k).
 
