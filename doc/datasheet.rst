@@ -1,0 +1,208 @@
+..
+   ----------------------------------------------------------------------------
+   datasheet.rst        betsinc sampling mixer macro datasheet
+   ----------------------------------------------------------------------------
+
+==============================================================
+betsinc: 433.92 MHz charge-domain sampling mixer, SKY130
+==============================================================
+
+1  Description
+==============
+
+betsinc is a hard macro for the receive path of a 433.92 MHz ISM
+sensor-network radio. It converts the RF voltage at its input pin into a
+stream of IF samples at 6.78 MS/s. An inverter transconductor (ta) turns the
+RF voltage into a current. While LO is high the sampling switch steers that
+current onto the 6 pF history capacitor Ch and one 1 pF rotating capacitor
+Cr, and while LO is low the dump switch steers it into VCM. Each rotating
+capacitor integrates for eight LO cycles and is then replaced by the next.
+
+Two banks of eight rotating capacitors work in ping-pong. While one bank
+integrates, the other is read out as a whole onto the 4 pF buffer capacitor
+Cb and then precharged to VPRE. A source follower (sf) drives OUT, which holds
+one sample per 147.5 ns frame.
+
+The filter follows from capacitor ratios and clock counts. Integration over
+the LO-high half gives a sinc, eight LO cycles on one Cr give a moving average
+with nulls at LO + k x 54.24 MHz, and the read-out of eight capacitors gives a
+second moving average with nulls at LO + k x 6.78 MHz. Charge sharing adds the
+pole a = Ch/(Ch + Cr) at 54.24 MS/s and the pole b = Cb/(Cb + 8 Cr) at
+6.78 MS/s. Each Cr carries a 3-bit trim of 10 fF units, set in production to
+null the first FIR notch at LO + 6.78 MHz.
+
+The block diagram below shows the signal path and the clocking.
+
+.. code-block:: text
+
+   RFIN --Cc 2 pF--+--[ta: cascoded inverter, gm]--IOUT--[sample, LOP]--+-- CH (Ch 6 pF)
+                   |        ^ bias chain, FAST   |                      |
+                   +--------+------ CH           +--[dump, LON]-- VCM   +--ROTA[k]--[bank A: 8 x Cr + trim]--RDA--+
+                                                                        +--ROTB[k]--[bank B: 8 x Cr + trim]--RDB--+
+     ta replicas --> VCM (dump only), VPRE (precharge, no signal)                 PRE --> VPRE               |
+   LO   --[lodrv]--> LOP, LON                                                        CB (Cb 4 pF) --[sf]--> OUT
+   CLK8, RSTN --[sequencer]--> ROTA ROTB RDA RDB PREA PREB FAST --[swdrv]--> switch gates
+   TRIM[47:0] --> trim switches, code 4 when untrimmed
+
+The blocks and their cells are listed in the table below.
+
+============  ==================================================================
+cell          function
+============  ==================================================================
+ta            cascoded inverter transconductor, gate self-bias, VCM and VPRE
+              replicas
+lodrv         tapered inverter chains to LOP and LON, sampling and dump switches
+swdrv         one buffer for each of the 21 switch phases
+bank          eight rotating capacitors with their trim units and the ROT, RD
+              and PRE switches; drawn once and used for both banks
+sf            source follower into 2 pF
+sequencer     rotation, read-out and precharge phases from CLK8 (SystemVerilog)
+betsinc       top level with Cc, Ch, Cb and the decoupling capacitors
+============  ==================================================================
+
+2  Pins
+=======
+
+The macro's pins are given in the table below.
+
+============  =========  =======================================================
+pin           direction  function
+============  =========  =======================================================
+RFIN          input      RF from a 50 ohm source, AC-coupled by Cc
+LO            input      433.92 MHz CMOS clock, 50 % duty
+CLK8          input      LO/8, rising with an LO rising edge
+RSTN          input      sequencer reset, active low, asynchronous
+TRIM[47:0]    input      static trim word, code 4 when untrimmed
+OUT           output     buffered IF samples into 2 pF
+VDDA, VDDD    supply     analog and digital supply
+VSS           supply     common ground
+============  =========  =======================================================
+
+Bits TRIM[3k+2:3k] hold the code of bank A capacitor k, and
+TRIM[24+3k+2:24+3k] the code of bank B capacitor k. Code c adds c x 10 fF
+to its capacitor.
+
+3  Operating conditions
+=======================
+
+The macro is specified over the conditions below. The sign-off corners are
+tt (1.8 V, 27 C), ss_cold (ss devices, 1.62 V, -40 C, resistors and
+capacitors high) and ff_hot (ff devices, 1.98 V, 85 C, resistors and
+capacitors low).
+
+==========================  ===========  =========  ===========
+parameter                   min          typical    max
+==========================  ===========  =========  ===========
+VDDA, VDDD (equal)          1.62 V       1.8 V      1.98 V
+temperature                 -40 C        27 C       85 C
+LO frequency                             433.92 MHz
+LO duty cycle                            50 %
+RF source impedance                      50 ohm
+RF level at the pin                      2 mV       window of VCM +/- 0.15 V at CH
+OUT load                                 2 pF
+==========================  ===========  =========  ===========
+
+4  Electrical characteristics
+=============================
+
+ELECTRICAL_TABLE
+
+5  Typical curves
+=================
+
+CURVES
+
+6  Timing
+=========
+
+One frame lasts eight CLK8 slots (64 LO cycles, 147.5 ns), and the banks
+swap roles every frame. The sequencer registers its outputs on the CLK8
+rising edge, so each phase opens one CLK8 period after the slot count that
+decodes it. The table below gives one frame.
+
+======  ==================  ==============================================
+slot    integrating bank    other bank
+======  ==================  ==============================================
+0       capacitor 0 on CH   all switches open
+1 to 3  capacitors 1 to 3   RD closed, eight capacitors share with Cb (55 ns)
+4       capacitor 4         all switches open
+5, 6    capacitors 5, 6     PRE closed, eight capacitors return to VPRE (37 ns)
+7       capacitor 7         all switches open
+======  ==================  ==============================================
+
+RSTN is retimed by two flip-flops, so slot 0 of the first frame opens at the
+third CLK8 rising edge after RSTN rises, with bank A integrating. FAST is
+held high for eight frames after reset and shorts the transconductor's bias
+chain, so the bias settles quickly. OUT holds each bank's sample from the end
+of its read-out to the next read-out and is sampled in slot 7. Cb keeps b of
+the previous sample, so each bank's own value is recovered as
+x_A = (y_A - b y_B) / (1 - b).
+
+7  Trim procedure
+=================
+
+7.1  Method
+-----------
+
+The production tester measures, for each bank, the seven notch responses at
+LO + k x 6.78 MHz (k = 1 to 7) relative to the DC response, and the
+first-notch response with one named capacitor stepped up by one code. The
+procedure (``python/betsinc/trim.py``) estimates the eight errors e_k of each
+bank from the seven notches by Gauss-Newton on the model core's notch
+responses, checks the step against the model, and chooses the codes that
+minimise the first-notch residue of both banks. It writes the 48-bit trim
+word.
+
+An error common to a slot's two capacitors (A k and B k) leaves every notch
+null when there is no leakage, because the charge on CH then repeats every
+frame. Without leakage bank B's notch responses are the negative of bank A's.
+A slot's error is therefore corrected on either of its two capacitors: the
+larger one is trimmed down, and the smaller raised only when the larger runs
+out of range. Leakage (h < 1) makes the common part observable, and the
+search then takes the moved capacitor's own effect.
+
+The search tries eight values of each slot's code difference around the
+real-valued optimum, all 8^8 combinations, against the linear prediction with
+the estimated code unit. The other six notches enter at a hundredth of the
+first notch's weight, and each code step is traded against a residue of
+-120 dB, which keeps the capacitors matched where many code sets null the
+first notch.
+
+7.2  Step check
+---------------
+
+The measured change of the first notch caused by the step is divided by the
+change that the model predicts for one nominal code unit (10 fF over the
+present capacitance scale, 1.04 pF unless given). The data are refused unless
+this ratio lies within 30 degrees of the real axis and its magnitude lies
+between 1/1.5 and 1.5. The stepped capacitor's own change must lie at least
+30 degrees from the real axis, otherwise conjugated data would pass.
+Capacitor 2 is stepped, which sits near 53 degrees with nominal capacitors.
+The real part of the ratio gives the bank's code unit. Conjugated,
+slot-rotated (one and four slots) and bank-swapped data are refused, and so
+are garbled and truncated files.
+
+7.3  Tester file
+----------------
+
+The tester file is plain text with one record a line and fields separated by
+blanks. Blank lines and lines starting with # are ignored. Its records are
+given in the table below.
+
+========================  ====================================================
+line                      content
+========================  ====================================================
+``betsinc trim data``     title, the first line
+``bank A``                starts a bank, A or B, each exactly once
+``codes c0 .. c7``        present codes of capacitors 0 to 7, integers 0 to 7
+``notch k re im``         response at LO + k x 6.78 MHz over DC, k = 1 to 7
+``step n re im``          first-notch response with capacitor n one code up
+``end``                   last line, after both banks
+========================  ====================================================
+
+Every bank holds one codes line, seven notch lines and one step line.
+
+8  Noise estimate
+=================
+
+NOISE
