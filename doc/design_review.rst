@@ -11,11 +11,12 @@ betsinc design review
 ===========
 
 The plan was broken by hand calculation before design work started (DR1 to
-DR13), a second reading added three more cases (R1 to R3), and the first
-landing was rerun and reviewed (DR14 to DR21), followed by its changed plan
-(DR22 to DR26). Each row gives the failing case, its severity, the fix taken,
-and the run or test that covers it. Records are in the betsinc records
-(``doc/records.rst``), by section. A row whose covering run is not built yet
+DR13), a second reading added three more cases (R1 to R3), the first landing
+was rerun and reviewed (DR14 to DR21), followed by its changed plan (DR22 to
+DR26), and the second landing and its changed plan were reviewed in turn
+(DR27 to DR37). Each row gives the failing case, its severity, the fix taken,
+and the run or test that covers it. Records are cited by section of the
+betsinc records. A row whose covering run is not built yet
 says so and stands in ``signoff/pending``.
 
 .. list-table::

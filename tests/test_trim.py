@@ -283,6 +283,20 @@ def test_case_file_trims_capacitor_3():
     np.testing.assert_allclose(data["A"].notches, expected["A"].notches, rtol=1e-9)
 
 
+def test_banks_of_two_dies_refused():
+    data = read_tester_data(CASES / "banks_of_two_dies.trim")
+
+    with pytest.raises(MeasurementError, match="no single die explains both banks"):
+        trim(data)
+
+
+def test_banks_of_one_die_with_leakage_accepted():
+    h = leakage(25.6e3, CH_NOMINAL + CR_NOMINAL)
+    data = records_from_capacitances(*banks([(3, 3)], [(6, -2)]), h=h)
+
+    assert trim(data, h=h).fit_residual < 1e-6
+
+
 @pytest.mark.parametrize("name, message", [
     ("garbled_number.trim", "line 7: '9.77255948x9e-06 8.5172606595e-05' is not a pair"),
     ("garbled_count.trim",  "line 14: 'codes' takes 8 values, found 7"),

@@ -25,6 +25,10 @@ STEP_AXIS_DEG   = 30.0
 
 # ------------------------------------------------------------- estimation ----
 RANK_CUTOFF     = 1e-3               # of the largest singular value
+# One die's errors must explain both banks' notches. The floor is a
+# -75 dB error on the first notch alone, spread over all fourteen.
+MISFIT_SHARE    = 0.1                # of the data's rms
+MISFIT_FLOOR    = 5e-5
 DERIVATIVE_STEP = 1e-4
 ITERATIONS      = 3
 
@@ -171,6 +175,12 @@ def trim(data, scale=CR_NOMINAL, ch=CH_NOMINAL, h=1.0, bits=None):
     nominal_unit = TRIM_UNIT / scale
 
     errors, jacobian, fit, rank = _estimate(measured, scale, ch, h)
+    spread = float(np.sqrt(np.mean(np.abs(measured) ** 2)))
+    if fit > MISFIT_SHARE * spread + MISFIT_FLOOR:
+        raise MeasurementError(
+            f"no single die explains both banks: the notches are fitted to "
+            f"{fit:.2e} rms against {spread:.2e} rms of data (banks from "
+            "different dies, or one bank's data garbled?)")
 
     # step check and code unit
     first = np.array([0, NOTCH_COUNT])
