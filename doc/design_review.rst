@@ -271,3 +271,94 @@ says so and stands in ``signoff/pending``.
        at tt, ss_cold and ff_hot on the extracted bank with codes chosen at
        typical: -76.2 dB worst, at ss_cold sample 1 (design notes,
        section 7.3).
+   * - DR27
+     - The trim bench passes the procedure notch responses made from .ac
+       capacitances, which match to about 0.1 % on the drawn bank, so the
+       codes stay at 4 in seven of nine cases while coupling and the
+       switches set the records.
+     - blocker
+     - The tester data's first notch is read from the chip by a record at
+       typical with the tone at opposite phases; the other notches may come
+       from the model core, each labelled.
+     - Belongs to the chip-read trim; not built yet, pending
+       (``trim-chip-read``, ``before-trim-depth``).
+   * - DR28
+     - The 2 uV floor record asks the solver for about 2 nV and reads the
+       circuit's own alias at ss_cold; the 5 ps record stops on coincident
+       edges.
+     - major
+     - The CI record is compared, at tt and ss_cold, with the same record
+       at half its step and at reltol 1e-6 (residues within -70 dB of A1,
+       figures within 0.5 dB, per-sample differences flat in the window).
+     - Not built yet, pending (``record-proof``); the floor and 5 ps targets
+       stay in the Makefile with their recorded results (records,
+       section 5).
+   * - DR29
+     - CI took 70.9 minutes and 556 core-minutes on 8 cores; 2 cores would
+       need over four hours.
+     - major
+     - Fewer and cheaper record sessions, proven as DR28 asks.
+     - ``.ci/run`` prints each run's wall time and the core-minutes.
+       The untrimmed bench is gone; the cheaper record settings wait for
+       their proof. Pending (``ci-time``).
+   * - DR30
+     - Half of ta's IF-band current reaches CH, carrying its flicker noise
+       (noise figure about 19.7 dB at tt) and the tone's rectified DC that
+       misses the main figure at ss_cold sample 2.
+     - blocker
+     - A series MIM capacitor between ta and the switches, with ta biased
+       from its own output.
+     - Not landed yet, pending (``noise_figure``, ``rejection_a``,
+       ``rejection_b``).
+   * - DR31
+     - Tester data whose banks no single die can produce is accepted.
+     - minor
+     - The procedure fits one set of capacitor errors to both banks and
+       refuses data whose joint misfit exceeds a tenth of the data's rms.
+     - Done. ``tests/test_trim.py``: the case of two dies
+       (``tests/cases/trim/banks_of_two_dies.trim``) is refused, and one die
+       with leakage is accepted.
+   * - DR32
+     - The README's tt SNDR and the plot beside it come from different runs.
+     - minor
+     - The plot names the run that made it.
+     - Reading of the README and the plot's caption.
+   * - DR33
+     - Cs still passes T = x^2/(1 + x^2) of ta's IF current, which the
+       closed noise estimate dropped.
+     - blocker
+     - The estimate counts the baseband band with its T at every corner and
+       temperature; IOUT's IF impedance is fixed by a shunt to a replica.
+     - Not landed yet, pending (``noise_figure``, ``model``).
+   * - DR34
+     - With the chip-read record in every trim bench, CI needs 72 record
+       sessions.
+     - blocker
+     - The before-trim rows read the trim bench's typical record, the
+       untrimmed bench goes, the record runs at 15 ps and reltol 1e-5 once
+       proven, and FAST ends when ta's self-bias has settled.
+     - The untrimmed bench has left the configuration and the lock reads
+       the trim bench. The rest waits for the record's proof and the
+       changed front end, pending (``ci-time``, ``record-proof``).
+   * - DR35
+     - With the code step from the model, the sign and phase refusal tests
+       nothing on the chip.
+     - major
+     - A recorded make target measures the step on the chip and checks its
+       convention against the model.
+     - Belongs to the chip-read trim; not built yet, pending
+       (``trim-sign-convention``).
+   * - DR36
+     - Cs removes only ta's share of the phase-free DC.
+     - major
+     - A budget of 12 uV or less for the phase-free DC at every corner and
+       sample, its split recorded, and the level step read at CH, CB and
+       OUT.
+     - Not built yet on the changed front end, pending
+       (``rejection_a``, ``rejection_b``).
+   * - DR37
+     - The model does not describe CH's load with Cs.
+     - minor
+     - The model takes the effective history capacitance and its IF leakage
+       from a block simulation that includes Cs.
+     - Not built yet, pending (``model``, ``model_agreement``).
