@@ -90,17 +90,18 @@ tt (1.8 V, 27 C), ss_cold (ss devices, 1.62 V, -40 C, resistors and
 capacitors high) and ff_hot (ff devices, 1.98 V, 85 C, resistors and
 capacitors low).
 
-==========================  ===========  =========  ===========
-parameter                   min          typical    max
-==========================  ===========  =========  ===========
-VDDA, VDDD (equal)          1.62 V       1.8 V      1.98 V
-temperature                 -40 C        27 C       85 C
+==========================  ===========  ============  ===========
+parameter                   min          typical       max
+==========================  ===========  ============  ===========
+VDDA, VDDD (equal)          1.62 V       1.8 V         1.98 V
+temperature                 -40 C        27 C          85 C
 LO frequency                             433.92 MHz
 LO duty cycle                            50 %
 RF source impedance                      50 ohm
-RF level at the pin                      2 mV       window of VCM +/- 0.15 V at CH
+RF level at the pin                      2 mV
+CH swing about VCM          -0.15 V                    +0.15 V
 OUT load                                 2 pF
-==========================  ===========  =========  ===========
+==========================  ===========  ============  ===========
 
 4  Electrical characteristics
 =============================

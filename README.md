@@ -46,7 +46,7 @@ samples for the rejection rows). A row that is missed or not built stands in
 | gain: RF pin to OUT at 1 MHz IF | 12 dB or more | 15.6 dB | ss_cold | chain; schematic blocks, extracted bank |
 | rejection_a after trim, codes chosen at typical | -50 dB or deeper | -49.7 dB, missed | ss_cold sample 2 | trim; schematic blocks, extracted bank, mismatch; pending |
 | rejection_b after trim, codes chosen at typical | -50 dB or deeper | -49.2 dB, missed | ss_cold sample 2 | trim; as above; pending |
-| rejection_a and rejection_b before trim (reported) | none | -54.9 and -55.4 dB (worst) | tt sample 3 | untrimmed; schematic blocks, extracted bank, mismatch |
+| rejection_a_before_trim and rejection_b_before_trim (stretch, reported) | none | not measured | | the rows now read the trim bench's typical record, which does not yet print them; pending (`before-trim-depth`). Last measured: -54.9 and -55.4 dB (worst, tt sample 3), untrimmed bench in the CI run on c27cbce |
 | rejection after trim, stretch | -58 dB or deeper | -49.2 dB, missed | ss_cold sample 2 | trim |
 | power, whole macro with its logic | 5 mW or less at tt | 3.65 mW | tt | power; schematic blocks, extracted bank, sequencer as kit cells |
 | bias_loop_stability: phase margin | 45 deg or more | 92.2 deg | ss_cold | loop; schematic (ta, lodrv and the history capacitor) |
@@ -114,10 +114,12 @@ from the chain run at tt).
 
 Runs outside sign-off (the rejection records without mismatch and their
 floor, the chain's step pair, the clocked loop gain, the transconductor
-noise and the block benches) are in doc/records.rst, the design review
-table in doc/design_review.rst, and the design failures met on the way in
-doc/design_notes.rst. Everything not met or not built stands in
-signoff/pending, which CI prints.
+noise and the block benches) are given in the betsinc records, the findings
+against the plan and their covering runs in the betsinc design review, and
+the design failures met on the way in the betsinc design notes, all under
+doc/. The datasheet (doc/) gives the electrical characteristics, the timing
+and the trim procedure with its tester file. Everything not met or not built
+stands in signoff/pending, which CI prints.
 
 ## 3 Pins
 
