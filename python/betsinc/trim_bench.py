@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -62,7 +63,19 @@ def main():
     })
     print(f"trim word {trim_word(*codes):#014x}")
     print_figures(figures)
-    print_figures(record(folder, header, netlist, vdd, codes[0], codes[1], tone))
+    verified = record(folder, header, netlist, vdd, codes[0], codes[1], tone)
+    print_figures(verified)
+
+    # depth before trim, at typical only
+    # Where no code moved, the verification record is already the untrimmed one.
+    if os.environ.get("SIGNOFF_CORNER") == "tt":
+        if (codes == UNTRIMMED).all():
+            untrimmed = verified
+        else:
+            untrimmed = record(folder / "before", header, netlist, vdd, *UNTRIMMED, tone)
+        print_figures({"before_a_db": untrimmed["rejection_a_db"],
+                       "before_b_db": untrimmed["rejection_b_db"],
+                       "before_a1_mv": untrimmed["a1_mv"]})
 
 
 def predict():

@@ -46,7 +46,7 @@ samples for the rejection rows). A row that is missed or not built stands in
 | gain: RF pin to OUT at 1 MHz IF | 12 dB or more | 15.6 dB | ss_cold | chain; schematic blocks, extracted bank |
 | rejection_a after trim, codes chosen at typical | -50 dB or deeper | -49.7 dB, missed | ss_cold sample 2 | trim; schematic blocks, extracted bank, mismatch; pending |
 | rejection_b after trim, codes chosen at typical | -50 dB or deeper | -49.2 dB, missed | ss_cold sample 2 | trim; as above; pending |
-| rejection_a_before_trim and rejection_b_before_trim (stretch, reported) | none | not measured | | the rows now read the trim bench's typical record, which does not yet print them; pending (`before-trim-depth`). Last measured: -54.9 and -55.4 dB (worst, tt sample 3), untrimmed bench in the CI run on c27cbce |
+| rejection_a_before_trim and rejection_b_before_trim (stretch, reported) | none | BEFORE_TRIM | tt | trim, its record at tt with every code at 4; schematic blocks, extracted bank, mismatch |
 | rejection after trim, stretch | -58 dB or deeper | -49.2 dB, missed | ss_cold sample 2 | trim |
 | power, whole macro with its logic | 5 mW or less at tt | 3.65 mW | tt | power; schematic blocks, extracted bank, sequencer as kit cells |
 | bias_loop_stability: phase margin | 45 deg or more | 92.2 deg | ss_cold | loop; schematic (ta, lodrv and the history capacitor) |
