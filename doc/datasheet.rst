@@ -106,7 +106,8 @@ OUT load                                 2 pF
 4  Electrical characteristics
 =============================
 
-ELECTRICAL_TABLE
+.. electrical table begins
+.. electrical table ends
 
 5  Typical curves
 =================
