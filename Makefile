@@ -56,6 +56,12 @@ logic: rtl/sequencer.sv rtl/sequencer_tb.sv
 	            || { echo "logic: no $$figure line"; exit 1; }; \
 	    done
 
+# Stock ORFS flow to a routed layout, timed at the slow and fast corners
+.PHONY: flow
+
+flow:
+	flow/run.sh
+
 # -----------------------------------------------------------------------------
 # Bank layout           Magic on the kit's generators, GDS under build/bank
 # -----------------------------------------------------------------------------
