@@ -31,7 +31,10 @@ set_load 0.025 [all_outputs]
 # so their delay from the CLK8 pin places the rotation edges within LO.
 # In the chain the sequencer's 0.3 ns puts them just after the LOP rise,
 # with 1.0 ns left before LOP falls. The window is therefore 0.3 ns to
-# 1.3 ns after CLK8 rises, at every corner.
+# 1.3 ns after CLK8 rises, at every corner. At ss_cold LOP falls 1.55 ns
+# after CLK8 (make dr11, with the LOP duty of make crossings) and swdrv
+# takes up to 0.22 ns, which leaves 1.33 ns at the pin, so the same bound
+# serves the slow corner.
 set output_earliest 0.3
 set output_latest   1.3
 set_output_delay -clock CLK8 -max [expr {$clock_period - $output_latest}] [all_outputs]

@@ -7,7 +7,6 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$root/build/flow
 results=$work/results/sky130hd/sequencer/base
-kit_lib=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 export SEQUENCER_SDC=$root/flow/constraint.sdc
 
@@ -23,11 +22,15 @@ if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work"
 fi
 
 # Routed timing, one corner a session
+# Each corner's Liberty comes from config.mk, so the flow and the timing
+# cannot part.
 for corner in slow fast; do
-    case $corner in
-        slow) lib=$kit_lib/sky130_fd_sc_hd__ss_100C_1v60.lib ;;
-        fast) lib=$kit_lib/sky130_fd_sc_hd__ff_n40C_1v95.lib ;;
-    esac
+    variable=${corner^^}_LIB_FILES
+    lib=$(make -s -f "$root/flow/config.mk" --eval "show: ; @echo \$($variable)" show)
+    if [ ! -f "$lib" ]; then
+        echo "flow: no Liberty file for the $corner corner ('$lib')" >&2
+        exit 1
+    fi
     rm -f "$work/slack_$corner.rpt"
     if ! SLACK_LIB=$lib SLACK_RESULTS=$results SLACK_REPORT=$work/slack_$corner.rpt \
             openroad -no_init -no_splash -threads 1 -exit "$root/flow/slack.tcl" \

@@ -10,8 +10,6 @@ read_db $::env(SLACK_RESULTS)/6_final.odb
 # Constraints with the built tree
 set ::clock_tree_built 1
 source $::env(SEQUENCER_SDC)
-set_timing_derate -early 0.95
-set_timing_derate -late  1.05
 
 # Parasitics extracted by the flow
 read_spef $::env(SLACK_RESULTS)/6_final.spef

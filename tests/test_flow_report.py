@@ -3,69 +3,81 @@
 # -----------------------------------------------------------------------------
 
 import json
+import shutil
+from pathlib import Path
 
 import pytest
 
 from betsinc import MeasurementError
 from betsinc.flow_report import figures, main, route_violations, worst_slacks
 
-REPORT = """\
-Startpoint: FAST$_DFF_PN1_ (rising edge-triggered flip-flop clocked by CLK8)
-                                       -0.8441   slack (VIOLATED)
-Warning: There is 1 input port missing set_input_delay.
-worst slack max -0.8441
-worst slack min 0.1698
-"""
-
-METRICS = {"detailedroute__route__drc_errors": 3,
-           "detailedroute__antenna__violating__nets": 1,
-           "detailedroute__antenna_diodes_count": 7}
+CASES   = Path(__file__).resolve().parent / "cases" / "flow"
+METRICS = json.loads((CASES / "route.json").read_text())
+LOGS    = "logs/sky130hd/sequencer/base"
 
 
-def write_work(folder, slow=REPORT, fast=REPORT, metrics=METRICS):
-    logs = folder / "logs/sky130hd/sequencer/base"
-    logs.mkdir(parents=True)
+def case(name):
+    return (CASES / name).read_text()
+
+
+def write_work(folder, slow="slow.rpt", fast="fast.rpt", metrics="route.json"):
+    """A flow work folder holding the named cases, or None to leave one out."""
+    (folder / LOGS).mkdir(parents=True)
     if metrics is not None:
-        (logs / "5_2_route.json").write_text(json.dumps(metrics))
-    for corner, text in (("slow", slow), ("fast", fast)):
-        if text is not None:
-            (folder / f"slack_{corner}.rpt").write_text(text)
+        shutil.copy(CASES / metrics, folder / LOGS / "5_2_route.json")
+    for corner, name in (("slow", slow), ("fast", fast)):
+        if name is not None:
+            shutil.copy(CASES / name, folder / f"slack_{corner}.rpt")
     return folder
 
 
+# ------------------------------------------------------------- readings -----
 def test_known_slack():
-    assert worst_slacks(REPORT) == (-0.8441, 0.1698)
+    assert worst_slacks(case("slow.rpt")) == (-0.0310, 0.6512)
+    assert worst_slacks(case("fast.rpt")) == (13.9876, 0.0410)
 
 
 def test_known_violations():
-    assert route_violations(METRICS) == 4
+    assert route_violations(METRICS) == 0
+    assert route_violations({**METRICS, "detailedroute__route__drc_errors": 3,
+                             "detailedroute__antenna__violating__nets": 1}) == 4
 
 
 def test_prints_every_figure(tmp_path, capsys):
-    fast = REPORT.replace("max -0.8441", "max 0.5568").replace("min 0.1698", "min 0.0973")
-    work = write_work(tmp_path, fast=fast)
+    work = write_work(tmp_path)
 
     assert main([str(work)]) == 0
     assert capsys.readouterr().out.splitlines() == [
-        "route_violations = 4",
-        "setup_slack_slow_ns = -0.8441",
-        "hold_slack_slow_ns = 0.1698",
-        "setup_slack_fast_ns = 0.5568",
-        "hold_slack_fast_ns = 0.0973",
+        "route_violations = 0",
+        "setup_slack_slow_ns = -0.0310",
+        "hold_slack_slow_ns = 0.6512",
+        "setup_slack_fast_ns = 13.9876",
+        "hold_slack_fast_ns = 0.0410",
     ]
+
+
+# ------------------------------------------------------------- refusals -----
+@pytest.mark.parametrize("name", ["unconstrained.rpt", "untimed.rpt"])
+def test_refuses_case(name):
+    with pytest.raises(MeasurementError):
+        worst_slacks(case(name))
 
 
 @pytest.mark.parametrize("text", [
     "",
-    "worst slack max -0.8441\n",
-    "worst slack max INF\nworst slack min 0.1698\n",
-    "worst slack max 1e+30\nworst slack min 0.1698\n",
-    "worst slack max -0.84x\nworst slack min 0.1698\n",
-    REPORT + "worst slack min 0.2000\n",
+    "worst slack max -0.0310\n",
+    "worst slack max 1e+30\nworst slack min 0.0410\n",
+    "worst slack max -0.03x\nworst slack min 0.0410\n",
+    "[WARNING STA-0450] no paths found.\nworst slack max 0.1\nworst slack min 0.1\n",
 ])
 def test_refuses_report(text):
     with pytest.raises(MeasurementError):
         worst_slacks(text)
+
+
+def test_refuses_second_reading():
+    with pytest.raises(MeasurementError):
+        worst_slacks(case("slow.rpt") + "worst slack min 0.2000\n")
 
 
 @pytest.mark.parametrize("metrics", [
@@ -74,6 +86,8 @@ def test_refuses_report(text):
      "detailedroute__antenna__violating__nets": 0},
     {"detailedroute__route__drc_errors": -1,
      "detailedroute__antenna__violating__nets": 0},
+    {"detailedroute__route__drc_errors": 0,
+     "detailedroute__antenna__violating__nets": None},
 ])
 def test_refuses_metrics(metrics):
     with pytest.raises(MeasurementError):
@@ -82,10 +96,7 @@ def test_refuses_metrics(metrics):
 
 @pytest.mark.parametrize("missing", ["slow", "fast", "metrics"])
 def test_missing_file_fails(tmp_path, capsys, missing):
-    work = write_work(tmp_path,
-                      slow=None if missing == "slow" else REPORT,
-                      fast=None if missing == "fast" else REPORT,
-                      metrics=None if missing == "metrics" else METRICS)
+    work = write_work(tmp_path, **{missing: None})
 
     with pytest.raises(MeasurementError):
         figures(work)
@@ -93,9 +104,16 @@ def test_missing_file_fails(tmp_path, capsys, missing):
     assert capsys.readouterr().out == ""
 
 
+def test_unconstrained_report_fails(tmp_path, capsys):
+    work = write_work(tmp_path, fast="unconstrained.rpt")
+
+    assert main([str(work)]) == 1
+    assert capsys.readouterr().out == ""
+
+
 def test_garbled_metrics_fail(tmp_path):
     work = write_work(tmp_path)
-    (work / "logs/sky130hd/sequencer/base/5_2_route.json").write_text("{\"detailedroute")
+    (work / LOGS / "5_2_route.json").write_text("{\"detailedroute")
 
     with pytest.raises(MeasurementError):
         figures(work)

@@ -15,10 +15,18 @@ CORNERS = ("slow", "fast")
 ROUTE_METRICS = ("detailedroute__route__drc_errors",
                  "detailedroute__antenna__violating__nets")
 WORST_SLACK = re.compile(r"^worst slack (max|min) (\S+)\s*$", re.MULTILINE)
+WARNING     = re.compile(r"^(Warning|Error|\[WARNING|\[ERROR)\b.*$", re.MULTILINE)
 
 
 def worst_slacks(text):
     """Setup and hold slack in ns from report_worst_slack -max and -min."""
+
+    # check_setup writes into the same report. A warning there means a path
+    # went untimed, so the slack would read too high.
+    warning = WARNING.search(text)
+    if warning:
+        raise MeasurementError(f"the timing setup warns: {warning.group(0).strip()}")
+
     found = {}
     for check, value in WORST_SLACK.findall(text):
         if check in found:
