@@ -233,6 +233,25 @@ whose threshold is 0.2 V higher, and put the sink in triode.
 - Icarus runs once per ngspice session: after reset a second transient keeps
   the outputs dead. Each run of a rejection record is therefore its own
   ngspice session, started by the record command.
+- The stock OpenROAD flow (``make flow``), timed after routing with the
+  kit's ss_n40C_1v60 Liberty and a 5 % derate, puts the outputs 1.76 ns
+  (ROT) to 2.26 ns (FAST) after the CLK8 edge, against the 1.3 ns end of
+  the output window. The path holds 0.62 ns of clock tree (two clkbuf_16
+  levels), 0.83 ns of clock-to-output for ROT (dfrtp_1) or 1.36 ns for FAST
+  (dfstp_1, a set flip-flop), and 0.30 ns of port buffer. In OpenSTA a
+  dfrtp_1 into 25 fF takes 0.96 ns in that Liberty with an ideal clock of
+  0.1 ns slew, which leaves about 0.19 ns for the whole clock path once
+  derated. Flow runs with DONT_BUFFER_PORTS = 1 left the worst slack at
+  -1.00 ns, and with CLK8 also skipped by CTS (0.36 ns of latency) ROT
+  missed by 0.36 ns and FAST by 0.92 ns. Synchronously reset output
+  registers (dfxtp_4) reached -0.32 ns with the stock tree and no port
+  buffers, but then the outputs no longer clear when RSTN falls, which the
+  self-checking testbench requires.
+- That Liberty is far slower than the transistor-level record of ``make
+  dr11``, where the sequencer as kit cells and swdrv together put the ROT
+  edges 0.30 to 0.34 ns (tt) and 0.45 to 0.57 ns (ss_cold) after CLK8. The
+  same OpenSTA case gives dfrtp_1 alone 0.48 ns at tt_025C_1v80 and 0.96 ns
+  at ss_n40C_1v60.
 
 5  Benches and measurement
 ==========================

@@ -57,9 +57,18 @@ samples for the rejection rows). A row that is missed or not built stands in
 | bandwidth | 0.75 MHz or more | not built | | pending (model bench) |
 | noise_figure, estimate | 14 dB or less | not built | | pending (model bench) |
 | model_agreement | 1 dB or less | not built | | pending (model bench) |
-| flow_routed, setup and hold slack | 0 violations, 0 ns or more | not built | | pending (flow script) |
+| flow_routed: route violations of the sequencer | 0 | 0 | | flow; stock ORFS flow, routed sequencer |
+| setup_slack_slow, 5 % derate | 0 ns or more | -1.057 ns, missed | ss_n40C_1v60 | flow; routed sequencer with the flow's SPEF; pending |
+| hold_slack_slow, 5 % derate | 0 ns or more | 0.184 ns | ss_n40C_1v60 | flow; as above |
+| setup_slack_fast, 5 % derate | 0 ns or more | 0.544 ns | ff_n40C_1v95 | flow; as above |
+| hold_slack_fast, 5 % derate | 0 ns or more | 0.100 ns | ff_n40C_1v95 | flow; as above |
 
-The chain figures at each corner are given below, from the same run.
+The five flow rows are from `signoff sim signoff/betsinc.toml flow --corner tt`
+on commit 5e0c784, on one core. The flow and both timing runs took
+83 s of wall time. The slow setup slack is set by the output window of the
+sequencer's constraints (design notes, section 4).
+
+The chain figures at each corner are given below, from the sign-off run.
 
 | corner | SNDR (dB) | gain (dB) | half peak-to-peak at CB (mV) | half peak-to-peak at one Cr (mV) |
 |---|---|---|---|---|
