@@ -258,6 +258,20 @@ plot: chain
 	PYTHONPATH=python python3 -m betsinc.plot_chain build/signoff/betsinc.sim.chain/spec/chain/tt doc/chain_tt.png
 
 # -----------------------------------------------------------------------------
+# Datasheet from a sign-off run
+# -----------------------------------------------------------------------------
+# After make test: RUN names the run in the datasheet's table.
+SIGNED := build/signoff/betsinc/spec
+
+.PHONY: datasheet
+
+datasheet:
+	@test -n "$(RUN)" || { echo "datasheet: RUN must name the sign-off run"; exit 1; }
+	PYTHONPATH=python python3 -m betsinc.datasheet_table $(SIGNED)/values.csv signoff/betsinc.limits.toml "$(RUN)" doc/datasheet.rst
+	PYTHONPATH=python python3 -m betsinc.plot_rejection $(SIGNED)/values.csv doc/rejection.png
+	PYTHONPATH=python python3 -m betsinc.plot_chain $(SIGNED)/chain/tt doc/chain_tt.png
+
+# -----------------------------------------------------------------------------
 # Corner crossings       each block's shortest bench beyond the locked corners
 # -----------------------------------------------------------------------------
 # Outside CI. Every bench runs at the three locked corners for reference and
