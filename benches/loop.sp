@@ -1,6 +1,6 @@
-betsinc bias loop, phase margin with LO held high
+betsinc self-bias loop of ta, phase margin with LO held high
 * -----------------------------------------------------------------------------
-* loop.sp              bias loop gain of ta through its pseudo-resistor
+* loop.sp              self-bias loop gain of ta through its pseudo-resistor
 * -----------------------------------------------------------------------------
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -8,8 +8,7 @@ betsinc bias loop, phase margin with LO held high
 .include ../cells/lodrv.spice
 
 .param vdd=1.8
-* Static stand-in for the clocked load on CH (rotation, IOUT dumping and the
-* half-time output resistance), sized from the clocked gate-step run.
+* CH's DC stand-in for the precharged capacitors, to VPRE
 .param rload_len=2.8
 
 * supplies and static inputs
@@ -24,10 +23,12 @@ rrf rf_src rfin 50
 * input coupling as in the macro
 xcc rfin rfg sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
-xta rfg fbi fast iout vcm vpre vdda 0 ta
+xta rfg fast iout vcm vpre vdda 0 ta
 xlo lo iout ch vcm vddd 0 lodrv
 
 * CH: history capacitor and the capacitor on it
+* ta's output node carries no added load, because Cs isolates it from the
+* switches below the IF and the clocked gate-step run reads the same gain.
 xch0 ch 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xch1 ch 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xch2 ch 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
@@ -39,14 +40,11 @@ xrload ch vpre 0 sky130_fd_pr__res_high_po_0p35 l={rload_len}
 xdvpre vpre 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xdvcm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
-* loop broken at the sense input: closed at DC, open at every AC frequency
-lbreak ch fbi 1e12
-cbreak inj fbi 1
-vinj inj 0 dc 0 ac 1
-
 .control
+* series test voltage between ta's output and its bias chain
+alter @v.xta.vloop[acmag] = 1
 ac dec 20 0.01 1e9
-let loopgain = -v(ch)/v(fbi)
+let loopgain = -v(xta.out)/v(xta.chain)
 let gain_db = db(loopgain)
 let phase_deg = 180/pi*cph(loopgain)
 meas ac crossover_hz when gain_db=0 fall=1

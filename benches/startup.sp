@@ -1,6 +1,6 @@
 betsinc start-up of the self-biased blocks from a supply ramp
 * -----------------------------------------------------------------------------
-* startup.sp           supply ramp, FAST release, settling of CH VCM VPRE
+* startup.sp           supply ramp, FAST release, settling of ta's output, VCM, VPRE
 * -----------------------------------------------------------------------------
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -25,10 +25,10 @@ vfast fast_src 0 dc 0 pwl(0 0 {t_ramp} {vdd} {t_fast} {vdd} {t_fast+100p} 0)
 rfast fast_src fast 1k
 
 xcc rfin rfg sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xta rfg ch fast iout vcm vpre vdda 0 ta
+xta rfg fast iout vcm vpre vdda 0 ta
 xlo lo iout ch vcm vddd 0 lodrv
 
-* CH as in the bias loop bench
+* CH as in the loop bench
 xch0 ch 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xch1 ch 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xch2 ch 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
@@ -40,19 +40,19 @@ xrload ch vpre 0 sky130_fd_pr__res_high_po_0p35 l={rload_len}
 xdvpre vpre 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xdvcm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
-.save v(ch) v(vcm) v(vpre)
+.save v(xta.out) v(vcm) v(vpre)
 
 .control
 * final operating point, FAST low
 op
-let ch_final = v(ch)
+let out_final = v(xta.out)
 let vcm_final = v(vcm)
 let vpre_final = v(vpre)
 tran 10n 2m
-let err_ch = abs(v(ch) - op1.ch_final)
+let err_out = abs(v(xta.out) - op1.out_final)
 let err_vcm = abs(v(vcm) - op1.vcm_final)
 let err_vpre = abs(v(vpre) - op1.vpre_final)
-let err_two = 0.5*(err_ch + err_vcm + abs(err_ch - err_vcm))
+let err_two = 0.5*(err_out + err_vcm + abs(err_out - err_vcm))
 let err = 0.5*(err_two + err_vpre + abs(err_two - err_vpre))
 meas tran last_out when err=5m cross=last
 meas tran err_end find err at=2m

@@ -12,7 +12,7 @@
 xcc RFIN rfg sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * transconductor
-xta rfg CH FAST_G IOUT VCM VPRE VDDA VSS ta
+xta rfg FAST_G IOUT VCM VPRE VDDA VSS ta
 
 * LO driver and sampling switches
 xlo LO IOUT CH VCM VDDD VSS lodrv
