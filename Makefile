@@ -107,7 +107,7 @@ $(RECORDS)/%/$(CORNER)/run.sp: benches/%.sp
 
 dr7: seq $(RECORDS)/dr7_step/$(CORNER)/run.sp
 	cd $(RECORDS)/dr7_step/$(CORNER) && ngspice -b run.sp > run.log 2>&1
-	grep -E '^(gate_step_mv|ch_step_mv|clocked_gain) = ' $(RECORDS)/dr7_step/$(CORNER)/run.log
+	grep -E '^(gate_step_mv|out_step_mv|clocked_gain) = ' $(RECORDS)/dr7_step/$(CORNER)/run.log
 
 # Chain variants: each folder under chain/CORNER gets its own copy of the
 # deck with one change, and the chain's post reads it as signoff would.
@@ -244,6 +244,27 @@ rectify:
 	done
 
 # -----------------------------------------------------------------------------
+# IF transfer            ta's 1 MHz current to CH and its noise resistance
+# -----------------------------------------------------------------------------
+# The three locked corners and ta's gm corner (ss, 85 C, 1.62 V), each from its
+# header in benches/headers/, as the corner crossings take them.
+TRANSFER_CORNERS := tt ss_cold ff_hot ss_hot_lv
+TRANSFER_DIR     := $(RECORDS)/transfer
+
+.PHONY: transfer
+
+transfer:
+	@mkdir -p $(TRANSFER_DIR)
+	@printf 'set num_threads=1\n' > $(TRANSFER_DIR)/.spiceinit
+	@for corner in $(TRANSFER_CORNERS); do \
+	    sed -e "s#^\.lib /opt/pdk/.*sky130\.lib\.spice .*#.include $(CURDIR)/benches/headers/$$corner.spice#" \
+	        -e '/^\.param vdd *= *1\.8$$/d' -e '/^\.temp 27$$/d' -e 's#\.\./\.\./cells/#$(CURDIR)/cells/#' \
+	        benches/blocks/ta_if_tb.sp > $(TRANSFER_DIR)/$$corner.sp; \
+	    (cd $(TRANSFER_DIR) && ngspice -b $$corner.sp > $$corner.log 2>&1) || exit 1; \
+	    echo "== $$corner"; grep -E '^[a-z_0-9]+ = ' $(TRANSFER_DIR)/$$corner.log; \
+	done
+
+# -----------------------------------------------------------------------------
 # Datasheet plot         from the chain run at tt
 # -----------------------------------------------------------------------------
 .PHONY: plot
@@ -311,3 +332,20 @@ dr11: seq
 	    -e 's#\.\./build/#$(CURDIR)/build/#' benches/dr11.sp > $(DR11_DIR)/run.sp
 	cd $(DR11_DIR) && ngspice -b run.sp > run.log 2>&1
 	@grep -E '^(edge |[a-z_0-9]+ = )' $(DR11_DIR)/run.log | tee $(DR11_DIR)/edges.txt
+
+# -----------------------------------------------------------------------------
+# FAST hold              ta's self-bias from a fast supply ramp, FAST held
+# -----------------------------------------------------------------------------
+# make hold CORNER=ss_cold (any header's name). Prints the time after the
+# ramp from which ta's output, gate, VCM and VPRE stay within 5 mV.
+HOLD_DIR = $(RECORDS)/hold/$(CORNER)
+
+.PHONY: hold
+
+hold:
+	@mkdir -p $(HOLD_DIR)
+	printf 'set num_threads=1\n' > $(HOLD_DIR)/.spiceinit
+	sed -e 's#^\.lib /opt/pdk/.*sky130\.lib\.spice .*#.include $(CURDIR)/benches/headers/$(CORNER).spice#' \
+	    -e '/^\.param vdd=1\.8$$/d' -e 's#\.\./cells/#$(CURDIR)/cells/#' benches/hold.sp > $(HOLD_DIR)/run.sp
+	cd $(HOLD_DIR) && ngspice -b run.sp > run.log 2>&1
+	@grep -E '^[a-z_0-9]+ = ' $(HOLD_DIR)/run.log | tee $(HOLD_DIR)/settle.txt

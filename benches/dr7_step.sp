@@ -1,6 +1,6 @@
 betsinc clocked bias-loop gain from a gate step
 * -----------------------------------------------------------------------------
-* dr7_step.sp          clocked gain from the ta gate to CH, no RF
+* dr7_step.sp          clocked gain from the ta gate to its output, no RF
 * -----------------------------------------------------------------------------
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -17,19 +17,19 @@ betsinc clocked bias-loop gain from a gate step
 .param vstep=2m
 .param t_step=1.6u
 
-.save v(xdut.rfg) v(xdut.ch)
+.save v(xdut.rfg) v(xdut.tao)
 
-* Both windows are one frame long, so the rotation ripple on CH averages out.
+* Both windows are one frame long, so the LO and rotation ripple averages out.
 .control
 tran 20p 2.3u 0 20p
 meas tran gate_before avg v(xdut.rfg) from=1.45u to=1.59749u
 meas tran gate_after avg v(xdut.rfg) from=2.1u to=2.24749u
-meas tran ch_before avg v(xdut.ch) from=1.45u to=1.59749u
-meas tran ch_after avg v(xdut.ch) from=2.1u to=2.24749u
+meas tran out_before avg v(xdut.tao) from=1.45u to=1.59749u
+meas tran out_after avg v(xdut.tao) from=2.1u to=2.24749u
 let gate_step_mv = 1000*(gate_after - gate_before)
-let ch_step_mv = 1000*(ch_after - ch_before)
-let clocked_gain = -ch_step_mv/gate_step_mv
-print gate_step_mv ch_step_mv clocked_gain
+let out_step_mv = 1000*(out_after - out_before)
+let clocked_gain = -out_step_mv/gate_step_mv
+print gate_step_mv out_step_mv clocked_gain
 .endc
 
 .end

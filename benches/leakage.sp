@@ -31,7 +31,7 @@ ikick    0        ch       pulse(0 {kick} {t_kick} 10p 10p 100p {1000*t_lo})
 * transconductor, sampler and the charge on CH, as in the macro
 * ============================================================================
 xcc      rfin     rfg      sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xta      rfg ch 0 iout vcm vpre vdda 0 ta
+xta      rfg      tao      0        tao      iout     vcm      vpre     vdda     0        ta
 xlo      lo iout ch vcm vddd 0 lodrv
 
 * history capacitor

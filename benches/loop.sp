@@ -8,7 +8,6 @@ betsinc self-bias loop of ta, phase margin with LO held high
 .include ../cells/lodrv.spice
 
 .param vdd=1.8
-* CH's DC stand-in for the precharged capacitors, to VPRE
 .param rload_len=2.8
 
 * supplies and static inputs
@@ -23,12 +22,13 @@ rrf rf_src rfin 50
 * input coupling as in the macro
 xcc rfin rfg sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
-xta rfg fast iout vcm vpre vdda 0 ta
+xta rfg fbi fast tao iout vcm vpre vdda 0 ta
 xlo lo iout ch vcm vddd 0 lodrv
 
 * CH: history capacitor and the capacitor on it
-* ta's output node carries no added load, because Cs isolates it from the
-* switches below the IF and the clocked gate-step run reads the same gain.
+* TAO gets no load resistor: Cs blocks the switches' DC, and the clocked
+* gate-step run (make dr7) reads the same gain at every corner. The resistor
+* on CH only gives CH the DC that the precharged capacitors give it.
 xch0 ch 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xch1 ch 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xch2 ch 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
@@ -40,11 +40,14 @@ xrload ch vpre 0 sky130_fd_pr__res_high_po_0p35 l={rload_len}
 xdvpre vpre 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xdvcm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
+* loop broken at the chain's input: closed at DC, open at every AC frequency
+lbreak tao fbi 1e12
+cbreak inj fbi 1
+vinj inj 0 dc 0 ac 1
+
 .control
-* series test voltage between ta's output and its bias chain
-alter @v.xta.vloop[acmag] = 1
 ac dec 20 0.01 1e9
-let loopgain = -v(xta.out)/v(xta.chain)
+let loopgain = -v(tao)/v(fbi)
 let gain_db = db(loopgain)
 let phase_deg = 180/pi*cph(loopgain)
 meas ac crossover_hz when gain_db=0 fall=1

@@ -25,7 +25,7 @@ vfast fast_src 0 dc 0 pwl(0 0 {t_ramp} {vdd} {t_fast} {vdd} {t_fast+100p} 0)
 rfast fast_src fast 1k
 
 xcc rfin rfg sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xta rfg fast iout vcm vpre vdda 0 ta
+xta rfg tao fast tao iout vcm vpre vdda 0 ta
 xlo lo iout ch vcm vddd 0 lodrv
 
 * CH as in the loop bench
@@ -40,16 +40,16 @@ xrload ch vpre 0 sky130_fd_pr__res_high_po_0p35 l={rload_len}
 xdvpre vpre 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xdvcm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
-.save v(xta.out) v(vcm) v(vpre)
+.save v(tao) v(vcm) v(vpre)
 
 .control
 * final operating point, FAST low
 op
-let out_final = v(xta.out)
+let out_final = v(tao)
 let vcm_final = v(vcm)
 let vpre_final = v(vpre)
 tran 10n 2m
-let err_out = abs(v(xta.out) - op1.out_final)
+let err_out = abs(v(tao) - op1.out_final)
 let err_vcm = abs(v(vcm) - op1.vcm_final)
 let err_vpre = abs(v(vpre) - op1.vpre_final)
 let err_two = 0.5*(err_out + err_vcm + abs(err_out - err_vcm))

@@ -12,7 +12,7 @@
 xcc RFIN rfg sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * transconductor
-xta rfg FAST_G IOUT VCM VPRE VDDA VSS ta
+xta rfg TAO FAST_G TAO IOUT VCM VPRE VDDA VSS ta
 
 * LO driver and sampling switches
 xlo LO IOUT CH VCM VDDD VSS lodrv
@@ -58,6 +58,7 @@ xdvddd VDDD VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70   $ 10 pF
 
 * ta
 cw_rfg rfg VSS 15f
+cw_tao TAO VSS 10f
 cw_iout IOUT VSS 10f
 cw_vcm VCM VSS 40f
 cw_vpre VPRE VSS 120f

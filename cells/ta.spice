@@ -2,7 +2,7 @@
 * ta.spice             inverter transconductor with self-bias and replicas
 * -----------------------------------------------------------------------------
 
-.subckt ta RFIN FAST IOUT VCM VPRE VDDA VSS
+.subckt ta RFIN FB FAST OUT IOUT VCM VPRE VDDA VSS
 
 * cascode bias
 * The cascodes keep CH's IF off the gate. Without them the gate-drain
@@ -28,45 +28,44 @@ xcbp vbp VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 * Low-threshold devices, because at ss_cold and 1.62 V the two standard
 * thresholds add up to more than the supply and the inverter carried 34 uA.
 xmn0 sn RFIN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1   $ 6 mS a slice at tt, 4 mS at ss_cold
-xmcn0 out vbn sn VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1   $ cascode
+xmcn0 OUT vbn sn VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1   $ cascode
 xmp0 sp RFIN VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1   $ half the NMOS width puts the trip near 0.73 V
-xmcp0 out vbp sp VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1   $ cascode
+xmcp0 OUT vbp sp VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1   $ cascode
 xmn1 sn RFIN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
-xmcn1 out vbn sn VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
+xmcn1 OUT vbn sn VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
 xmp1 sp RFIN VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
-xmcp1 out vbp sp VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
+xmcp1 OUT vbp sp VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
 
 * series capacitor to the switches
 * Cs passes the RF current and keeps the IF-band and DC current off CH. At
-* the IF the current divides between Cs and out, which the shunt below holds
+* the IF the current divides between Cs and OUT, which the shunt below holds
 * near 1.6 kohm at tt, so T = x^2/(1 + x^2) stays under 0.01 at 1 MHz.
-xcs out IOUT sky130_fd_pr__cap_mim_m3_1 w=50 l=50   $ 5 pF, 73 ohm at 434 MHz against the few kohm on out
+xcs OUT IOUT sky130_fd_pr__cap_mim_m3_1 w=50 l=50   $ 5 pF, 73 ohm at 434 MHz against the few kohm on OUT
 
 * IF shunt to the trip replica
-xrsh out trip VSS sky130_fd_pr__res_high_po_0p35 l=1.05   $ 2 kohm, with the replica near 3 kohm at the IF, 2 % of the RF current
-xmtn vtn trip VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1   $ a quarter slice, 1.5 mS at tt
+xrsh OUT trip VSS sky130_fd_pr__res_high_po_0p35 l=1.05   $ 2 kohm, 2.8 kohm with the replica, takes 3 % of the RF current
+xmtn vtn trip VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1   $ a quarter slice, about 0.8 kohm at the IF at tt
 xmtcn trip vbn vtn VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 xmtp vtp trip VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1
 xmtcp trip vbp vtp VDDA sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1
 
-* gate bias from the own output
+* gate bias from ta's output
 * A PMOS chain in weak inversion whose gate tracks a replica at a few nA, so
 * the resistance follows UT/I rather than the threshold. A fixed gate at VSS
-* spread 200 times over the corners. Because out is AC-coupled to the
+* spread 200 times over the corners. Because OUT is AC-coupled to the
 * switches, an offset from gate leakage stays inside ta.
+* FB is OUT at the top level. It is a pin of its own so that the loop bench
+* can open the loop there, where OUT's few kohm face the chain's gigaohms.
 xrref VDDA nref VSS sky130_fd_pr__res_high_po_0p35 l=120   $ 10 uA reference
 xmref nref nref VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 nf=1
 xmsink vbr nref VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1   $ about 1/2000, a few nA
 xmb VCM vbr vbr VCM sky130_fd_pr__pfet_01v8_lvt w=42 l=1 ad=12.2 as=12.2 pd=84.58 ps=84.58 nf=1   $ replica of the chain at VCM, the trip point
 xcbr vbr VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2   $ 1 pF, keeps the dump ripple on VCM off the chain gates
-* Benches inject their loop-gain test voltage in series here (vloop), where
-* out's few kohm face the chain's gigaohms.
-vloop out chain 0
-xmr0 chain vbr nr1 out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1   $ four in series, 2.6 Gohm at tt, 6.8 at ss_cold, 0.5 at ff_hot
-xmr1 nr1 vbr nr2 out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
-xmr2 nr2 vbr nr3 out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
-xmr3 nr3 vbr RFIN out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
-xmf RFIN FAST out VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1   $ minimum size, 0.1 mV of charge kick
+xmr0 FB vbr nr1 FB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1   $ four in series, 2.6 Gohm at tt, 6.8 at ss_cold, 0.5 at ff_hot
+xmr1 nr1 vbr nr2 FB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+xmr2 nr2 vbr nr3 FB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+xmr3 nr3 vbr RFIN FB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+xmf RFIN FAST FB VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1   $ minimum size, 0.1 mV of charge kick
 
 * dump replica, VCM, an eighth of one slice
 xmvn vcn VCM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1   $ 0.75 mS at tt

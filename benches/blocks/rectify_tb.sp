@@ -47,7 +47,7 @@ rrf      rf_src   rfin     50
 * transconductor and sampler as in the macro
 * ============================================================================
 xcc      rfin     rfg      sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xta      rfg ch 0 iout vcm vpre vdda 0 ta
+xta      rfg      tao      0        tao      iout     vcm      vpre     vdda     0        ta
 xlo      lo iout ch vcm vddd 0 lodrv
 
 xdvcm    vcm      0        sky130_fd_pr__cap_mim_m3_1 w=50 l=50

@@ -23,7 +23,7 @@ vrf      rf_src   0        dc 0 ac 1
 rrf      rf_src   rfin     50
 
 xcc      rfin     rfg      sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xta      rfg 0 iout vcm vpre vdda 0 ta
+xta      rfg      tao      0        tao      iout     vcm      vpre     vdda     0        ta
 xlo      lo iout ch vcm vddd 0 lodrv
 
 xdvcm    vcm      0        sky130_fd_pr__cap_mim_m3_1 w=50 l=50

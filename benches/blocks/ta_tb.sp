@@ -4,7 +4,7 @@ ta_tb -- transconductor operating point and replica impedance
 * -----------------------------------------------------------------------------
 * The shortest bench of ta: operating points and .ac only, with LO held high
 * so that IOUT sits on CH, and CH held at the precharge replica's level as in
-* the rectify bench, so the gate sits at the trip point through its bias chain.
+* the rectify bench.
 
 * corner: tt 1.8 27, ss 1.62 -40, ff 1.98 85
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -24,7 +24,7 @@ vrf      rf_src   0        0
 rrf      rf_src   rfin     50
 
 xcc      rfin     rfg      sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xta      rfg ch 0 iout vcm vpre vdda 0 ta
+xta      rfg      tao      0        tao      iout     vcm      vpre     vdda     0        ta
 xlo      lo iout ch vcm vddd 0 lodrv
 
 * decoupling and wire loads as in the macro
@@ -57,10 +57,11 @@ let ta_power_mw = -v(vdda)*i(vdda)*1000
 let ta_current_ua = -i(vch)*1e6
 print vpre_v vcm_v gate_v gm_ms ta_power_mw ta_current_ua
 
-* output resistance: CH moves, the gate stays held by Cc at 1 MHz
+* IF resistance of ta's output node (ro and the shunt), driven from CH
+* through Cs, while the gate stays held by Cc at 1 MHz
 alter @vch[acmag] = 1
 ac lin 1 1meg 1meg
-let ro_kohm = 1e-3/abs(real(i(vch)))
+let ro_kohm = 1e-3*abs(real(v(tao)/i(vch)))
 print ro_kohm
 
 * replica impedance at 1 MHz with their decoupling
