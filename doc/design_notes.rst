@@ -190,6 +190,25 @@ ss_cold and ff_hot, and start-up 9.9, 30.0 and 9.9 us. The chain at ss_cold read
 15.7 dB of conversion gain (14.1 before) and 48.8 dB SNDR (47.8), and the
 clocked loop gain at ss_cold 24.75, 27.9 dB (``make dr7``).
 
+1.6  Series capacitor and the trip replica
+------------------------------------------
+
+With ta's output DC-coupled to the sampling switch, the LO-high gating's DC
+term put about half of ta's IF-band current on CH, with its flicker noise
+and the notch tone's rectified DC. A 5 pF kit MIM (Cs) now sits between ta's
+output (TAO) and IOUT, and the gate chain senses TAO, so no bias loop needs
+CH. Against TAO's own 3.5 to 8 kohm, Cs alone would pass T = x^2/(1 + x^2)
+of 0.012 at tt and 0.06 at ss_cold. A 2 kohm kit resistor from TAO to a
+quarter-slice inverter with its input on its output, at the same trip point
+as ta, holds TAO near 1.55 kohm at the IF and carries almost no DC. It costs
+about 0.25 mW at tt and 3 % of the RF current. A shunt to VCM would need no
+extra replica, but VCM carries the dump current's IF ripple, which the shunt
+would put on TAO.
+
+The chain's input is a pin of its own (FB), tied to TAO at the top level, so
+that the loop bench opens the loop between two nets of the bench and the
+cell holds no probe source.
+
 2  LO driver
 ============
 

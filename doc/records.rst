@@ -1155,3 +1155,268 @@ tt and ff_hot is smaller than the wiring delays that the layout of
 the bank and the LO and ROT routes will add. The figures are on the
 schematic with equal estimated wire loads; the run must be repeated on the
 extracted bank (pending bank-layout), where wiring can make the skew.
+
+
+10  Series capacitor and ta's own self-bias
+===========================================
+
+ta now reaches the sampling and dump switches through a 5 pF kit MIM (Cs),
+and a 2 kohm kit resistor from ta's output (TAO) to a quarter-slice replica
+at the trip point holds TAO's IF impedance at 1.55 kohm at tt
+(``benches/blocks/ta_tb.sp``). The gate chain senses TAO through the FB pin,
+so CH has no bias loop and its DC follows VPRE through the precharged
+capacitors. Every figure in this section is from the schematic without
+mismatch, except the chain runs, which take the extracted bank.
+
+10.1  IF transfer to CH (``make transfer``)
+-------------------------------------------
+
+``benches/blocks/ta_if_tb.sp`` holds LO high, so that IOUT sits on CH through
+the sampling switch, and holds CH at VPRE's level with a source whose current
+is read. T is the power fraction of the inverter's short-circuit current
+(gm times the gate voltage) that reaches CH at 1 MHz. The runs take the
+headers of ``benches/headers/``, so resistors and capacitors move with the
+corner. The DC-coupled cell of the second landing (FB on CH) ran in the same
+bench in a plain run, with that cell taken from the history of
+``cells/ta.spice``. The table gives T for both cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gm (mS)
+     - T, DC-coupled
+     - T, with Cs
+     - Change (dB)
+     - ta power (mW), DC-coupled / with Cs
+   * - tt
+     - 12.77
+     - 0.742
+     - 0.0020
+     - -25.6
+     - 2.93 / 3.18
+   * - ss_cold
+     - 8.47
+     - 0.749
+     - 0.0055
+     - -21.3
+     - 1.00 / 1.07
+   * - ff_hot
+     - 14.78
+     - 0.741
+     - 0.00088
+     - -29.2
+     - 5.30 / 5.78
+   * - ss, 85 C, 1.62 V (ss_hot_lv)
+     - 8.00
+     - 0.693
+     - 0.0042
+     - -22.1
+     - 1.52 / 1.64
+
+T is referred to gm times the gate voltage, so the DC-coupled cell reads
+0.74 and not 1: its cascodes deliver 0.86 of that current. gm at ss, 85 C
+and 1.62 V is 8.0 mS against the 12 mS budget, as before the change
+(pending crossings-ta-gm). The trip replica adds about 0.25 mW at tt.
+
+10.2  Noise resistance (``make transfer``)
+------------------------------------------
+
+The same bench's .noise run (sparse solver) refers the current noise into CH
+to the 50 ohm source and gives the equivalent noise resistance less the
+source. The last column is the baseband band's term of the noise estimate,
+2.47 T (1 + Rn/50 ohm) with the 1 MHz figures, against the RF bands' term
+2.47 (1 + Rn/50 ohm) with the 400 MHz figures. Neither includes kT/C noise,
+which the model adds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rn at 1 MHz (ohm)
+     - Rn at 400 MHz (ohm)
+     - Baseband term / RF term
+   * - tt
+     - 1293
+     - 208
+     - 0.135 / 12.7
+   * - ss_cold
+     - 1255
+     - 255
+     - 0.357 / 15.1
+   * - ff_hot
+     - 1573
+     - 200
+     - 0.071 / 12.3
+   * - ss, 85 C, 1.62 V
+     - 2117
+     - 344
+     - 0.453 / 19.4
+
+Rn is referred to the input, so Cs leaves the flicker-dominated 1 MHz figure
+where it was (1222 ohm at tt for the DC-coupled cell in the same bench); what
+changes is T, which now keeps the baseband term under 3 % of the RF term at
+every corner.
+
+10.3  Self-bias loop and its clocked load (``make dr7``, ``loop``)
+------------------------------------------------------------------
+
+``make dr7`` steps the gate by 2 mV in the whole macro with its sequencer and
+averages TAO over one frame before and after the step. The loop bench holds
+LO high, opens the loop between TAO and FB, and puts no load resistor on
+TAO, because Cs blocks the switches' DC. The table compares the clocked gain
+with the loop bench's gain at 0.01 Hz, both at the kit's process sections as
+``make dr7`` takes them, and gives the loop bench at the sign-off corners
+(``signoff sim signoff/betsinc.toml loop``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gate step (mV)
+     - TAO step (mV)
+     - Clocked gain
+     - Static gain, kit section (dB)
+     - Static gain, sign-off corner (dB)
+     - Phase margin (deg)
+   * - tt
+     - 1.671
+     - -30.5
+     - 18.3 (25.2 dB)
+     - 25.6
+     - 25.6
+     - 93.4
+   * - ss_cold
+     - 1.683
+     - -28.4
+     - 16.9 (24.5 dB)
+     - 25.9
+     - 26.5
+     - 93.0
+   * - ff_hot
+     - 1.674
+     - -27.8
+     - 16.6 (24.4 dB)
+     - 24.5
+     - 24.0
+     - 94.2
+
+The static deck reads 0.4, 1.4 and 0.1 dB above the clocked gain. The loop
+crosses 0 dB at 464 Hz, 143 Hz and 2.49 kHz at the sign-off corners, where
+Cs is open, so the load on IOUT does not enter the margin.
+
+10.4  FAST hold (``make hold``)
+-------------------------------
+
+``benches/hold.sp`` ramps both supplies in 100 ns with FAST held high and
+LO high, and gives the time after the ramp from which each node stays within
+5 mV of its operating point with FAST high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - TAO (ns)
+     - Gate (ns)
+     - VCM (ns)
+     - VPRE (ns)
+   * - tt
+     - 16
+     - 16
+     - 41
+     - 104
+   * - ss_cold
+     - 70
+     - 49
+     - 94
+     - 186
+   * - ff_hot
+     - 2
+     - 5
+     - 19
+     - 63
+   * - ss, 85 C, 1.62 V
+     - 58
+     - 40
+     - 102
+     - 184
+
+ta's own self-bias settles within 0.19 us at the slowest corner, so FAST
+could fall as frame 3 opens (about 0.49 us after reset, over twice that). The
+hold stays at eight frames, because the runs' length is set by the macro's
+own start-up from reset and not by FAST. In the chain OUT follows Cb, which
+starts from the reset operating point: OUT's first sample reads 90 mV, and
+at ss_cold the samples are still 7.5 mV off the fitted sine 0.95 us after
+reset, 0.9 mV at 1.25 us and 0.06 mV at 1.54 us, the same with either hold.
+A trial chain with FAST falling as frame 3 opens (the sequencer's compare
+value 8 set to 3, not kept), its run end and measurement windows moved five
+frames earlier (0.737 us) and its sample window still opening 1.0 us after
+FAST falls, read the same gain within
+0.02 dB but an SNDR of 62.5, 47.6 and 59.3 dB at tt, ss_cold and ff_hot,
+against 72.8, 74.0 and 64.6 dB with the eight-frame hold (section 10.6).
+Moving the record's A1 window (0.5 us after FAST falls) by the same amount
+would put it into the same tail. A shorter run needs Cb to start near its
+level, for example by a readout during reset, rather than a shorter hold.
+
+10.5  Start-up (``startup``)
+----------------------------
+
+The start-up bench ramps the supplies over 10 us with LO high and releases
+FAST at 30 us, and gives the time after which TAO, VCM and VPRE stay within
+5 mV of their operating point with FAST low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settling (us)
+     - Error at 2 ms (mV)
+     - With the FAST gate on VSS (us)
+   * - tt
+     - 9.9
+     - 0.0004
+     - 829
+   * - ss_cold
+     - 30.0
+     - 0.68
+     - not settled in 2 ms
+   * - ff_hot
+     - 9.9
+     - 0.034
+     - 186
+
+The last column is the planted fault ``tests/faults/fast_gate_grounded.patch``
+applied by hand to a copy of each run's netlist, which fails the 200 us row
+at tt and ss_cold. At ss_cold TAO sits 5.5 mV from its final level while
+FAST is high (the inverter's gate leakage across the 6.8 Gohm chain, design
+notes 1.2), and after the release it is 4.2 mV off and recovers over
+milliseconds, so the figure there is the release itself with 0.8 mV to
+spare.
+
+10.6  Chain and power (``signoff sim``)
+---------------------------------------
+
+``signoff sim signoff/betsinc.toml chain --corner C`` and ``power --corner
+tt`` ran on the extracted bank with the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain (dB)
+     - SNDR (dB)
+     - Power (mW)
+   * - tt
+     - 16.09
+     - 72.8
+     - 3.91
+   * - ss_cold
+     - 13.55
+     - 74.0
+     - not run (row at tt only)
+   * - ff_hot
+     - 15.80
+     - 64.6
+     - not run (row at tt only)
+
+The two forced steps of ``make dr17`` were not rerun on this circuit.
