@@ -53,7 +53,9 @@ xmtcp trip vbp vtp VDDA sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 p
 * A PMOS chain in weak inversion whose gate tracks a replica at a few nA, so
 * the resistance follows UT/I rather than the threshold. A fixed gate at VSS
 * spread 200 times over the corners. Because OUT is AC-coupled to the
-* switches, an offset from gate leakage stays inside ta.
+* switches, an offset from gate leakage stays inside ta. The chain is still
+* kept short, because that offset (5.5 mV at ss_cold) builds up over
+* milliseconds after FAST falls and the start-up row sees it.
 * FB is OUT at the top level. It is a pin of its own so that the loop bench
 * can open the loop there, where OUT's few kohm face the chain's gigaohms.
 xrref VDDA nref VSS sky130_fd_pr__res_high_po_0p35 l=120   $ 10 uA reference
