@@ -1419,4 +1419,6 @@ tt`` ran on the extracted bank with the other blocks as schematics.
      - 64.6
      - not run (row at tt only)
 
-The two forced steps of ``make dr17`` were not rerun on this circuit.
+``make dr17`` (schematic bank, tt) reads a gain of 16.097, 16.094 and
+16.125 dB and an SNDR of 38.9, 67.7 and 70.6 dB at forced steps of 20, 12.5
+and 10 ps, so the two smallest steps agree within 0.031 dB.
