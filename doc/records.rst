@@ -1422,3 +1422,37 @@ tt`` ran on the extracted bank with the other blocks as schematics.
 ``make dr17`` (schematic bank, tt) reads a gain of 16.097, 16.094 and
 16.125 dB and an SNDR of 38.9, 67.7 and 70.6 dB at forced steps of 20, 12.5
 and 10 ps, so the two smallest steps agree within 0.031 dB.
+
+10.7  Notch-tone rectification (``make rectify``)
+-------------------------------------------------
+
+The rectify bench (design notes, section 1.5) ran on the new cell at the
+kit's tt, ss (1.62 V, -40 C) and ff (1.98 V, 85 C) sections. The table gives
+the DC current into the held CH with the notch tone at 2 mV, and the
+record's dB that the bench converts it to.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - tt
+     - ss
+     - ff
+   * - ta alone, LO held high
+     - +0.18 nA, -93.1 dB
+     - +0.27 nA, -85.9 dB
+     - +0.14 nA, -96.4 dB
+   * - ta and switches, VCM held
+     - +0.36 nA, -81.2 dB
+     - +0.15 nA, -84.7 dB
+     - -0.11 nA, -92.9 dB
+   * - as in the macro, VCM self-biased
+     - -2.77 nA, -61.6 dB
+     - -2.35 nA, -59.4 dB
+     - -2.58 nA, -63.2 dB
+
+ta's own share, -11.3 nA (-52.2 dB) at tt in the first landing, is gone.
+What remains comes with VCM self-biased, whose replica moves VCM by -11.0,
+-11.0 and -7.5 uV under 6.0, 5.5 and 5.8 mV of dump ripple. The phase-free
+DC of the rejection record (runs at 180 and 270 degrees) was not recorded
+on this circuit.
