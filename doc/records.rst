@@ -1219,6 +1219,47 @@ T is referred to gm times the gate voltage, so the DC-coupled cell reads
 and 1.62 V is 8.0 mS against the 12 mS budget, as before the change
 (pending crossings-ta-gm). The trip replica adds about 0.25 mW at tt.
 
+Because Cs now keeps ta's rectified DC off CH, the cascode bias no longer
+has to hold the input devices at the edge of saturation. Trial runs of the
+same bench at tt and at ss, 85 C and 1.62 V, with the cell edited and not
+kept, measured what the bias alone gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cascode bias
+     - gm at ss, 85 C, 1.62 V (mS)
+     - gm at tt (mS)
+     - ta power at tt (mW)
+   * - as built (xmbn w = 1.04 um, xrb2 l = 49 um)
+     - 8.00
+     - 12.77
+     - 3.18
+   * - xmbn w = 0.6 um
+     - 8.98
+     - 13.67
+     - 3.22
+   * - xmbn w = 0.42 um
+     - 9.22
+     - 13.95
+     - 3.23
+   * - xrb2 l = 30 um (PMOS cascode gate lower)
+     - 8.85
+     - 14.04
+     - 3.59
+   * - xmbn w = 0.6 um, xrb2 l = 30 um
+     - 9.89
+     - 14.97
+     - 3.64
+   * - xmbn w = 0.42 um, xrb2 l = 20 um
+     - 10.59
+     - 15.93
+     - 3.85
+
+No bias reached 12 mS, so the budget needs more inverter current as well,
+which the 5 mW power row bounds (3.91 mW for the macro at tt, section 10.6).
+The chain, the records and the rectify bench were not run on any of these.
+
 10.2  Noise resistance (``make transfer``)
 ------------------------------------------
 
