@@ -13,7 +13,7 @@ from betsinc.waves import WrdataError, read_wrdata
 
 def runs(h, kick=2e-3, drift=1e-3):
     """CH held at 0.74 V with a slow drift, and the same run kicked."""
-    time = np.arange(0, 300e-9, 10e-12)
+    time = np.arange(0, 340e-9, 10e-12)
     quiet = 0.74 + drift * time / 300e-9
     cycles = np.floor(time / LO_PERIOD - KICK_CYCLE)
     kicked = quiet + np.where(cycles >= 1, kick * h ** (cycles - 1), 0.0)

@@ -16,9 +16,9 @@ from betsinc.waves import read_wrdata
 
 KICK_CYCLE   = 80                    # LO cycle of the kick, as in the deck
 SAMPLE_PHASE = 0.75e-9               # s into the cycle, CH isolated
-CYCLES       = 24                    # three slots after the kick
-FIRST        = 2                     # cycles left to the kick's own settling
-MIN_KICK     = 0.5e-3                # V, a kick smaller than this did not land
+CYCLES       = 40                    # five slots of the slow decay
+FIRST        = 24                    # cycles left to CH's exchange with Cs
+MIN_KICK     = 50e-6                 # V, a kick smaller than this did not land
 MAX_SPREAD   = 0.02                  # relative misfit of the exponential
 
 
@@ -31,6 +31,9 @@ def decay(time, quiet, kicked, start=KICK_CYCLE + FIRST, cycles=CYCLES):
     return np.interp(times, time, kicked) - np.interp(times, time, quiet)
 
 
+# CH first shares the kick with the series capacitor, whose own side settles
+# in about eight LO cycles; h is the slower decay that follows, which the IF
+# sees.
 def kept_per_cycle(difference):
     """h from a geometric decay, refused if the decay is not one."""
     difference = np.asarray(difference, dtype=float)
