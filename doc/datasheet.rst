@@ -13,9 +13,15 @@ betsinc: 433.92 MHz charge-domain sampling mixer, SKY130
 betsinc is a hard macro for the receive path of a 433.92 MHz ISM
 sensor-network radio. It converts the RF voltage at its input pin into a
 stream of IF samples at 6.78 MS/s. An inverter transconductor (ta) turns the
-RF voltage into a current. While LO is high the sampling switch steers that
-current onto the 6 pF history capacitor Ch and one 1 pF rotating capacitor
-Cr, and while LO is low the dump switch steers it into VCM. Each rotating
+RF voltage into a current, which reaches the switches through the 5 pF
+series capacitor Cs. While LO is high the sampling switch steers that current
+onto the 6 pF history capacitor Ch and one 1 pF rotating capacitor Cr, and
+while LO is low the dump switch steers it into VCM. Cs keeps the
+transconductor's own IF-band and DC current off Ch, so its flicker noise and
+the notch tone's rectified current stay inside ta. A 2 kohm shunt to a replica
+at the inverter's trip point holds ta's output (TAO) low at the IF, and ta
+biases its gate from TAO through a MOS chain of gigaohms, which FAST shorts
+after reset. Each rotating
 capacitor integrates for eight LO cycles and is then replaced by the next.
 
 Two banks of eight rotating capacitors work in ping-pong. While one bank
@@ -35,12 +41,17 @@ The block diagram below shows the signal path and the clocking.
 
 .. code-block:: text
 
-   RFIN --Cc 2 pF--+--[ta: cascoded inverter, gm]--IOUT--[sample, LOP]--+-- CH (Ch 6 pF)
-                   |        ^ bias chain, FAST   |                      |
-                   +--------+------ CH           +--[dump, LON]-- VCM   +--ROTA[k]--[bank A: 8 x Cr + trim]--RDA--+
-                                                                        +--ROTB[k]--[bank B: 8 x Cr + trim]--RDB--+
-     ta replicas --> VCM (dump only), VPRE (precharge, no signal)                 PRE --> VPRE               |
-   LO   --[lodrv]--> LOP, LON                                                        CB (Cb 4 pF) --[sf]--> OUT
+   RFIN --Cc 2 pF--+--[ta: inverter, gm]--+--TAO--Cs 5 pF--IOUT--+--[sample, LOP]-- CH (Ch 6 pF)
+                   |                      |                      |
+                   +--- bias chain, FAST -+                      +--[dump, LON]-- VCM
+                                          |
+                            2 kohm to trip replica
+
+   CH --ROTA[k]--[bank A: 8 x Cr + trim, PRE to VPRE]--RDA--+-- CB (Cb 4 pF) --[sf]--> OUT
+   CH --ROTB[k]--[bank B: 8 x Cr + trim, PRE to VPRE]--RDB--+
+
+   ta replicas --> VCM (dump only), VPRE (precharge, no signal)
+   LO   --[lodrv]--> LOP, LON
    CLK8, RSTN --[sequencer]--> ROTA ROTB RDA RDB PREA PREB FAST --[swdrv]--> switch gates
    TRIM[47:0] --> trim switches, code 4 when untrimmed
 
@@ -49,8 +60,8 @@ The blocks and their cells are listed in the table below.
 ============  ==================================================================
 cell          function
 ============  ==================================================================
-ta            cascoded inverter transconductor, gate self-bias, VCM and VPRE
-              replicas
+ta            cascoded inverter transconductor, series capacitor Cs, IF shunt
+              to a trip replica, gate self-bias, VCM and VPRE replicas
 lodrv         tapered inverter chains to LOP and LON, sampling and dump switches
 swdrv         one buffer for each of the 21 switch phases
 bank          eight rotating capacitors with their trim units and the ROT, RD

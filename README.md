@@ -2,7 +2,8 @@
 
 betsinc is a hard macro for the receive path of a 433.92 MHz ISM sensor-network
 radio in SKY130. It is a charge-domain sampling mixer: an inverter
-transconductor turns the RF voltage into a current, which the LO steers onto
+transconductor turns the RF voltage into a current, which passes a series
+capacitor and which the LO steers onto
 a 6 pF history capacitor and one of eight rotating 1 pF capacitors while LO is
 high. Two banks of eight capacitors work in ping-pong. While one bank
 integrates, each capacitor for eight LO cycles in turn, the other bank is read
@@ -14,12 +15,17 @@ capacitor carries a 3-bit trim of 10 fF units for the first notch.
 ## 1 Block diagram
 
 ```
-RFIN --Cc 2 pF--+--[ta: cascoded inverter, gm]--IOUT--[sample switch, LOP]--+-- CH (Ch 6 pF)
-                |        ^ bias chain, FAST   |                            |
-                +--------+------ CH           +--[dump switch, LON]-- VCM  +--ROTA[k]--[bank A: 8 x Cr + trim]--RDA--+
-                                                                           +--ROTB[k]--[bank B: 8 x Cr + trim]--RDB--+
-  ta replicas --> VCM (dump only), VPRE (precharge, no signal)                            PRE --> VPRE           |
-LO   --[lodrv]--> LOP, LON                                                                    CB (Cb 4 pF) --[sf]--> OUT
+RFIN --Cc 2 pF--+--[ta: inverter, gm]--+--TAO--Cs 5 pF--IOUT--+--[sample, LOP]-- CH (Ch 6 pF)
+                |                      |                      |
+                +--- bias chain, FAST -+                      +--[dump, LON]-- VCM
+                                       |
+                         2 kohm to trip replica
+
+CH --ROTA[k]--[bank A: 8 x Cr + trim, PRE to VPRE]--RDA--+-- CB (Cb 4 pF) --[sf]--> OUT
+CH --ROTB[k]--[bank B: 8 x Cr + trim, PRE to VPRE]--RDB--+
+
+ta replicas --> VCM (dump only), VPRE (precharge, no signal)
+LO   --[lodrv]--> LOP, LON
 CLK8, RSTN --[sequencer]--> ROTA ROTB RDA RDB PREA PREB FAST --[swdrv]--> switch gates
 TRIM[47:0] --> trim switches, code 4 when untrimmed
 ```
