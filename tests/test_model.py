@@ -8,10 +8,11 @@ import numpy as np
 import pytest
 
 from betsinc import MeasurementError
-from betsinc.model import (CH_NOMINAL, CR_NOMINAL, FRAME_RATE, SLOT_RATE,
-                           bank_responses, buffer_memory, history_pole,
-                           integration_sinc, leakage, moving_average, notch_responses,
-                           pole_corner, pole_response, settled)
+from betsinc.model import (CH_NOMINAL, CR_NOMINAL, FRAME_RATE, LO_PERIOD, SLOT_RATE,
+                           BlockParameters, bandwidth, bank_responses, buffer_memory,
+                           conversion_gain, folded_noise, history_pole, integration_sinc,
+                           ktc_noise, leakage, moving_average, notch_responses, pole_corner,
+                           pole_response, settled)
 from betsinc.sampling import B_DEFAULT
 
 EQUAL = np.full(8, CR_NOMINAL)
@@ -138,3 +139,72 @@ def test_model_refuses_bad_capacitances():
     bad[4] = np.nan
     with pytest.raises(MeasurementError):
         notch_responses(EQUAL, bad)
+
+
+# ----------------------------------------------------- conversion and noise --
+def ideal_parameters(**changes):
+    values = dict(gm_rf=12e-3, divider=1.0, ro=1e12, c_iout=0.0, ron_sample=1e-3,
+                  ron_rot=1e-3, ron_rd=1e-3, ron_pre=1e-3, caps=np.full((2, 8), 1e-12),
+                  cb=4e-12, ch=6e-12, h=1.0, follower=1.0, transfer=1.0, rn_rf=0.0,
+                  rn_if=0.0, temperature=300.0)
+    values.update(changes)
+    return BlockParameters(**values)
+
+
+def test_ideal_conversion_gain_at_dc():
+    ideal = ideal_parameters()
+    expected = 8 * 12e-3 * LO_PERIOD / (math.pi * 1e-12)
+
+    assert abs(conversion_gain(0.0, ideal)) == pytest.approx(expected, rel=1e-4)
+    assert expected == pytest.approx(5.869e-9 * 12e-3 / 1e-12, rel=1e-3)
+    halved = ideal_parameters(divider=0.5, follower=0.8)
+    assert abs(conversion_gain(0.0, halved)) == pytest.approx(0.4 * expected, rel=1e-4)
+
+
+def test_leakage_lowers_the_gain_as_the_pole_predicts():
+    leaky = ideal_parameters(h=0.95)
+    kept = 0.95 ** 8
+    ratio = abs(conversion_gain(0.0, leaky)) / abs(conversion_gain(0.0, ideal_parameters()))
+
+    # at DC the history keeps h^8 of Ch's charge, and every cycle's charge
+    # leaks by h^(7 - n) before the slot ends
+    sinc = sum(0.95 ** (7 - n) for n in range(8)) / 8
+    assert ratio == pytest.approx(sinc * 1e-12 / (1e-12 + (1 - kept) * 6e-12), rel=1e-6)
+
+
+def test_ideal_bandwidth_of_the_two_poles():
+    corner = bandwidth(ideal_parameters())
+
+    assert corner == pytest.approx(0.83e6, abs=0.03e6)
+    assert bandwidth(ideal_parameters(h=0.95)) > 1.3 * corner
+
+
+def test_white_transconductor_folds_as_dr2():
+    """DR2: pi^2/2 (1 + Rn/Rs) when one white Rn holds in every band and T = 1.
+
+    The RF bands weigh 1 + 1 + 0.467 = pi^2/4 and the baseband pi^2/4, so
+    the two weights of pi^2/4 in the architecture add up to DR2's pi^2/2.
+    """
+    for rn in (0.0, 50.0, 190.0):
+        expected = 10 * math.log10(math.pi ** 2 / 2 * (1 + rn / 50))
+        assert 10 * math.log10(folded_noise(rn, rn, 1.0)) == pytest.approx(expected,
+                                                                        abs=1e-9)
+    assert folded_noise(0.0, 0.0, 0.0) == pytest.approx(2.467, abs=1e-3)
+    assert folded_noise(190.0, 1590.0, 1.0) == pytest.approx(93.0, abs=0.5)
+
+
+def test_folded_noise_refuses_garbled_inputs():
+    with pytest.raises(MeasurementError):
+        folded_noise(float("nan"), 0.0, 1.0)
+    with pytest.raises(MeasurementError):
+        folded_noise(190.0, 1590.0, -0.1)
+
+
+def test_ktc_noise_falls_with_capacitance():
+    small = ktc_noise(1e6, ideal_parameters())
+    large = ktc_noise(1e6, ideal_parameters(caps=np.full((2, 8), 2e-12), cb=8e-12,
+                                            ch=12e-12))
+
+    # twice every capacitor halves kT/C and the conversion gain alike
+    assert large == pytest.approx(2 * small, rel=1e-6)
+    assert 0 < small < 5

@@ -52,13 +52,8 @@ def pin_amplitude(log_path):
     return found.pop()
 
 
-def main():
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    if not run_dir:
-        raise MeasurementError("SIGNOFF_DIR is not set")
-    run_dir = Path(run_dir)
-    vdd = environment_number("SIGNOFF_VDD")
-    b = environment_number("BETSINC_B", B_DEFAULT)
+def chain_figures(run_dir, vdd, b=B_DEFAULT):
+    """SNDR and gain of a finished chain run, and a line about its samples."""
     if not (vdd > 0 and 0 <= b < 1):
         raise MeasurementError(f"vdd {vdd} or b {b} out of range")
     pin = pin_amplitude(run_dir / "run.log")
@@ -75,10 +70,20 @@ def main():
     fit = fit_sine(samples)
     own_a = (fit.offset_a - b * fit.offset_b) / (1 - b)
     own_b = (fit.offset_b - b * fit.offset_a) / (1 - b)
-    print(f"{len(samples)} samples from {samples.times[0] * 1e6:.4f} us, "
-          f"bank offsets before Cb: A {own_a:.5f} V, B {own_b:.5f} V at b {b:.4f}")
-    print(f"sndr_db = {fit.sndr_db:.3f}")
-    print(f"gain_db = {gain_db(fit.amplitude, pin):.3f}")
+    note = (f"{len(samples)} samples from {samples.times[0] * 1e6:.4f} us, "
+            f"bank offsets before Cb: A {own_a:.5f} V, B {own_b:.5f} V at b {b:.4f}")
+    return fit.sndr_db, gain_db(fit.amplitude, pin), note
+
+
+def main():
+    run_dir = os.environ.get("SIGNOFF_DIR")
+    if not run_dir:
+        raise MeasurementError("SIGNOFF_DIR is not set")
+    sndr, gain, note = chain_figures(Path(run_dir), environment_number("SIGNOFF_VDD"),
+                                     environment_number("BETSINC_B", B_DEFAULT))
+    print(note)
+    print(f"sndr_db = {sndr:.3f}")
+    print(f"gain_db = {gain:.3f}")
 
 
 if __name__ == "__main__":

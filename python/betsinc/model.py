@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 
 import math
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -152,3 +153,154 @@ def _checked(capacitances):
     if not (np.isfinite(capacitances).all() and (capacitances > 0).all()):
         raise MeasurementError("capacitances must be finite and positive")
     return capacitances
+
+
+# -----------------------------------------------------------------------------
+# conversion gain, bandwidth and noise from block parameters
+# -----------------------------------------------------------------------------
+
+BOLTZMANN       = 1.380649e-23
+T0              = 290.0              # K, the noise figure's reference
+SOURCE_OHM      = 50.0
+READ_TIME       = 3 * SLOT           # RD closed, slots 1 to 3
+SIGNAL_BAND     = 1.0
+IMAGE_BAND      = 1.0
+# odd LO harmonics: 2 sum 1/n^2 over odd n >= 3, 0.467
+HARMONIC_BANDS  = math.pi ** 2 / 4 - SIGNAL_BAND - IMAGE_BAND
+# DC term 1/2 of the LO-high gating against its fundamental 1/pi
+BASEBAND_WEIGHT = math.pi ** 2 / 4
+
+
+@dataclass(frozen=True)
+class BlockParameters:
+    gm_rf: float                     # S, ta gate to a held CH at the RF
+    divider: float                   # ta gate over the pin at the RF (Cc against ta)
+    ro: float                        # ohm, ta output resistance at the IF
+    c_iout: float                    # F, IOUT to ground
+    ron_sample: float                # ohm, sampling switch
+    ron_rot: float                   # ohm, one ROT switch
+    ron_rd: float                    # ohm, one RD switch
+    ron_pre: float                   # ohm, one PRE switch
+    caps: np.ndarray                 # F, [bank, capacitor] at code 4
+    cb: float                        # F, CB with every switch open
+    ch: float                        # F, effective history capacitance, clocked
+    h: float                         # charge kept on CH per LO cycle, clocked
+    follower: float                  # sf small-signal gain into 2 pF
+    transfer: float                  # T, ta's IF current power reaching CH
+    rn_rf: float                     # ohm, input noise resistance at the RF
+    rn_if: float                     # ohm, input noise resistance at the IF
+    temperature: float               # K
+
+
+def sampling_share(p):
+    """Part of ta's RF current that reaches CH rather than Ro and IOUT.
+
+    gm_rf is taken into a held CH, so only CH's own reactance is added here.
+    """
+    omega = 2 * math.pi * LO_HZ
+    shunt = 1 / (1 / p.ro + 1j * omega * p.c_iout)
+    node = 1 / (1j * omega * (p.ch + float(np.mean(p.caps))))
+    return abs((shunt + p.ron_sample) / (shunt + p.ron_sample + node))
+
+
+def charge_per_volt(p):
+    """Charge per LO cycle and volt at the pin, G T_LO / pi."""
+    return p.divider * p.gm_rf * sampling_share(p) * LO_PERIOD / math.pi
+
+
+def rotation_settling(p):
+    """Charge sharing of CH and one Cr through ROT, completed in one slot."""
+    cr = float(np.mean(p.caps))
+    return float(settled(SLOT, p.ron_rot, p.ch * cr / (p.ch + cr)))
+
+
+def readout_settling(p):
+    """Eight Cr onto Cb through RD, completed in the read-out."""
+    cr = float(np.mean(p.caps))
+    return float(settled(READ_TIME, p.ron_rd, cr * p.cb / (p.cb + SLOTS * cr)))
+
+
+def conversion_gain(offset, p):
+    """Complex OUT over the pin for a tone at LO + offset, bank A's read-out.
+
+    Q_A is bank A's read-out charge for one unit per LO cycle (integration
+    sinc with h, pole a with h^8, moving average with e_k), which Cb
+    shares as the pole b at the frame rate.
+    """
+    offset = np.atleast_1d(np.asarray(offset, dtype=float))
+    caps = np.asarray(p.caps, dtype=float)
+    bank_a, _ = _readouts(offset, np.concatenate([_checked(caps[0]), _checked(caps[1])]),
+                          p.ch, p.h)
+    joined = p.cb + float(np.sum(caps, axis=1).mean())
+    b = p.cb / joined
+    memory = 1 / (1 - b * np.exp(-2j * np.pi * offset / FRAME_RATE))
+    gain = (p.follower * rotation_settling(p) * readout_settling(p) * charge_per_volt(p)
+            * bank_a / joined * memory)
+    return gain if len(gain) > 1 else gain[0]
+
+
+def gain_db(offset, p):
+    return 20 * math.log10(abs(conversion_gain(offset, p)))
+
+
+def bandwidth(p, tolerance=1.0):
+    """IF -3 dB frequency of the conversion gain, to tolerance Hz."""
+    reference = abs(conversion_gain(0.0, p))
+    low, high = 0.0, FRAME_RATE / 2
+    if abs(conversion_gain(high, p)) > reference / math.sqrt(2):
+        raise MeasurementError("the gain stays within 3 dB up to half the frame rate")
+    while high - low > tolerance:
+        middle = (low + high) / 2
+        if abs(conversion_gain(middle, p)) > reference / math.sqrt(2):
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+# ---------------------------------------------------------------- noise ------
+def folded_noise(rn_rf, rn_if, transfer, rs=SOURCE_OHM):
+    """Noise factor of the transconductor's folded bands, without kT/C.
+
+    The RF bands (signal, image and odd harmonics, 1 + 1 + 0.467) and the
+    baseband each weigh pi^2/4, so with T = 1 and one white Rn the sum is
+    the pi^2/2 of the single-ended sampler.
+    """
+    for name, value in (("rn_rf", rn_rf), ("rn_if", rn_if), ("transfer", transfer)):
+        if not (math.isfinite(value) and value >= 0):
+            raise MeasurementError(f"{name} = {value} is not a non-negative number")
+    bands = SIGNAL_BAND + IMAGE_BAND + HARMONIC_BANDS
+    return bands * (1 + rn_rf / rs) + BASEBAND_WEIGHT * transfer * (1 + rn_if / rs)
+
+
+def sampled_variance(p):
+    """kT/C variance of one sample on CB, V^2.
+
+    Each Cr leaves VPRE with kT Cr of charge and CH with kT Cr^2/(Ch + Cr),
+    the bank's charge lands on Cb + sum Cr, RD adds kT/(Cb + sum Cr) there,
+    and Cb keeps b of the previous sample.
+    """
+    kt = BOLTZMANN * p.temperature
+    caps = np.asarray(p.caps, dtype=float)
+    joined = p.cb + float(np.sum(caps, axis=1).mean())
+    b = p.cb / joined
+    charge = float(np.mean(np.sum(kt * caps + kt * caps ** 2 / (p.ch + caps), axis=1)))
+    return (charge / joined ** 2 + kt / joined) / (1 - b ** 2)
+
+
+def ktc_noise(offset, p, rs=SOURCE_OHM):
+    """Sampled noise referred to the pin, against the source's 4 k T0 Rs.
+
+    The samples' noise is white over the frame rate's Nyquist band and is
+    shaped by the pole b as the signal is.
+    """
+    b = p.cb / (p.cb + float(np.sum(p.caps, axis=1).mean()))
+    shaping = 1 / abs(1 - b * np.exp(-2j * np.pi * offset / FRAME_RATE)) ** 2
+    unshaped = sampled_variance(p) * (1 - b ** 2)
+    density = 2 * unshaped / FRAME_RATE * shaping
+    to_cb = abs(conversion_gain(offset, p)) / p.follower
+    return density / to_cb ** 2 / (4 * BOLTZMANN * T0 * rs)
+
+
+def noise_figure_db(offset, p):
+    return 10 * math.log10(folded_noise(p.rn_rf, p.rn_if, p.transfer) + ktc_noise(offset, p))

@@ -1,0 +1,116 @@
+betsinc model, clocked history node
+* -----------------------------------------------------------------------------
+* clocked.sp           CH's load and ta's IF transfer with the LO running
+* -----------------------------------------------------------------------------
+
+* corner, cells and the run's stimulus (inject, pin), written by the model
+* command
+.include setup.spice
+
+.param flo     = 433.92e6
+.param t_lo    = {1/flo}
+.param t_slot  = {8*t_lo}
+.param fif     = 1e6
+.param t_start = 300n
+.param edge    = 50p
+.param t_fall  = {t_lo/2 + 300p}
+.param t_rise  = {t_lo/2 + 340p}
+
+* ============================================================================
+* sources
+* ============================================================================
+vdda     vdda     0        {vdd}
+vddd     vddd     0        {vdd}
+vfast    fast     0        0
+
+* LO starts high, since the operating point with the dump switch closed
+* latches the gate low
+vlo      lo_src   0        pulse({vdd} 0 0 {edge} {edge} {t_lo/2-edge} {t_lo})
+rlo      lo_src   lo       50
+
+* IF tone at the pin (run gate) or into CH (run inject); SIN with no phase
+* is zero before its start
+vrf      rf_src   0        sin(0 {pin} {fif} {t_start})
+rrf      rf_src   rfin     50
+iinject  0        ch       sin(0 {inject} {fif} {t_start})
+
+* ============================================================================
+* switch phases of one period, two frames
+* ============================================================================
+* Each edge follows an LO rise as the sequencer's and swdrv's delays place it
+* (a ROT gate falls 40 ps before the next one rises), bank A integrating in
+* the first frame.
+vrota0    rota0_g   0        pulse(0 {vdd} {0*t_slot + t_rise} {edge} {edge}
++        {1*t_slot - t_rise + t_fall - edge} {16*t_slot})
+vrota1    rota1_g   0        pulse(0 {vdd} {1*t_slot + t_rise} {edge} {edge}
++        {1*t_slot - t_rise + t_fall - edge} {16*t_slot})
+vrota2    rota2_g   0        pulse(0 {vdd} {2*t_slot + t_rise} {edge} {edge}
++        {1*t_slot - t_rise + t_fall - edge} {16*t_slot})
+vrota3    rota3_g   0        pulse(0 {vdd} {3*t_slot + t_rise} {edge} {edge}
++        {1*t_slot - t_rise + t_fall - edge} {16*t_slot})
+vrota4    rota4_g   0        pulse(0 {vdd} {4*t_slot + t_rise} {edge} {edge}
++        {1*t_slot - t_rise + t_fall - edge} {16*t_slot})
+vrota5    rota5_g   0        pulse(0 {vdd} {5*t_slot + t_rise} {edge} {edge}
++        {1*t_slot - t_rise + t_fall - edge} {16*t_slot})
+vrota6    rota6_g   0        pulse(0 {vdd} {6*t_slot + t_rise} {edge} {edge}
++        {1*t_slot - t_rise + t_fall - edge} {16*t_slot})
+vrota7    rota7_g   0        pulse(0 {vdd} {7*t_slot + t_rise} {edge} {edge}
++        {1*t_slot - t_rise + t_fall - edge} {16*t_slot})
+vrotb0    rotb0_g   0        pulse(0 {vdd} {8*t_slot + t_rise} {edge} {edge}
++        {1*t_slot - t_rise + t_fall - edge} {16*t_slot})
+vrotb1    rotb1_g   0        pulse(0 {vdd} {9*t_slot + t_rise} {edge} {edge}
++        {1*t_slot - t_rise + t_fall - edge} {16*t_slot})
+vrotb2    rotb2_g   0        pulse(0 {vdd} {10*t_slot + t_rise} {edge} {edge}
++        {1*t_slot - t_rise + t_fall - edge} {16*t_slot})
+vrotb3    rotb3_g   0        pulse(0 {vdd} {11*t_slot + t_rise} {edge} {edge}
++        {1*t_slot - t_rise + t_fall - edge} {16*t_slot})
+vrotb4    rotb4_g   0        pulse(0 {vdd} {12*t_slot + t_rise} {edge} {edge}
++        {1*t_slot - t_rise + t_fall - edge} {16*t_slot})
+vrotb5    rotb5_g   0        pulse(0 {vdd} {13*t_slot + t_rise} {edge} {edge}
++        {1*t_slot - t_rise + t_fall - edge} {16*t_slot})
+vrotb6    rotb6_g   0        pulse(0 {vdd} {14*t_slot + t_rise} {edge} {edge}
++        {1*t_slot - t_rise + t_fall - edge} {16*t_slot})
+vrotb7    rotb7_g   0        pulse(0 {vdd} {15*t_slot + t_rise} {edge} {edge}
++        {1*t_slot - t_rise + t_fall - edge} {16*t_slot})
+vrdb      rdb_g     0        pulse(0 {vdd} {1*t_slot + t_rise} {edge} {edge}
++        {3*t_slot - t_rise + t_fall - edge} {16*t_slot})
+vpreb     preb_g    0        pulse(0 {vdd} {5*t_slot + t_rise} {edge} {edge}
++        {2*t_slot - t_rise + t_fall - edge} {16*t_slot})
+vrda      rda_g     0        pulse(0 {vdd} {9*t_slot + t_rise} {edge} {edge}
++        {3*t_slot - t_rise + t_fall - edge} {16*t_slot})
+vprea     prea_g    0        pulse(0 {vdd} {13*t_slot + t_rise} {edge} {edge}
++        {2*t_slot - t_rise + t_fall - edge} {16*t_slot})
+
+* ============================================================================
+* transconductor, sampler, history and banks as in the macro
+* ============================================================================
+.include ta_instance.spice
+xlo      lo iout ch vcm vddd 0 lodrv
+
+* Cc, Ch, Cb, decoupling and wire loads, taken from the macro by the model
+* command
+.include front.spice
+.include storage.spice
+
+* every code at 4
+xbanka   ch cb vpre rota0_g rota1_g rota2_g rota3_g rota4_g rota5_g rota6_g rota7_g rda_g prea_g
++        0 0 vddd 0 0 vddd 0 0 vddd 0 0 vddd 0 0 vddd 0 0 vddd 0 0 vddd 0 0 vddd 0 bank
+xbankb   ch cb vpre rotb0_g rotb1_g rotb2_g rotb3_g rotb4_g rotb5_g rotb6_g rotb7_g rdb_g preb_g
++        0 0 vddd 0 0 vddd 0 0 vddd 0 0 vddd 0 0 vddd 0 0 vddd 0 0 vddd 0 0 vddd 0 bank
+
+xsf      cb       out      vdda     0        sf
+cload    out      0        2p
+
+.option klu reltol=1e-5 vntol=1e-9
+.save v(ch) v(rfin)
+
+.control
+set noaskquit
+set wr_vecnames
+tran 10p 1.1u 0 10p
+let timepoints = length(time)
+print timepoints
+wrdata clocked.txt v(ch) v(rfin)
+.endc
+
+.end

@@ -1,0 +1,113 @@
+betsinc model, transconductor and follower parameters
+* -----------------------------------------------------------------------------
+* ta.sp                gm, Ro, IOUT load, sampling switch, noise, follower
+* -----------------------------------------------------------------------------
+
+* corner and cells, written by the model command
+.include setup.spice
+
+.param vch = 0.7
+
+* ============================================================================
+* sources
+* ============================================================================
+vdda     vdda     0        {vdd}
+vddd     vddd     0        {vdd}
+vfast    fast     0        0
+
+* LO held high, so IOUT sits on CH through the sampling switch
+vlo      lo_src   0        {vdd}
+rlo      lo_src   lo       50
+vrf      rf_src   0        dc 0 ac 1
+rrf      rf_src   rfin     50
+
+* ============================================================================
+* transconductor and LO driver as in the macro
+* ============================================================================
+.include ta_instance.spice
+xlo      lo iout ch vcm vddd 0 lodrv
+
+* Cc, decoupling and wire loads, taken from the macro by the model command
+.include front.spice
+
+* CH held at VPRE's level. Its current is read as a voltage through a
+* controlled source, because a sense resistor would add its own noise.
+vch      ch       0        dc {vch} ac 0
+hsense   sense    0        vch      1
+itest    0        iout     dc 0 ac 0
+
+* follower into its 2 pF, input at the same level
+vsf      sfin     0        dc {vch}
+xsf      sfin     sfout    vdda     0        sf
+csf      sfout    0        2p
+
+* KLU breaks .noise
+.option sparse
+
+.control
+set noaskquit
+
+* operating point at the precharge level
+op
+let vpre_v = v(vpre)
+set vpre_level = "$&vpre_v"
+alterparam vch = $vpre_level
+reset
+op
+let vpre_v = v(vpre)
+let vcm_v = v(vcm)
+let gate_v = v(rfg)
+print vpre_v vcm_v gate_v
+
+* follower slope over 10 mV about the level
+let sf_low = vpre_v - 5m
+let sf_high = vpre_v + 5m
+set sf_low = "$&sf_low"
+set sf_high = "$&sf_high"
+alter vsf dc = $sf_low
+op
+let out_low = v(sfout)
+set out_low = "$&out_low"
+alter vsf dc = $sf_high
+op
+let sf_gain = (v(sfout) - $out_low) / 10m
+print sf_gain
+alter vsf dc = $vpre_level
+
+* transconductance from the gate and from the pin, IF and RF
+ac lin 1 1meg 1meg
+let gm_if_s = abs(i(vch) / v(rfg))
+let pin_if_s = abs(i(vch) / v(rfin))
+print gm_if_s pin_if_s
+ac lin 1 434.92meg 434.92meg
+let gm_rf_s = abs(i(vch) / v(rfg))
+let divider_rf = abs(v(rfg) / v(rfin))
+print gm_rf_s divider_rf
+
+* output resistance: CH moves, Cc holds the gate
+alter @vrf[acmag] = 0
+alter @vch[acmag] = 1
+ac lin 1 1meg 1meg
+let ro_ohm = 1 / abs(real(i(vch)))
+print ro_ohm
+
+* IOUT load: conductance of the closed switch and Ro, capacitance of IOUT
+alter @vch[acmag] = 0
+alter @itest[acmag] = 1
+ac lin 1 10meg 10meg
+let iout_g_s = real(1 / v(iout))
+let iout_c_f = imag(1 / v(iout)) / (2 * pi * 10meg)
+print iout_g_s iout_c_f
+
+* noise referred to the pin, IF and RF bands apart
+alter @itest[acmag] = 0
+alter @vrf[acmag] = 1
+noise v(sense) vrf lin 1 1meg 1meg
+let noise_if_v2 = inoise_spectrum^2
+print noise_if_v2
+noise v(sense) vrf lin 1 434.92meg 434.92meg
+let noise_rf_v2 = inoise_spectrum^2
+print noise_rf_v2
+.endc
+
+.end

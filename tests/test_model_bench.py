@@ -1,0 +1,171 @@
+# -----------------------------------------------------------------------------
+# test_model_bench.py  Block parameter parsing and clocked fits
+# -----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from betsinc import MeasurementError
+from betsinc.model import BOLTZMANN, LO_PERIOD, T0
+from betsinc.model_bench import (TONE_START, history_fit, macro_parts, noise_resistance,
+                                 parse_values,
+                                 sample_times, switch_resistance, tone_amplitude,
+                                 tone_charges, tone_current)
+
+ALPHA, BETA = 7.2e-12, 3.4e-12
+
+
+def recursion(charges, alpha=ALPHA, beta=BETA):
+    voltage = [0.0]
+    for charge in charges:
+        voltage.append((charge + beta * voltage[-1]) / alpha)
+    return np.array(voltage)
+
+
+# ---------------------------------------------------------------- parsing ----
+def test_parse_values_reads_each_name_once():
+    text = "noise\nro_ohm = 3.9350794419e+03\ngm_rf_s = 1.08e-02\nro_ohm = 3.9350794419e+03\n"
+
+    assert parse_values(text, ["ro_ohm", "gm_rf_s"]) == {"ro_ohm": 3935.0794419,
+                                                          "gm_rf_s": 0.0108}
+
+
+@pytest.mark.parametrize("text", [
+    "ro_ohm = 3.9e3\n",                           # gm_rf_s missing
+    "ro_ohm = 3.9e3\ngm_rf_s = 1.0x-2\n",         # garbled
+    "ro_ohm = 3.9e3\ngm_rf_s = nan\n",            # not finite
+    "ro_ohm = 3.9e3\nro_ohm = 4.1e3\ngm_rf_s = 1e-2\n",   # two values
+    "",
+])
+def test_parse_values_refuses(text):
+    with pytest.raises(MeasurementError):
+        parse_values(text, ["ro_ohm", "gm_rf_s"])
+
+
+# ---------------------------------------------------------- static probes ----
+def test_switch_resistance_of_series_branches():
+    omega = 2 * math.pi * 100e6
+    opened = complex(1e-6, omega * 6e-12)
+    branch = 1 / (850 + 1 / (1j * omega * 1.07e-12))
+
+    assert switch_resistance(opened + branch, opened) == pytest.approx(850, rel=1e-9)
+    assert switch_resistance(opened + 8 * branch, opened, 8) == pytest.approx(850, rel=1e-9)
+    with pytest.raises(MeasurementError):
+        switch_resistance(opened, opened)
+    with pytest.raises(MeasurementError):
+        switch_resistance(opened - branch, opened)
+
+
+def test_noise_resistance_leaves_out_the_source():
+    density = 4 * BOLTZMANN * 358.15 * 50 + 4 * BOLTZMANN * T0 * 190
+
+    assert noise_resistance(density, 358.15) == pytest.approx(190, rel=1e-9)
+    with pytest.raises(MeasurementError):
+        noise_resistance(0.5 * 4 * BOLTZMANN * 300 * 50, 300)
+
+
+# ---------------------------------------------------------- clocked runs -----
+def test_sample_times_fall_in_lo_low_once_a_slot():
+    times = sample_times(0.0, 1.1e-6)
+    phase = (times / LO_PERIOD) % 8
+
+    np.testing.assert_allclose(phase, 0.3, atol=1e-9)
+    np.testing.assert_allclose(np.diff(times), 8 * LO_PERIOD, rtol=1e-12)
+    assert times[-1] <= 1.1e-6 < times[-1] + 8 * LO_PERIOD
+
+
+def test_tone_charges_integrate_the_sine():
+    times = np.linspace(0, 1.2e-6, 121)
+    charges = 1e-6 * tone_charges(times).imag
+
+    # zero before the start, then the integral of 1 uA sin over each step
+    assert np.all(charges[times[1:] <= TONE_START] == 0)
+    assert charges.sum() == pytest.approx(1e-6 * (1 - math.cos(2 * math.pi * 0.9)) /
+                                          (2 * math.pi * 1e6), rel=1e-9)
+
+
+def test_history_fit_recovers_alpha_and_beta():
+    times = sample_times()
+    charges = 0.2e-6 * tone_charges(times).imag
+    voltage = recursion(charges)
+
+    alpha, beta, misfit = history_fit(voltage, charges)
+    assert alpha == pytest.approx(ALPHA, rel=1e-9)
+    assert beta == pytest.approx(BETA, rel=1e-9)
+    assert misfit < 1e-9
+
+    # a charge of the wrong sign no longer fits with the same signs
+    flipped, _, _ = history_fit(-voltage, charges)
+    assert flipped == pytest.approx(-ALPHA, rel=1e-9)
+
+
+def test_history_fit_refuses_short_or_silent_runs():
+    with pytest.raises(MeasurementError):
+        history_fit(np.zeros(5), np.zeros(4))
+    with pytest.raises(MeasurementError):
+        history_fit(np.zeros(41), np.zeros(40))
+
+
+def test_tone_current_of_a_known_drive():
+    times = sample_times()
+    phasors = tone_charges(times)
+    current = 4e-6 * np.exp(0.3j)
+    voltage = recursion((current * phasors).imag)
+
+    found, misfit = tone_current(voltage, ALPHA, BETA, phasors)
+    assert found == pytest.approx(current, rel=1e-9)
+    assert misfit < 1e-9
+    half, _ = tone_current(voltage, 2 * ALPHA, 2 * BETA, phasors)
+    assert abs(half) == pytest.approx(2 * abs(current), rel=1e-9)
+
+
+def test_tone_amplitude_of_a_sine():
+    times = sample_times()
+    values = np.where(times > TONE_START,
+                      0.5e-3 * np.sin(2 * math.pi * 1e6 * (times - TONE_START) + 0.4), 0.0)
+
+    assert tone_amplitude(times, values) == pytest.approx(0.5e-3 * np.exp(0.4j), rel=1e-9)
+    with pytest.raises(MeasurementError):
+        tone_amplitude(times[:12], values[:12])
+
+
+# ------------------------------------------------------------- macro parts ---
+TOP = """xcc RFIN rfg sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xta rfg CH FAST_G IOUT VCM VPRE VDDA VSS ta
+xch0 CH VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2   $ six 1 pF units
+xch1 CH VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcb0 CB VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xdvcm VCM VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xdvpre VPRE VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+cw_rfg rfg VSS 15f
+cw_iout IOUT VSS 10f
+cw_vcm VCM VSS 40f
+cw_vpre VPRE VSS 120f
+cw_lo LO VSS 20f
+cw_ch CH VSS 80f
+"""
+
+
+def test_macro_parts_on_deck_nets():
+    front, storage = macro_parts(TOP)
+
+    assert "xcc rfin rfg sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5" in front.splitlines()
+    assert "cw_ch ch 0 80f" in front.splitlines()
+    assert storage.splitlines() == [
+        "xch0 ch 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2",
+        "xch1 ch 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2",
+        "xcb0 cb 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2"]
+    assert "xta" not in front + storage
+
+
+@pytest.mark.parametrize("change", [
+    ("cw_ch CH VSS 80f\n", ""),                               # a part missing
+    ("xcb0 CB VSS", "xcb0 CBX VSS"),                          # unknown net
+    ("cw_lo LO VSS 20f\n", "cw_lo LO VSS 20f\ncw_lo LO VSS 20f\n"),   # twice
+    ("xcb0 CB VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2\n", ""),   # no Cb
+])
+def test_macro_parts_refuses(change):
+    with pytest.raises(MeasurementError):
+        macro_parts(TOP.replace(*change))
