@@ -311,3 +311,15 @@ dr11: seq
 	    -e 's#\.\./build/#$(CURDIR)/build/#' benches/dr11.sp > $(DR11_DIR)/run.sp
 	cd $(DR11_DIR) && ngspice -b run.sp > run.log 2>&1
 	@grep -E '^(edge |[a-z_0-9]+ = )' $(DR11_DIR)/run.log | tee $(DR11_DIR)/edges.txt
+
+# -----------------------------------------------------------------------------
+# Model step pair        clocked parameter runs at 20 and 10 ps, schematic bank
+# -----------------------------------------------------------------------------
+.PHONY: model-step
+
+model-step: $(RECORD_CELLS)
+	@mkdir -p $(RECORDS)/model_step
+	PYTHONPATH=$(CURDIR)/python python3 -m betsinc.model_bench --dir $(RECORDS)/model_step/$(CORNER) \
+	    --header benches/headers/$(CORNER).spice --netlist $(RECORD_CELLS) \
+	    --vdd $(word 2,$(corner_words)) --temp $(word 3,$(corner_words)) \
+	    | tee $(RECORDS)/model_step/$(CORNER).txt

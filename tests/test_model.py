@@ -9,10 +9,10 @@ import pytest
 
 from betsinc import MeasurementError
 from betsinc.model import (CH_NOMINAL, CR_NOMINAL, FRAME_RATE, LO_PERIOD, SLOT_RATE,
-                           BlockParameters, bandwidth, bank_responses, buffer_memory,
-                           conversion_gain, folded_noise, history_pole, integration_sinc,
-                           ktc_noise, leakage, moving_average, notch_responses, pole_corner,
-                           pole_response, settled)
+                           BlockParameters, _readouts, bandwidth, bank_responses,
+                           buffer_memory, charge_per_volt, conversion_gain, folded_noise,
+                           history_pole, integration_sinc, ktc_noise, leakage, moving_average,
+                           notch_responses, pole_corner, pole_response, settled)
 from betsinc.sampling import B_DEFAULT
 
 EQUAL = np.full(8, CR_NOMINAL)
@@ -143,7 +143,7 @@ def test_model_refuses_bad_capacitances():
 
 # ----------------------------------------------------- conversion and noise --
 def ideal_parameters(**changes):
-    values = dict(gm_rf=12e-3, divider=1.0, ro=1e12, c_iout=0.0, ron_sample=1e-3,
+    values = dict(gm_rf=12e-3, divider=1.0, ro=1e12, ro_rf=1e12, c_iout=0.0, ron_sample=1e-3,
                   ron_rot=1e-3, ron_rd=1e-3, ron_pre=1e-3, caps=np.full((2, 8), 1e-12),
                   cb=4e-12, ch=6e-12, h=1.0, follower=1.0, transfer=1.0, rn_rf=0.0,
                   rn_if=0.0, temperature=300.0)
@@ -170,6 +170,29 @@ def test_leakage_lowers_the_gain_as_the_pole_predicts():
     # leaks by h^(7 - n) before the slot ends
     sinc = sum(0.95 ** (7 - n) for n in range(8)) / 8
     assert ratio == pytest.approx(sinc * 1e-12 / (1e-12 + (1 - kept) * 6e-12), rel=1e-6)
+
+
+@pytest.mark.parametrize("spread, tolerance", [(0.0, 1e-9), (0.01, 2e-3)])
+def test_product_of_factors_against_the_recursion(spread, tolerance):
+    """The gain's product of factors against the slot-by-slot solution.
+
+    With equal capacitors the two agree exactly. With 1 % errors the
+    product keeps the pole a of the bank's mean, a first-order error.
+    """
+    caps = np.vstack([random_bank(4, spread), random_bank(5, spread)]) if spread else \
+        np.full((2, 8), 1.2e-12)
+    p = ideal_parameters(h=0.95, ch=6.5e-12, caps=caps * 1.2e-12 / CR_NOMINAL)
+    offsets = np.array([0.0, 0.3e6, 1e6, 2.5e6, 6.78e6 + 1e5])
+
+    bank_a, _ = _readouts(offsets, p.caps.ravel(), p.ch, p.h)
+    joined = p.cb + p.caps[0].sum()
+    b = p.cb / joined
+    recursion = (charge_per_volt(p) * bank_a / joined
+                 / (1 - b * np.exp(-2j * np.pi * offsets / FRAME_RATE)))
+    product = np.array([conversion_gain(offset, p) for offset in offsets])
+
+    np.testing.assert_allclose(np.abs(product), np.abs(recursion), rtol=tolerance,
+                               atol=tolerance * np.abs(recursion).max())
 
 
 def test_ideal_bandwidth_of_the_two_poles():

@@ -10,9 +10,8 @@ import pytest
 from betsinc import MeasurementError
 from betsinc.model import BOLTZMANN, LO_PERIOD, T0
 from betsinc.model_bench import (TONE_START, history_fit, macro_parts, noise_resistance,
-                                 parse_values,
-                                 sample_times, switch_resistance, tone_amplitude,
-                                 tone_charges, tone_current)
+                                 parse_values, sample_times, switch_resistance, switch_side,
+                                 ta_instance, ta_ports, tone_charges)
 
 ALPHA, BETA = 7.2e-12, 3.4e-12
 
@@ -56,6 +55,22 @@ def test_switch_resistance_of_series_branches():
         switch_resistance(opened, opened)
     with pytest.raises(MeasurementError):
         switch_resistance(opened - branch, opened)
+
+
+def test_switch_side_of_a_known_divider():
+    omega = 2 * math.pi * 434.92e6
+    switch = 33.7
+    side = 1 / 3.9e3 + 1j * omega * 385e-15
+    admittance_ch = 1 / (switch + 1 / side)
+    iout = (1 / side) * admittance_ch
+
+    resistance, found = switch_side(admittance_ch, iout)
+    assert resistance == pytest.approx(switch, rel=1e-9)
+    assert found == pytest.approx(side, rel=1e-9)
+    with pytest.raises(MeasurementError):
+        switch_side(0j, iout)
+    with pytest.raises(MeasurementError):
+        switch_side(admittance_ch, 1.2 + 0j)          # IOUT above CH: negative switch
 
 
 def test_noise_resistance_leaves_out_the_source():
@@ -108,29 +123,6 @@ def test_history_fit_refuses_short_or_silent_runs():
         history_fit(np.zeros(41), np.zeros(40))
 
 
-def test_tone_current_of_a_known_drive():
-    times = sample_times()
-    phasors = tone_charges(times)
-    current = 4e-6 * np.exp(0.3j)
-    voltage = recursion((current * phasors).imag)
-
-    found, misfit = tone_current(voltage, ALPHA, BETA, phasors)
-    assert found == pytest.approx(current, rel=1e-9)
-    assert misfit < 1e-9
-    half, _ = tone_current(voltage, 2 * ALPHA, 2 * BETA, phasors)
-    assert abs(half) == pytest.approx(2 * abs(current), rel=1e-9)
-
-
-def test_tone_amplitude_of_a_sine():
-    times = sample_times()
-    values = np.where(times > TONE_START,
-                      0.5e-3 * np.sin(2 * math.pi * 1e6 * (times - TONE_START) + 0.4), 0.0)
-
-    assert tone_amplitude(times, values) == pytest.approx(0.5e-3 * np.exp(0.4j), rel=1e-9)
-    with pytest.raises(MeasurementError):
-        tone_amplitude(times[:12], values[:12])
-
-
 # ------------------------------------------------------------- macro parts ---
 TOP = """xcc RFIN rfg sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xta rfg CH FAST_G IOUT VCM VPRE VDDA VSS ta
@@ -169,3 +161,49 @@ def test_macro_parts_on_deck_nets():
 def test_macro_parts_refuses(change):
     with pytest.raises(MeasurementError):
         macro_parts(TOP.replace(*change))
+
+
+# ------------------------------------------------------------ ta's ports -----
+FIRST_TA = """* first landing
+.subckt ta RFIN FB FAST IOUT VCM VPRE VDDA VSS
+xm1 a b c d nfet
+.ends ta
+"""
+SERIES_TA = """.subckt ta RFIN FB FAST OUT IOUT
++ VCM VPRE VDDA VSS
+xcs OUT IOUT sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+.ends ta
+.subckt tap A B
+.ends tap
+"""
+FIRST_TOP = "xta rfg CH FAST_G IOUT VCM VPRE VDDA VSS ta\n"
+SERIES_TOP = "xta rfg TAO FAST_G TAO IOUT VCM\n+ VPRE VDDA VSS ta   $ own output\ncw_tao TAO VSS 10f\n"
+
+
+def test_ta_instance_follows_the_macro():
+    assert ta_ports(FIRST_TA) == ["RFIN", "FB", "FAST", "IOUT", "VCM", "VPRE", "VDDA", "VSS"]
+    assert ta_instance(FIRST_TOP, FIRST_TA) == ("xta rfg ch fast iout vcm vpre vdda 0 ta\n", [])
+    assert ta_instance(SERIES_TOP, SERIES_TA) == (
+        "xta rfg tao fast tao iout vcm vpre vdda 0 ta\n", ["TAO"])
+
+
+def test_macro_parts_bring_loads_of_ta_nets():
+    front, _ = macro_parts(TOP + "cw_tao TAO VSS 10f\n", ["TAO"])
+
+    assert "cw_tao tao 0 10f" in front.splitlines()
+    other, _ = macro_parts(TOP + "cw_tao TAO VSS 10f\n")
+    assert "tao" not in other
+
+
+@pytest.mark.parametrize("top, ta", [
+    ("", FIRST_TA),                                           # no xta
+    (FIRST_TOP + FIRST_TOP, FIRST_TA),                        # two
+    (FIRST_TOP, ""),                                          # no ta
+    (FIRST_TOP, FIRST_TA + SERIES_TA),                        # two ta
+    (FIRST_TOP, SERIES_TA),                                   # port count
+    (FIRST_TOP.replace("VPRE", "VPR"), FIRST_TA),             # VPRE missing
+    (FIRST_TOP.replace("CH", "OUT"), FIRST_TA),               # reaches a pin
+])
+def test_ta_instance_refuses(top, ta):
+    with pytest.raises(MeasurementError):
+        ta_instance(top, ta)

@@ -1,10 +1,9 @@
 betsinc model, clocked history node
 * -----------------------------------------------------------------------------
-* clocked.sp           CH's load and ta's IF transfer with the LO running
+* clocked.sp           CH's load with the LO running
 * -----------------------------------------------------------------------------
 
-* corner, cells and the run's stimulus (inject, pin), written by the model
-* command
+* corner, cells and the run's injected current, written by the model command
 .include setup.spice
 
 .param flo     = 433.92e6
@@ -28,9 +27,9 @@ vfast    fast     0        0
 vlo      lo_src   0        pulse({vdd} 0 0 {edge} {edge} {t_lo/2-edge} {t_lo})
 rlo      lo_src   lo       50
 
-* IF tone at the pin (run gate) or into CH (run inject); SIN with no phase
-* is zero before its start
-vrf      rf_src   0        sin(0 {pin} {fif} {t_start})
+* pin quiet behind its source; the IF tone goes into CH (run inject), and
+* SIN with no phase is zero before its start
+vrf      rf_src   0        0
 rrf      rf_src   rfin     50
 iinject  0        ch       sin(0 {inject} {fif} {t_start})
 
@@ -82,7 +81,8 @@ vprea     prea_g    0        pulse(0 {vdd} {13*t_slot + t_rise} {edge} {edge}
 +        {2*t_slot - t_rise + t_fall - edge} {16*t_slot})
 
 * ============================================================================
-* transconductor, sampler, history and banks as in the macro
+* transconductor, sampler, history and banks as in the macro, ta on the
+* netlist's own ports
 * ============================================================================
 .include ta_instance.spice
 xlo      lo iout ch vcm vddd 0 lodrv
@@ -102,15 +102,15 @@ xsf      cb       out      vdda     0        sf
 cload    out      0        2p
 
 .option klu reltol=1e-5 vntol=1e-9
-.save v(ch) v(rfin)
+.save v(ch)
 
 .control
 set noaskquit
 set wr_vecnames
-tran 10p 1.1u 0 10p
+tran 20p 800n 0 20p
 let timepoints = length(time)
 print timepoints
-wrdata clocked.txt v(ch) v(rfin)
+wrdata clocked.txt v(ch)
 .endc
 
 .end

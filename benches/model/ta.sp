@@ -22,7 +22,7 @@ vrf      rf_src   0        dc 0 ac 1
 rrf      rf_src   rfin     50
 
 * ============================================================================
-* transconductor and LO driver as in the macro
+* transconductor and LO driver as in the macro, ta on the netlist's own ports
 * ============================================================================
 .include ta_instance.spice
 xlo      lo iout ch vcm vddd 0 lodrv
@@ -34,7 +34,6 @@ xlo      lo iout ch vcm vddd 0 lodrv
 * controlled source, because a sense resistor would add its own noise.
 vch      ch       0        dc {vch} ac 0
 hsense   sense    0        vch      1
-itest    0        iout     dc 0 ac 0
 
 * follower into its 2 pF, input at the same level
 vsf      sfin     0        dc {vch}
@@ -84,28 +83,30 @@ let gm_rf_s = abs(i(vch) / v(rfg))
 let divider_rf = abs(v(rfg) / v(rfin))
 print gm_rf_s divider_rf
 
-* output resistance: CH moves, Cc holds the gate
+* ta's side of IOUT seen from CH through the switch: CH moves, Cc holds the
+* gate, and IOUT's share of the probe splits the switch from ta's side
 alter @vrf[acmag] = 0
 alter @vch[acmag] = 1
 ac lin 1 1meg 1meg
-let ro_ohm = 1 / abs(real(i(vch)))
-print ro_ohm
-
-* IOUT load: conductance of the closed switch and Ro, capacitance of IOUT
-alter @vch[acmag] = 0
-alter @itest[acmag] = 1
-ac lin 1 10meg 10meg
-let iout_g_s = real(1 / v(iout))
-let iout_c_f = imag(1 / v(iout)) / (2 * pi * 10meg)
-print iout_g_s iout_c_f
+let ych_if_re = real(-i(vch))
+let ych_if_im = imag(-i(vch))
+let iout_if_re = real(v(iout))
+let iout_if_im = imag(v(iout))
+print ych_if_re ych_if_im iout_if_re iout_if_im
+ac lin 1 434.92meg 434.92meg
+let ych_rf_re = real(-i(vch))
+let ych_rf_im = imag(-i(vch))
+let iout_rf_re = real(v(iout))
+let iout_rf_im = imag(v(iout))
+print ych_rf_re ych_rf_im iout_rf_re iout_rf_im
 
 * noise referred to the pin, IF and RF bands apart
-alter @itest[acmag] = 0
+alter @vch[acmag] = 0
 alter @vrf[acmag] = 1
 noise v(sense) vrf lin 1 1meg 1meg
 let noise_if_v2 = inoise_spectrum^2
 print noise_if_v2
-noise v(sense) vrf lin 1 434.92meg 434.92meg
+noise v(sense) vrf lin 1 433.92meg 433.92meg
 let noise_rf_v2 = inoise_spectrum^2
 print noise_rf_v2
 .endc

@@ -175,8 +175,9 @@ BASEBAND_WEIGHT = math.pi ** 2 / 4
 class BlockParameters:
     gm_rf: float                     # S, ta gate to a held CH at the RF
     divider: float                   # ta gate over the pin at the RF (Cc against ta)
-    ro: float                        # ohm, ta output resistance at the IF
-    c_iout: float                    # F, IOUT to ground
+    ro: float                        # ohm, ta seen from CH through the switch, at the IF
+    ro_rf: float                     # ohm, real part of the same at the RF
+    c_iout: float                    # F, IOUT to ground at the RF
     ron_sample: float                # ohm, sampling switch
     ron_rot: float                   # ohm, one ROT switch
     ron_rd: float                    # ohm, one RD switch
@@ -193,13 +194,14 @@ class BlockParameters:
 
 
 def sampling_share(p):
-    """Part of ta's RF current that reaches CH rather than Ro and IOUT.
+    """Part of ta's RF current that reaches CH rather than IOUT's own shunt.
 
-    gm_rf is taken into a held CH, so only CH's own reactance is added here.
+    gm_rf is taken into a held CH, so only CH's own reactance is added
+    here, in series with the switch and ta's side of IOUT as seen from CH.
     """
     omega = 2 * math.pi * LO_HZ
-    shunt = 1 / (1 / p.ro + 1j * omega * p.c_iout)
-    node = 1 / (1j * omega * (p.ch + float(np.mean(p.caps))))
+    shunt = 1 / (1 / p.ro_rf + 1j * omega * p.c_iout)
+    node = 1 / (1j * omega * (p.ch + float(np.mean(p.caps[0]))))
     return abs((shunt + p.ron_sample) / (shunt + p.ron_sample + node))
 
 
@@ -210,33 +212,47 @@ def charge_per_volt(p):
 
 def rotation_settling(p):
     """Charge sharing of CH and one Cr through ROT, completed in one slot."""
-    cr = float(np.mean(p.caps))
+    cr = float(np.mean(p.caps[0]))
     return float(settled(SLOT, p.ron_rot, p.ch * cr / (p.ch + cr)))
 
 
 def readout_settling(p):
     """Eight Cr onto Cb through RD, completed in the read-out."""
-    cr = float(np.mean(p.caps))
+    cr = float(np.mean(p.caps[0]))
     return float(settled(READ_TIME, p.ron_rd, cr * p.cb / (p.cb + SLOTS * cr)))
 
 
 def conversion_gain(offset, p):
     """Complex OUT over the pin for a tone at LO + offset, bank A's read-out.
 
-    Q_A is bank A's read-out charge for one unit per LO cycle (integration
-    sinc with h, pole a with h^8, moving average with e_k), which Cb
-    shares as the pole b at the frame rate.
+    The product of the charge per LO cycle, the integration sinc with
+    leakage, the pole a lowered to a h^8, the eight-tap moving average with
+    bank A's errors e_k, the read-out onto Cb + sum Cr with the pole b, the
+    settling of ROT and RD, and the follower. With h = 1 and equal
+    capacitors it is 8 G T_LO / (pi Cr) at DC.
     """
-    offset = np.atleast_1d(np.asarray(offset, dtype=float))
-    caps = np.asarray(p.caps, dtype=float)
-    bank_a, _ = _readouts(offset, np.concatenate([_checked(caps[0]), _checked(caps[1])]),
-                          p.ch, p.h)
-    joined = p.cb + float(np.sum(caps, axis=1).mean())
-    b = p.cb / joined
-    memory = 1 / (1 - b * np.exp(-2j * np.pi * offset / FRAME_RATE))
-    gain = (p.follower * rotation_settling(p) * readout_settling(p) * charge_per_volt(p)
-            * bank_a / joined * memory)
-    return gain if len(gain) > 1 else gain[0]
+    offset = np.asarray(offset, dtype=float)
+    caps = _checked(np.asarray(p.caps, dtype=float)[0])
+    cr = float(caps.mean())
+    errors = caps / cr - 1
+
+    # one slot: eight LO cycles, the last one kept whole
+    cycles = float(np.sum(p.h ** np.arange(CYCLES)))
+    slot = charge_per_volt(p) * cycles * integration_sinc(offset, p.h)
+
+    # CH shares with one Cr a slot and keeps h^8 of its charge
+    a = history_pole(p.ch, cr)
+    kept = a * p.h ** CYCLES
+    history = (1 - a) / (1 - kept) * pole_response(offset, kept, SLOT_RATE)
+
+    # eight capacitors read out together onto Cb
+    bank = SLOTS * moving_average(offset, errors)
+    joined = p.cb + float(np.sum(caps))
+    b = buffer_memory(p.cb, caps)
+    buffer = pole_response(offset, b, FRAME_RATE) / ((1 - b) * joined)
+
+    settling = rotation_settling(p) * readout_settling(p)
+    return p.follower * settling * slot * history * bank * buffer
 
 
 def gain_db(offset, p):

@@ -2,45 +2,47 @@
 # model_bench.py       Block parameters at the corner, then the model
 # -----------------------------------------------------------------------------
 
+import argparse
 import math
 import os
 import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
 from betsinc import MeasurementError, capacitance
 from betsinc.model import (BOLTZMANN, LO_PERIOD, SLOTS, SOURCE_OHM, T0, BlockParameters,
-                           bandwidth, charge_per_volt, ktc_noise, folded_noise, gain_db,
-                           noise_figure_db, readout_settling, rotation_settling,
+                           bandwidth, charge_per_volt, folded_noise, gain_db, ktc_noise,
+                           leakage, noise_figure_db, readout_settling, rotation_settling,
                            sampling_share)
 from betsinc.record import ROOT, SPICEINIT, macro_line
 from betsinc.waves import read_wrdata
 
 DECKS          = ROOT / "benches" / "model"
 IF_HZ          = 1e6
-PROBE_HZ       = 100e6               # switch resistance probes
+RF_HZ          = 434.92e6            # LO + IF, ta's gain and IOUT's load
 CAPACITANCE_HZ = 1e6
 CODES          = [4] * 8
-SESSIONS       = 3                   # ngspice sessions at once
+SESSIONS       = 1                   # ngspice sessions at once
 
 # clocked runs, as in clocked.sp
 TONE_START     = 300e-9              # s
-RUN_END        = 1.1e-6              # s
+RUN_END        = 0.8e-6              # s
+STEP           = "20p"               # forced step; the deck's own
 SAMPLE_PHASE   = 0.3                 # of an LO period after the LO fall, CH isolated
 INJECT_A       = 0.2e-6              # A into CH, run inject
-PIN_V          = 0.5e-3              # V at the pin, run gate
-CLOCKED_RUNS   = {"quiet": (0.0, 0.0), "inject": (INJECT_A, 0.0), "gate": (0.0, PIN_V)}
+CLOCKED_RUNS   = {"quiet": 0.0, "inject": INJECT_A}
 MAX_MISFIT     = 0.05                # rms residue of a fit over its rms signal
 
 VALUE          = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$")
+TA_PROBES      = ["ych_if", "iout_if", "ych_rf", "iout_rf"]
 TA_VALUES      = ["vpre_v", "vcm_v", "gate_v", "sf_gain", "gm_if_s", "pin_if_s", "gm_rf_s",
-                  "divider_rf", "ro_ohm", "iout_g_s", "iout_c_f", "noise_if_v2",
-                  "noise_rf_v2"]
+                  "divider_rf", "noise_if_v2", "noise_rf_v2",
+                  *[f"{probe}_{part}" for probe in TA_PROBES for part in ("re", "im")]]
 STATIC_PROBES  = ["ch_open_1meg", "ch_open", "cb_open_1meg", "cb_open", "pre_open",
                   "ch_rot", "cb_rd", "pre_pre"]
 STATIC_VALUES  = [f"{probe}_{part}" for probe in STATIC_PROBES for part in ("re", "im")]
@@ -53,31 +55,40 @@ STORAGE_PART   = re.compile(r"^x(ch|cb)\d+$")
 NETS           = {"RFIN": "rfin", "rfg": "rfg", "CH": "ch", "CB": "cb", "VCM": "vcm",
                   "VPRE": "vpre", "IOUT": "iout", "LO": "lo", "VSS": "0"}
 
+# nets of the macro's ta line that the decks drive by name
+TA_NETS        = {"rfg": "rfg", "CH": "ch", "FAST_G": "fast", "IOUT": "iout", "VCM": "vcm",
+                  "VPRE": "vpre", "VDDA": "vdda", "VSS": "0"}
+TA_NEEDED      = ["rfg", "FAST_G", "IOUT", "VCM", "VPRE", "VDDA", "VSS"]
+MACRO_PINS     = {"RFIN", "LO", "CLK8", "RSTN", "OUT", "VDDD"}
+
 
 # -----------------------------------------------------------------------------
 # run folders and sessions
 # -----------------------------------------------------------------------------
 
-def macro_parts(text):
+def macro_parts(text, local=()):
     """Cc, Ch, Cb, decoupling and wire loads of the top level, on deck nets.
 
     The block decks take them from cells/betsinc.spice, so a capacitor
-    changed there moves the model too. Returns the front end's parts and
-    the history and buffer capacitors.
+    changed there moves the model too. A wire load on a net of ta's own
+    (local) comes along. Returns the front end's parts and the history and
+    buffer capacitors.
     """
+    nets = {**NETS, **{net: net.lower() for net in local}}
     front, storage = {}, []
     for line in text.splitlines():
         words = line.split("$")[0].split()
         if len(words) < 4:
             continue
         name = words[0].lower()
-        if name not in FRONT_PARTS and not STORAGE_PART.match(name):
+        own_load = name.startswith("cw_") and words[1] in local
+        if name not in FRONT_PARTS and not STORAGE_PART.match(name) and not own_load:
             continue
-        unknown = [net for net in words[1:3] if net not in NETS]
+        unknown = [net for net in words[1:3] if net not in nets]
         if unknown:
             raise MeasurementError(f"{name} connects {', '.join(unknown)}, not a deck net")
-        part = " ".join([words[0], NETS[words[1]], NETS[words[2]], *words[3:]])
-        if name in FRONT_PARTS:
+        part = " ".join([words[0], nets[words[1]], nets[words[2]], *words[3:]])
+        if name in FRONT_PARTS or own_load:
             if name in front:
                 raise MeasurementError(f"{name} stands twice in the top level")
             front[name] = part
@@ -87,19 +98,88 @@ def macro_parts(text):
     kinds = {part.split()[0].lower()[:3] for part in storage}
     if missing or kinds != {"xch", "xcb"}:
         raise MeasurementError(f"top level lacks {', '.join(missing) or 'Ch or Cb'}")
-    return ("\n".join(front[name] for name in FRONT_PARTS) + "\n",
-            "\n".join(storage) + "\n")
+    return "\n".join(front.values()) + "\n", "\n".join(storage) + "\n"
 
 
-def write_folder(folder, deck, header, netlist, vdd, extra=()):
-    """A run folder holding one deck of benches/model with its corner."""
+def ta_ports(text):
+    """Ports of the one .subckt ta in a netlist, continuation lines joined."""
+    lines = text.splitlines()
+    found = []
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) < 2 or words[0].lower() != ".subckt" or words[1].lower() != "ta":
+            continue
+        for follow in lines[index + 1:]:
+            if not follow.startswith("+"):
+                break
+            words += follow[1:].split()
+        found.append([word.upper() for word in words[2:] if "=" not in word])
+    if len(found) != 1:
+        raise MeasurementError(f"the netlist holds {len(found)} .subckt ta lines")
+    return found[0]
+
+
+def macro_ta(text):
+    """The macro's ta line, continuation lines joined, as its words."""
+    lines = text.splitlines()
+    found = []
+    for index, line in enumerate(lines):
+        words = line.split("$")[0].split()
+        if not words or words[0].lower() != "xta":
+            continue
+        for follow in lines[index + 1:]:
+            if not follow.startswith("+"):
+                break
+            words += follow[1:].split("$")[0].split()
+        found.append(words)
+    if len(found) != 1:
+        raise MeasurementError(f"the top level holds {len(found)} xta lines")
+    return found[0]
+
+
+def ta_instance(macro, netlist):
+    """xta on the deck nets, connected as the macro connects it.
+
+    Nets of the macro that the decks do not drive (ta's own output where
+    it is a pin, say) stay local nets of the deck. Returns the line and
+    those nets.
+    """
+    words = macro_ta(macro)
+    nets, cell = words[1:-1], words[-1]
+    ports = ta_ports(netlist)
+    if cell.lower() != "ta" or len(nets) != len(ports):
+        raise MeasurementError(f"the macro's xta has {len(nets)} nets, ta has "
+                               f"{len(ports)} ports ({' '.join(ports)})")
+    missing = [net for net in TA_NEEDED if net not in nets]
+    pins = [net for net in nets if net in MACRO_PINS or net.upper().startswith("TRIM")]
+    if missing or pins:
+        raise MeasurementError(f"the macro's xta lacks {' '.join(missing) or 'nothing'} "
+                               f"and reaches pins {' '.join(pins) or 'none'}")
+    local = [net for net in dict.fromkeys(nets) if net not in TA_NETS]
+    line = "xta " + " ".join(TA_NETS.get(net, net.lower()) for net in nets) + " ta\n"
+    return line, local
+
+
+def write_folder(folder, deck, header, netlist, vdd, extra=(), step=STEP):
+    """A run folder holding one deck of benches/model with its corner.
+
+    A step other than the deck's own replaces it in the deck's tran line.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     setup = [f".include {header}", f".include {netlist}", f".param vdd={vdd}", *extra]
     (folder / "setup.spice").write_text("\n".join(setup) + "\n")
-    for name in (deck, "ta_instance.spice"):
-        (folder / name).write_text((DECKS / name).read_text())
-    front, storage = macro_parts((ROOT / "cells" / "betsinc.spice").read_text())
+    text = (DECKS / deck).read_text()
+    if step != STEP:
+        line = f"tran {STEP} {RUN_END * 1e9:g}n 0 {STEP}"
+        if text.count(line) != 1:
+            raise MeasurementError(f"{deck} holds no single line {line!r}")
+        text = text.replace(line, f"tran {step} {RUN_END * 1e9:g}n 0 {step}")
+    (folder / deck).write_text(text)
+    macro = (ROOT / "cells" / "betsinc.spice").read_text()
+    line, local = ta_instance(macro, Path(netlist).read_text())
+    (folder / "ta_instance.spice").write_text(line)
+    front, storage = macro_parts(macro, local)
     (folder / "front.spice").write_text(front)
     (folder / "storage.spice").write_text(storage)
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -175,6 +255,21 @@ def switch_resistance(closed, opened, branches=1):
     return resistance
 
 
+def switch_side(admittance_ch, iout):
+    """Sampling switch and ta's side of IOUT from one probe at CH.
+
+    With 1 V at CH, CH delivers admittance_ch and IOUT sits at iout, so the
+    switch drops 1 - iout and ta's side takes iout. Returns the switch's
+    resistance and the admittance of ta's side.
+    """
+    if admittance_ch == 0 or iout == 0:
+        raise MeasurementError("the probe at CH reaches no load through the switch")
+    resistance = ((1 - iout) / admittance_ch).real
+    if not resistance > 0:
+        raise MeasurementError(f"sampling switch reads {resistance:.3g} ohm")
+    return resistance, admittance_ch / iout
+
+
 def noise_resistance(density, temperature, rs=SOURCE_OHM):
     """Rn at T0 from the pin-referred density, which holds the source's own."""
     rn = (density - 4 * BOLTZMANN * temperature * rs) / (4 * BOLTZMANN * T0)
@@ -221,27 +316,6 @@ def history_fit(voltage, charge):
     return float(alpha), float(beta), misfit
 
 
-def tone_current(voltage, alpha, beta, phasors):
-    """Complex amplitude C of the current Im(C exp(j w t)) that drove CH."""
-    voltage = np.asarray(voltage, dtype=float)
-    charge = alpha * voltage[1:] - beta * voltage[:-1]
-    design = np.column_stack([phasors.imag, phasors.real])
-    (real, imag), *_ = np.linalg.lstsq(design, charge, rcond=None)
-    return complex(real, imag), _misfit(charge, design @ np.array([real, imag]))
-
-
-def tone_amplitude(times, values, frequency=IF_HZ, start=TONE_START):
-    """Complex amplitude of a sine at frequency starting at start."""
-    times = np.asarray(times, dtype=float)
-    after = times > start
-    if after.sum() < 8:
-        raise MeasurementError("fewer than eight samples after the tone starts")
-    angle = 2 * math.pi * frequency * (times[after] - start)
-    design = np.column_stack([np.sin(angle), np.cos(angle)])
-    (real, imag), *_ = np.linalg.lstsq(design, np.asarray(values)[after], rcond=None)
-    return complex(real, imag)
-
-
 def _misfit(target, fitted):
     scale = math.sqrt(float(np.mean(np.square(target))))
     if scale == 0:
@@ -253,15 +327,12 @@ def _misfit(target, fitted):
 class Clocked:
     alpha: float
     beta: float
-    history_misfit: float
-    current: complex                 # A, 1 MHz current reaching CH from the pin tone
-    current_misfit: float
-    pin: complex                     # V, 1 MHz tone at the pin
+    misfit: float
     timepoints: dict
 
 
 def clocked(folders):
-    """CH's recursion from run inject, and ta's IF current from run gate."""
+    """CH's recursion from run inject against run quiet."""
     times = sample_times()
     waves, timepoints = {}, {}
     for name, folder in folders.items():
@@ -270,33 +341,24 @@ def clocked(folders):
         if len(found) != 1:
             raise MeasurementError(f"run {name}: {len(found)} timepoints lines in its log")
         timepoints[name] = int(float(found[0]))
-        waves[name] = read_wrdata(folder / "clocked.txt", ["ch", "rfin"])
+        waves[name] = read_wrdata(folder / "clocked.txt", ["ch"])
         if waves[name].time[-1] < times[-1]:
             raise MeasurementError(f"run {name} ends at {waves[name].time[-1]:.3e} s")
 
-    def difference(name, vector):
-        quiet = waves["quiet"]
-        run = waves[name]
-        return np.interp(times, run.time, run[vector]) - np.interp(times, quiet.time,
-                                                                   quiet[vector])
-
-    phasors = tone_charges(times)
-    alpha, beta, history_misfit = history_fit(difference("inject", "ch"),
-                                              INJECT_A * phasors.imag)
-    current, current_misfit = tone_current(difference("gate", "ch"), alpha, beta, phasors)
-    pin = tone_amplitude(times, difference("gate", "rfin"))
-    for name, misfit in (("CH's recursion", history_misfit), ("ta's IF current",
-                                                               current_misfit)):
-        if misfit > MAX_MISFIT:
-            raise MeasurementError(f"{name} departs from the model by {misfit:.1%}")
-    return Clocked(alpha, beta, history_misfit, current, current_misfit, pin, timepoints)
+    quiet, inject = waves["quiet"], waves["inject"]
+    difference = (np.interp(times, inject.time, inject["ch"])
+                  - np.interp(times, quiet.time, quiet["ch"]))
+    alpha, beta, misfit = history_fit(difference, INJECT_A * tone_charges(times).imag)
+    if misfit > MAX_MISFIT:
+        raise MeasurementError(f"CH's recursion departs from the model by {misfit:.1%}")
+    return Clocked(alpha, beta, misfit, timepoints)
 
 
 # -----------------------------------------------------------------------------
 # block parameters at the corner
 # -----------------------------------------------------------------------------
 
-def measure(folder, header, netlist, vdd, temperature, sessions=SESSIONS):
+def measure(folder, header, netlist, vdd, temperature, sessions=SESSIONS, step=STEP):
     """Block parameters, and the other figures they came from."""
     folder = Path(folder)
 
@@ -310,43 +372,45 @@ def measure(folder, header, netlist, vdd, temperature, sessions=SESSIONS):
                                  [f".include {ROOT / 'cells' / 'betsinc.spice'}",
                                   f".param vcharge={ta['vpre_v']:.6f}"])
     (static_folder / "macro.spice").write_text(macro_line(CODES, CODES))
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        caps_job = pool.submit(capacitance.measure, folder / "capacitance", header, netlist, vdd)
-        run_decks([(static_folder, "static.sp")], sessions=1)
-        caps = caps_job.result().at(np.full((2, 8), 4))
+    run_decks([(static_folder, "static.sp")], sessions=1)
     static = read_log(static_folder, STATIC_VALUES)
+    caps = capacitance.measure(folder / "capacitance", header, netlist, vdd).at(
+        np.full((2, 8), 4))
 
-    # clocked history node
+    # clocked history node, with Cs where ta holds one
     runs = {}
-    for name, (inject, pin) in CLOCKED_RUNS.items():
+    for name, inject in CLOCKED_RUNS.items():
         runs[name] = write_folder(folder / f"clocked_{name}", "clocked.sp", header, netlist,
-                                  vdd, [f".param inject={inject!r} pin={pin!r}"])
+                                  vdd, [f".param inject={inject!r}"], step)
     run_decks([(path, "clocked.sp") for path in runs.values()], sessions)
     history = clocked(runs)
 
-    cr = float(caps.mean())
+    cr = float(caps[0].mean())
     ch = history.alpha - cr
     if not (ch > 0 and 0 < history.beta < ch):
         raise MeasurementError(f"clocked fit gives Ch {ch:.3e} F and h^8 Ch "
                                f"{history.beta:.3e} F")
-    ro = ta["ro_ohm"]
-    iout_conductance = ta["iout_g_s"] - 1 / ro
-    if not iout_conductance > 0:
-        raise MeasurementError("the sampling switch reads no conductance")
-    omega = 2 * math.pi
+
+    # ta's side of IOUT, seen from CH through the closed switch
+    _, side_if = switch_side(admittance(ta, "ych_if"), admittance(ta, "iout_if"))
+    ron_sample, side_rf = switch_side(admittance(ta, "ych_rf"), admittance(ta, "iout_rf"))
+    if not (side_if.real > 0 and side_rf.real > 0):
+        raise MeasurementError(f"ta's side of IOUT reads {side_if:.3e} S at the IF and "
+                               f"{side_rf:.3e} S at the RF")
     params = BlockParameters(
         gm_rf=ta["gm_rf_s"],
         divider=ta["divider_rf"],
-        ro=ro,
-        c_iout=ta["iout_c_f"],
-        ron_sample=1 / iout_conductance,
+        ro=1 / side_if.real,
+        ro_rf=1 / side_rf.real,
+        c_iout=side_rf.imag / (2 * math.pi * RF_HZ),
+        ron_sample=ron_sample,
         ron_rot=switch_resistance(admittance(static, "ch_rot"), admittance(static, "ch_open")),
         ron_rd=switch_resistance(admittance(static, "cb_rd"), admittance(static, "cb_open"),
                                  SLOTS),
         ron_pre=switch_resistance(admittance(static, "pre_pre"),
                                   admittance(static, "pre_open"), SLOTS),
         caps=caps,
-        cb=static["cb_open_1meg_im"] / (omega * CAPACITANCE_HZ),
+        cb=static["cb_open_1meg_im"] / (2 * math.pi * CAPACITANCE_HZ),
         ch=ch,
         h=(history.beta / ch) ** (1 / 8),
         follower=ta["sf_gain"],
@@ -356,21 +420,22 @@ def measure(folder, header, netlist, vdd, temperature, sessions=SESSIONS):
         temperature=temperature,
     )
 
-    # T: the IF current at CH against half the RF current the same pin
-    # voltage sends there
+    # T, the IF current at a held CH against the RF current that the same pin
+    # voltage sends there, both referred to the pin as Rn is
     rf_current = charge_per_volt(params) * math.pi / LO_PERIOD
-    transfer = (abs(history.current) / (0.5 * rf_current * abs(history.pin))) ** 2
-    params = BlockParameters(**{**params.__dict__, "transfer": transfer})
+    params = replace(params, transfer=(ta["pin_if_s"] / rf_current) ** 2)
 
     extra = {
         "vpre_v": ta["vpre_v"],
         "gm_if_ms": 1e3 * ta["gm_if_s"],
-        "ch_static_pf": 1e12 * static["ch_open_1meg_im"] / (omega * CAPACITANCE_HZ),
-        "h_ro": math.exp(-LO_PERIOD / (2 * ro * (ch + cr))) * (1 - ta["iout_c_f"] / (ch + cr)),
-        "history_misfit": history.history_misfit,
-        "current_misfit": history.current_misfit,
-        "pin_if_mv": 1e3 * abs(history.pin),
+        "series_transfer": (ta["gm_if_s"] / ta["gm_rf_s"]) ** 2,
+        "ch_static_pf": 1e12 * static["ch_open_1meg_im"] / (2 * math.pi * CAPACITANCE_HZ),
+        "h_ro": leakage(params.ro, ch + cr),
+        "history_misfit": history.misfit,
         "timepoints": history.timepoints,
+        "ta_ports": " ".join(ta_ports(Path(netlist).read_text())),
+        "ta_line": ta_instance((ROOT / "cells" / "betsinc.spice").read_text(),
+                               Path(netlist).read_text())[0].strip(),
     }
     return params, extra
 
@@ -400,26 +465,28 @@ def environment():
 def parameter_table(p, extra):
     caps = np.asarray(p.caps)
     rows = [
+        ("ta ports in the netlist", extra["ta_ports"], ""),
         ("gm, gate to held CH at 434.92 MHz", f"{p.gm_rf * 1e3:.3f}", "mS"),
         ("gm, gate to held CH at 1 MHz", f"{extra['gm_if_ms']:.3f}", "mS"),
-        ("input divider, Cc against ta", f"{p.divider:.4f}", ""),
-        ("ta output resistance", f"{p.ro * 1e-3:.3f}", "kohm"),
-        ("IOUT capacitance", f"{p.c_iout * 1e15:.1f}", "fF"),
+        ("input divider at 434.92 MHz, Cc against ta", f"{p.divider:.4f}", ""),
+        ("Ro, ta seen from CH at 1 MHz", f"{p.ro * 1e-3:.3f}", "kohm"),
+        ("Ro, ta seen from CH at 434.92 MHz", f"{p.ro_rf * 1e-3:.3f}", "kohm"),
+        ("IOUT capacitance at 434.92 MHz", f"{p.c_iout * 1e15:.1f}", "fF"),
         ("sampling switch", f"{p.ron_sample:.1f}", "ohm"),
         ("ROT switch", f"{p.ron_rot:.1f}", "ohm"),
         ("RD switch", f"{p.ron_rd:.1f}", "ohm"),
         ("PRE switch", f"{p.ron_pre:.1f}", "ohm"),
-        ("Cr, bank A mean", f"{caps[0].mean() * 1e15:.2f}", "fF"),
-        ("Cr, bank B mean", f"{caps[1].mean() * 1e15:.2f}", "fF"),
-        ("Cr, largest spread from its bank", f"{1e6 * np.abs(caps / caps.mean(axis=1, keepdims=True) - 1).max():.0f}", "ppm"),
+        *[(f"Cr, bank {bank} capacitor {index}", f"{caps[row, index] * 1e15:.2f}", "fF")
+          for row, bank in enumerate("AB") for index in range(SLOTS)],
         ("Cb", f"{p.cb * 1e12:.4f}", "pF"),
         ("Ch, static", f"{extra['ch_static_pf']:.4f}", "pF"),
         ("Ch, effective with LO running", f"{p.ch * 1e12:.4f}", "pF"),
         ("h, clocked", f"{p.h:.5f}", ""),
-        ("h from Ro and IOUT alone", f"{extra['h_ro']:.5f}", ""),
+        ("h from Ro at 1 MHz alone", f"{extra['h_ro']:.5f}", ""),
         ("follower gain", f"{p.follower:.4f}", ""),
-        ("T, ta's IF current power reaching CH", f"{p.transfer:.4f}", ""),
-        ("Rn at 434.92 MHz", f"{p.rn_rf:.1f}", "ohm"),
+        ("gm(1 MHz)^2 / gm(434.92 MHz)^2, x^2/(1 + x^2) with Cs", f"{extra['series_transfer']:.4f}", ""),
+        ("T, pin to held CH, 1 MHz over 434.92 MHz power", f"{p.transfer:.4f}", ""),
+        ("Rn at 433.92 MHz", f"{p.rn_rf:.1f}", "ohm"),
         ("Rn at 1 MHz", f"{p.rn_if:.1f}", "ohm"),
         ("precharge level", f"{extra['vpre_v']:.4f}", "V"),
     ]
@@ -435,29 +502,61 @@ def figures(p, extra):
         "gain_model_db": gain_db(IF_HZ, p),
         "bw_mhz": bandwidth(p) * 1e-6,
         "nf_est_db": noise_figure_db(IF_HZ, p),
-        "nf_folded": folded_noise(p.rn_rf, p.rn_if, p.transfer),
+        "nf_rf_bands": folded_noise(p.rn_rf, p.rn_if, 0.0),
+        "nf_baseband": folded_noise(p.rn_rf, p.rn_if, p.transfer)
+                       - folded_noise(p.rn_rf, p.rn_if, 0.0),
         "nf_ktc": float(ktc_noise(IF_HZ, p)),
         "sampling_share": sampling_share(p),
         "rotation_settled": rotation_settling(p),
         "readout_settled": readout_settling(p),
         "history_misfit": extra["history_misfit"],
-        "current_misfit": extra["current_misfit"],
     }
 
 
 def print_all(p, extra):
-    print("block parameters (model bench; noise figure is an estimate from .noise and kT/C)")
+    print("block parameters at this corner, schematic blocks and the netlist's bank")
+    print(f"ta as the macro connects it: {extra['ta_line']}")
     print(parameter_table(p, extra))
+    print("nf_est_db is an estimate: .noise of ta folded over the RF bands (signal, image, "
+          "odd LO harmonics) and the baseband with T, plus the model's sampled kT/C noise, "
+          "as noise factors nf_rf_bands, nf_baseband and nf_ktc")
     for name, count in extra["timepoints"].items():
         print(f"timepoints_{name} = {count}")
     for name, value in figures(p, extra).items():
         print(f"{name} = {value:.4f}")
 
 
+def step_pair(folder, header, netlist, vdd, temperature, steps):
+    """The model's figures with the clocked runs at each forced step."""
+    rows = []
+    for step in steps:
+        params, extra = measure(Path(folder) / step, header, netlist, vdd, temperature,
+                                step=step)
+        rows.append((step, params, figures(params, extra)))
+        print(f"step {step}: Ch {params.ch * 1e12:.4f} pF, h {params.h:.5f}, "
+              f"gain_model_db {rows[-1][2]['gain_model_db']:.4f}, "
+              f"bw_mhz {rows[-1][2]['bw_mhz']:.4f}, "
+              f"timepoints {' '.join(map(str, extra['timepoints'].values()))}")
+    gains = [row[2]["gain_model_db"] for row in rows]
+    print(f"gain_step_spread_db = {max(gains) - min(gains):.4f}")
+
+
 def main():
-    folder, header, netlist, vdd, temperature = environment()
-    params, extra = measure(folder, header, netlist, vdd, temperature)
-    print_all(params, extra)
+    if len(sys.argv) == 1:
+        folder, header, netlist, vdd, temperature = environment()
+        params, extra = measure(folder, header, netlist, vdd, temperature)
+        print_all(params, extra)
+        return
+    parser = argparse.ArgumentParser(description="Model parameters at two forced steps.")
+    parser.add_argument("--dir", required=True, type=Path)
+    parser.add_argument("--header", required=True, type=Path)
+    parser.add_argument("--netlist", required=True, type=Path)
+    parser.add_argument("--vdd", required=True, type=float)
+    parser.add_argument("--temp", required=True, type=float, help="C")
+    parser.add_argument("--steps", nargs=2, default=[STEP, "10p"])
+    args = parser.parse_args()
+    step_pair(args.dir, args.header.resolve(), args.netlist.resolve(), args.vdd,
+              args.temp + 273.15, args.steps)
 
 
 if __name__ == "__main__":
