@@ -313,7 +313,7 @@ dr11: seq
 	@grep -E '^(edge |[a-z_0-9]+ = )' $(DR11_DIR)/run.log | tee $(DR11_DIR)/edges.txt
 
 # -----------------------------------------------------------------------------
-# Model step pair        clocked parameter runs at 20 and 10 ps, schematic bank
+# Model step pair        clocked parameter runs at 10 and 5 ps, schematic bank
 # -----------------------------------------------------------------------------
 .PHONY: model-step
 

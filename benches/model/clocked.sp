@@ -107,7 +107,8 @@ cload    out      0        2p
 .control
 set noaskquit
 set wr_vecnames
-tran 20p 800n 0 20p
+* A forced 20 ps step moved the model's gain by 0.055 dB against 10 ps at tt
+tran 10p 800n 0 10p
 let timepoints = length(time)
 print timepoints
 wrdata clocked.txt v(ch)

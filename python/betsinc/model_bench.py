@@ -32,7 +32,7 @@ SESSIONS       = 1                   # ngspice sessions at once
 # clocked runs, as in clocked.sp
 TONE_START     = 300e-9              # s
 RUN_END        = 0.8e-6              # s
-STEP           = "20p"               # forced step; the deck's own
+STEP           = "10p"               # forced step, the deck's own
 SAMPLE_PHASE   = 0.3                 # of an LO period after the LO fall, CH isolated
 INJECT_A       = 0.2e-6              # A into CH, run inject
 CLOCKED_RUNS   = {"quiet": 0.0, "inject": INJECT_A}
@@ -553,7 +553,7 @@ def main():
     parser.add_argument("--netlist", required=True, type=Path)
     parser.add_argument("--vdd", required=True, type=float)
     parser.add_argument("--temp", required=True, type=float, help="C")
-    parser.add_argument("--steps", nargs=2, default=[STEP, "10p"])
+    parser.add_argument("--steps", nargs=2, default=[STEP, "5p"])
     args = parser.parse_args()
     step_pair(args.dir, args.header.resolve(), args.netlist.resolve(), args.vdd,
               args.temp + 273.15, args.steps)
