@@ -9,7 +9,8 @@ import pytest
 
 from betsinc import MeasurementError
 from betsinc.model import BOLTZMANN, LO_PERIOD, T0
-from betsinc.model_bench import (TONE_START, history_fit, macro_parts, noise_resistance,
+from betsinc.model_bench import (TONE_START, history, history_fit, macro_parts,
+                                 noise_resistance,
                                  parse_values, sample_times, switch_resistance, switch_side,
                                  ta_instance, ta_ports, tone_charges)
 
@@ -114,6 +115,25 @@ def test_history_fit_recovers_alpha_and_beta():
     # a charge of the wrong sign no longer fits with the same signs
     flipped, _, _ = history_fit(-voltage, charges)
     assert flipped == pytest.approx(-ALPHA, rel=1e-9)
+
+
+@pytest.mark.parametrize("ch, h", [(6.6e-12, 0.939), (10.1e-12, 0.957), (6e-12, 1 - 1e-7)])
+def test_history_undoes_the_leakage_within_a_slot(ch, h):
+    cr = 1.225e-12
+    kept = sum(h ** cycle for cycle in range(8)) / 8
+    alpha, beta = (ch + cr) / kept, h ** 8 * ch / kept
+
+    found_ch, found_h = history(alpha, beta, cr)
+    assert found_ch == pytest.approx(ch, rel=1e-6)
+    assert found_h == pytest.approx(h, abs=1e-9)
+    # leakage that is not undone reads Ch high
+    assert alpha - cr > found_ch
+
+
+@pytest.mark.parametrize("alpha, beta", [(1e-12, 0.5e-12), (8e-12, 7e-12), (8e-12, -1e-12)])
+def test_history_refuses_what_no_leakage_gives(alpha, beta):
+    with pytest.raises(MeasurementError):
+        history(alpha, beta, 1.225e-12)
 
 
 def test_history_fit_refuses_short_or_silent_runs():

@@ -304,7 +304,8 @@ def tone_charges(times, frequency=IF_HZ, start=TONE_START):
 def history_fit(voltage, charge):
     """alpha and beta of alpha v_n - beta v_(n-1) = q_n, and the misfit.
 
-    In the model alpha is Ch + Cr and beta is h^8 Ch.
+    In the model alpha is (Ch + Cr) / r and beta is h^8 Ch / r, where r is
+    the share of a slot's charge that the slot's own leakage leaves.
     """
     voltage = np.asarray(voltage, dtype=float)
     charge = np.asarray(charge, dtype=float)
@@ -314,6 +315,32 @@ def history_fit(voltage, charge):
     (alpha, beta), *_ = np.linalg.lstsq(design, charge, rcond=None)
     misfit = _misfit(charge, design @ np.array([alpha, beta]))
     return float(alpha), float(beta), misfit
+
+
+def history(alpha, beta, cr):
+    """Ch and h from the clocked fit.
+
+    The injected charge leaks within its slot as the signal's does, so it
+    keeps r = (1 + h + ... + h^7) / 8 of itself, the integration sinc's DC
+    value, and alpha r = Ch + Cr with beta r = h^8 Ch. Taking alpha - Cr
+    for Ch read Ch 28 % high and the model's gain 1.9 dB low at tt.
+    """
+    if not (alpha > cr > 0 and 0 < beta < alpha - cr):
+        raise MeasurementError(f"clocked fit gives alpha {alpha:.3e} F and beta {beta:.3e} F "
+                               f"with Cr {cr:.3e} F")
+
+    def excess(h):
+        kept = float(np.mean(h ** np.arange(8)))
+        return h ** 8 * (alpha * kept - cr) - beta * kept
+
+    low, high = 1e-3, 1.0
+    if not (excess(low) < 0 < excess(high)):
+        raise MeasurementError("no leakage h in (0, 1) fits the clocked runs")
+    while high - low > 1e-12:
+        middle = (low + high) / 2
+        low, high = (middle, high) if excess(middle) < 0 else (low, middle)
+    h = (low + high) / 2
+    return alpha * float(np.mean(h ** np.arange(8))) - cr, h
 
 
 def _misfit(target, fitted):
@@ -383,13 +410,10 @@ def measure(folder, header, netlist, vdd, temperature, sessions=SESSIONS, step=S
         runs[name] = write_folder(folder / f"clocked_{name}", "clocked.sp", header, netlist,
                                   vdd, [f".param inject={inject!r}"], step)
     run_decks([(path, "clocked.sp") for path in runs.values()], sessions)
-    history = clocked(runs)
+    fit = clocked(runs)
 
     cr = float(caps[0].mean())
-    ch = history.alpha - cr
-    if not (ch > 0 and 0 < history.beta < ch):
-        raise MeasurementError(f"clocked fit gives Ch {ch:.3e} F and h^8 Ch "
-                               f"{history.beta:.3e} F")
+    ch, h = history(fit.alpha, fit.beta, cr)
 
     # ta's side of IOUT, seen from CH through the closed switch
     _, side_if = switch_side(admittance(ta, "ych_if"), admittance(ta, "iout_if"))
@@ -412,7 +436,7 @@ def measure(folder, header, netlist, vdd, temperature, sessions=SESSIONS, step=S
         caps=caps,
         cb=static["cb_open_1meg_im"] / (2 * math.pi * CAPACITANCE_HZ),
         ch=ch,
-        h=(history.beta / ch) ** (1 / 8),
+        h=h,
         follower=ta["sf_gain"],
         transfer=0.0,
         rn_rf=noise_resistance(ta["noise_rf_v2"], temperature),
@@ -431,8 +455,8 @@ def measure(folder, header, netlist, vdd, temperature, sessions=SESSIONS, step=S
         "series_transfer": (ta["gm_if_s"] / ta["gm_rf_s"]) ** 2,
         "ch_static_pf": 1e12 * static["ch_open_1meg_im"] / (2 * math.pi * CAPACITANCE_HZ),
         "h_ro": leakage(params.ro, ch + cr),
-        "history_misfit": history.misfit,
-        "timepoints": history.timepoints,
+        "history_misfit": fit.misfit,
+        "timepoints": fit.timepoints,
         "ta_ports": " ".join(ta_ports(Path(netlist).read_text())),
         "ta_line": ta_instance((ROOT / "cells" / "betsinc.spice").read_text(),
                                Path(netlist).read_text())[0].strip(),
