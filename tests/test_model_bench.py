@@ -11,7 +11,8 @@ from betsinc import MeasurementError
 from betsinc.model import BOLTZMANN, LO_PERIOD, T0
 from betsinc.model_bench import (TONE_START, history, history_fit, macro_parts,
                                  noise_resistance,
-                                 parse_values, sample_times, switch_resistance, switch_side,
+                                 parse_values, sample_times, side_admittance, switch_resistance,
+                                 switch_side,
                                  ta_instance, ta_ports, tone_charges)
 
 ALPHA, BETA = 7.2e-12, 3.4e-12
@@ -72,6 +73,9 @@ def test_switch_side_of_a_known_divider():
         switch_side(0j, iout)
     with pytest.raises(MeasurementError):
         switch_side(admittance_ch, 1.2 + 0j)          # IOUT above CH: negative switch
+    assert side_admittance(admittance_ch, 1.2 + 0j) == pytest.approx(admittance_ch / 1.2)
+    with pytest.raises(MeasurementError):
+        side_admittance(admittance_ch, 0j)
 
 
 def test_noise_resistance_leaves_out_the_source():

@@ -255,19 +255,28 @@ def switch_resistance(closed, opened, branches=1):
     return resistance
 
 
-def switch_side(admittance_ch, iout):
-    """Sampling switch and ta's side of IOUT from one probe at CH.
+def side_admittance(admittance_ch, iout):
+    """Admittance of ta's side of IOUT, seen from CH with 1 V there.
 
-    With 1 V at CH, CH delivers admittance_ch and IOUT sits at iout, so the
-    switch drops 1 - iout and ta's side takes iout. Returns the switch's
-    resistance and the admittance of ta's side.
+    CH delivers admittance_ch and IOUT sits at iout, so ta's side takes
+    admittance_ch at iout volts. The first-landing ta also senses CH on
+    its FB pin, which can lift IOUT above CH at the IF.
     """
     if admittance_ch == 0 or iout == 0:
         raise MeasurementError("the probe at CH reaches no load through the switch")
+    return admittance_ch / iout
+
+
+def switch_side(admittance_ch, iout):
+    """Sampling switch resistance and ta's side of IOUT from one probe at CH.
+
+    The switch drops 1 - iout of the probe's volt.
+    """
+    side = side_admittance(admittance_ch, iout)
     resistance = ((1 - iout) / admittance_ch).real
     if not resistance > 0:
         raise MeasurementError(f"sampling switch reads {resistance:.3g} ohm")
-    return resistance, admittance_ch / iout
+    return resistance, side
 
 
 def noise_resistance(density, temperature, rs=SOURCE_OHM):
@@ -416,7 +425,7 @@ def measure(folder, header, netlist, vdd, temperature, sessions=SESSIONS, step=S
     ch, h = history(fit.alpha, fit.beta, cr)
 
     # ta's side of IOUT, seen from CH through the closed switch
-    _, side_if = switch_side(admittance(ta, "ych_if"), admittance(ta, "iout_if"))
+    side_if = side_admittance(admittance(ta, "ych_if"), admittance(ta, "iout_if"))
     ron_sample, side_rf = switch_side(admittance(ta, "ych_rf"), admittance(ta, "iout_rf"))
     if not (side_if.real > 0 and side_rf.real > 0):
         raise MeasurementError(f"ta's side of IOUT reads {side_if:.3e} S at the IF and "
