@@ -44,8 +44,9 @@ says so and stands in ``signoff/pending``.
      - blocker
      - 12 mS or more at ss, 85 C, 1.62 V; gate bias of 1 Gohm or more;
        Cc of 2 pF; an estimate that folds every band.
-     - Estimator test and the noise_figure row. Pending, the model bench is
-       not built yet.
+     - Estimator test (tests/test_model.py) and the noise_figure row, which
+       the model bench measures and the first-landing ta misses (records,
+       section 10.1).
    * - DR3
      - Three separate 1.5 us segments leave the 1 MHz reference in the
        aliased DC; a perfect bank reads -10 dB.

@@ -1155,3 +1155,118 @@ tt and ff_hot is smaller than the wiring delays that the layout of
 the bank and the LO and ROT routes will add. The figures are on the
 schematic with equal estimated wire loads; the run must be repeated on the
 extracted bank (pending bank-layout), where wiring can make the skew.
+
+
+10  Model bench and agreement
+=============================
+
+The model bench (``signoff sim signoff/betsinc.toml model --corner CORNER``)
+takes every parameter from block runs at its corner on the netlist that
+signoff gives it: schematic ta, lodrv, sf and swdrv, and the extracted bank.
+ta is instantiated as the macro connects it, so the same bench serves the
+first-landing ta (bias from CH on its FB pin) and the series-capacitor ta
+(Cs inside the cell, FB and OUT on its own output). Gain, Ro, IOUT's load
+and the sampling switch come from .ac with CH held at the precharge level
+and the LO held high, the switch resistances and Cb from .ac through the
+macro, each Cr from the capacitance deck, and the effective history
+capacitance and its leakage from two clocked transients (0.8 us, forced
+10 ps step, one without and one with a 1 MHz current of 0.2 uA into CH).
+The clocked runs hold Cs wherever ta holds it. The noise figure is an
+estimate from .noise of ta at 1 MHz and at 433.92 MHz, folded as the
+single-ended sampler folds, plus the model's sampled kT/C noise.
+
+The injected current leaks within its own slot as the signal's charge does.
+The fit of the clocked runs therefore gives (Ch + Cr) and h^8 Ch, each over
+the slot's retained share (1 + h + ... + h^7)/8, and Ch and h are solved
+from both. Taking the first term less Cr as Ch read Ch 28 % high (8.46
+against 6.63 pF at tt) and the gain 1.9 dB low, and agreement with the chain
+missed at 1.38 dB.
+
+10.1  Figures of the present circuit
+------------------------------------
+
+The table gives the model's figures on the first-landing ta (schematic
+blocks, extracted bank, no mismatch). The tt row at 27 C is the model part of
+the agree bench's run, and the ff_hot rows are the model bench's own run. The
+tt rows at -40 and 85 C were refitted from the model bench's clocked runs of
+the same netlist made before the slot's own leakage was undone, without new
+simulation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - Gain at 1 MHz (dB)
+     - Bandwidth (MHz)
+     - Noise figure, estimate (dB)
+   * - tt
+     - 27 C
+     - 17.66
+     - 1.248
+     - 19.50
+   * - tt
+     - -40 C
+     - 19.55
+     - 1.243
+     - 17.12
+   * - tt
+     - 85 C
+     - 16.04
+     - 1.254
+     - 21.23
+   * - ff_hot
+     - 85 C
+     - 16.14
+     - 1.290
+     - 21.08
+   * - ff_hot
+     - -40 C
+     - 19.68
+     - 1.286
+     - 17.43
+
+The noise estimate misses 14 dB at every point on this ta, because its IF
+current reaches CH. At tt and 27 C the noise factor is 12.8 from the RF
+bands (Rn of 210 ohm at 433.92 MHz), 72.6 from the baseband (Rn of 1.26 kohm
+at 1 MHz, T = 1.10) and 3.7 from kT/C, 19.5 dB in all.
+
+At ss_cold the bench fails. At 1.62 V and -40 C the clocked fit leaves 5.5 %
+of the injected charge unexplained, against the bench's 5 % guard, and the
+residue sits in two samples, the slot that ends with the other bank's
+precharge (slots 6 and 14 of the period, -0.30 and -0.07 of the rms
+charge), which tt shows at less than half that size (-0.12). At 85 C the first run
+stopped on a negative sampling switch resistance at 1 MHz, where the
+first-landing ta lifts IOUT above CH through its FB pin; the switch is now
+taken at 434.92 MHz only.
+
+10.2  Agreement with the chain
+------------------------------
+
+``signoff sim signoff/betsinc.toml agree --corner tt`` runs the chain deck
+(3.6 us, forced 10 ps step, records section 7) beside the model's block runs.
+The chain reads 17.17 dB and the model 17.66 dB, so gain_error_db is 0.49 dB
+against the 1 dB row. Before the fit undid the slot's own leakage the model
+read 15.79 dB and the error was 1.38 dB. The run took 10.5 minutes and
+16 core-minutes. ss_cold and ff_hot were not run.
+
+10.3  Forced step of the clocked runs
+-------------------------------------
+
+``make model-step CORNER=tt`` runs the clocked pair at 10 and 5 ps on the
+schematic bank. The two gains agree within 0.002 dB (17.657 and 17.659 dB,
+Ch 6.486 and 6.533 pF, h 0.93663 and 0.93706), refitted from that run's
+waveforms with the present fit. A forced 20 ps step moved the gain by
+0.055 dB against 10 ps at tt, so the bench runs at 10 ps. One bench point
+costs about 5.8 core-minutes (2 clocked runs of about 127,000 timepoints),
+and a corner with its -40 and 85 C points about 17.
+
+10.4  Planted fault
+-------------------
+
+``tests/faults/buffer_units_oversized.patch`` draws each of Cb's four units
+for the whole 4 pF. Applied to a scratch copy, the model bench at tt and
+27 C read a bandwidth of 0.509 MHz against 1.248 MHz clean, so the
+bandwidth row fails. That run used the fit before the slot's own leakage
+was undone, which leaves the bandwidth unchanged, since the pole a h^8 is
+the ratio of the two fitted terms.

@@ -54,9 +54,9 @@ samples for the rejection rows). A row that is missed or not built stands in
 | logic_bench: mismatching cycles | 0 | 0 | Icarus | logic; RTL |
 | logic_reset: unknown outputs after reset | 0 | 0 | Icarus | logic; RTL |
 | bank_residue_after_trim (signoff/bank.toml) | -50 dB or deeper | -76.2 dB | ss_cold sample 1 | bankcap; extracted bank alone, mismatch (SIGNOFF PASS) |
-| bandwidth | 0.75 MHz or more | not built | | pending (model bench) |
-| noise_figure, estimate | 14 dB or less | not built | | pending (model bench) |
-| model_agreement | 1 dB or less | not built | | pending (model bench) |
+| bandwidth | 0.75 MHz or more | 1.248 MHz; ss_cold not measured | tt | model (signoff sim at tt and ff_hot); schematic blocks, extracted bank; pending |
+| noise_figure, estimate | 14 dB or less at -40 and 85 C | 21.23 dB, missed | tt, 85 C | model (estimate from .noise of ta and kT/C); first-landing ta; pending |
+| model_agreement | 1 dB or less | 0.49 dB at tt; ss_cold and ff_hot not run | tt | agree (signoff sim); schematic blocks, extracted bank; pending |
 | flow_routed, setup and hold slack | 0 violations, 0 ns or more | not built | | pending (flow script) |
 
 The chain figures at each corner are given below, from the same run.
