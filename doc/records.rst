@@ -1225,6 +1225,11 @@ simulation.
      - 19.68
      - 1.286
      - 17.43
+   * - ss_cold
+     - 85 C
+     - 14.57
+     - 1.199
+     - 21.81
 
 The noise estimate misses 14 dB at every point on this ta, because its IF
 current reaches CH. At tt and 27 C the noise factor is 12.8 from the RF
@@ -1238,7 +1243,8 @@ precharge (slots 6 and 14 of the period, -0.30 and -0.07 of the rms
 charge), which tt shows at less than half that size (-0.12). At 85 C the first run
 stopped on a negative sampling switch resistance at 1 MHz, where the
 first-landing ta lifts IOUT above CH through its FB pin; the switch is now
-taken at 434.92 MHz only.
+taken at 434.92 MHz only, and the rerun of that point alone gives the
+ss_cold row above (gm 6.46 mS, Rn 407 ohm at 433.92 MHz).
 
 10.2  Agreement with the chain
 ------------------------------
@@ -1270,3 +1276,64 @@ for the whole 4 pF. Applied to a scratch copy, the model bench at tt and
 bandwidth row fails. That run used the fit before the slot's own leakage
 was undone, which leaves the bandwidth unchanged, since the pole a h^8 is
 the ratio of the two fitted terms.
+
+10.5  Series-capacitor ta
+-------------------------
+
+The transconductor work puts Cs (5 pF) between ta's output and the
+switches, with an IF shunt to a trip replica, and biases ta from its own
+output, so ta has the ports RFIN FB FAST OUT IOUT VCM VPRE VDDA VSS and the
+macro ties FB and OUT together. Its committed ta and top level (73eda27)
+were dropped into a scratch copy of this branch, and the model bench ran
+there unchanged. The table gives the figures at tt (schematic blocks,
+extracted bank, no mismatch). The ss_cold points ran at -40 and 85 C only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - Gain at 1 MHz (dB)
+     - Bandwidth (MHz)
+     - Noise figure, estimate (dB)
+   * - tt
+     - 27 C
+     - 18.34
+     - 1.197
+     - 12.14
+   * - tt
+     - -40 C
+     - 19.78
+     - 1.200
+     - 10.32
+   * - tt
+     - 85 C
+     - 17.20
+     - 1.195
+     - 13.55
+   * - ss_cold
+     - -40 C
+     - 16.28
+     - 1.124
+     - 12.16
+   * - ss_cold
+     - 85 C
+     - 14.88
+     - 1.130
+     - 14.97
+
+At tt and 27 C gm falls from 10.47 mS at 434.92 MHz to 0.575 mS at 1 MHz
+through Cs, so x^2/(1 + x^2) is 0.0030 and T, referred to the pin, is
+0.0031. The baseband then adds 0.21 to the noise factor, against 13.05 from
+the RF bands and 3.10 from kT/C. The effective history capacitance with the
+LO running is 8.59 pF against 6.33 pF static, and h is 0.959, where the
+first-landing ta gives 6.63 pF and 0.939.
+Cs and its switching therefore add about 2.3 pF to CH at the IF, against
+the Cs/4 of the design review's estimate (DR37).
+
+At ss, 1.62 V and 85 C the estimate misses 14 dB by 0.97 dB. gm there is
+6.20 mS against the 12 mS of the budget (architecture, section 5) and Rn at
+433.92 MHz is 424 ohm, so the RF bands alone give a noise factor of 23.4;
+the baseband adds 0.95 (T = 0.0072) and kT/C 7.1. The clocked fit passed its
+guard at both ss_cold points on this ta (3.7 and 2.7 %), where the
+first-landing ta failed it at -40 C.
