@@ -369,3 +369,15 @@ hold:
 	    -e '/^\.param vdd=1\.8$$/d' -e 's#\.\./cells/#$(CURDIR)/cells/#' benches/hold.sp > $(HOLD_DIR)/run.sp
 	cd $(HOLD_DIR) && ngspice -b run.sp > run.log 2>&1
 	@grep -E '^[a-z_0-9]+ = ' $(HOLD_DIR)/run.log | tee $(HOLD_DIR)/settle.txt
+
+# -----------------------------------------------------------------------------
+# Model step pair        clocked parameter runs at 10 and 5 ps, schematic bank
+# -----------------------------------------------------------------------------
+.PHONY: model-step
+
+model-step: $(RECORD_CELLS)
+	@mkdir -p $(RECORDS)/model_step
+	PYTHONPATH=$(CURDIR)/python python3 -m betsinc.model_bench --dir $(RECORDS)/model_step/$(CORNER) \
+	    --header benches/headers/$(CORNER).spice --netlist $(RECORD_CELLS) \
+	    --vdd $(word 2,$(corner_words)) --temp $(word 3,$(corner_words)) \
+	    | tee $(RECORDS)/model_step/$(CORNER).txt

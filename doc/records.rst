@@ -1497,3 +1497,185 @@ What remains comes with VCM self-biased, whose replica moves VCM by -11.0,
 -11.0 and -7.5 uV under 6.0, 5.5 and 5.8 mV of dump ripple. The phase-free
 DC of the rejection record (runs at 180 and 270 degrees) was not recorded
 on this circuit.
+
+
+11  Model bench and agreement
+=============================
+
+The model bench (``signoff sim signoff/betsinc.toml model --corner CORNER``)
+takes every parameter from block runs at its corner on the netlist that
+signoff gives it: schematic ta, lodrv, sf and swdrv, and the extracted bank.
+ta is instantiated as the macro connects it, so the same bench serves the
+first-landing ta (bias from CH on its FB pin) and the series-capacitor ta
+(Cs inside the cell, FB and OUT on its own output). Gain, Ro, IOUT's load
+and the sampling switch come from .ac with CH held at the precharge level
+and the LO held high, the switch resistances and Cb from .ac through the
+macro, each Cr from the capacitance deck, and the effective history
+capacitance and its leakage from two clocked transients (0.8 us, forced
+10 ps step, one without and one with a 1 MHz current of 0.2 uA into CH).
+The clocked runs hold Cs wherever ta holds it. The noise figure is an
+estimate from .noise of ta at 1 MHz and at 433.92 MHz, folded as the
+single-ended sampler folds, plus the model's sampled kT/C noise.
+
+The injected current leaks within its own slot as the signal's charge does.
+The fit of the clocked runs therefore gives (Ch + Cr) and h^8 Ch, each over
+the slot's retained share (1 + h + ... + h^7)/8, and Ch and h are solved
+from both. Taking the first term less Cr as Ch read Ch 28 % high (8.46
+against 6.63 pF at tt) and the gain 1.9 dB low, and agreement with the chain
+missed at 1.38 dB.
+
+11.1  Figures of the present circuit
+------------------------------------
+
+The table gives the model's figures on the first-landing ta (schematic
+blocks, extracted bank, no mismatch). The tt row at 27 C is the model part of
+the agree bench's run, and the ff_hot rows are the model bench's own run. The
+tt rows at -40 and 85 C were refitted from the model bench's clocked runs of
+the same netlist made before the slot's own leakage was undone, without new
+simulation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - Gain at 1 MHz (dB)
+     - Bandwidth (MHz)
+     - Noise figure, estimate (dB)
+   * - tt
+     - 27 C
+     - 17.66
+     - 1.248
+     - 19.50
+   * - tt
+     - -40 C
+     - 19.55
+     - 1.243
+     - 17.12
+   * - tt
+     - 85 C
+     - 16.04
+     - 1.254
+     - 21.23
+   * - ff_hot
+     - 85 C
+     - 16.14
+     - 1.290
+     - 21.08
+   * - ff_hot
+     - -40 C
+     - 19.68
+     - 1.286
+     - 17.43
+   * - ss_cold
+     - 85 C
+     - 14.57
+     - 1.199
+     - 21.81
+
+The noise estimate misses 14 dB at every point on this ta, because its IF
+current reaches CH. At tt and 27 C the noise factor is 12.8 from the RF
+bands (Rn of 210 ohm at 433.92 MHz), 72.6 from the baseband (Rn of 1.26 kohm
+at 1 MHz, T = 1.10) and 3.7 from kT/C, 19.5 dB in all.
+
+At ss_cold the bench fails. At 1.62 V and -40 C the clocked fit leaves 5.5 %
+of the injected charge unexplained, against the bench's 5 % guard, and the
+residue sits in two samples, the slot that ends with the other bank's
+precharge (slots 6 and 14 of the period, -0.30 and -0.07 of the rms
+charge), which tt shows at less than half that size (-0.12). At 85 C the first run
+stopped on a negative sampling switch resistance at 1 MHz, where the
+first-landing ta lifts IOUT above CH through its FB pin; the switch is now
+taken at 434.92 MHz only, and the rerun of that point alone gives the
+ss_cold row above (gm 6.46 mS, Rn 407 ohm at 433.92 MHz).
+
+11.2  Agreement with the chain
+------------------------------
+
+``signoff sim signoff/betsinc.toml agree --corner tt`` runs the chain deck
+(3.6 us, forced 10 ps step, records section 7) beside the model's block runs.
+The chain reads 17.17 dB and the model 17.66 dB, so gain_error_db is 0.49 dB
+against the 1 dB row. Before the fit undid the slot's own leakage the model
+read 15.79 dB and the error was 1.38 dB. The run took 10.5 minutes and
+16 core-minutes. ss_cold and ff_hot were not run.
+
+11.3  Forced step of the clocked runs
+-------------------------------------
+
+``make model-step CORNER=tt`` runs the clocked pair at 10 and 5 ps on the
+schematic bank. The two gains agree within 0.002 dB (17.657 and 17.659 dB,
+Ch 6.486 and 6.533 pF, h 0.93663 and 0.93706), refitted from that run's
+waveforms with the present fit. A forced 20 ps step moved the gain by
+0.055 dB against 10 ps at tt, so the bench runs at 10 ps. One bench point
+costs about 5.8 core-minutes (2 clocked runs of about 127,000 timepoints),
+and a corner with its -40 and 85 C points about 17.
+
+11.4  Planted fault
+-------------------
+
+``tests/faults/buffer_units_oversized.patch`` draws each of Cb's four units
+for the whole 4 pF. Applied to a scratch copy, the model bench at tt and
+27 C read a bandwidth of 0.509 MHz against 1.248 MHz clean, so the
+bandwidth row fails. That run used the fit before the slot's own leakage
+was undone, which leaves the bandwidth unchanged, since the pole a h^8 is
+the ratio of the two fitted terms.
+
+11.5  Series-capacitor ta
+-------------------------
+
+The transconductor work puts Cs (5 pF) between ta's output and the
+switches, with an IF shunt to a trip replica, and biases ta from its own
+output, so ta has the ports RFIN FB FAST OUT IOUT VCM VPRE VDDA VSS and the
+macro ties FB and OUT together. Its committed ta and top level (73eda27)
+were dropped into a scratch copy of this branch, and the model bench ran
+there unchanged. The table gives the figures at tt (schematic blocks,
+extracted bank, no mismatch). The ss_cold points ran at -40 and 85 C only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - Gain at 1 MHz (dB)
+     - Bandwidth (MHz)
+     - Noise figure, estimate (dB)
+   * - tt
+     - 27 C
+     - 18.34
+     - 1.197
+     - 12.14
+   * - tt
+     - -40 C
+     - 19.78
+     - 1.200
+     - 10.32
+   * - tt
+     - 85 C
+     - 17.20
+     - 1.195
+     - 13.55
+   * - ss_cold
+     - -40 C
+     - 16.28
+     - 1.124
+     - 12.16
+   * - ss_cold
+     - 85 C
+     - 14.88
+     - 1.130
+     - 14.97
+
+At tt and 27 C gm falls from 10.47 mS at 434.92 MHz to 0.575 mS at 1 MHz
+through Cs, so x^2/(1 + x^2) is 0.0030 and T, referred to the pin, is
+0.0031. The baseband then adds 0.21 to the noise factor, against 13.05 from
+the RF bands and 3.10 from kT/C. The effective history capacitance with the
+LO running is 8.59 pF against 6.33 pF static, and h is 0.959, where the
+first-landing ta gives 6.63 pF and 0.939.
+Cs and its switching therefore add about 2.3 pF to CH at the IF, against
+the Cs/4 of the design review's estimate (DR37).
+
+At ss, 1.62 V and 85 C the estimate misses 14 dB by 0.97 dB. gm there is
+6.20 mS against the 12 mS of the budget (architecture, section 5) and Rn at
+433.92 MHz is 424 ohm, so the RF bands alone give a noise factor of 23.4;
+the baseband adds 0.95 (T = 0.0072) and kT/C 7.1. The clocked fit passed its
+guard at both ss_cold points on this ta (3.7 and 2.7 %), where the
+first-landing ta failed it at -40 C.
