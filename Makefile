@@ -291,6 +291,7 @@ datasheet:
 	PYTHONPATH=python python3 -m betsinc.datasheet_table $(SIGNED)/values.csv signoff/betsinc.limits.toml "$(RUN)" doc/datasheet.rst
 	PYTHONPATH=python python3 -m betsinc.plot_rejection $(SIGNED)/values.csv doc/rejection.png
 	PYTHONPATH=python python3 -m betsinc.plot_chain $(SIGNED)/chain/tt doc/chain_tt.png
+	PYTHONPATH=python python3 -m betsinc.plot_response $(SIGNED) doc/if_response.png
 
 # -----------------------------------------------------------------------------
 # Corner crossings       each block's shortest bench beyond the locked corners

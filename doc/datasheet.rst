@@ -123,7 +123,38 @@ OUT load                                 2 pF
 5  Typical curves
 =================
 
-CURVES
+The curves below are written by ``make datasheet`` from the sign-off run
+that section 4 names, with the generators in python/betsinc/. Figure 1 shows
+the model's conversion gain against the IF offset at each corner and
+temperature of the model bench, with the transistor chain's gain at 1 MHz
+at each corner.
+
+.. figure:: if_response.png
+
+   Figure 1. IF response, model with each corner's block parameters, and the
+   chain on transistors (schematic blocks, extracted bank).
+
+Figure 2 gives each bank's first-notch rejection before and after trim for
+every corner and mismatch sample of the trim bench.
+
+.. figure:: rejection.png
+
+   Figure 2. Rejection at LO + 6.78 MHz, records on transistors with the
+   extracted bank and mismatch; the solid line is the -50 dB limit.
+
+Figure 3 shows OUT at tt with both banks' samples and the fitted 1 MHz sine,
+from the chain bench of the same run.
+
+.. figure:: chain_tt.png
+
+   Figure 3. OUT of the chain at tt, schematic blocks and extracted bank.
+
+Figure 4 shows the drawn bank (``make bank-picture``).
+
+.. figure:: bank_layout.png
+
+   Figure 4. Bank layout, 32 unit MIMs of the eight capacitors in a
+   common-centroid array with a dummy ring.
 
 6  Timing
 =========

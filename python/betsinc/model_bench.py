@@ -574,11 +574,19 @@ def step_pair(folder, header, netlist, vdd, temperature, steps):
     print(f"gain_step_spread_db = {max(gains) - min(gains):.4f}")
 
 
+def write_response(path, p):
+    """The model's IF response at this corner, for the datasheet's curve."""
+    offsets = np.geomspace(50e3, 20e6, 120)
+    lines = ["offset_hz,gain_db"] + [f"{offset:.6g},{gain_db(offset, p):.5f}" for offset in offsets]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def main():
     if len(sys.argv) == 1:
         folder, header, netlist, vdd, temperature = environment()
         params, extra = measure(folder, header, netlist, vdd, temperature)
         print_all(params, extra)
+        write_response(folder / "response.csv", params)
         return
     parser = argparse.ArgumentParser(description="Model parameters at two forced steps.")
     parser.add_argument("--dir", required=True, type=Path)
