@@ -249,4 +249,27 @@ Every bank holds one codes line, seven notch lines and one step line.
 8  Noise estimate
 =================
 
-NOISE
+The noise figure is an estimate, not a simulation of the sampled output.
+The model bench runs .noise of ta with its series capacitor at 433.92 MHz
+and at 1 MHz, folds the input noise resistance over the bands that the
+single-ended sampler folds (pi^2/2 in all), weighs the baseband band with
+the transfer T of ta's IF current to CH, and adds the model's sampled kT/C
+noise referred to the pin. The table below gives the estimate at each corner
+and temperature from ``signoff sim signoff/betsinc.toml model`` on commit
+efd3e52 (schematic blocks, extracted bank); section 4 gives the same rows
+from the sign-off run.
+
+==========  ===========  ==============  ==========  ==========  ==========
+corner      temperature  NF estimate     RF bands    baseband    kT/C
+==========  ===========  ==============  ==========  ==========  ==========
+tt          -40 C        10.3 dB         8.92        0.12        1.74
+tt          85 C         13.6 dB         17.57       0.31        4.77
+ss_cold     -40 C        12.2 dB         12.57       0.45        3.42
+ss_cold     85 C         15.0 dB         23.37       0.95        7.10
+ff_hot      -40 C        9.6 dB          7.59        0.05        1.50
+ff_hot      85 C         12.8 dB         14.61       0.13        4.20
+==========  ===========  ==============  ==========  ==========  ==========
+
+The last three columns are the parts of the noise factor. The estimate
+misses the 14 dB limit at ss, 1.62 V and 85 C, where ta's gm is 6.2 mS
+against the 12 mS of its budget.

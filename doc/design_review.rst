@@ -47,7 +47,7 @@ says so and stands in ``signoff/pending``.
        Cc of 2 pF; an estimate that folds every band.
      - Estimator test (tests/test_model.py) and the noise_figure row, which
        the model bench measures and the first-landing ta misses (records,
-       section 10.1).
+       section 11.1).
    * - DR3
      - Three separate 1.5 us segments leave the 1 MHz reference in the
        aliased DC; a perfect bank reads -10 dB.
@@ -307,10 +307,14 @@ says so and stands in ``signoff/pending``.
        (noise figure about 19.7 dB at tt) and the tone's rectified DC that
        misses the main figure at ss_cold sample 2.
      - blocker
-     - A series MIM capacitor between ta and the switches, with ta biased
-       from its own output.
-     - Not landed yet, pending (``noise_figure``, ``rejection_a``,
-       ``rejection_b``).
+     - A 5 pF series MIM capacitor between ta and the switches, a 2 kohm
+       shunt to a trip replica, and ta biased from its own output.
+     - Done in the circuit. ``make transfer`` (records, section 10.1): T of
+       a 1 MHz current to CH falls from 0.74 to 0.0009 to 0.0055 at the
+       three corners; ``make rectify`` (section 10.7): ta's own rectified
+       DC at CH from -11.3 nA to +0.18 nA at tt. The noise row misses only
+       at ss, 85 C and 1.62 V, pending (``noise_figure``); the phase-free DC
+       split on the changed circuit is not run yet (DR36).
    * - DR31
      - Tester data whose banks no single die can produce is accepted.
      - minor
@@ -322,15 +326,20 @@ says so and stands in ``signoff/pending``.
    * - DR32
      - The README's tt SNDR and the plot beside it come from different runs.
      - minor
-     - The plot names the run that made it.
-     - Reading of the README and the plot's caption.
+     - The plot is made by ``make datasheet`` from the chain run of the
+       sign-off run that the README's table names.
+     - Done: ``make datasheet`` writes the table and every curve from one
+       sign-off run's folder; the README names that run.
    * - DR33
      - Cs still passes T = x^2/(1 + x^2) of ta's IF current, which the
        closed noise estimate dropped.
      - blocker
      - The estimate counts the baseband band with its T at every corner and
        temperature; IOUT's IF impedance is fixed by a shunt to a replica.
-     - Not landed yet, pending (``noise_figure``, ``model``).
+     - Done. The model bench prints nf_baseband with T at every corner and
+       temperature (0.05 to 0.95 of the noise factor, records section 11);
+       the row misses at ss, 85 C and 1.62 V on gm, pending
+       (``noise_figure``).
    * - DR34
      - With the chip-read record in every trim bench, CI needs 72 record
        sessions.
@@ -362,4 +371,6 @@ says so and stands in ``signoff/pending``.
      - minor
      - The model takes the effective history capacitance and its IF leakage
        from a block simulation that includes Cs.
-     - Not built yet, pending (``model``, ``model_agreement``).
+     - The model bench's clocked runs include Cs (records, section 11.5),
+       but the model_agreement row misses by 2.7 dB at ss_cold on the
+       changed circuit, pending (``model_agreement``).

@@ -1679,3 +1679,54 @@ At ss, 1.62 V and 85 C the estimate misses 14 dB by 0.97 dB. gm there is
 the baseband adds 0.95 (T = 0.0072) and kT/C 7.1. The clocked fit passed its
 guard at both ss_cold points on this ta (3.7 and 2.7 %), where the
 first-landing ta failed it at -40 C.
+
+
+11.6  Landed circuit, three corners
+-----------------------------------
+
+``signoff sim signoff/betsinc.toml model`` on commit efd3e52 (series-capacitor
+ta merged, schematic blocks, extracted bank, no mismatch) gave the figures
+below, at each corner's own supply and the noise row's two temperatures.
+The bandwidth row is met everywhere and the noise row misses at ss and 85 C
+only. ``signoff sim signoff/betsinc.toml agree --corner ss_cold`` read the
+chain at 13.55 dB against the model's 16.28 dB, so the agreement row misses
+by 2.73 dB there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - Gain at 1 MHz (dB)
+     - Bandwidth (MHz)
+     - Noise figure, estimate (dB)
+   * - tt
+     - -40 C
+     - 19.78
+     - 1.200
+     - 10.32
+   * - tt
+     - 85 C
+     - 17.20
+     - 1.195
+     - 13.55
+   * - ss_cold
+     - -40 C
+     - 16.28
+     - 1.124
+     - 12.16
+   * - ss_cold
+     - 85 C
+     - 14.88
+     - 1.130
+     - 14.97
+   * - ff_hot
+     - -40 C
+     - 21.00
+     - 1.249
+     - 9.61
+   * - ff_hot
+     - 85 C
+     - 18.36
+     - 1.239
+     - 12.77
