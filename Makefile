@@ -288,7 +288,7 @@ SIGNED := build/signoff/betsinc/spec
 
 datasheet:
 	@test -n "$(RUN)" || { echo "datasheet: RUN must name the sign-off run"; exit 1; }
-	PYTHONPATH=python python3 -m betsinc.datasheet_table $(SIGNED)/values.csv signoff/betsinc.limits.toml "$(RUN)" doc/datasheet.rst
+	PYTHONPATH=python python3 -m betsinc.datasheet_table $(SIGNED)/values.csv signoff/betsinc.limits.toml "$(RUN)" doc/datasheet.rst README.md
 	PYTHONPATH=python python3 -m betsinc.plot_rejection $(SIGNED)/values.csv doc/rejection.png
 	PYTHONPATH=python python3 -m betsinc.plot_chain $(SIGNED)/chain/tt doc/chain_tt.png
 	PYTHONPATH=python python3 -m betsinc.plot_response $(SIGNED) doc/if_response.png

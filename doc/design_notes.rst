@@ -290,6 +290,12 @@ whose threshold is 0.2 V higher, and put the sink in triode.
   prints its own length, a lower bound above the limit.
 - The power bench with the gate-level sequencer ran past 30 minutes for
   0.6 us. It now averages one frame, which holds every phase once.
+- With the series capacitor the trim bench stopped at its leakage
+  measurement: CH's kicked decay departed from one exponential by 10 %,
+  because CH first shares the kick with Cs, whose own side settles in about
+  eight LO cycles, before the slow decay (0.962 a cycle at tt). The fit now
+  starts 24 cycles after the kick and takes 40 cycles of the slow decay,
+  which is the leakage that the IF sees.
 
 6  Rejection record
 ===================

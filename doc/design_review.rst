@@ -312,9 +312,11 @@ says so and stands in ``signoff/pending``.
      - Done in the circuit. ``make transfer`` (records, section 10.1): T of
        a 1 MHz current to CH falls from 0.74 to 0.0009 to 0.0055 at the
        three corners; ``make rectify`` (section 10.7): ta's own rectified
-       DC at CH from -11.3 nA to +0.18 nA at tt. The noise row misses only
-       at ss, 85 C and 1.62 V, pending (``noise_figure``); the phase-free DC
-       split on the changed circuit is not run yet (DR36).
+       DC at CH from -11.3 nA to +0.18 nA at tt. In the CI run on 5cb81f9
+       the rejection rows are met at every corner and sample (-54.1 dB
+       worst, ff_hot; ss_cold sample 2 from -49.7 to -60.1 dB). The noise
+       row misses only at ss, 85 C and 1.62 V, pending (``noise_figure``);
+       the phase-free DC split on the changed circuit is not run yet (DR36).
    * - DR31
      - Tester data whose banks no single die can produce is accepted.
      - minor
@@ -364,8 +366,10 @@ says so and stands in ``signoff/pending``.
      - A budget of 12 uV or less for the phase-free DC at every corner and
        sample, its split recorded, and the level step read at CH, CB and
        OUT.
-     - Not built yet on the changed front end, pending
-       (``rejection_a``, ``rejection_b``).
+     - ``make rectify`` on the changed circuit (records, section 10.7)
+       places the rest in VCM's replica (-2.8 nA at tt). The split by runs
+       at 180 and 270 degrees is not run yet on the changed front end,
+       pending (``phase-free-dc``).
    * - DR37
      - The model does not describe CH's load with Cs.
      - minor

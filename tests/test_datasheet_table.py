@@ -60,3 +60,20 @@ def test_sheet_without_markers_fails(tmp_path):
     sheet.write_text("no markers\n")
     with pytest.raises(MeasurementError):
         main(values, limits, "the run", sheet)
+
+
+def test_readme_table_between_its_markers(tmp_path):
+    from betsinc.datasheet_table import MD_BEGIN, MD_END
+
+    values = tmp_path / "values.csv"
+    values.write_text(HEADER + "gain,tt,17.2,dB,configured\n")
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "gain"\nfigure = "chain.gain_db"\nmin = 12\nunit = "dB"\n')
+    sheet = tmp_path / "sheet.rst"
+    sheet.write_text(f"{BEGIN}\n{END}\n")
+    readme = tmp_path / "README.md"
+    readme.write_text(f"# x\n{MD_BEGIN}\nold\n{MD_END}\nrest\n")
+    assert main(values, limits, "the run", sheet, readme) == 0
+    text = readme.read_text()
+    assert "| gain | >= 12 dB | 17.2 | 17.2 | tt |" in text and "old" not in text
+    assert text.endswith("rest\n")

@@ -3,7 +3,7 @@
 # -----------------------------------------------------------------------------
 """Write the datasheet's electrical table from signoff's values.
 
-Usage: python3 -m betsinc.datasheet_table VALUES_CSV LIMITS_TOML RUN DATASHEET
+Usage: python3 -m betsinc.datasheet_table VALUES_CSV LIMITS_TOML RUN DATASHEET [README]
 """
 
 import csv
@@ -17,6 +17,8 @@ from betsinc import MeasurementError
 
 BEGIN = ".. electrical table begins"
 END   = ".. electrical table ends"
+MD_BEGIN = "<!-- results table begins: written by python/betsinc/datasheet_table.py -->"
+MD_END   = "<!-- results table ends -->"
 WHERE = re.compile(r"^(\w+)(?: sample (\d+))?(?: .*)?$")
 
 # what each bench simulates
@@ -79,7 +81,7 @@ def typical(figures):
     return f"{min(at_tt):.4g} to {max(at_tt):.4g}"
 
 
-def table(values, limits, run):
+def table_rows(values, limits):
     rows = [("parameter", "limit", "typical", "worst", "at", "source")]
     for spec in limits["spec"]:
         bench = spec["figure"].split(".")[0]
@@ -91,6 +93,25 @@ def table(values, limits, run):
         place, value = worst(spec, figures)
         rows.append((spec["name"], limit_text(spec), typical(figures), f"{value:.4g}",
                      place, SOURCES.get(bench, bench)))
+    return rows
+
+
+def intro_text(run):
+    return (f"The table below gives every row of the specification from {run}. "
+            "Typical is the figure at tt, worst the one nearest to its limit over "
+            "the row's corners and samples, and the unit is the limit's.")
+
+
+def markdown(values, limits, run):
+    """The same table for the README, between HTML comment markers."""
+    rows = table_rows(values, limits)
+    lines = ["| " + " | ".join(row) + " |" for row in rows]
+    lines.insert(1, "|" + "---|" * len(rows[0]))
+    return [MD_BEGIN, "", *textwrap.wrap(intro_text(run), 79), "", *lines, "", MD_END]
+
+
+def table(values, limits, run):
+    rows = table_rows(values, limits)
     widths = [max(len(row[column]) for row in rows) for column in range(6)]
     rule = "  ".join("=" * width for width in widths)
     lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(rows[0], widths)).rstrip(),
@@ -105,23 +126,29 @@ def table(values, limits, run):
             "", *textwrap.wrap(intro, 79), "", *lines, "", END]
 
 
-def main(values_csv, limits_toml, run, datasheet):
+def replace(path, begin, end, lines):
+    path = Path(path)
+    text = path.read_text()
+    if begin not in text or end not in text:
+        raise MeasurementError(f"{path}: no table markers")
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    path.write_text(head + "\n".join(lines) + tail)
+
+
+def main(values_csv, limits_toml, run, datasheet, readme=None):
     values = read_values(values_csv)
     with open(limits_toml, "rb") as stream:
         limits = tomllib.load(stream)
-    path = Path(datasheet)
-    text = path.read_text()
-    if BEGIN not in text or END not in text:
-        raise MeasurementError(f"{path}: no electrical table markers")
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    path.write_text(head + "\n".join(table(values, limits, run)) + tail)
+    replace(datasheet, BEGIN, END, table(values, limits, run))
+    if readme:
+        replace(readme, MD_BEGIN, MD_END, markdown(values, limits, run))
     return 0
 
 
 if __name__ == "__main__":
     try:
-        sys.exit(main(*sys.argv[1:5]))
+        sys.exit(main(*sys.argv[1:6]))
     except (MeasurementError, TypeError) as error:
         print(f"datasheet_table: {error}", file=sys.stderr)
         sys.exit(1)

@@ -32,98 +32,105 @@ TRIM[47:0] --> trim switches, code 4 when untrimmed
 
 ## 2 Results
 
-The table gives every row of the specification with the run that made its
-figure. Unless named otherwise, the run is the sign-off run of `make test`
-(`signoff run signoff/betsinc.toml`) in `bash .ci/run` on a clean clone of
-commit c27cbce, with VSS rails beside CB in the bank (70.8 minutes of wall
-time and 511.5 core-minutes on 8 cores, verdict SIGNOFF OPEN). In the chain,
-power and rejection benches ta, lodrv, swdrv and sf are schematics and the
-bank is its extracted layout (capacitance only, layout/bank.tcl); signoff's table labels
-these runs "on the schematic". Each figure
-is the worst over the corners and mismatch samples that its row names (tt;
-ss_cold at 1.62 V and -40 C; ff_hot at 1.98 V and 85 C; three fixed-seed
-samples for the rejection rows). A row that is missed or not built stands in
-`signoff/pending` with its reason.
+The figures below come from the sign-off run of `make test` (`signoff run
+signoff/betsinc.toml`) in `bash .ci/run` on a clean clone of commit 5cb81f9,
+which took 91.9 minutes of wall time and 607.7 core-minutes on 8 cores.
+That run printed SIGNOFF FAIL for one reason only: the pending rows of
+rejection_a and rejection_b stood although both rows were met, and signoff
+refuses a pending row under which nothing fails. The two rows were removed
+in the next commit; every other check was as it is now (`signoff/bank.toml`
+SIGNOFF PASS, three of three planted faults caught in betsinc). In the
+chain, power, trim and agree benches ta, lodrv, swdrv and sf are schematics and the bank is its extracted layout (capacitance only,
+layout/bank.tcl); signoff's own table labels these runs "on the schematic".
+The model bench takes its block parameters from the same netlists, and the
+noise figure is an estimate (datasheet, section 8). The corners are tt;
+ss_cold at 1.62 V and -40 C; ff_hot at 1.98 V and 85 C, with three
+fixed-seed samples for the rejection rows. A row that is missed or not built
+stands in `signoff/pending` with its reason. The same table, with the
+curves, is in the datasheet (section 4).
 
-| row | limit | figure | where | run and source |
-|---|---|---|---|---|
-| function_typical: SNDR at 1 MHz IF, both banks | 30 dB or more at tt | 60.4 dB | tt | chain; schematic blocks, extracted bank |
-| function: the same at every corner | 30 dB or more | 36.9 dB | ff_hot | chain; schematic blocks, extracted bank |
-| gain: RF pin to OUT at 1 MHz IF | 12 dB or more | 15.6 dB | ss_cold | chain; schematic blocks, extracted bank |
-| rejection_a after trim, codes chosen at typical | -50 dB or deeper | -49.7 dB, missed | ss_cold sample 2 | trim; schematic blocks, extracted bank, mismatch; pending |
-| rejection_b after trim, codes chosen at typical | -50 dB or deeper | -49.2 dB, missed | ss_cold sample 2 | trim; as above; pending |
-| rejection_a_before_trim and rejection_b_before_trim (stretch, reported) | none | BEFORE_TRIM | tt | trim, its record at tt with every code at 4; schematic blocks, extracted bank, mismatch |
-| rejection after trim, stretch | -58 dB or deeper | -49.2 dB, missed | ss_cold sample 2 | trim |
-| power, whole macro with its logic | 5 mW or less at tt | 3.65 mW | tt | power; schematic blocks, extracted bank, sequencer as kit cells |
-| bias_loop_stability: phase margin | 45 deg or more | 92.2 deg | ss_cold | loop; schematic (ta, lodrv and the history capacitor) |
-| startup: settling within 5 mV | 200 us or less | 30.0 us | ss_cold | startup; schematic (ta, lodrv and the history capacitor) |
-| logic_bench: mismatching cycles | 0 | 0 | Icarus | logic; RTL |
-| logic_reset: unknown outputs after reset | 0 | 0 | Icarus | logic; RTL |
-| bank_residue_after_trim (signoff/bank.toml) | -50 dB or deeper | -76.2 dB | ss_cold sample 1 | bankcap; extracted bank alone, mismatch (SIGNOFF PASS) |
-| bandwidth | 0.75 MHz or more | 1.248 MHz; ss_cold not measured | tt | model (signoff sim at tt and ff_hot); schematic blocks, extracted bank; pending |
-| noise_figure, estimate | 14 dB or less at -40 and 85 C | 21.23 dB, missed | tt, 85 C | model (estimate from .noise of ta and kT/C); first-landing ta; pending |
-| model_agreement | 1 dB or less | 0.49 dB at tt; ss_cold and ff_hot not run | tt | agree (signoff sim); schematic blocks, extracted bank; pending |
-| flow_routed: route violations of the sequencer | 0 | 0 | | flow; stock ORFS flow, routed sequencer |
-| setup_slack_slow, 5 % derate | 0 ns or more | -1.057 ns, missed | ss_n40C_1v60 | flow; routed sequencer with the flow's SPEF; pending |
-| hold_slack_slow, 5 % derate | 0 ns or more | 0.184 ns | ss_n40C_1v60 | flow; as above |
-| setup_slack_fast, 5 % derate | 0 ns or more | 0.544 ns | ff_n40C_1v95 | flow; as above |
-| hold_slack_fast, 5 % derate | 0 ns or more | 0.100 ns | ff_n40C_1v95 | flow; as above |
+<!-- results table begins: written by python/betsinc/datasheet_table.py -->
 
-The five flow rows are from `signoff sim signoff/betsinc.toml flow --corner tt`
-on commit 5e0c784, on one core. The flow and both timing runs took
-83 s of wall time. The slow setup slack is set by the output window of the
-sequencer's constraints (design notes, section 4).
+The table below gives every row of the specification from the sign-off run in
+.ci/run on a clean clone of commit 5cb81f9. Typical is the figure at tt, worst
+the one nearest to its limit over the row's corners and samples, and the unit
+is the limit's.
 
-The chain figures at each corner are given below, from the sign-off run.
+| parameter | limit | typical | worst | at | source |
+|---|---|---|---|---|---|
+| function_typical | >= 30 dB | 72.78 | 72.78 | tt | schematic blocks, extracted bank |
+| function | >= 30 dB | 72.78 | 64.64 | ff_hot | schematic blocks, extracted bank |
+| gain | >= 12 dB | 16.09 | 13.55 | ss_cold | schematic blocks, extracted bank |
+| rejection_a | <= -50 dB | -58.85 to -58.49 | -54.65 | ff_hot sample 2 | schematic blocks, extracted bank, mismatch |
+| rejection_b | <= -50 dB | -58.59 to -57.87 | -54.14 | ff_hot sample 2 | schematic blocks, extracted bank, mismatch |
+| rejection_a_before_trim | reported | -59.07 to -58.49 | -58.49 | tt sample 2 | schematic blocks, extracted bank, mismatch |
+| rejection_b_before_trim | reported | -58.47 to -57.87 | -57.87 | tt sample 2 | schematic blocks, extracted bank, mismatch |
+| rejection_a_stretch | stretch <= -58 dB | -58.85 to -58.49 | -54.65 | ff_hot sample 2 | schematic blocks, extracted bank, mismatch |
+| rejection_b_stretch | stretch <= -58 dB | -58.59 to -57.87 | -54.14 | ff_hot sample 2 | schematic blocks, extracted bank, mismatch |
+| bandwidth | >= 0.75 MHz | 1.197 | 1.124 | ss_cold | model, block parameters from schematic runs |
+| noise_figure | <= 14 dB | 10.32 to 13.55 | 14.97 | ss_cold temp=85 | model, block parameters from schematic runs |
+| noise_figure_stretch | stretch <= 10 dB | 12.14 | 12.77 | ff_hot | model, block parameters from schematic runs |
+| power | <= 5 mW | 3.909 | 3.909 | tt | schematic blocks, extracted bank, sequencer as kit cells |
+| model_agreement | <= 1 dB | 2.251 | 2.728 | ss_cold | model against schematic blocks, extracted bank |
+| bias_loop_stability | >= 45 deg | 93.43 | 93.02 | ss_cold | schematic |
+| startup | <= 200 us | 9.905 | 30 | ss_cold | schematic |
+| logic_bench | <= 0 | 0 | 0 | tt | RTL in Icarus |
+| logic_reset | <= 0 | 0 | 0 | tt | RTL in Icarus |
+| flow_routed | <= 0 | 0 | 0 | tt | routed sequencer, kit Liberty |
+| setup_slack_slow | >= 0 ns | -1.057 | -1.057 | tt | routed sequencer, kit Liberty |
+| hold_slack_slow | >= 0 ns | 0.1842 | 0.1842 | tt | routed sequencer, kit Liberty |
+| setup_slack_fast | >= 0 ns | 0.5439 | 0.5439 | tt | routed sequencer, kit Liberty |
+| hold_slack_fast | >= 0 ns | 0.1003 | 0.1003 | tt | routed sequencer, kit Liberty |
+
+<!-- results table ends -->
+
+The flow bench times the routed sequencer with the kit's ss_n40C_1v60 and
+ff_n40C_1v95 Liberty views. Its slow setup slack is set by the output
+window of the sequencer's constraints (design notes, section 4). The bank's
+own row, bank_residue_after_trim (`signoff/bank.toml`), is met in the same
+run on the extracted bank alone.
+
+The chain figures at each corner are given below, from the same run.
 
 | corner | SNDR (dB) | gain (dB) | half peak-to-peak at CB (mV) | half peak-to-peak at one Cr (mV) |
 |---|---|---|---|---|
-| tt | 60.4 | 17.2 | 17.2 | 22.5 |
-| ss_cold | 49.8 | 15.6 | 14.3 | 17.6 |
-| ff_hot | 36.9 | 15.7 | 15.3 | 20.9 |
+| tt | 72.8 | 16.1 | 15.4 | 20.4 |
+| ss_cold | 74.0 | 13.6 | 11.6 | 14.6 |
+| ff_hot | 64.6 | 15.8 | 15.5 | 21.1 |
 
-The rejection benches run a record of three ngspice sessions from one reset
-for every corner and sample: a LO + 1 MHz reference at 0.5 mV in each, and
-the notch tone at 2 mV at 0 and 90 degrees in two of them, on one forced
-10 ps grid. In every record of the run the ROT and RD edges of the three
-sessions agreed to 0.000 ps. The trim bench chooses the codes at typical
-with the sample's own draw, through the model core and the trim procedure,
-and verifies them at its own corner. The figures per corner and sample are
-given below. Codes are listed capacitor 0 first.
+The trim bench runs a record of three ngspice sessions from one reset for
+every corner and sample: a LO + 1 MHz reference at 0.5 mV in each, and the
+notch tone at 2 mV at 0 and 90 degrees in two of them, on one forced 10 ps
+grid. It chooses the codes at typical with the sample's own draw, through
+the model core and the trim procedure, and verifies them with the record at
+its own corner. At tt it also gives the depth before trim, from the
+verification record where no code moved and from a record with every code
+at 4 where one did. The figures per corner and sample are given below, with
+codes listed capacitor 0 first.
 
-| bench | corner | sample | codes (bank A, bank B) | A1 (mV) | bank A (dB) | bank B (dB) |
+| corner | sample | codes (bank A, bank B) | A1 (mV) | bank A (dB) | bank B (dB) | before trim, A and B (dB) |
 |---|---|---|---|---|---|---|
-| untrimmed | tt | 1 | 44444444, 44444444 | 17.87 | -56.4 | -55.9 |
-| untrimmed | tt | 2 | 44444444, 44444444 | 17.23 | -56.4 | -56.5 |
-| untrimmed | tt | 3 | 44444444, 44444444 | 18.91 | -54.9 | -55.4 |
-| trim | tt | 1 | 44444444, 44444444 | 17.87 | -56.4 | -55.9 |
-| trim | tt | 2 | 24442444, 44444444 | 17.23 | -56.4 | -56.4 |
-| trim | tt | 3 | 44444444, 44444444 | 18.91 | -54.9 | -55.4 |
-| trim | ss_cold | 1 | 44444444, 44444444 | 15.56 | -58.0 | -58.6 |
-| trim | ss_cold | 2 | 24442444, 44444444 | 13.79 | -49.7 | -49.2 |
-| trim | ss_cold | 3 | 44444444, 44444444 | 16.53 | -52.7 | -53.0 |
-| trim | ff_hot | 1 | 44444444, 44444444 | 15.06 | -53.0 | -52.4 |
-| trim | ff_hot | 2 | 24442444, 44444444 | 14.93 | -53.4 | -53.9 |
-| trim | ff_hot | 3 | 44444444, 44444444 | 15.63 | -52.8 | -52.9 |
+| tt | 1 | 44444444, 44444444 | 16.12 | -58.8 | -58.2 | -58.8, -58.2 |
+| tt | 2 | 44444444, 44444444 | 15.16 | -58.5 | -57.9 | -58.5, -57.9 |
+| tt | 3 | 44444444, 34443444 | 16.29 | -58.8 | -58.6 | -59.1, -58.5 |
+| ss_cold | 1 | 44444444, 44444444 | 12.36 | -61.4 | -60.5 | |
+| ss_cold | 2 | 44444444, 44444444 | 10.91 | -60.7 | -60.1 | |
+| ss_cold | 3 | 44444444, 34443444 | 12.87 | -58.6 | -59.0 | |
+| ff_hot | 1 | 44444444, 44444444 | 15.59 | -54.9 | -54.1 | |
+| ff_hot | 2 | 44444444, 44444444 | 15.08 | -54.6 | -54.1 | |
+| ff_hot | 3 | 44444444, 34443444 | 15.56 | -55.9 | -54.9 | |
 
-In the sign-off run the trim bench at ss_cold sample 3 chose its codes but
-its record had not finished when its 45-minute limit ran out, with eight
-jobs of three sessions sharing the 8 cores, so the run gave no value there.
-The row above is from `signoff sim signoff/betsinc.toml trim --corner
-ss_cold` on the same circuit, run alone afterwards in 15.9 minutes, which
-also gave samples 1 and 2 exactly as the sign-off run; the limit is now 90
-minutes.
+With the series capacitor the main figure is met at every corner and
+sample; ss_cold sample 2, which read -49.7 dB on the first-landing front end,
+now reads -60.7 and -60.1 dB. The codes still come from .ac capacitances,
+which match to about 0.1 % on the drawn bank, so they move only for sample 3
+and change its tt figure by less than 0.3 dB; the trim that reads the chip's
+own first notch is not built yet (`signoff/pending`, `trim-chip-read`). The
+-58 dB stretch is missed at ff_hot and at tt sample 2.
 
-The model core predicts -83 to -96 dB for every sample, so the records are
-set by what the capacitances do not show. On the drawn bank the largest part
-is CH's voltage coupled into the capacitors through the ROT switches' own
-source and drain stripes (2.6 fF each), which CB keeps at every readout;
-at tt without mismatch the record reads -56.6 dB, against -67.1 dB on the
-schematic bank (betsinc records, section 4; design notes, section 7.4).
-
-The plot shows OUT at tt with the samples of both banks and the fitted sine
-(doc/chain_tt.png, written by `make plot` with python/betsinc/plot_chain.py
-from the chain run at tt).
+The plot shows OUT at tt with the samples of both banks and the fitted sine,
+from the chain run at tt of the same sign-off run (doc/chain_tt.png, written
+by `make datasheet` with python/betsinc/plot_chain.py).
 
 ![OUT of the chain at tt](doc/chain_tt.png)
 
