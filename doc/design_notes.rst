@@ -53,7 +53,7 @@ biased from a poly divider, hold the input drains still; the output
 resistance rose from 4.2 to 25.6 kohm.
 
 1.4  Standard-threshold inverter at ss_cold
-------------------------------------------
+-------------------------------------------
 
 The cascoded inverter of standard-threshold devices drew 34 uA at ss_cold,
 1.62 V and -40 C, where the two thresholds add up to more than the supply.
