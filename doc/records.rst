@@ -622,6 +622,10 @@ move the passives, which the kit's ss and ff sections of section 3 do not;
 the lodrv, swdrv and sf figures agree with section 3 within the last digit,
 except sf's power and settling, which follow its bias resistor.
 
+The table below is from ``make crossings CROSS_JOBS=7`` on commit b7e18f1,
+with the series-capacitor ta (2.8 minutes of wall time, 17 core-minutes).
+The first landing's table, on the DC-coupled ta, is replaced by it.
+
 .. list-table::
    :header-rows: 1
 
@@ -796,118 +800,118 @@ except sf's power and settling, which follow its bias resistor.
      - 0.234
    * - ta gm (mS)
      - >= 12
-     - 12.3
-     - 7.9 *
-     - 14.4
-     - 14.6
-     - 7.5 *
-     - 10.7 *
-     - 20.0
-     - 7.9 *
-     - 14.4
-     - 10.8 *
-     - 13.2
+     - 12.8
+     - 8.5 *
+     - 14.8
+     - 15.3
+     - 8.0 *
+     - 11.0 *
+     - 20.3
+     - 8.5 *
+     - 14.8
+     - 11.2 *
+     - 13.8
    * - ta output resistance (kohm)
      - >= 12
-     - 3.55 *
-     - 8.04 *
-     - 2.13 *
-     - 4.14 *
-     - 5.40 *
-     - 2.61 *
-     - 2.37 *
-     - 7.81 *
-     - 2.16 *
-     - 4.27 *
-     - 2.62 *
+     - 1.55 *
+     - 2.34 *
+     - 1.13 *
+     - 1.67 *
+     - 2.11 *
+     - 1.31 *
+     - 1.13 *
+     - 2.03 *
+     - 1.26 *
+     - 1.71 *
+     - 1.33 *
    * - ta power with replicas (mW)
      - <= 2.5
-     - 2.92 *
-     - 0.99
-     - 5.29 *
-     - 3.44 *
-     - 1.50
-     - 2.39
-     - 5.47 *
-     - 0.99
-     - 5.28 *
-     - 2.34
-     - 3.41 *
+     - 3.18 *
+     - 1.07
+     - 5.78 *
+     - 3.74 *
+     - 1.64
+     - 2.62 *
+     - 5.97 *
+     - 1.07
+     - 5.76 *
+     - 2.55 *
+     - 3.73 *
    * - ta VPRE impedance at 1 MHz (ohm)
      - <= 300
-     - 389 *
-     - 651 *
-     - 318 *
-     - 326 *
-     - 704 *
-     - 437 *
-     - 227
-     - 652 *
-     - 318 *
-     - 441 *
-     - 361 *
+     - 363 *
+     - 575 *
+     - 306 *
+     - 303 *
+     - 617 *
+     - 414 *
+     - 222
+     - 575 *
+     - 306 *
+     - 413 *
+     - 336 *
    * - ta VCM impedance at 1 MHz (ohm)
      - <= 1000
-     - 1573 *
-     - 2614 *
-     - 1289 *
-     - 1332 *
-     - 2703 *
-     - 1812 *
-     - 947
-     - 2619 *
-     - 1289 *
-     - 1776 *
-     - 1472 *
+     - 1476 *
+     - 2344 *
+     - 1236 *
+     - 1244 *
+     - 2430 *
+     - 1705 *
+     - 917
+     - 2348 *
+     - 1235 *
+     - 1672 *
+     - 1373 *
    * - ta VPRE level (V)
      - none
-     - 0.732
-     - 0.706
-     - 0.755
-     - 0.783
-     - 0.695
-     - 0.680
-     - 0.771
-     - 0.706
-     - 0.755
-     - 0.671
-     - 0.789
+     - 0.728
+     - 0.702
+     - 0.752
+     - 0.780
+     - 0.690
+     - 0.677
+     - 0.769
+     - 0.702
+     - 0.752
+     - 0.668
+     - 0.785
    * - bias loop phase margin (deg)
      - >= 45
+     - 93.4
      - 93.0
-     - 92.1
-     - 93.8
-     - 92.2
+     - 94.2
+     - 92.5
+     - 93.7
+     - 94.7
      - 93.0
-     - 94.3
-     - 92.6
-     - 92.6
      - 93.5
-     - 93.1
-     - 93.3
+     - 93.8
+     - 93.5
+     - 93.7
    * - bias loop static gain (dB)
      - none
-     - 27.2
-     - 30.4
-     - 25.2
-     - 30.7
-     - 26.8
-     - 23.7
-     - 28.7
-     - 28.8
-     - 26.0
+     - 25.6
+     - 26.5
+     - 24.0
+     - 28.6
+     - 24.7
+     - 22.6
      - 27.0
-     - 26.0
+     - 25.2
+     - 24.9
+     - 25.3
+     - 24.9
    * - start-up to 5 mV (us)
      - <= 200
      - 9.9
-     - 30.1
+     - 30.0
      - 9.9
      - 10.0
-     - 182.0
+     - 260.7 *
      - 9.9
      - 9.9
-     - 10.1
+     - 10.0
      - 9.9
      - 9.9
      - 9.9
@@ -1003,25 +1007,87 @@ except sf's power and settling, which follow its bias resistor.
      - 0.107 *
      - 0.131 *
 
-lodrv, swdrv and sf meet their budgets at every crossing, and no cell was
-changed. The closest figures are lodrv's power, 0.599 mW at ff_hot and
-ff_hot_rchigh against 0.6 mW, its overlap of +11 ps at ff_hot, sf's gain of
-0.861 at ff_hot_lv, and the start-up of 182 us at ss_hot_lv against the
-locked 200 us; every other corner starts within 31 us. The loop's phase
-margin stays between 92 and 94 degrees.
+misses = 65
+miss ss_cold: ta gm (mS) = 8.5 *
+miss ss_hot_lv: ta gm (mS) = 8.0 *
+miss ff_hot_lv: ta gm (mS) = 11.0 *
+miss ss_cold_rclow: ta gm (mS) = 8.5 *
+miss sf_typ: ta gm (mS) = 11.2 *
+miss tt: ta output resistance (kohm) = 1.55 *
+miss ss_cold: ta output resistance (kohm) = 2.34 *
+miss ff_hot: ta output resistance (kohm) = 1.13 *
+miss ss_cold_hv: ta output resistance (kohm) = 1.67 *
+miss ss_hot_lv: ta output resistance (kohm) = 2.11 *
+miss ff_hot_lv: ta output resistance (kohm) = 1.31 *
+miss ff_cold_hv: ta output resistance (kohm) = 1.13 *
+miss ss_cold_rclow: ta output resistance (kohm) = 2.03 *
+miss ff_hot_rchigh: ta output resistance (kohm) = 1.26 *
+miss sf_typ: ta output resistance (kohm) = 1.71 *
+miss fs_typ: ta output resistance (kohm) = 1.33 *
+miss tt: ta power with replicas (mW) = 3.18 *
+miss ff_hot: ta power with replicas (mW) = 5.78 *
+miss ss_cold_hv: ta power with replicas (mW) = 3.74 *
+miss ff_hot_lv: ta power with replicas (mW) = 2.62 *
+miss ff_cold_hv: ta power with replicas (mW) = 5.97 *
+miss ff_hot_rchigh: ta power with replicas (mW) = 5.76 *
+miss sf_typ: ta power with replicas (mW) = 2.55 *
+miss fs_typ: ta power with replicas (mW) = 3.73 *
+miss tt: ta VPRE impedance at 1 MHz (ohm) = 363 *
+miss ss_cold: ta VPRE impedance at 1 MHz (ohm) = 575 *
+miss ff_hot: ta VPRE impedance at 1 MHz (ohm) = 306 *
+miss ss_cold_hv: ta VPRE impedance at 1 MHz (ohm) = 303 *
+miss ss_hot_lv: ta VPRE impedance at 1 MHz (ohm) = 617 *
+miss ff_hot_lv: ta VPRE impedance at 1 MHz (ohm) = 414 *
+miss ss_cold_rclow: ta VPRE impedance at 1 MHz (ohm) = 575 *
+miss ff_hot_rchigh: ta VPRE impedance at 1 MHz (ohm) = 306 *
+miss sf_typ: ta VPRE impedance at 1 MHz (ohm) = 413 *
+miss fs_typ: ta VPRE impedance at 1 MHz (ohm) = 336 *
+miss tt: ta VCM impedance at 1 MHz (ohm) = 1476 *
+miss ss_cold: ta VCM impedance at 1 MHz (ohm) = 2344 *
+miss ff_hot: ta VCM impedance at 1 MHz (ohm) = 1236 *
+miss ss_cold_hv: ta VCM impedance at 1 MHz (ohm) = 1244 *
+miss ss_hot_lv: ta VCM impedance at 1 MHz (ohm) = 2430 *
+miss ff_hot_lv: ta VCM impedance at 1 MHz (ohm) = 1705 *
+miss ss_cold_rclow: ta VCM impedance at 1 MHz (ohm) = 2348 *
+miss ff_hot_rchigh: ta VCM impedance at 1 MHz (ohm) = 1235 *
+miss sf_typ: ta VCM impedance at 1 MHz (ohm) = 1672 *
+miss fs_typ: ta VCM impedance at 1 MHz (ohm) = 1373 *
+miss ss_hot_lv: start-up to 5 mV (us) = 260.7 *
+miss ss_cold: bank ROT switch at 0.85 V (ohm) = 3834 *
+miss ss_hot_lv: bank ROT switch at 0.85 V (ohm) = 1179 *
+miss ff_hot_lv: bank ROT switch at 0.85 V (ohm) = 440 *
+miss ss_cold_rclow: bank ROT switch at 0.85 V (ohm) = 3834 *
+miss tt: bank PRE settling, 37 ns (ns) = unsettled *
+miss ss_cold: bank PRE settling, 37 ns (ns) = unsettled *
+miss ss_cold_hv: bank PRE settling, 37 ns (ns) = unsettled *
+miss ss_hot_lv: bank PRE settling, 37 ns (ns) = unsettled *
+miss ss_cold_rclow: bank PRE settling, 37 ns (ns) = unsettled *
+miss ff_hot_rchigh: bank PRE settling, 37 ns (ns) = unsettled *
+miss sf_typ: bank PRE settling, 37 ns (ns) = unsettled *
+miss fs_typ: bank PRE settling, 37 ns (ns) = unsettled *
+miss tt: bank PRE residue at slot end (%) = 0.117 *
+miss ss_cold: bank PRE residue at slot end (%) = 0.610 *
+miss ss_cold_hv: bank PRE residue at slot end (%) = 0.194 *
+miss ss_hot_lv: bank PRE residue at slot end (%) = 0.611 *
+miss ss_cold_rclow: bank PRE residue at slot end (%) = 0.157 *
+miss ff_hot_rchigh: bank PRE residue at slot end (%) = 0.200 *
+miss sf_typ: bank PRE residue at slot end (%) = 0.107 *
+miss fs_typ: bank PRE residue at slot end (%) = 0.131 *
 
-ta misses at every corner. Its output resistance is 2.1 to 8.0 kohm against
-12 kohm, 3.55 kohm at tt: at the trip point the NMOS cascode gives about
-16 kohm a slice and the PMOS cascode about 10 kohm a slice (gds 0.25 mS
-against the input device's 1.26 mS), 3.2 kohm for the two slices in
-parallel. That is the load of about 4 kohm that section 1 left unexplained
-in the clocked gain. gm misses 12 mS at ss_hot_lv (7.5 mS, the pending
-ta-gm-ss-hot), ss_cold (7.9), ss_cold_rclow (7.9), ff_hot_lv (10.7) and
-sf_typ (10.8), and reads 12.3 mS at tt against the plan's 18 mS typical.
-Power exceeds 2.5 mW at tt (2.92), ss_cold_hv (3.44), fs_typ (3.41) and
-the fast high-supply corners (5.28 to 5.47 mW). Only ff_cold_hv meets the
-replica impedances (VPRE 227 ohm, VCM 947 ohm); the slow corners read
-651 to 704 ohm and 2.6 to 2.7 kohm.
+lodrv, swdrv and sf meet their budgets at every crossing, and no cell was
+changed for them. The loop's phase margin stays above 45 degrees at every
+corner. The start-up bench does not settle at ss_hot_lv (ss, 85 C, 1.62 V)
+before its run ends at 260.7 us, where the DC-coupled ta started in 182 us;
+this is pending (crossings-startup-ss-hot-lv).
+
+ta misses at every corner. ta_tb now reads the IF impedance of ta's own
+output behind Cs, 1.13 to 2.43 kohm, which the 2 kohm shunt to the trip
+replica holds low on purpose (section 10.1); the architecture's 12 kohm was
+set for the DC-coupled output. gm misses 12 mS at ss_hot_lv (8.0 mS),
+ss_cold and ss_cold_rclow (8.5), ff_hot_lv (11.0) and sf_typ (11.2). Power
+exceeds 2.5 mW at tt (3.18) and most crossings, up to 5.97 mW at
+ff_cold_hv. The replica impedances miss at every corner: VPRE 303 to
+617 ohm against 300 ohm, VCM 1235 to 2430 ohm against 1 kohm.
 
 The bank's ROT switch misses 300 ohm at the window's top at every 1.62 V
 corner: 3834 ohm at ss_cold and ss_cold_rclow, 1179 ohm at ss_hot_lv and
