@@ -315,8 +315,9 @@ says so and stands in ``signoff/pending``.
        DC at CH from -11.3 nA to +0.18 nA at tt. In the CI run on 5cb81f9
        the rejection rows are met at every corner and sample (-54.1 dB
        worst, ff_hot; ss_cold sample 2 from -49.7 to -60.1 dB). The noise
-       row misses only at ss, 85 C and 1.62 V, pending (``noise_figure``);
-       the phase-free DC split on the changed circuit is not run yet (DR36).
+       row misses only at ss, 85 C and 1.62 V, pending (``noise_figure``).
+       The phase-free DC at ss_cold sample 2 fell from +27.4 to +3.4 uV
+       (records, section 12).
    * - DR31
      - Tester data whose banks no single die can produce is accepted.
      - minor
@@ -366,10 +367,12 @@ says so and stands in ``signoff/pending``.
      - A budget of 12 uV or less for the phase-free DC at every corner and
        sample, its split recorded, and the level step read at CH, CB and
        OUT.
-     - ``make rectify`` on the changed circuit (records, section 10.7)
-       places the rest in VCM's replica (-2.8 nA at tt). The split by runs
-       at 180 and 270 degrees is not run yet on the changed front end,
-       pending (``phase-free-dc``).
+     - Records, section 12: the split on the changed circuit reads a
+       phase-free DC of -0.11 and +0.34 uV at tt and +3.39 and +3.73 uV at
+       ss_cold sample 2 (+27.4 and +27.8 uV before), within 12 uV; the alias
+       sets both figures. ``make rectify`` (section 10.7) places the rest in
+       VCM's replica. The other corners and samples and the level step are
+       not run yet, pending (``phase-free-dc``).
    * - DR37
      - The model does not describe CH's load with Cs.
      - minor

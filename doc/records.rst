@@ -1796,3 +1796,52 @@ by 2.73 dB there.
      - 18.36
      - 1.239
      - 12.77
+
+
+12  Phase-free DC with the series capacitor
+===========================================
+
+The rejection record with the runs at 180 and 270 degrees (``python3 -m
+betsinc.record --opposite``) ran on commit b7e18f1 with the netlist of the
+CI run on 5cb81f9 (schematic blocks, extracted bank): at tt without
+mismatch, and at ss_cold sample 2 with that run's own header, every code
+at 4 as the trim bench chose. Each record's five sessions took 340,183
+(ss_cold) and 339,320 (tt) timepoints, and the ROT and RD edges agreed to
+0.000 ps. The ss_cold figures equal the CI run's to the last digit. The
+table below gives the split.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - Bank
+     - Rejection (dB)
+     - Alias alone (dB)
+     - Phase-free DC (uV)
+   * - tt, no mismatch
+     - A
+     - -58.85
+     - -58.85
+     - -0.11
+   * - tt, no mismatch
+     - B
+     - -58.71
+     - -58.73
+     - +0.34
+   * - ss_cold sample 2
+     - A
+     - -60.70
+     - -62.66
+     - +3.39
+   * - ss_cold sample 2
+     - B
+     - -60.07
+     - -61.90
+     - +3.73
+
+On the first-landing front end the same ss_cold sample 2 read an alias of
+-61.1 and -59.6 dB and a phase-free DC of +27.4 and +27.8 uV. The series
+capacitor has taken the DC to about an eighth, inside the 12 uV budget, and
+the alias now sets the figure at both records. The other corners and
+samples, and the level step at 2 and 1 mV read at CH, CB and OUT, are not
+run yet on this front end.
