@@ -6,12 +6,11 @@
 Usage: python3 -m betsinc.plot_rejection VALUES_CSV PNG
 """
 
-import csv
 import re
 import sys
-from pathlib import Path
 
 from betsinc import MeasurementError
+from betsinc.datasheet_table import read_values
 
 ROWS = {
     "rejection_a":             ("A", "after"),
@@ -27,25 +26,15 @@ STRETCH_DB = -58.0
 
 def read_rejection(path):
     """{(bank, when, corner, sample): dB} from a values.csv file."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
     figures = {}
-    with path.open(newline="") as stream:
-        reader = csv.DictReader(stream)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise MeasurementError(f"{path}: no row, where and value columns")
-        for line in reader:
-            if line["row"] not in ROWS:
-                continue
-            match = WHERE.match(line["where"].strip())
+    for row, places in read_values(path).items():
+        if row not in ROWS:
+            continue
+        bank, when = ROWS[row]
+        for where, value in places:
+            match = WHERE.match(where)
             if not match:
-                raise MeasurementError(f"{path}: unread place {line['where']!r} of {line['row']}")
-            try:
-                value = float(line["value"])
-            except ValueError:
-                raise MeasurementError(f"{path}: {line['row']} value {line['value']!r}") from None
-            bank, when = ROWS[line["row"]]
+                raise MeasurementError(f"{path}: unread place {where!r} of {row}")
             figures[(bank, when, match.group(1), int(match.group(2)))] = value
     if not any(when == "after" for _, when, _, _ in figures):
         raise MeasurementError(f"{path}: no rejection after trim")
