@@ -382,3 +382,25 @@ model-step: $(RECORD_CELLS)
 	    --header benches/headers/$(CORNER).spice --netlist $(RECORD_CELLS) \
 	    --vdd $(word 2,$(corner_words)) --temp $(word 3,$(corner_words)) \
 	    | tee $(RECORDS)/model_step/$(CORNER).txt
+
+# -----------------------------------------------------------------------------
+# Record proof           the trim bench's record settings where they are used
+# -----------------------------------------------------------------------------
+# Each case is a trim job of the sign-off run in $(SIGNED) (its header with
+# the sample's seed, its cells with the extracted bank, its codes), recorded
+# at the CI step and reltol, at half that step, and at reltol 1e-6. Both
+# cases run at once: eighteen sessions, one thread each. PROOF_ARGS=--reuse
+# keeps runs already finished on the same files.
+.PHONY: record-proof
+
+PROOF_CASES ?= tt_sample_1 ss_cold_sample_2
+
+record-proof:
+	@mkdir -p $(RECORDS)/proof
+	pids=; for case in $(PROOF_CASES); do \
+	    PYTHONPATH=python python3 -m betsinc.record_proof --case $(SIGNED)/trim/$$case \
+	        --dir $(RECORDS)/proof/$$case $(PROOF_ARGS) > $(RECORDS)/proof/$$case.txt 2>&1 & \
+	    pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for case in $(PROOF_CASES); do echo "== $$case"; cat $(RECORDS)/proof/$$case.txt; done; \
+	exit $$status

@@ -30,7 +30,11 @@ RUN_END          = 3.2e-6            # s
 A1_SETTLE        = 500e-9            # s after FAST falls, before A1 is fitted
 EDGE_TOLERANCE   = 0.1e-12           # s, any ROT or RD edge between runs
 TONE_QUIET       = 1e-6              # V, the tone source before its start
-STEP             = "10p"             # forced maximum step of every run
+STEP             = "10p"             # forced maximum step of every run (the deck's own)
+RELTOL           = 1e-6              # the deck's own reltol
+TRUNCATION       = 7e-3              # xtrtol times reltol: the default test, 7 at 1e-3
+CI_STEP          = "15p"             # the trim bench's records (record proof, records 13)
+CI_RELTOL        = 1e-5
 RUNS             = {"n": (0.0, 0), "0": (None, 0), "90": (None, 90)}
 
 PHASES  = [f"xdut.rot{bank}{index}" for bank in "ab" for index in range(8)]
@@ -74,7 +78,7 @@ def macro_line(codes_a, codes_b):
 # -----------------------------------------------------------------------------
 
 def write_run(folder, header, netlist, vdd, codes_a, codes_b, amplitude, phase,
-              step=STEP):
+              step=STEP, reltol=RELTOL, reference=REFERENCE_V):
     """One run folder: the deck, its corner and cells, and its tone."""
     folder.mkdir(parents=True, exist_ok=True)
     cosim = (ROOT / "rtl" / "sequencer_cosim.spice").read_text()
@@ -91,13 +95,31 @@ def write_run(folder, header, netlist, vdd, codes_a, codes_b, amplitude, phase,
     (folder / "setup.spice").write_text("\n".join(setup) + "\n")
     (folder / "trim.spice").write_text(macro_line(codes_a, codes_b))
     deck = (ROOT / "benches" / "record.sp").read_text()
-    if step != STEP:
-        forced = f"tran {STEP} 3.2u 0 {STEP}"
-        if deck.count(forced) != 1:
-            raise MeasurementError(f"record deck has no single line {forced!r}")
-        deck = deck.replace(forced, f"tran {step} 3.2u 0 {step}")
+    deck = _replace_once(deck, f"tran {STEP} 3.2u 0 {STEP}", f"tran {step} 3.2u 0 {step}")
+    deck = _replace_once(deck, f".param vref={REFERENCE_V * 1e3:g}m",
+                         f".param vref={reference * 1e3:g}m")
+    deck = _replace_once(deck, f".option xtrtol={TRUNCATION / RELTOL:g} reltol={_spice(RELTOL)}",
+                         f".option xtrtol={TRUNCATION / reltol:g} reltol={_spice(reltol)}")
     (folder / "record.sp").write_text(deck)
     (folder / ".spiceinit").write_text(SPICEINIT)
+
+
+def _spice(value):
+    """1e-06 as ngspice's decks write it, 1e-6."""
+    mantissa, exponent = f"{value:e}".split("e")
+    return f"{float(mantissa):g}e{int(exponent)}"
+
+
+def _replace_once(deck, line, replacement):
+    if deck.count(line) != 1:
+        raise MeasurementError(f"record deck has no single line {line!r}")
+    return deck.replace(line, replacement)
+
+
+def _inputs(folder):
+    names = ("record.sp", "setup.spice", "trim.spice", "cosim.spice", ".spiceinit")
+    return [(folder / name).read_text() if (folder / name).is_file() else None
+            for name in names]
 
 
 def run_sessions(folders):
@@ -193,22 +215,38 @@ def fast_fall(run, vdd):
 # -----------------------------------------------------------------------------
 
 def record(folder, header, netlist, vdd, codes_a, codes_b, tone=TONE_V, b=B_DEFAULT,
-           step=STEP, opposite=False):
+           step=STEP, reltol=RELTOL, opposite=False, reference=REFERENCE_V):
     """Run the sessions and measure; returns the figures to print.
 
     opposite adds runs at 180 and 270 degrees, whose half differences
     split the alias from what the tone leaves at DC whatever its phase.
     They are a diagnostic and never make the rejection figure.
     """
+    return measure(folder, header, netlist, vdd, codes_a, codes_b, tone, b, step, reltol,
+                   opposite, reference=reference)[0]
+
+
+def measure(folder, header, netlist, vdd, codes_a, codes_b, tone=TONE_V, b=B_DEFAULT,
+            step=STEP, reltol=RELTOL, opposite=False, reuse=False, reference=REFERENCE_V):
+    """The record's figures and its rejection result, samples in the window included.
+
+    reuse keeps a finished run whose folder already holds the same files.
+    """
     plan = dict(RUNS)
     if opposite:
         plan.update({"180": (None, 180), "270": (None, 270)})
-    folders = {}
+    folders, pending = {}, []
     for name, (amplitude, phase) in plan.items():
         folders[name] = folder / f"run_{name}"
+        before = _inputs(folders[name])
         write_run(folders[name], header, netlist, vdd, codes_a, codes_b,
-                  tone if amplitude is None else amplitude, phase, step)
-    run_sessions(folders.values())
+                  tone if amplitude is None else amplitude, phase, step, reltol, reference)
+        finished = (folders[name] / "record.raw").is_file() and \
+            TIMEPOINTS.search((folders[name] / "run.log").read_text(errors="replace")
+                              if (folders[name] / "run.log").is_file() else "")
+        if not (reuse and finished and before == _inputs(folders[name])):
+            pending.append(folders[name])
+    run_sessions(pending)
     runs = [read_run(name, path) for name, path in folders.items()]
 
     # shared grid
@@ -228,8 +266,9 @@ def record(folder, header, netlist, vdd, codes_a, codes_b, tone=TONE_V, b=B_DEFA
     window = (TONE_START + WINDOW_DELAY, RUN_END)
     result = rejection(reference, {0: samples["0"], 90: samples["90"]}, window,
                        (released + A1_SETTLE, RUN_END), b=b)
-    scale = tone / REFERENCE_V
-    figures = {"a1_mv": 1e3 * result.amplitude * scale}
+    scale = tone / reference
+    figures = {"step_ps": _picoseconds(step), "reltol": reltol, "reference_mv": 1e3 * reference,
+               "a1_mv": 1e3 * result.amplitude * scale}
     figures.update({f"timepoints_{run.name}": run.timepoints for run in runs})
     figures.update({
         "edge_spread_ps": spread * 1e12,
@@ -243,6 +282,12 @@ def record(folder, header, netlist, vdd, codes_a, codes_b, tone=TONE_V, b=B_DEFA
         level = abs(residue) / (result.amplitude * scale)
         figures[f"rejection_{bank.lower()}_db"] = 20 * math.log10(level) if level else -math.inf
 
+    # largest change from one sample of a bank to its next, of A1
+    for bank in "AB":
+        steps = np.abs(np.diff(result.samples[bank][1])) / (result.amplitude * scale)
+        figures[f"drift_{bank.lower()}_db"] = (20 * math.log10(steps.max())
+                                               if steps.max() > 0 else -math.inf)
+
     if opposite:
         split = rejection(reference, {phase: samples[str(phase)] for phase in (0, 90, 180, 270)},
                           window, (released + A1_SETTLE, RUN_END), b=b)
@@ -252,7 +297,14 @@ def record(folder, header, netlist, vdd, codes_a, codes_b, tone=TONE_V, b=B_DEFA
             figures[f"alias_{bank.lower()}_db"] = 20 * math.log10(level) if level else -math.inf
             common = result.residue[bank] - alias
             figures[f"phase_free_dc_{bank.lower()}_uv"] = 1e6 * (common.real + common.imag) / 2
-    return figures
+    return figures, result, scale
+
+
+def _picoseconds(step):
+    match = re.fullmatch(r"([0-9.]+)p", step)
+    if not match:
+        raise MeasurementError(f"step {step!r} is not written in ps")
+    return float(match.group(1))
 
 
 # -----------------------------------------------------------------------------
@@ -279,6 +331,8 @@ def print_figures(figures):
     for name, value in figures.items():
         if isinstance(value, int):
             print(f"{name} = {value}")
+        elif name == "reltol":
+            print(f"{name} = {value:g}")
         else:
             print(f"{name} = {value:.4f}")
 
@@ -293,6 +347,9 @@ def main():
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--tone", type=float, default=TONE_V, help="notch tone at the pin, V")
     parser.add_argument("--step", default=STEP, help="forced maximum step")
+    parser.add_argument("--reltol", type=float, default=RELTOL, help="ngspice reltol")
+    parser.add_argument("--reference", type=float, default=REFERENCE_V,
+                        help="LO + 1 MHz reference at the pin, V")
     parser.add_argument("--codes", help="sixteen codes, bank A first, comma separated")
     parser.add_argument("--opposite", action="store_true",
                         help="add runs at 180 and 270 degrees as a diagnostic")
@@ -315,7 +372,8 @@ def main():
         if len(codes) != 16:
             raise MeasurementError(f"{len(codes)} codes given, sixteen needed")
     print_figures(record(folder, header, netlist, vdd, codes[:8], codes[8:], tone,
-                         step=options.step, opposite=options.opposite))
+                         step=options.step, reltol=options.reltol, reference=options.reference,
+                         opposite=options.opposite))
 
 
 if __name__ == "__main__":

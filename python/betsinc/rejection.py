@@ -21,6 +21,7 @@ BANKS           = ("A", "B")
 class RejectionRecord:
     amplitude: float                # A1, reference peak before Cb
     residue: dict                   # bank -> complex alias at DC, V
+    samples: dict = None            # bank -> (times, complex residue of each sample)
 
     @property
     def db(self):
@@ -81,14 +82,15 @@ def rejection(reference, tones, window, reference_window, b=B_DEFAULT,
         in_phase = own["0"].values - own["n"].values
         quadrature = own["90"].values - own["n"].values
 
-    residue = {}
+    residue, samples = {}, {}
     for bank in BANKS:
         mask = own["n"].banks == bank
         if mask.sum() < MIN_PER_BANK:
             raise MeasurementError(f"{mask.sum()} bank {bank} samples in the window, "
                                    f"at least {MIN_PER_BANK} needed")
         residue[bank] = complex(in_phase[mask].mean(), quadrature[mask].mean())
+        samples[bank] = (own["n"].times[mask], in_phase[mask] + 1j * quadrature[mask])
 
     # A1 is fitted before Cb, at the same point in the chain as the residue
     fit = fit_sine(unmix(reference, b).window(*reference_window), frequency)
-    return RejectionRecord(amplitude=fit.amplitude, residue=residue)
+    return RejectionRecord(amplitude=fit.amplitude, residue=residue, samples=samples)

@@ -1,0 +1,173 @@
+# -----------------------------------------------------------------------------
+# record_proof.py      The CI record against half its step, and at reltol 1e-6
+# -----------------------------------------------------------------------------
+
+import argparse
+import math
+import re
+import sys
+import threading
+from pathlib import Path
+
+import numpy as np
+
+from betsinc import MeasurementError
+from betsinc.record import CI_RELTOL, CI_STEP, measure, print_figures
+
+TIGHT_RELTOL     = 1e-6
+RESIDUE_BOUND_DB = -70.0             # of A1: residue moved, sample moved, drift
+FIGURE_BOUND_DB  = 0.5               # rejection figure moved
+BANKS            = ("A", "B")
+
+CODE_LINE = re.compile(r"^code_([ab])([0-7]) = (\d+)$", re.MULTILINE)
+VDD_LINE  = re.compile(r"^\.param vdd=([0-9.]+)$", re.MULTILINE)
+
+
+# -----------------------------------------------------------------------------
+# the case: one trim job of a sign-off run
+# -----------------------------------------------------------------------------
+
+def read_case(folder):
+    """Header, cells, supply and codes of one trim job's folder."""
+    header, cells, log = folder / "header.spice", folder / "cells.spice", folder / "command.log"
+    for path in (header, cells, log):
+        if not path.is_file():
+            raise MeasurementError(f"{path} is missing")
+    supplies = VDD_LINE.findall(header.read_text())
+    if len(supplies) != 1:
+        raise MeasurementError(f"{header}: {len(supplies)} lines '.param vdd=', one needed")
+    codes = {(bank, int(index)): int(code)
+             for bank, index, code in CODE_LINE.findall(log.read_text())}
+    if len(codes) != 16:
+        raise MeasurementError(f"{log}: {len(codes)} codes, sixteen needed")
+    codes_a = [codes["a", index] for index in range(8)]
+    codes_b = [codes["b", index] for index in range(8)]
+    return header.resolve(), cells.resolve(), float(supplies[0]), codes_a, codes_b
+
+
+def half(step):
+    match = re.fullmatch(r"([0-9.]+)p", step)
+    if not match:
+        raise MeasurementError(f"step {step!r} is not written in ps")
+    return f"{float(match.group(1)) / 2:g}p"
+
+
+# -----------------------------------------------------------------------------
+# comparison
+# -----------------------------------------------------------------------------
+
+def db(value, amplitude):
+    return 20 * math.log10(abs(value) / amplitude) if value else -math.inf
+
+
+def compare(ci, reference):
+    """Figures of the comparison and the list of what misses its bound.
+
+    ci and reference are (figures, result, scale) from measure(). Every
+    level is taken of the reference record's A1 at the pin's scale.
+    """
+    ci_figures, ci_result, _ = ci
+    ref_figures, ref_result, ref_scale = reference
+    amplitude = ref_result.amplitude * ref_scale
+    figures, misses = {}, []
+    for bank in BANKS:
+        key = bank.lower()
+        moved = db(ci_result.residue[bank] - ref_result.residue[bank], amplitude)
+        figure_moved = ci_figures[f"rejection_{key}_db"] - ref_figures[f"rejection_{key}_db"]
+        figures[f"residue_{key}_moved_db"] = moved
+        figures[f"rejection_{key}_moved_db"] = figure_moved
+        if not moved <= RESIDUE_BOUND_DB:
+            misses.append(f"bank {bank} residue moved {moved:.1f} dB of A1")
+        if not abs(figure_moved) <= FIGURE_BOUND_DB:
+            misses.append(f"bank {bank} figure moved {figure_moved:+.2f} dB")
+
+        ci_times, ci_samples = ci_result.samples[bank]
+        ref_times, ref_samples = ref_result.samples[bank]
+        if len(ci_times) != len(ref_times) or np.abs(ci_times - ref_times).max() > 1e-12:
+            raise MeasurementError(f"bank {bank}: the two records sample at different times")
+        sample_moved = max(db(value, amplitude) for value in ci_samples - ref_samples)
+        figures[f"sample_{key}_moved_db"] = sample_moved
+        if not sample_moved <= RESIDUE_BOUND_DB:
+            misses.append(f"bank {bank} a sample moved {sample_moved:.1f} dB of A1")
+        for name, samples in (("ci", ci_samples), ("reference", ref_samples)):
+            drift = max(db(value, amplitude) for value in np.diff(samples))
+            figures[f"drift_{key}_{name}_db"] = drift
+            if not drift <= RESIDUE_BOUND_DB:
+                misses.append(f"bank {bank} {name} record drifts {drift:.1f} dB of A1 "
+                              "from one sample to the next")
+    return figures, misses
+
+
+def print_samples(name, result):
+    for bank in BANKS:
+        times, samples = result.samples[bank]
+        for time, value in zip(times, samples):
+            print(f"sample {name} {bank} {time * 1e6:.4f} us  "
+                  f"{1e6 * value.real:+.3f} {1e6 * value.imag:+.3f} uV")
+
+
+# -----------------------------------------------------------------------------
+# command
+# -----------------------------------------------------------------------------
+
+def main():
+    parser = argparse.ArgumentParser(
+        description="Prove the CI record's step and reltol against the same record at "
+                    "half its step and reltol 1e-6, on one trim job of a sign-off run.")
+    parser.add_argument("--case", type=Path, required=True,
+                        help="a trim job's folder: header.spice, cells.spice, command.log")
+    parser.add_argument("--dir", type=Path, required=True, help="run folder")
+    parser.add_argument("--step", default=CI_STEP)
+    parser.add_argument("--reltol", type=float, default=CI_RELTOL)
+    parser.add_argument("--reuse", action="store_true",
+                        help="keep finished runs whose folders hold the same files")
+    options = parser.parse_args()
+
+    header, cells, vdd, codes_a, codes_b = read_case(options.case)
+    settings = {"ci": (options.step, options.reltol),
+                "half_step": (half(options.step), options.reltol),
+                "tight": (options.step, TIGHT_RELTOL)}
+    outcome, errors = {}, []
+
+    def one(name):
+        step, reltol = settings[name]
+        try:
+            outcome[name] = measure(options.dir / name, header, cells, vdd, codes_a, codes_b,
+                                    step=step, reltol=reltol, reuse=options.reuse)
+        except MeasurementError as error:
+            errors.append(f"{name} record: {error}")
+
+    threads = [threading.Thread(target=one, args=(name,)) for name in settings]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+
+    print(f"case = {options.case}")
+    print("codes = " + ",".join(str(code) for code in codes_a + codes_b))
+    for name in outcome:
+        print(f"== {name} record")
+        print_figures(outcome[name][0])
+    for name in outcome:
+        print_samples(name, outcome[name][1])
+    if errors:
+        raise MeasurementError("; ".join(errors))
+
+    misses = []
+    for name in ("half_step", "tight"):
+        figures, found = compare(outcome["ci"], outcome[name])
+        print(f"== ci against {name} (levels of A1)")
+        print_figures(figures)
+        misses += [f"{name}: {miss}" for miss in found]
+    if misses:
+        print("proof fails: " + "; ".join(misses))
+        sys.exit(1)
+    print("proof holds")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"record_proof: {error}", file=sys.stderr)
+        sys.exit(1)
