@@ -22,7 +22,10 @@ from betsinc.waves import read_raw
 ROOT = Path(__file__).resolve().parents[2]
 
 # ---------------------------------------------------------------- record -----
-REFERENCE_V      = 0.5e-3            # LO + 1 MHz at the pin, every run
+# The tone and the reference mix to 1 MHz at CH. At 0.5 mV that product
+# moved each sample's residue by about 3 uV at ss_cold, so the reference
+# is kept at 0.1 mV and A1 is scaled to the tone.
+REFERENCE_V      = 0.1e-3            # LO + 1 MHz at the pin, every run
 TONE_V           = 2e-3              # notch tone at the pin, runs 0 and 90
 TONE_START       = 1.304e-6          # s, about 50 ns after FAST falls
 WINDOW_DELAY     = 1.3e-6            # s, tone start to the first sample counted
@@ -78,7 +81,7 @@ def macro_line(codes_a, codes_b):
 # -----------------------------------------------------------------------------
 
 def write_run(folder, header, netlist, vdd, codes_a, codes_b, amplitude, phase,
-              step=STEP, reltol=RELTOL, reference=REFERENCE_V):
+              step=STEP, reltol=RELTOL, reference_v=REFERENCE_V):
     """One run folder: the deck, its corner and cells, and its tone."""
     folder.mkdir(parents=True, exist_ok=True)
     cosim = (ROOT / "rtl" / "sequencer_cosim.spice").read_text()
@@ -97,7 +100,7 @@ def write_run(folder, header, netlist, vdd, codes_a, codes_b, amplitude, phase,
     deck = (ROOT / "benches" / "record.sp").read_text()
     deck = _replace_once(deck, f"tran {STEP} 3.2u 0 {STEP}", f"tran {step} 3.2u 0 {step}")
     deck = _replace_once(deck, f".param vref={REFERENCE_V * 1e3:g}m",
-                         f".param vref={reference * 1e3:g}m")
+                         f".param vref={reference_v * 1e3:g}m")
     deck = _replace_once(deck, f".option xtrtol={TRUNCATION / RELTOL:g} reltol={_spice(RELTOL)}",
                          f".option xtrtol={TRUNCATION / reltol:g} reltol={_spice(reltol)}")
     (folder / "record.sp").write_text(deck)
@@ -215,7 +218,7 @@ def fast_fall(run, vdd):
 # -----------------------------------------------------------------------------
 
 def record(folder, header, netlist, vdd, codes_a, codes_b, tone=TONE_V, b=B_DEFAULT,
-           step=STEP, reltol=RELTOL, opposite=False, reference=REFERENCE_V):
+           step=STEP, reltol=RELTOL, opposite=False, reference_v=REFERENCE_V):
     """Run the sessions and measure; returns the figures to print.
 
     opposite adds runs at 180 and 270 degrees, whose half differences
@@ -223,11 +226,12 @@ def record(folder, header, netlist, vdd, codes_a, codes_b, tone=TONE_V, b=B_DEFA
     They are a diagnostic and never make the rejection figure.
     """
     return measure(folder, header, netlist, vdd, codes_a, codes_b, tone, b, step, reltol,
-                   opposite, reference=reference)[0]
+                   opposite, reference_v=reference_v)[0]
 
 
 def measure(folder, header, netlist, vdd, codes_a, codes_b, tone=TONE_V, b=B_DEFAULT,
-            step=STEP, reltol=RELTOL, opposite=False, reuse=False, reference=REFERENCE_V):
+            step=STEP, reltol=RELTOL, opposite=False, reuse=False,
+            reference_v=REFERENCE_V):
     """The record's figures and its rejection result, samples in the window included.
 
     reuse keeps a finished run whose folder already holds the same files.
@@ -240,7 +244,7 @@ def measure(folder, header, netlist, vdd, codes_a, codes_b, tone=TONE_V, b=B_DEF
         folders[name] = folder / f"run_{name}"
         before = _inputs(folders[name])
         write_run(folders[name], header, netlist, vdd, codes_a, codes_b,
-                  tone if amplitude is None else amplitude, phase, step, reltol, reference)
+                  tone if amplitude is None else amplitude, phase, step, reltol, reference_v)
         finished = (folders[name] / "record.raw").is_file() and \
             TIMEPOINTS.search((folders[name] / "run.log").read_text(errors="replace")
                               if (folders[name] / "run.log").is_file() else "")
@@ -266,8 +270,8 @@ def measure(folder, header, netlist, vdd, codes_a, codes_b, tone=TONE_V, b=B_DEF
     window = (TONE_START + WINDOW_DELAY, RUN_END)
     result = rejection(reference, {0: samples["0"], 90: samples["90"]}, window,
                        (released + A1_SETTLE, RUN_END), b=b)
-    scale = tone / reference
-    figures = {"step_ps": _picoseconds(step), "reltol": reltol, "reference_mv": 1e3 * reference,
+    scale = tone / reference_v
+    figures = {"step_ps": _picoseconds(step), "reltol": reltol, "reference_mv": 1e3 * reference_v,
                "a1_mv": 1e3 * result.amplitude * scale}
     figures.update({f"timepoints_{run.name}": run.timepoints for run in runs})
     figures.update({
@@ -372,7 +376,7 @@ def main():
         if len(codes) != 16:
             raise MeasurementError(f"{len(codes)} codes given, sixteen needed")
     print_figures(record(folder, header, netlist, vdd, codes[:8], codes[8:], tone,
-                         step=options.step, reltol=options.reltol, reference=options.reference,
+                         step=options.step, reltol=options.reltol, reference_v=options.reference,
                          opposite=options.opposite))
 
 

@@ -60,7 +60,7 @@ def db(value, amplitude):
     return 20 * math.log10(abs(value) / amplitude) if value else -math.inf
 
 
-def compare(ci, reference):
+def compare(ci, reference, name="reference"):
     """Figures of the comparison and the list of what misses its bound.
 
     ci and reference are (figures, result, scale) from measure(). Every
@@ -89,11 +89,11 @@ def compare(ci, reference):
         figures[f"sample_{key}_moved_db"] = sample_moved
         if not sample_moved <= RESIDUE_BOUND_DB:
             misses.append(f"bank {bank} a sample moved {sample_moved:.1f} dB of A1")
-        for name, samples in (("ci", ci_samples), ("reference", ref_samples)):
+        for record, samples in (("ci", ci_samples), (name, ref_samples)):
             drift = max(db(value, amplitude) for value in np.diff(samples))
-            figures[f"drift_{key}_{name}_db"] = drift
+            figures[f"drift_{key}_{record}_db"] = drift
             if not drift <= RESIDUE_BOUND_DB:
-                misses.append(f"bank {bank} {name} record drifts {drift:.1f} dB of A1 "
+                misses.append(f"bank {bank} {record} record drifts {drift:.1f} dB of A1 "
                               "from one sample to the next")
     return figures, misses
 
@@ -119,13 +119,14 @@ def main():
     parser.add_argument("--dir", type=Path, required=True, help="run folder")
     parser.add_argument("--step", default=CI_STEP)
     parser.add_argument("--reltol", type=float, default=CI_RELTOL)
+    parser.add_argument("--half-step", help="the finer record's step, half of --step unless given")
     parser.add_argument("--reuse", action="store_true",
                         help="keep finished runs whose folders hold the same files")
     options = parser.parse_args()
 
     header, cells, vdd, codes_a, codes_b = read_case(options.case)
     settings = {"ci": (options.step, options.reltol),
-                "half_step": (half(options.step), options.reltol),
+                "half_step": (options.half_step or half(options.step), options.reltol),
                 "tight": (options.step, TIGHT_RELTOL)}
     outcome, errors = {}, []
 
@@ -155,7 +156,7 @@ def main():
 
     misses = []
     for name in ("half_step", "tight"):
-        figures, found = compare(outcome["ci"], outcome[name])
+        figures, found = compare(outcome["ci"], outcome[name], name)
         print(f"== ci against {name} (levels of A1)")
         print_figures(figures)
         misses += [f"{name}: {miss}" for miss in found]
