@@ -10,7 +10,8 @@ import pytest
 from betsinc import MeasurementError
 from betsinc.model import (CH_NOMINAL, CR_NOMINAL, FRAME_RATE, LO_PERIOD, SLOT_RATE,
                            BlockParameters, _readouts, bandwidth, bank_responses,
-                           buffer_memory, charge_per_volt, conversion_gain, folded_noise,
+                           buffer_memory, charge_per_volt, commutation_share,
+                           conversion_gain, folded_noise,
                            history_pole, integration_sinc, ktc_noise, leakage, moving_average,
                            notch_responses, pole_corner, pole_response, settled)
 from betsinc.sampling import B_DEFAULT
@@ -143,10 +144,10 @@ def test_model_refuses_bad_capacitances():
 
 # ----------------------------------------------------- conversion and noise --
 def ideal_parameters(**changes):
-    values = dict(gm_rf=12e-3, divider=1.0, ro=1e12, ro_rf=1e12, c_iout=0.0, ron_sample=1e-3,
-                  ron_rot=1e-3, ron_rd=1e-3, ron_pre=1e-3, caps=np.full((2, 8), 1e-12),
-                  cb=4e-12, ch=6e-12, h=1.0, follower=1.0, transfer=1.0, rn_rf=0.0,
-                  rn_if=0.0, temperature=300.0)
+    values = dict(gm_rf=12e-3, divider=1.0, commutation=1.0, ro=1e12, ro_rf=1e12, c_iout=0.0,
+                  ron_sample=1e-3, ron_rot=1e-3, ron_rd=1e-3, ron_pre=1e-3,
+                  caps=np.full((2, 8), 1e-12), cb=4e-12, ch=6e-12, h=1.0, follower=1.0,
+                  transfer=1.0, rn_rf=0.0, rn_if=0.0, temperature=300.0)
     values.update(changes)
     return BlockParameters(**values)
 
@@ -159,6 +160,32 @@ def test_ideal_conversion_gain_at_dc():
     assert expected == pytest.approx(5.869e-9 * 12e-3 / 1e-12, rel=1e-3)
     halved = ideal_parameters(divider=0.5, follower=0.8)
     assert abs(conversion_gain(0.0, halved)) == pytest.approx(0.4 * expected, rel=1e-4)
+
+
+def test_commutation_share_of_a_known_current():
+    # 2 mV at the pin, 0.85 of it at the gate, 10 mS: 5.411 uA ideal
+    ideal = 2e-3 * 0.85 * 10e-3 / math.pi
+    assert commutation_share(0.75 * ideal, 2e-3, 0.85, 10e-3) == pytest.approx(0.75, rel=1e-9)
+    assert commutation_share(ideal, 1e-3, 0.85, 10e-3) == pytest.approx(2.0, rel=1e-9)
+    assert commutation_share(ideal, 2e-3, 0.85, 5e-3) == pytest.approx(2.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("values", [(0.0, 2e-3, 0.85, 10e-3), (4e-6, 0.0, 0.85, 10e-3),
+                                    (4e-6, 2e-3, float("nan"), 10e-3),
+                                    (4e-6, 2e-3, 0.85, -10e-3),
+                                    (float("inf"), 2e-3, 0.85, 10e-3)])
+def test_commutation_share_refuses(values):
+    with pytest.raises(MeasurementError):
+        commutation_share(*values)
+
+
+def test_commutation_share_scales_the_charge_and_the_gain():
+    full, part = ideal_parameters(), ideal_parameters(commutation=0.744)
+
+    assert charge_per_volt(part) == pytest.approx(0.744 * charge_per_volt(full), rel=1e-12)
+    for offset in (0.0, 1e6):
+        ratio = abs(conversion_gain(offset, part)) / abs(conversion_gain(offset, full))
+        assert ratio == pytest.approx(0.744, rel=1e-12)
 
 
 def test_leakage_lowers_the_gain_as_the_pole_predicts():

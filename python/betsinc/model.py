@@ -175,6 +175,7 @@ BASEBAND_WEIGHT = math.pi ** 2 / 4
 class BlockParameters:
     gm_rf: float                     # S, ta gate to a held CH at the RF
     divider: float                   # ta gate over the pin at the RF (Cc against ta)
+    commutation: float               # IF current, held CH, LO running, over divider gm_rf / pi
     ro: float                        # ohm, ta seen from CH through the switch, at the IF
     ro_rf: float                     # ohm, real part of the same at the RF
     c_iout: float                    # F, IOUT to ground at the RF
@@ -205,9 +206,28 @@ def sampling_share(p):
     return abs((shunt + p.ron_sample) / (shunt + p.ron_sample + node))
 
 
+def commutation_share(if_current, pin, divider, gm_rf):
+    """IF current into a held CH with the LO running, over divider gm_rf / pi.
+
+    The dump current's IF voltage on VCM returns to CH through IOUT and Cs
+    as they switch, so CH keeps less than the gated gm. if_current and pin
+    are amplitudes from the clocked run, in A and V.
+    """
+    for name, value in (("if_current", if_current), ("pin", pin), ("divider", divider),
+                        ("gm_rf", gm_rf)):
+        if not (math.isfinite(value) and value > 0):
+            raise MeasurementError(f"{name} = {value} is not a positive number")
+    return if_current / (pin * divider * gm_rf / math.pi)
+
+
 def charge_per_volt(p):
-    """Charge per LO cycle and volt at the pin, G T_LO / pi."""
-    return p.divider * p.gm_rf * sampling_share(p) * LO_PERIOD / math.pi
+    """Charge per LO cycle and volt at the pin, G T_LO / pi.
+
+    G is the gate's gm into CH times the commutation share, the part of
+    the gated current that CH keeps while VCM returns the dump current's
+    IF voltage through the switched IOUT network.
+    """
+    return p.divider * p.gm_rf * p.commutation * sampling_share(p) * LO_PERIOD / math.pi
 
 
 def rotation_settling(p):
@@ -225,11 +245,12 @@ def readout_settling(p):
 def conversion_gain(offset, p):
     """Complex OUT over the pin for a tone at LO + offset, bank A's read-out.
 
-    The product of the charge per LO cycle, the integration sinc with
-    leakage, the pole a lowered to a h^8, the eight-tap moving average with
-    bank A's errors e_k, the read-out onto Cb + sum Cr with the pole b, the
-    settling of ROT and RD, and the follower. With h = 1 and equal
-    capacitors it is 8 G T_LO / (pi Cr) at DC.
+    The product of the charge per LO cycle with its commutation share, the
+    integration sinc with leakage, the pole a lowered to a h^8, the
+    eight-tap moving average with bank A's errors e_k, the read-out onto
+    Cb + sum Cr with the pole b, the settling of ROT and RD, and the
+    follower. With h = 1 and equal capacitors it is 8 G T_LO / (pi Cr) at
+    DC.
     """
     offset = np.asarray(offset, dtype=float)
     caps = _checked(np.asarray(p.caps, dtype=float)[0])

@@ -16,9 +16,9 @@ import numpy as np
 
 from betsinc import MeasurementError, capacitance
 from betsinc.model import (BOLTZMANN, LO_PERIOD, SLOTS, SOURCE_OHM, T0, BlockParameters,
-                           bandwidth, charge_per_volt, folded_noise, gain_db, ktc_noise,
-                           leakage, noise_figure_db, readout_settling, rotation_settling,
-                           sampling_share)
+                           bandwidth, charge_per_volt, commutation_share, folded_noise,
+                           gain_db, ktc_noise, leakage, noise_figure_db, readout_settling,
+                           rotation_settling, sampling_share)
 from betsinc.record import ROOT, SPICEINIT, macro_line
 from betsinc.waves import read_wrdata
 
@@ -46,6 +46,7 @@ TA_VALUES      = ["vpre_v", "vcm_v", "gate_v", "sf_gain", "gm_if_s", "pin_if_s",
 STATIC_PROBES  = ["ch_open_1meg", "ch_open", "cb_open_1meg", "cb_open", "pre_open",
                   "ch_rot", "cb_rd", "pre_pre"]
 STATIC_VALUES  = [f"{probe}_{part}" for probe in STATIC_PROBES for part in ("re", "im")]
+FRONT_VALUES   = ["front_if_a", "front_pin_v", "timepoints"]
 TIMEPOINTS     = re.compile(r"^\s*timepoints\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 # passive parts of the top level that the block decks hold
@@ -413,13 +414,18 @@ def measure(folder, header, netlist, vdd, temperature, sessions=SESSIONS, step=S
     caps = capacitance.measure(folder / "capacitance", header, netlist, vdd).at(
         np.full((2, 8), 4))
 
-    # clocked history node, with Cs where ta holds one
+    # clocked history node, with Cs where ta holds one, and the clocked front
+    # end's IF current into a held CH
     runs = {}
     for name, inject in CLOCKED_RUNS.items():
         runs[name] = write_folder(folder / f"clocked_{name}", "clocked.sp", header, netlist,
                                   vdd, [f".param inject={inject!r}"], step)
-    run_decks([(path, "clocked.sp") for path in runs.values()], sessions)
+    front_folder = write_folder(folder / "front", "front.sp", header, netlist, vdd,
+                                [f".param vcharge={ta['vpre_v']:.6f}"])
+    run_decks([*[(path, "clocked.sp") for path in runs.values()], (front_folder, "front.sp")],
+              sessions)
     fit = clocked(runs)
+    front = read_log(front_folder, FRONT_VALUES)
 
     cr = float(caps[0].mean())
     ch, h = history(fit.alpha, fit.beta, cr)
@@ -433,6 +439,8 @@ def measure(folder, header, netlist, vdd, temperature, sessions=SESSIONS, step=S
     params = BlockParameters(
         gm_rf=ta["gm_rf_s"],
         divider=ta["divider_rf"],
+        commutation=commutation_share(front["front_if_a"], front["front_pin_v"],
+                                      ta["divider_rf"], ta["gm_rf_s"]),
         ro=1 / side_if.real,
         ro_rf=1 / side_rf.real,
         c_iout=side_rf.imag / (2 * math.pi * RF_HZ),
@@ -454,7 +462,9 @@ def measure(folder, header, netlist, vdd, temperature, sessions=SESSIONS, step=S
     )
 
     # T, the IF current at a held CH against the RF current that the same pin
-    # voltage sends there, both referred to the pin as Rn is
+    # voltage sends there, both referred to the pin as Rn is. The RF side
+    # carries the commutation share. The IF side is taken with the LO held
+    # high, so its own return through VCM is left out.
     rf_current = charge_per_volt(params) * math.pi / LO_PERIOD
     params = replace(params, transfer=(ta["pin_if_s"] / rf_current) ** 2)
 
@@ -465,7 +475,8 @@ def measure(folder, header, netlist, vdd, temperature, sessions=SESSIONS, step=S
         "ch_static_pf": 1e12 * static["ch_open_1meg_im"] / (2 * math.pi * CAPACITANCE_HZ),
         "h_ro": leakage(params.ro, ch + cr),
         "history_misfit": fit.misfit,
-        "timepoints": fit.timepoints,
+        "timepoints": {**fit.timepoints, "front": int(front["timepoints"])},
+        "front_if_ms": 1e3 * front["front_if_a"] / front["front_pin_v"],
         "ta_ports": " ".join(ta_ports(Path(netlist).read_text())),
         "ta_line": ta_instance((ROOT / "cells" / "betsinc.spice").read_text(),
                                Path(netlist).read_text())[0].strip(),
@@ -502,6 +513,8 @@ def parameter_table(p, extra):
         ("gm, gate to held CH at 434.92 MHz", f"{p.gm_rf * 1e3:.3f}", "mS"),
         ("gm, gate to held CH at 1 MHz", f"{extra['gm_if_ms']:.3f}", "mS"),
         ("input divider at 434.92 MHz, Cc against ta", f"{p.divider:.4f}", ""),
+        ("IF current into held CH per pin volt, LO running", f"{extra['front_if_ms']:.4f}", "mS"),
+        ("commutation share, that over divider gm / pi", f"{p.commutation:.4f}", ""),
         ("Ro, ta seen from CH at 1 MHz", f"{p.ro * 1e-3:.3f}", "kohm"),
         ("Ro, ta seen from CH at 434.92 MHz", f"{p.ro_rf * 1e-3:.3f}", "kohm"),
         ("IOUT capacitance at 434.92 MHz", f"{p.c_iout * 1e15:.1f}", "fF"),
@@ -540,6 +553,7 @@ def figures(p, extra):
                        - folded_noise(p.rn_rf, p.rn_if, 0.0),
         "nf_ktc": float(ktc_noise(IF_HZ, p)),
         "sampling_share": sampling_share(p),
+        "commutation_share": p.commutation,
         "rotation_settled": rotation_settling(p),
         "readout_settled": readout_settling(p),
         "history_misfit": extra["history_misfit"],
