@@ -209,6 +209,27 @@ The chain's input is a pin of its own (FB), tied to TAO at the top level, so
 that the loop bench opens the loop between two nets of the bench and the
 cell holds no probe source.
 
+1.7  Dump current's return through VCM
+--------------------------------------
+
+With Cs in place the model read 2.25 to 2.73 dB above the chain, because it
+took ta's charge per LO cycle from gm into a held CH with the LO held high.
+While the LO runs, the dump switch carries the opposite of CH's IF current
+into VCM, whose replica presents about 1.5 kohm at 1 MHz, so VCM moves by
+about 6 mV at the IF for 2 mV at the pin. IOUT and Cs, switched between CH
+and VCM, act as a conductance of about 0.23 mS between the two nodes, so
+VCM's IF voltage, which opposes CH's signal, is carried back to CH. With CH held, a
+clocked run delivers 0.74 of the gated gm at tt, and 0.999 when VCM is held
+by a source (records, section 11.7). The model bench now measures that
+commutation share in a clocked run of the front end, and the model
+multiplies the charge per LO cycle by it.
+
+The circuit keeps the loss, which the held runs put at 2.6 to 2.9 dB of
+conversion gain over the sign-off corners. A lower IF impedance on VCM would
+recover it. In the same run an ideal 1 kohm or 250 ohm from VCM to its own
+level raised the share to 0.87 or 0.94. That was a trial in a scratch deck,
+and the replica is unchanged.
+
 2  LO driver
 ============
 

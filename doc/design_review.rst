@@ -378,6 +378,10 @@ says so and stands in ``signoff/pending``.
      - minor
      - The model takes the effective history capacitance and its IF leakage
        from a block simulation that includes Cs.
-     - The model bench's clocked runs include Cs (records, section 11.5),
-       but the model_agreement row misses by 2.7 dB at ss_cold on the
-       changed circuit, pending (``model_agreement``).
+     - The model bench's clocked runs include Cs (records, section 11.5).
+       The model_agreement row then missed by 2.25 to 2.73 dB, because VCM
+       returns the dump current's IF voltage to CH through the switched
+       IOUT and Cs. The model now multiplies the charge per LO cycle by the
+       commutation share of a clocked run into a held CH, and the row
+       reads 0.33, 0.20 and 0.16 dB at tt, ss_cold and ff_hot (records,
+       section 11.7).

@@ -1845,3 +1845,168 @@ capacitor has taken the DC to about an eighth, inside the 12 uV budget, and
 the alias now sets the figure at both records. The other corners and
 samples, and the level step at 2 and 1 mV read at CH, CB and OUT, are not
 run yet on this front end.
+
+11.7  Commutation share of the front end
+----------------------------------------
+
+The model took the charge per LO cycle from gm into a held CH with the LO
+held high, which the first-landing ta matched within 0.49 dB (section 11.2)
+and the series-capacitor ta missed by 2.25 to 2.73 dB. The runs below hold
+CH at the precharge level with a source and keep the LO running, with ta,
+lodrv, Cc, VCM's decoupling and the wire loads as the macro connects them
+and 2 mV at LO + 1 MHz behind 50 ohm. They are plain ngspice runs of
+scratch decks with the circuit of the model bench's front-end deck
+(``benches/model/front.sp``), on the headers and netlist of the CI run on
+5cb81f9 (schematic ta and lodrv, no bank in the deck). Each reads the IF
+current into CH and the pin's RF amplitude by lock-in over one IF period
+from 0.25 us. The table gives that current per
+volt at the pin, against the gated gm (divider times gm over pi) of the
+same run's .ac figures, with VCM on its own replica and with VCM held at
+its level by a source.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Divider gm / pi (mS)
+     - Clocked, VCM on its replica (mS)
+     - Clocked, VCM held (mS)
+     - VCM at 1 MHz (mV)
+   * - tt
+     - 2.854
+     - 2.122 (0.743)
+     - 2.852 (0.999)
+     - 6.27
+   * - ss_cold
+     - 1.905
+     - 1.359 (0.713)
+     - 1.897 (0.996)
+     - 6.32
+   * - ff_hot
+     - 3.220
+     - 2.357 (0.732)
+     - 3.218 (0.999)
+     - 5.84
+
+With VCM held the clocked current equals the gated gm within 0.4 %, so the
+commutation through Cs loses no charge of its own. The dump switch puts the
+opposite of CH's IF current into VCM, and VCM's IF voltage comes back to CH
+through IOUT and Cs as they switch. Taken as a conductance G that returns
+G times VCM's IF voltage to CH, with VCM's own impedance Z, the two tt runs
+give Z/(1 + GZ) of 1.10 kohm (VCM's voltage over the ideal current) and
+1/(1 + GZ) of 0.743, so Z is about 1.48 kohm at 1 MHz and G about 0.23 mS. An ideal
+resistor from VCM to its own level, added in a scratch copy of the tt run,
+raised the share to 0.872 with 1 kohm (VCM at 2.97 mV) and 0.942 with
+250 ohm (1.15 mV).
+
+A clocked run with CH and both banks as in the model bench's clocked deck,
+the RF tone at the pin in place of the injected current, reads each slot's
+charge through the recursion fitted from the injected runs. At tt it gives
+2.124 mS per pin volt against 2.755 mS from the model's gm, divider and
+sampling share, 2.26 dB low, where the chain read 2.25 dB below the model.
+The read-out factors of the model (pole b, settling and follower) therefore
+account for the chain within 0.01 dB at tt, and the gap lies in the charge
+per slot. The share taken with CH held predicts 2.048 mS, 0.32 dB below that
+run. The held run leaves out CH's own motion, the likely source of that
+difference, which was not split further.
+
+The model bench now runs ``benches/model/front.sp`` at its corner beside the
+clocked pair and prints the IF current and the commutation share, and the
+model multiplies the charge per LO cycle by that share. T keeps the IF
+current of the held .ac run, so the baseband path's own return through VCM
+is not in the noise estimate, while its RF side carries the share.
+``make model-step`` does not vary the front-end deck's step. The deck run
+alone at tt at a forced 5 ps step read 2.1238 mS per pin volt against
+2.1218 mS at 10 ps, 0.008 dB apart (298,066 and 195,917 timepoints). The
+front-end run costs about one core-minute at each bench point.
+
+The table gives the agree bench (``signoff sim signoff/betsinc.toml agree
+--corner CORNER``, one corner at a time) after the change, on this
+branch's 1919f68 with the extracted bank and the other blocks as
+schematics, against the CI run on 5cb81f9 before it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Commutation share
+     - Model before (dB)
+     - Model (dB)
+     - Chain (dB)
+     - gain_error_db
+   * - tt
+     - 0.7434
+     - 18.34
+     - 15.76
+     - 16.09
+     - 0.33
+   * - ss_cold
+     - 0.7137
+     - 16.28
+     - 13.35
+     - 13.55
+     - 0.20
+   * - ff_hot
+     - 0.7318
+     - 18.36
+     - 15.64
+     - 15.80
+     - 0.16
+
+``signoff sim signoff/betsinc.toml model`` at the three corners on the same
+code gave the figures below. The bandwidth does not move, because the
+share scales the gain alone. The noise estimate rises where kT/C and the
+baseband are referred to the pin through the lower gain, and it now misses
+14 dB at tt and 85 C as well as at ss, 1.62 V and 85 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - Commutation share
+     - Gain at 1 MHz (dB)
+     - Bandwidth (MHz)
+     - Noise figure, estimate (dB)
+   * - tt
+     - 27 C
+     - 0.7434
+     - 15.76
+     - 1.197
+     - 12.80
+   * - tt
+     - -40 C
+     - 0.7712
+     - 17.52
+     - 1.200
+     - 10.81
+   * - tt
+     - 85 C
+     - 0.7212
+     - 14.36
+     - 1.195
+     - 14.37
+   * - ss_cold
+     - -40 C
+     - 0.7137
+     - 13.35
+     - 1.124
+     - 13.05
+   * - ss_cold
+     - 85 C
+     - 0.6870
+     - 11.62
+     - 1.130
+     - 16.07
+   * - ff_hot
+     - -40 C
+     - 0.7831
+     - 18.88
+     - 1.249
+     - 10.05
+   * - ff_hot
+     - 85 C
+     - 0.7318
+     - 15.64
+     - 1.239
+     - 13.56
