@@ -291,17 +291,20 @@ says so and stands in ``signoff/pending``.
      - The CI record is compared, at tt and ss_cold, with the same record
        at half its step and at reltol 1e-6 (residues within -70 dB of A1,
        figures within 0.5 dB, per-sample differences flat in the window).
-     - Not built yet, pending (``record-proof``); the floor and 5 ps targets
-       stay in the Makefile with their recorded results (records,
-       section 5).
+     - ``make record-proof`` (records, section 13). Against reltol 1e-6 the
+       CI record holds at tt and ss_cold, after the reference fell to
+       0.1 mV to keep the tone's product off the samples. The half-step
+       record stops at 2.78397 us on coincident LO and CLK8 edges, pending
+       (``record-proof``).
    * - DR29
      - CI took 70.9 minutes and 556 core-minutes on 8 cores; 2 cores would
        need over four hours.
      - major
      - Fewer and cheaper record sessions, proven as DR28 asks.
      - ``.ci/run`` prints each run's wall time and the core-minutes.
-       The untrimmed bench is gone; the cheaper record settings wait for
-       their proof. Pending (``ci-time``).
+       The untrimmed bench is gone, and the trim bench records at 15 ps
+       and reltol 1e-5 (records, section 13). Pending (``ci-time``) until
+       a clean-clone run stays under 60 minutes.
    * - DR30
      - Half of ta's IF-band current reaches CH, carrying its flicker noise
        (noise figure about 19.7 dB at tt) and the tone's rectified DC that
@@ -351,8 +354,9 @@ says so and stands in ``signoff/pending``.
        untrimmed bench goes, the record runs at 15 ps and reltol 1e-5 once
        proven, and FAST ends when ta's self-bias has settled.
      - The untrimmed bench has left the configuration and the lock reads
-       the trim bench. The rest waits for the record's proof and the
-       changed front end, pending (``ci-time``, ``record-proof``).
+       the trim bench, whose records run at 15 ps and reltol 1e-5 with
+       the reltol part of their proof made. Pending (``ci-time``,
+       ``record-proof``).
    * - DR35
      - With the code step from the model, the sign and phase refusal tests
        nothing on the chip.

@@ -1798,54 +1798,6 @@ by 2.73 dB there.
      - 12.77
 
 
-12  Phase-free DC with the series capacitor
-===========================================
-
-The rejection record with the runs at 180 and 270 degrees (``python3 -m
-betsinc.record --opposite``) ran on commit b7e18f1 with the netlist of the
-CI run on 5cb81f9 (schematic blocks, extracted bank): at tt without
-mismatch, and at ss_cold sample 2 with that run's own header, every code
-at 4 as the trim bench chose. Each record's five sessions took 340,183
-(ss_cold) and 339,320 (tt) timepoints, and the ROT and RD edges agreed to
-0.000 ps. The ss_cold figures equal the CI run's to the last digit. The
-table below gives the split.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Record
-     - Bank
-     - Rejection (dB)
-     - Alias alone (dB)
-     - Phase-free DC (uV)
-   * - tt, no mismatch
-     - A
-     - -58.85
-     - -58.85
-     - -0.11
-   * - tt, no mismatch
-     - B
-     - -58.71
-     - -58.73
-     - +0.34
-   * - ss_cold sample 2
-     - A
-     - -60.70
-     - -62.66
-     - +3.39
-   * - ss_cold sample 2
-     - B
-     - -60.07
-     - -61.90
-     - +3.73
-
-On the first-landing front end the same ss_cold sample 2 read an alias of
--61.1 and -59.6 dB and a phase-free DC of +27.4 and +27.8 uV. The series
-capacitor has taken the DC to about an eighth, inside the 12 uV budget, and
-the alias now sets the figure at both records. The other corners and
-samples, and the level step at 2 and 1 mV read at CH, CB and OUT, are not
-run yet on this front end.
-
 11.7  Commutation share of the front end
 ----------------------------------------
 
@@ -2010,3 +1962,150 @@ baseband are referred to the pin through the lower gain, and it now misses
      - 15.64
      - 1.239
      - 13.56
+
+
+12  Phase-free DC with the series capacitor
+===========================================
+
+The rejection record with the runs at 180 and 270 degrees (``python3 -m
+betsinc.record --opposite``) ran on commit b7e18f1 with the netlist of the
+CI run on 5cb81f9 (schematic blocks, extracted bank): at tt without
+mismatch, and at ss_cold sample 2 with that run's own header, every code
+at 4 as the trim bench chose. Each record's five sessions took 340,183
+(ss_cold) and 339,320 (tt) timepoints, and the ROT and RD edges agreed to
+0.000 ps. The ss_cold figures equal the CI run's to the last digit. The
+table below gives the split.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - Bank
+     - Rejection (dB)
+     - Alias alone (dB)
+     - Phase-free DC (uV)
+   * - tt, no mismatch
+     - A
+     - -58.85
+     - -58.85
+     - -0.11
+   * - tt, no mismatch
+     - B
+     - -58.71
+     - -58.73
+     - +0.34
+   * - ss_cold sample 2
+     - A
+     - -60.70
+     - -62.66
+     - +3.39
+   * - ss_cold sample 2
+     - B
+     - -60.07
+     - -61.90
+     - +3.73
+
+On the first-landing front end the same ss_cold sample 2 read an alias of
+-61.1 and -59.6 dB and a phase-free DC of +27.4 and +27.8 uV. The series
+capacitor has taken the DC to about an eighth, inside the 12 uV budget, and
+the alias now sets the figure at both records. The other corners and
+samples, and the level step at 2 and 1 mV read at CH, CB and OUT, are not
+run yet on this front end.
+
+
+13  Record proof (``make record-proof``)
+========================================
+
+The proof runs the trim bench's record on two trim jobs of the CI run on
+5cb81f9 (schematic blocks, extracted bank, each job's own header with the
+sample's seed, its cells and its codes, every code at 4 in both): tt sample
+1 and ss_cold sample 2. Each case is recorded three times: with the CI
+settings (forced 15 ps step, reltol 1e-5, xtrtol 700), at half that step,
+and at reltol 1e-6 (xtrtol 7000) with the same step. Levels are taken of
+the finer record's A1. The bounds are -70 dB of A1 for the residue moved,
+for any single sample moved and for the change from one sample of a bank to
+its next (drift), and 0.5 dB for the figure moved.
+
+13.1  Reference at 0.5 mV
+-------------------------
+
+With the LO + 1 MHz reference at 0.5 mV, reltol 1e-6 moved the residues by
+-93.0 and -90.0 dB of A1 at tt and -100.6 and -118.1 dB at ss_cold, and the
+figures by 0.05 dB at most. The samples at ss_cold were not flat: bank B
+moved by -65.8 dB of A1 from one sample to the next in both records. Over
+the eight samples from 2.13 us on (the CI run's own 10 ps record), a
+constant per bank plus a 1 MHz sine fits the residue to 0.34 uV (in phase)
+and 0.65 uV (quadrature) rms, with a sine of 2.8 and 3.0 uV, while a
+constant plus a 0.5 us decay leaves 1.5 uV. The samples therefore carry the
+product of the reference and the notch tone, which mixes to 1 MHz at CH,
+and the window is settled. Two samples 106 degrees of the IF apart do not
+average that product out, and it moved the bank A figure by 1.4 dB against
+the fitted constant.
+
+The reference is now 0.1 mV, with A1 scaled by 20. At ss_cold sample 2 the
+record with 0.1 mV read A1 of 10.940 mV against 10.944 mV at 0.5 mV, and
+its residues (+0.61 + 11.78j and -1.13 + 11.31j uV) match the constants of
+the fit above within 0.5 uV.
+
+13.2  Reference at 0.1 mV
+-------------------------
+
+The table gives the CI record and the comparison with reltol 1e-6. Both
+records of a case took the same timepoints (233,813 at tt, 232,422 at
+ss_cold), and in each record the three runs put every ROT and RD edge at
+the same time within 0.000 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case, bank
+     - Rejection, CI (dB)
+     - Figure moved (dB)
+     - Residue moved (dB of A1)
+     - Largest sample moved (dB of A1)
+     - Drift, CI / reltol 1e-6 (dB of A1)
+   * - tt sample 1, A
+     - -58.58
+     - -0.09
+     - -86.4
+     - -85.6
+     - -89.0 / -91.7
+   * - tt sample 1, B
+     - -58.14
+     - -0.07
+     - -85.7
+     - -85.3
+     - -94.0 / -94.7
+   * - ss_cold sample 2, A
+     - -59.35
+     - +0.22
+     - -88.7
+     - -82.4
+     - -94.8 / -84.3
+   * - ss_cold sample 2, B
+     - -59.67
+     - 0.00
+     - -127.8
+     - -113.7
+     - -80.0 / -79.8
+
+A1 read 16.047 mV at tt and 10.940 mV at ss_cold. Against the CI run's own
+records at 10 ps and reltol 1e-6 (0.5 mV reference), the 15 ps record with
+the same reference moved the residues by -96 and -83 dB of A1 at tt and by
+-80.5 and -82.7 dB at ss_cold.
+
+The half-step records did not run to their end. At 7.5 ps and at 7.4 ps,
+with reltol 1e-5, all six sessions of each stopped at 2.78397 us with a
+timestep too small at xdut.xlo.sample1 or xdut.xlo.lop, the LO edge that a
+CLK8 rising edge ends with, a few ulps apart (section 5). The half-step
+part of the proof is therefore not made, and stands in ``signoff/pending``.
+A single run at 7.5 ps with CLK8 delayed by 10 ps is the next trial.
+
+13.3  Cost
+----------
+
+A 15 ps session takes 232,000 to 234,000 timepoints against about 340,000
+at 10 ps. Run alone, the CI record session costs about 8 core-minutes
+(tool notes, item 18), against about 14 at 10 ps and reltol 1e-6. With 18
+sessions and two other jobs on 8 cores the 15 ps sessions of this proof
+took 7 to 9 core-minutes each, read from ps while they ran.
