@@ -8,19 +8,16 @@
 * The cascodes keep CH's IF off the gate. Without them the gate-drain
 * capacitance fed back about 1 mS at the IF, which cut the history pole's
 * gain by 15 dB.
-* The NMOS cascode gate comes from a diode at 3.85 times a slice's current
-* density, so the input devices sit at the edge of saturation at every
-* corner. There the loss of drain voltage as the current rises cancels their
-* square-law term, which rectified the notch tone (0.0074 A/V^2 a slice at
-* tt, 0.013 at ss_cold). A fixed divider tap nulled it at one corner only.
-* At 3.4 the rectify bench nulled at tt, but the record kept +25 uV at tt
-* and +48 uV at ss_cold; 3.85 leaves the bench slightly under-compensated
-* (-5 nA tt, -2 nA ss_cold), which the record's own +14 to +18 uV offsets.
-xrb0 VDDA vbp VSS sky130_fd_pr__res_high_po_0p35 l=126.5   $ 180 kohm string, 10 uA, vbp at 0.28 VDDA
-xrb2 vbp VSS VSS sky130_fd_pr__res_high_po_0p35 l=49
-xmbp nb VPRE VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1   $ a tenth of a slice, 60 uA at tt
+* Both cascode gates are set for gm at ss, 85 C and 1.62 V. Raising the
+* input drains out of triode lifts the share of the RF current that the
+* cascodes deliver (6.2 to 8.5 mS at 434.92 MHz there). Cs keeps the
+* rectified notch tone that this leaves in ta off CH, so the NMOS gate no
+* longer nulls it at the edge of saturation.
+xrb0 VDDA vbp VSS sky130_fd_pr__res_high_po_0p35 l=126.5   $ 160 kohm string, 11 uA, vbp at 0.19 VDDA
+xrb2 vbp VSS VSS sky130_fd_pr__res_high_po_0p35 l=30     $ PMOS cascode gate lowered for 0.09 V more across the input PMOS at tt; l = 20 gains 0.4 mS at ss, 85 C for 0.2 mW
+xmbp nb VPRE VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1   $ a tenth of a slice, 56 uA at tt
 xmbpc vbn vbp nb VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-xmbn vbn vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.04 l=0.35 ad=0.30 as=0.30 pd=2.66 ps=2.66 nf=1   $ 3.85 times a slice's density, sets the input drains; puts the record's tone DC of tt and ss_cold either side of zero
+xmbn vbn vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.35 ad=0.17 as=0.17 pd=1.78 ps=1.78 nf=1   $ 6.7 times a slice's density, input drains at 0.36 V at tt; at 0.42 um the cascodes fall into triode at ff_hot
 xcbn vbn VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15   $ 0.5 pF, holds the cascode gates
 xcbp vbp VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 

@@ -1232,7 +1232,7 @@ at the trip point holds TAO's IF impedance at 1.55 kohm at tt
 (``benches/blocks/ta_tb.sp``). The gate chain senses TAO through the FB pin,
 so CH has no bias loop and its DC follows VPRE through the precharged
 capacitors. Every figure in this section is from the schematic without
-mismatch, except the chain runs, which take the extracted bank.
+mismatch, except the runs of ``signoff sim``, which take the extracted bank.
 
 10.1  IF transfer to CH (``make transfer``)
 -------------------------------------------
@@ -1281,50 +1281,194 @@ bench in a plain run, with that cell taken from the history of
      - 1.52 / 1.64
 
 T is referred to gm times the gate voltage, so the DC-coupled cell reads
-0.74 and not 1: its cascodes deliver 0.86 of that current. gm at ss, 85 C
-and 1.62 V is 8.0 mS against the 12 mS budget, as before the change
-(pending crossings-ta-gm). The trip replica adds about 0.25 mW at tt.
+0.74 and not 1: its cascodes deliver 0.86 of that current. The trip replica
+adds about 0.25 mW at tt. The table is for the cascode bias that the series
+capacitor landed with (xmbn w = 1.04 um, xrb2 l = 49 um), which held the
+input devices at the edge of saturation to null the rectified notch tone.
 
-Because Cs now keeps ta's rectified DC off CH, the cascode bias no longer
-has to hold the input devices at the edge of saturation. Trial runs of the
-same bench at tt and at ss, 85 C and 1.62 V, with the cell edited and not
-kept, measured what the bias alone gives.
+Because Cs now keeps ta's rectified DC off CH, the cascode bias is chosen for
+gm instead. The bench also prints gm to the held CH at 434.92 MHz, which is
+the figure that the model bench reads (both read 6.20 mS at ss, 85 C and
+1.62 V on the landed bias). Trial runs of the bench at tt and at ss, 85 C and
+1.62 V, with the cell edited in a scratch copy, gave the figures below.
 
 .. list-table::
    :header-rows: 1
 
    * - Cascode bias
      - gm at ss, 85 C, 1.62 V (mS)
+     - gm to CH at 434.92 MHz there (mS)
      - gm at tt (mS)
      - ta power at tt (mW)
-   * - as built (xmbn w = 1.04 um, xrb2 l = 49 um)
+   * - landed (xmbn w = 1.04 um, xrb2 l = 49 um)
      - 8.00
+     - 6.21
      - 12.77
      - 3.18
    * - xmbn w = 0.6 um
      - 8.98
+     - 7.64
      - 13.67
      - 3.22
    * - xmbn w = 0.42 um
      - 9.22
+     - 7.94
      - 13.95
      - 3.23
-   * - xrb2 l = 30 um (PMOS cascode gate lower)
+   * - xrb2 l = 30 um
      - 8.85
+     - 7.01
      - 14.04
      - 3.59
-   * - xmbn w = 0.6 um, xrb2 l = 30 um
+   * - xmbn w = 0.6 um, xrb2 l = 30 um (kept)
      - 9.89
+     - 8.49
      - 14.97
      - 3.64
+   * - xmbn w = 0.6 um, xrb2 l = 20 um
+     - 10.33
+     - 8.92
+     - 15.62
+     - 3.84
+   * - xmbn w = 0.42 um, xrb2 l = 30 um
+     - 10.14
+     - 8.80
+     - 15.27
+     - 3.65
    * - xmbn w = 0.42 um, xrb2 l = 20 um
      - 10.59
+     - 9.25
      - 15.93
      - 3.85
 
-No bias reached 12 mS, so the budget needs more inverter current as well,
-which the 5 mW power row bounds (3.91 mW for the macro at tt, section 10.6).
-The chain, the records and the rectify bench were not run on any of these.
+A smaller xmbn raises the NMOS cascode gate and takes the input NMOS out of
+triode, and the cascodes then deliver more of the inverter's current (gm to
+CH over gm rises from 0.78 to 0.86 at ss, 85 C and 1.62 V). A
+shorter xrb2 lowers the PMOS cascode gate, which gives the input PMOS more
+drain voltage and the inverter more current. The noise estimate at ss, 85 C
+and 1.62 V needs about 23 % more gm at 434.92 MHz than the landed 6.2 mS,
+because the RF bands' term falls as 1/gm and the kT/C term as 1/gm^2. With
+xmbn at 0.42 um and xrb2 at 30 um the NMOS cascodes leave saturation at
+ff_hot in the bench's operating point (Vds 0.15 V against a Vdsat of
+0.21 V), while at 0.6 um they keep 0.26 V against 0.19 V.
+The kept bias is therefore xmbn w = 0.6 um with xrb2 l = 30 um, and
+``make transfer`` on the committed cell gives the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gm (mS)
+     - gm to CH at 434.92 MHz (mS)
+     - T, with Cs
+     - Rn at 1 MHz (ohm)
+     - Rn at 400 MHz (ohm)
+     - ta power (mW)
+   * - tt
+     - 14.97
+     - 12.96
+     - 0.0023
+     - 621
+     - 160
+     - 3.64
+   * - ss_cold
+     - 10.18
+     - 9.06
+     - 0.0072
+     - 468
+     - 190
+     - 1.21
+   * - ff_hot
+     - 16.73
+     - 14.05
+     - 0.00078
+     - 888
+     - 162
+     - 6.52
+   * - ss, 85 C, 1.62 V (ss_hot_lv)
+     - 9.89
+     - 8.49
+     - 0.0051
+     - 646
+     - 243
+     - 1.87
+
+gm still misses the 12 mS budget at ss, 85 C and 1.62 V and at ss_cold
+(pending crossings-ta-gm), but the noise row is met there (table below).
+Rn at 1 MHz falls by 44 to 70 % over the four corners, and the cause was
+not traced. The gate offset from leakage across the bias chain (gate less TAO
+with FAST low, in the bench's operating point) is unchanged at 5.84 mV at
+ss_cold and 1.96 mV at tt. The rectify bench and the records were not rerun
+on the kept bias.
+
+The sign-off benches ran on the kept bias with ``signoff sim
+signoff/betsinc.toml BENCH --corner C`` (model, chain, loop and startup at
+the three corners, power at tt), on schematic ta, lodrv, swdrv and sf with
+the extracted bank and no mismatch. The table compares them with the CI run
+on the landed bias (ta as of b4bec16). Each cell gives the landed figure,
+then the kept one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Noise estimate at -40 C (dB)
+     - 10.32 / 9.40
+     - 12.16 / 10.87
+     - 9.61 / 8.92
+   * - Noise estimate at 85 C (dB)
+     - 13.55 / 12.42
+     - 14.97 / 13.34
+     - 12.77 / 12.03
+   * - Model gain at the corner's temperature (dB)
+     - 18.34 / 20.12
+     - 16.28 / 18.61
+     - 18.36 / 19.07
+   * - Bandwidth (MHz)
+     - 1.197 / 1.203
+     - 1.124 / 1.133
+     - 1.239 / 1.250
+   * - Chain gain (dB)
+     - 16.09 / 18.26
+     - 13.55 / 16.64
+     - 15.80 / 16.66
+   * - Chain SNDR (dB)
+     - 72.8 / 64.1
+     - 74.0 / 63.4
+     - 64.6 / 66.1
+   * - Loop phase margin (deg)
+     - 93.4 / 92.9
+     - 93.0 / 92.4
+     - 94.2 / 94.0
+   * - Start-up (us)
+     - 9.9 / 9.9
+     - 30.0 / 30.0
+     - 9.9 / 9.9
+   * - Macro power (mW)
+     - 3.91 / 4.36
+     - not run
+     - not run
+
+At ss_cold and 85 C the model bench reads gm to CH at 434.92 MHz of
+8.47 mS and Rn at 433.92 MHz of 301 ohm, so the noise factor is 17.31 from
+the RF bands, 0.30 from the baseband (T = 0.0072) and 3.99 from kT/C,
+against 23.37, 0.95 and 7.10 on the landed bias. Every noise point now meets
+the 14 dB row, and the nearest is 0.66 dB inside it. The chain's SNDR fell
+by 9 to 11 dB at tt and ss_cold while its IF swing on Cb grew from 15.4 to
+19.4 mV at tt and from 11.6 to 16.1 mV at ss_cold. The cause was not
+traced, and the row's 30 dB leaves over 30 dB of margin. The loop crosses
+0 dB at 590 Hz, 202 Hz and 2.68 kHz (464 Hz, 143 Hz and 2.49 kHz before).
+
+``ta_tb`` of ``make crossings`` was rerun alone at every corner and
+crossing on the kept bias. gm misses 12 mS only at ss_cold and
+ss_cold_rclow (10.2 mS) and at ss, 85 C and 1.62 V (9.9 mS), and ta with
+its replicas draws 1.21 to 6.81 mW (3.64 mW at tt). The start-up bench of
+the same target at ss, 85 C and 1.62 V now settles in 118 us against the
+200 us row, where on the landed bias its run ended at 260.7 us unsettled.
+The other benches of ``make crossings`` were not rerun.
 
 10.2  Noise resistance (``make transfer``)
 ------------------------------------------
@@ -1334,7 +1478,8 @@ to the 50 ohm source and gives the equivalent noise resistance less the
 source. The last column is the baseband band's term of the noise estimate,
 2.47 T (1 + Rn/50 ohm) with the 1 MHz figures, against the RF bands' term
 2.47 (1 + Rn/50 ohm) with the 400 MHz figures. Neither includes kT/C noise,
-which the model adds.
+which the model adds. The table is on the landed cascode bias, and section 10.1
+gives Rn on the bias chosen for gm.
 
 .. list-table::
    :header-rows: 1
@@ -1410,7 +1555,9 @@ with the loop bench's gain at 0.01 Hz, both at the kit's process sections as
 
 The static deck reads 0.4, 1.4 and 0.1 dB above the clocked gain. The loop
 crosses 0 dB at 464 Hz, 143 Hz and 2.49 kHz at the sign-off corners, where
-Cs is open, so the load on IOUT does not enter the margin.
+Cs is open, so the load on IOUT does not enter the margin. These runs are
+on the landed cascode bias, and section 10.1 gives the loop bench on the
+bias chosen for gm.
 
 10.4  FAST hold (``make hold``)
 -------------------------------
@@ -1470,7 +1617,8 @@ level, for example by a readout during reset, rather than a shorter hold.
 
 The start-up bench ramps the supplies over 10 us with LO high and releases
 FAST at 30 us, and gives the time after which TAO, VCM and VPRE stay within
-5 mV of their operating point with FAST low.
+5 mV of their operating point with FAST low. The table is on the landed
+cascode bias, and section 10.1 gives the bench on the bias chosen for gm.
 
 .. list-table::
    :header-rows: 1
@@ -1504,7 +1652,9 @@ spare.
 ---------------------------------------
 
 ``signoff sim signoff/betsinc.toml chain --corner C`` and ``power --corner
-tt`` ran on the extracted bank with the other blocks as schematics.
+tt`` ran on the extracted bank with the other blocks as schematics. The
+table is on the landed cascode bias, and section 10.1 gives both benches on
+the bias chosen for gm.
 
 .. list-table::
    :header-rows: 1
