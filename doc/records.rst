@@ -1351,8 +1351,21 @@ because the RF bands' term falls as 1/gm and the kT/C term as 1/gm^2. With
 xmbn at 0.42 um and xrb2 at 30 um the NMOS cascodes leave saturation at
 ff_hot in the bench's operating point (Vds 0.15 V against a Vdsat of
 0.21 V), while at 0.6 um they keep 0.26 V against 0.19 V.
-The kept bias is therefore xmbn w = 0.6 um with xrb2 l = 30 um, and
-``make transfer`` on the committed cell gives the table below.
+The main inverter's bias is therefore xmbn w = 0.6 um with the PMOS gate at
+0.19 VDDA (xrb2 l = 30 um in the trials).
+
+With every replica on these gates as well (commit 26c8394), ``make
+rectify`` read -5.67, -7.44 and -4.40 nA into CH at tt, ss and ff in the
+macro's mode with VCM self-biased (-57.5, -52.1 and -60.0 dB), against
+-2.77, -2.35 and -2.58 nA on the landed bias (section 10.7). The VCM
+replica's inputs had left the edge of saturation too, so it rectified the
+dump ripple, and that DC reaches CH through the dump switch, which Cs does
+not guard. The replicas (VPRE, VCM and trip) therefore take cascode gates of
+their own (vbnr and vbpr) at the landed density, from a half-size diode
+branch and a tap of the same resistor string. At ss that mode then reads
+-3.72 nA (-58.1 dB), and -3.33 nA (-59.0 dB) with the VCM replica alone
+moved. tt and ff were not rerun on the kept cell. ``make transfer`` on the
+kept cell gives the table below.
 
 .. list-table::
    :header-rows: 1
@@ -1365,48 +1378,49 @@ The kept bias is therefore xmbn w = 0.6 um with xrb2 l = 30 um, and
      - Rn at 400 MHz (ohm)
      - ta power (mW)
    * - tt
-     - 14.97
-     - 12.96
-     - 0.0023
+     - 15.01
+     - 13.01
+     - 0.0025
      - 621
-     - 160
-     - 3.64
+     - 159
+     - 3.55
    * - ss_cold
-     - 10.18
-     - 9.06
-     - 0.0072
-     - 468
-     - 190
-     - 1.21
+     - 10.20
+     - 9.10
+     - 0.0084
+     - 462
+     - 189
+     - 1.18
    * - ff_hot
-     - 16.73
-     - 14.05
-     - 0.00078
-     - 888
+     - 16.76
+     - 14.09
+     - 0.00080
+     - 904
      - 162
-     - 6.52
+     - 6.39
    * - ss, 85 C, 1.62 V (ss_hot_lv)
-     - 9.89
-     - 8.49
-     - 0.0051
-     - 646
-     - 243
-     - 1.87
+     - 9.92
+     - 8.54
+     - 0.0057
+     - 643
+     - 242
+     - 1.83
 
 gm still misses the 12 mS budget at ss, 85 C and 1.62 V and at ss_cold
 (pending crossings-ta-gm), but the noise row is met there (table below).
-Rn at 1 MHz falls by 44 to 70 % over the four corners, and the cause was
-not traced. The gate offset from leakage across the bias chain (gate less TAO
-with FAST low, in the bench's operating point) is unchanged at 5.84 mV at
-ss_cold and 1.96 mV at tt. The rectify bench and the records were not rerun
-on the kept bias.
+Rn at 1 MHz falls by 43 to 70 % over the four corners, and the cause was
+not traced. On commit 26c8394 the gate offset from leakage across the bias chain
+(gate less TAO with FAST low, in the bench's operating point) was unchanged
+at 5.84 mV at ss_cold and 1.96 mV at tt. The records were not rerun on
+either cell.
 
-The sign-off benches ran on the kept bias with ``signoff sim
-signoff/betsinc.toml BENCH --corner C`` (model, chain, loop and startup at
-the three corners, power at tt), on schematic ta, lodrv, swdrv and sf with
-the extracted bank and no mismatch. The table compares them with the CI run
-on the landed bias (ta as of b4bec16). Each cell gives the landed figure,
-then the kept one.
+The sign-off benches ran with ``signoff sim signoff/betsinc.toml BENCH
+--corner C`` on schematic ta, lodrv, swdrv and sf with the extracted bank and
+no mismatch, first on commit 26c8394 (every replica on the main gates) and
+then on the kept cell. The table compares them with the CI run on the
+landed bias (ta as of b4bec16). Each cell gives the landed figure, the one
+of 26c8394 and the kept one. On the kept cell the model bench ran only at
+ss_cold and 85 C.
 
 .. list-table::
    :header-rows: 1
@@ -1416,58 +1430,64 @@ then the kept one.
      - ss_cold
      - ff_hot
    * - Noise estimate at -40 C (dB)
-     - 10.32 / 9.40
-     - 12.16 / 10.87
-     - 9.61 / 8.92
+     - 10.32 / 9.40 / not run
+     - 12.16 / 10.87 / not run
+     - 9.61 / 8.92 / not run
    * - Noise estimate at 85 C (dB)
-     - 13.55 / 12.42
-     - 14.97 / 13.34
-     - 12.77 / 12.03
+     - 13.55 / 12.42 / not run
+     - 14.97 / 13.34 / 13.25
+     - 12.77 / 12.03 / not run
    * - Model gain at the corner's temperature (dB)
-     - 18.34 / 20.12
-     - 16.28 / 18.61
-     - 18.36 / 19.07
+     - 18.34 / 20.12 / not run
+     - 16.28 / 18.61 / not run
+     - 18.36 / 19.07 / not run
    * - Bandwidth (MHz)
-     - 1.197 / 1.203
-     - 1.124 / 1.133
-     - 1.239 / 1.250
+     - 1.197 / 1.203 / not run
+     - 1.124 / 1.133 / not run
+     - 1.239 / 1.250 / not run
    * - Chain gain (dB)
-     - 16.09 / 18.26
-     - 13.55 / 16.64
-     - 15.80 / 16.66
+     - 16.09 / 18.26 / 18.23
+     - 13.55 / 16.64 / 16.50
+     - 15.80 / 16.66 / 16.59
    * - Chain SNDR (dB)
-     - 72.8 / 64.1
-     - 74.0 / 63.4
-     - 64.6 / 66.1
+     - 72.8 / 64.1 / 64.0
+     - 74.0 / 63.4 / 69.3
+     - 64.6 / 66.1 / 66.4
    * - Loop phase margin (deg)
-     - 93.4 / 92.9
-     - 93.0 / 92.4
-     - 94.2 / 94.0
+     - 93.4 / 92.9 / 92.9
+     - 93.0 / 92.4 / 92.3
+     - 94.2 / 94.0 / 94.0
    * - Start-up (us)
-     - 9.9 / 9.9
-     - 30.0 / 30.0
-     - 9.9 / 9.9
+     - 9.9 / 9.9 / 9.9
+     - 30.0 / 30.0 / 30.0
+     - 9.9 / 9.9 / 9.9
    * - Macro power (mW)
-     - 3.91 / 4.36
+     - 3.91 / 4.36 / 4.27
      - not run
      - not run
 
-At ss_cold and 85 C the model bench reads gm to CH at 434.92 MHz of
-8.47 mS and Rn at 433.92 MHz of 301 ohm, so the noise factor is 17.31 from
-the RF bands, 0.30 from the baseband (T = 0.0072) and 3.99 from kT/C,
-against 23.37, 0.95 and 7.10 on the landed bias. Every noise point now meets
-the 14 dB row, and the nearest is 0.66 dB inside it. The chain's SNDR fell
-by 9 to 11 dB at tt and ss_cold while its IF swing on Cb grew from 15.4 to
-19.4 mV at tt and from 11.6 to 16.1 mV at ss_cold. The cause was not
-traced, and the row's 30 dB leaves over 30 dB of margin. The loop crosses
-0 dB at 590 Hz, 202 Hz and 2.68 kHz (464 Hz, 143 Hz and 2.49 kHz before).
+At ss_cold and 85 C the kept cell's model bench reads gm to CH at
+434.92 MHz of 8.52 mS, so the noise factor is 17.22 from the RF bands, 0.33
+from the baseband and 3.60 from kT/C, against 23.37, 0.95 and 7.10 on the
+landed bias. On 26c8394 every noise point met the 14 dB row, and the model
+bench at the other five points was not rerun on the kept cell, whose main
+inverter is the same. The chain's SNDR fell by 9 to 11 dB at tt and ss_cold
+on 26c8394. A least-squares refit of the bench's nine samples with a 2 MHz
+term added leaves 0.6 uV rms of residue at tt instead of 7.2 uV and gives
+that term 10.0 uV (2.8 uV landed). This points to the second harmonic of
+the IF, from the input devices' square law folded from twice the RF, but
+nine samples fit six terms there, so it is a sign and not a measurement.
+The row's 30 dB leaves over 30 dB of margin. The loop crosses 0 dB at
+715 Hz, 218 Hz and 3.32 kHz on the kept cell (464 Hz, 143 Hz and 2.49 kHz
+landed).
 
 ``ta_tb`` of ``make crossings`` was rerun alone at every corner and
-crossing on the kept bias. gm misses 12 mS only at ss_cold and
+crossing on the kept cell. gm misses 12 mS only at ss_cold and
 ss_cold_rclow (10.2 mS) and at ss, 85 C and 1.62 V (9.9 mS), and ta with
-its replicas draws 1.21 to 6.81 mW (3.64 mW at tt). The start-up bench of
-the same target at ss, 85 C and 1.62 V now settles in 118 us against the
-200 us row, where on the landed bias its run ended at 260.7 us unsettled.
+its replicas draws 1.18 to 6.65 mW (3.55 mW at tt). The start-up bench of
+the same target at ss, 85 C and 1.62 V settled in 118 us against the
+200 us row on 26c8394 and in 34.6 us on the kept cell, where on the landed
+bias its run ended at 260.7 us unsettled.
 The other benches of ``make crossings`` were not rerun.
 
 10.2  Noise resistance (``make transfer``)
