@@ -348,6 +348,14 @@ whose threshold is 0.2 V higher, and put the sink in triode.
   with a timestep too small, where the end of an LO edge falls 6e-24 s from
   a forced step. The record runs at 10 ps, and the chain's step pair is
   12.5 and 10 ps.
+- With the LO + 1 MHz reference at 0.5 mV the per-sample residues at
+  ss_cold moved by about 3 uV at 1 MHz, which looked like a window still
+  settling. The reference and the notch tone mix to 1 MHz at CH, and two
+  samples per bank do not average that out. The reference is now 0.1 mV,
+  which leaves the samples flat within -80 dB of A1 (records, section 13).
+- The trim bench's records run at 15 ps and reltol 1e-5. Their half-step
+  proof record stopped at 2.78397 us at 7.5 ps and at 7.4 ps, on the LO
+  and CLK8 edges that end a few ulps apart, as the 5 ps record did.
 
 7  Bank layout
 ==============
