@@ -2269,7 +2269,11 @@ with reltol 1e-5, all six sessions of each stopped at 2.78397 us with a
 timestep too small at xdut.xlo.sample1 or xdut.xlo.lop, the LO edge that a
 CLK8 rising edge ends with, a few ulps apart (section 5). The half-step
 part of the proof is therefore not made, and stands in ``signoff/pending``.
-A single run at 7.5 ps with CLK8 delayed by 10 ps is the next trial.
+Run n of the tt case alone, at 7.5 ps with CLK8 delayed by 10 ps against
+LO (its pulse delay 10 ps, every other line the same), ran to 3.2 us in
+446,831 timepoints. A record deck with that delay would have to be proven
+again at 15 ps, at 7.5 ps and at reltol 1e-6, and its later ROT edges
+checked against ``make dr11``; that is not done yet.
 
 13.3  Cost
 ----------
