@@ -2283,3 +2283,36 @@ at 10 ps. Run alone, the CI record session costs about 8 core-minutes
 (tool notes, item 18), against about 14 at 10 ps and reltol 1e-6. With 18
 sessions and two other jobs on 8 cores the 15 ps sessions of this proof
 took 7 to 9 core-minutes each, read from ps while they ran.
+
+13.4  The cheaper setting on the present ta
+-------------------------------------------
+
+After the main inverter's cascode bias was chosen for gm (section 10.1),
+``signoff sim signoff/betsinc.toml trim --corner ss_cold,ff_hot`` ran the
+trim bench with its records at 15 ps and reltol 1e-5 on commit 9f23a40
+(schematic blocks, extracted bank, three samples). Every code stayed at 4.
+The table gives the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sample 1, A / B (dB)
+     - Sample 2, A / B (dB)
+     - Sample 3, A / B (dB)
+   * - ss_cold
+     - -58.79 / -58.82
+     - -54.23 / -54.55
+     - -59.00 / -58.92
+   * - ff_hot
+     - -54.53 / -54.49
+     - runs parted
+     - -52.65 / -52.75
+
+At ff_hot sample 2 the three runs took 237,759, 237,764 and 237,971
+timepoints and their ROT and RD edges parted by 11.1 ps, so the record
+refused them. The same record at 15 ps and reltol 1e-6 parted by 11.0 ps.
+At 10 ps and reltol 1e-5 the three runs kept 337,946 timepoints and equal
+edges, and read -54.73 and -54.67 dB. A 15 ps step therefore does not hold
+the runs together on every sample, and the trim bench keeps the deck's own
+10 ps and reltol 1e-6.

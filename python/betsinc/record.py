@@ -36,8 +36,11 @@ TONE_QUIET       = 1e-6              # V, the tone source before its start
 STEP             = "10p"             # forced maximum step of every run (the deck's own)
 RELTOL           = 1e-6              # the deck's own reltol
 TRUNCATION       = 7e-3              # xtrtol times reltol: the default test, 7 at 1e-3
-CI_STEP          = "15p"             # the trim bench's records (record proof, records 13)
-CI_RELTOL        = 1e-5
+# A cheaper setting, proven against reltol 1e-6 at tt and ss_cold (records,
+# section 13). Its runs parted by 11 ps at ff_hot sample 2 on the present
+# ta, so the trim bench keeps the deck's own 10 ps and reltol 1e-6.
+CHEAP_STEP       = "15p"
+CHEAP_RELTOL     = 1e-5
 RUNS             = {"n": (0.0, 0), "0": (None, 0), "90": (None, 90)}
 
 PHASES  = [f"xdut.rot{bank}{index}" for bank in "ab" for index in range(8)]

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from betsinc import MeasurementError
-from betsinc.record import CI_RELTOL, CI_STEP, measure, print_figures
+from betsinc.record import CHEAP_RELTOL, CHEAP_STEP, measure, print_figures
 
 TIGHT_RELTOL     = 1e-6
 RESIDUE_BOUND_DB = -70.0             # of A1: residue moved, sample moved, drift
@@ -117,8 +117,8 @@ def main():
     parser.add_argument("--case", type=Path, required=True,
                         help="a trim job's folder: header.spice, cells.spice, command.log")
     parser.add_argument("--dir", type=Path, required=True, help="run folder")
-    parser.add_argument("--step", default=CI_STEP)
-    parser.add_argument("--reltol", type=float, default=CI_RELTOL)
+    parser.add_argument("--step", default=CHEAP_STEP)
+    parser.add_argument("--reltol", type=float, default=CHEAP_RELTOL)
     parser.add_argument("--half-step", help="the finer record's step, half of --step unless given")
     parser.add_argument("--reuse", action="store_true",
                         help="keep finished runs whose folders hold the same files")

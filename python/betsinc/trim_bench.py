@@ -11,7 +11,7 @@ import numpy as np
 
 from betsinc import MeasurementError
 from betsinc import capacitance, leakage
-from betsinc.record import CI_RELTOL, CI_STEP, environment, print_figures, record
+from betsinc.record import environment, print_figures, record
 from betsinc.trim import (CODE_UNTRIMMED, measured_bank, predicted_residue_db,
                           records_from_capacitances, trim, trim_word)
 
@@ -63,8 +63,7 @@ def main():
     })
     print(f"trim word {trim_word(*codes):#014x}")
     print_figures(figures)
-    verified = record(folder, header, netlist, vdd, codes[0], codes[1], tone,
-                      step=CI_STEP, reltol=CI_RELTOL)
+    verified = record(folder, header, netlist, vdd, codes[0], codes[1], tone)
     print_figures(verified)
 
     # depth before trim, at typical only
@@ -73,8 +72,7 @@ def main():
         if (codes == UNTRIMMED).all():
             untrimmed = verified
         else:
-            untrimmed = record(folder / "before", header, netlist, vdd, *UNTRIMMED, tone,
-                               step=CI_STEP, reltol=CI_RELTOL)
+            untrimmed = record(folder / "before", header, netlist, vdd, *UNTRIMMED, tone)
         print_figures({"before_a_db": untrimmed["rejection_a_db"],
                        "before_b_db": untrimmed["rejection_b_db"],
                        "before_a1_mv": untrimmed["a1_mv"]})
