@@ -353,9 +353,11 @@ whose threshold is 0.2 V higher, and put the sink in triode.
   settling. The reference and the notch tone mix to 1 MHz at CH, and two
   samples per bank do not average that out. The reference is now 0.1 mV,
   which leaves the samples flat within -80 dB of A1 (records, section 13).
-- The trim bench's records run at 15 ps and reltol 1e-5. Their half-step
-  proof record stopped at 2.78397 us at 7.5 ps and at 7.4 ps, on the LO
-  and CLK8 edges that end a few ulps apart, as the 5 ps record did.
+- At 15 ps the record's runs parted by 11 ps at ff_hot sample 2 on the
+  present ta, at reltol 1e-5 and at 1e-6, so the trim bench keeps 10 ps
+  and reltol 1e-6. The half-step proof record stopped at 2.78397 us at
+  7.5 ps and at 7.4 ps, on the LO and CLK8 edges that end a few ulps apart,
+  as the 5 ps record did.
 
 7  Bank layout
 ==============

@@ -292,9 +292,10 @@ says so and stands in ``signoff/pending``.
        at half its step and at reltol 1e-6 (residues within -70 dB of A1,
        figures within 0.5 dB, per-sample differences flat in the window).
      - ``make record-proof`` (records, section 13). Against reltol 1e-6 the
-       CI record holds at tt and ss_cold, after the reference fell to
-       0.1 mV to keep the tone's product off the samples. The half-step
-       record stops at 2.78397 us on coincident LO and CLK8 edges, pending
+       15 ps record holds at tt and ss_cold, after the reference fell to
+       0.1 mV to keep the tone's product off the samples, but it parted
+       its runs at ff_hot sample 2. The half-step record stops at
+       2.78397 us on coincident LO and CLK8 edges. Pending
        (``record-proof``).
    * - DR29
      - CI took 70.9 minutes and 556 core-minutes on 8 cores; 2 cores would
@@ -302,9 +303,9 @@ says so and stands in ``signoff/pending``.
      - major
      - Fewer and cheaper record sessions, proven as DR28 asks.
      - ``.ci/run`` prints each run's wall time and the core-minutes.
-       The untrimmed bench is gone, and the trim bench records at 15 ps
-       and reltol 1e-5 (records, section 13). Pending (``ci-time``) until
-       a clean-clone run stays under 60 minutes.
+       The untrimmed bench is gone. The 15 ps record let the runs part at
+       ff_hot sample 2 (records, section 13.4), so the trim bench keeps
+       10 ps. Pending (``ci-time``, ``record-proof``).
    * - DR30
      - Half of ta's IF-band current reaches CH, carrying its flicker noise
        (noise figure about 19.7 dB at tt) and the tone's rectified DC that
@@ -354,9 +355,9 @@ says so and stands in ``signoff/pending``.
        untrimmed bench goes, the record runs at 15 ps and reltol 1e-5 once
        proven, and FAST ends when ta's self-bias has settled.
      - The untrimmed bench has left the configuration and the lock reads
-       the trim bench, whose records run at 15 ps and reltol 1e-5 with
-       the reltol part of their proof made. Pending (``ci-time``,
-       ``record-proof``).
+       the trim bench. The 15 ps record holds against reltol 1e-6 at tt
+       and ss_cold but parted its runs at ff_hot sample 2, so the records
+       stay at 10 ps. Pending (``ci-time``, ``record-proof``).
    * - DR35
      - With the code step from the model, the sign and phase refusal tests
        nothing on the chip.
