@@ -2313,6 +2313,8 @@ At ff_hot sample 2 the three runs took 237,759, 237,764 and 237,971
 timepoints and their ROT and RD edges parted by 11.1 ps, so the record
 refused them. The same record at 15 ps and reltol 1e-6 parted by 11.0 ps.
 At 10 ps and reltol 1e-5 the three runs kept 337,946 timepoints and equal
-edges, and read -54.73 and -54.67 dB. A 15 ps step therefore does not hold
+edges, and read -54.73 and -54.67 dB, and at 10 ps and reltol 1e-6 they
+did too (337,946 timepoints, -55.02 and -54.98 dB, samples flat within
+-78.4 dB of A1). A 15 ps step therefore does not hold
 the runs together on every sample, and the trim bench keeps the deck's own
 10 ps and reltol 1e-6.
