@@ -1232,7 +1232,7 @@ at the trip point holds TAO's IF impedance at 1.55 kohm at tt
 (``benches/blocks/ta_tb.sp``). The gate chain senses TAO through the FB pin,
 so CH has no bias loop and its DC follows VPRE through the precharged
 capacitors. Every figure in this section is from the schematic without
-mismatch, except the runs of ``signoff sim``, which take the extracted bank.
+mismatch, except the chain runs, which take the extracted bank.
 
 10.1  IF transfer to CH (``make transfer``)
 -------------------------------------------
@@ -1281,214 +1281,50 @@ bench in a plain run, with that cell taken from the history of
      - 1.52 / 1.64
 
 T is referred to gm times the gate voltage, so the DC-coupled cell reads
-0.74 and not 1: its cascodes deliver 0.86 of that current. The trip replica
-adds about 0.25 mW at tt. The table is for the cascode bias that the series
-capacitor landed with (xmbn w = 1.04 um, xrb2 l = 49 um), which held the
-input devices at the edge of saturation to null the rectified notch tone.
+0.74 and not 1: its cascodes deliver 0.86 of that current. gm at ss, 85 C
+and 1.62 V is 8.0 mS against the 12 mS budget, as before the change
+(pending crossings-ta-gm). The trip replica adds about 0.25 mW at tt.
 
-Because Cs now keeps ta's rectified DC off CH, the cascode bias is chosen for
-gm instead. The bench also prints gm to the held CH at 434.92 MHz, which is
-the figure that the model bench reads (both read 6.20 mS at ss, 85 C and
-1.62 V on the landed bias). Trial runs of the bench at tt and at ss, 85 C and
-1.62 V, with the cell edited in a scratch copy, gave the figures below.
+Because Cs now keeps ta's rectified DC off CH, the cascode bias no longer
+has to hold the input devices at the edge of saturation. Trial runs of the
+same bench at tt and at ss, 85 C and 1.62 V, with the cell edited and not
+kept, measured what the bias alone gives.
 
 .. list-table::
    :header-rows: 1
 
    * - Cascode bias
      - gm at ss, 85 C, 1.62 V (mS)
-     - gm to CH at 434.92 MHz there (mS)
      - gm at tt (mS)
      - ta power at tt (mW)
-   * - landed (xmbn w = 1.04 um, xrb2 l = 49 um)
+   * - as built (xmbn w = 1.04 um, xrb2 l = 49 um)
      - 8.00
-     - 6.21
      - 12.77
      - 3.18
    * - xmbn w = 0.6 um
      - 8.98
-     - 7.64
      - 13.67
      - 3.22
    * - xmbn w = 0.42 um
      - 9.22
-     - 7.94
      - 13.95
      - 3.23
-   * - xrb2 l = 30 um
+   * - xrb2 l = 30 um (PMOS cascode gate lower)
      - 8.85
-     - 7.01
      - 14.04
      - 3.59
-   * - xmbn w = 0.6 um, xrb2 l = 30 um (kept)
+   * - xmbn w = 0.6 um, xrb2 l = 30 um
      - 9.89
-     - 8.49
      - 14.97
      - 3.64
-   * - xmbn w = 0.6 um, xrb2 l = 20 um
-     - 10.33
-     - 8.92
-     - 15.62
-     - 3.84
-   * - xmbn w = 0.42 um, xrb2 l = 30 um
-     - 10.14
-     - 8.80
-     - 15.27
-     - 3.65
    * - xmbn w = 0.42 um, xrb2 l = 20 um
      - 10.59
-     - 9.25
      - 15.93
      - 3.85
 
-A smaller xmbn raises the NMOS cascode gate and takes the input NMOS out of
-triode, and the cascodes then deliver more of the inverter's current (gm to
-CH over gm rises from 0.78 to 0.86 at ss, 85 C and 1.62 V). A
-shorter xrb2 lowers the PMOS cascode gate, which gives the input PMOS more
-drain voltage and the inverter more current. The noise estimate at ss, 85 C
-and 1.62 V needs about 23 % more gm at 434.92 MHz than the landed 6.2 mS,
-because the RF bands' term falls as 1/gm and the kT/C term as 1/gm^2. With
-xmbn at 0.42 um and xrb2 at 30 um the NMOS cascodes leave saturation at
-ff_hot in the bench's operating point (Vds 0.15 V against a Vdsat of
-0.21 V), while at 0.6 um they keep 0.26 V against 0.19 V.
-The main inverter's bias is therefore xmbn w = 0.6 um with the PMOS gate at
-0.19 VDDA (xrb2 l = 30 um in the trials).
-
-With every replica on these gates as well (commit 26c8394), ``make
-rectify`` read -5.67, -7.44 and -4.40 nA into CH at tt, ss and ff in the
-macro's mode with VCM self-biased (-57.5, -52.1 and -60.0 dB), against
--2.77, -2.35 and -2.58 nA on the landed bias (section 10.7). The VCM
-replica's inputs had left the edge of saturation too, so it rectified the
-dump ripple, and that DC reaches CH through the dump switch, which Cs does
-not guard. The replicas (VPRE, VCM and trip) therefore take cascode gates of
-their own (vbnr and vbpr) at the landed density, from a half-size diode
-branch and a tap of the same resistor string. At ss that mode then reads
--3.72 nA (-58.1 dB), and -3.33 nA (-59.0 dB) with the VCM replica alone
-moved. tt and ff were not rerun on the kept cell. ``make transfer`` on the
-kept cell gives the table below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - gm (mS)
-     - gm to CH at 434.92 MHz (mS)
-     - T, with Cs
-     - Rn at 1 MHz (ohm)
-     - Rn at 400 MHz (ohm)
-     - ta power (mW)
-   * - tt
-     - 15.01
-     - 13.01
-     - 0.0025
-     - 621
-     - 159
-     - 3.55
-   * - ss_cold
-     - 10.20
-     - 9.10
-     - 0.0084
-     - 462
-     - 189
-     - 1.18
-   * - ff_hot
-     - 16.76
-     - 14.09
-     - 0.00080
-     - 904
-     - 162
-     - 6.39
-   * - ss, 85 C, 1.62 V (ss_hot_lv)
-     - 9.92
-     - 8.54
-     - 0.0057
-     - 643
-     - 242
-     - 1.83
-
-gm still misses the 12 mS budget at ss, 85 C and 1.62 V and at ss_cold
-(pending crossings-ta-gm), but the noise row is met there (table below).
-Rn at 1 MHz falls by 43 to 70 % over the four corners, and the cause was
-not traced. On commit 26c8394 the gate offset from leakage across the bias chain
-(gate less TAO with FAST low, in the bench's operating point) was unchanged
-at 5.84 mV at ss_cold and 1.96 mV at tt. The records were not rerun on
-either cell.
-
-The sign-off benches ran with ``signoff sim signoff/betsinc.toml BENCH
---corner C`` on schematic ta, lodrv, swdrv and sf with the extracted bank and
-no mismatch, first on commit 26c8394 (every replica on the main gates) and
-then on the kept cell. The table compares them with the CI run on the
-landed bias (ta as of b4bec16). Each cell gives the landed figure, the one
-of 26c8394 and the kept one. On the kept cell the model bench ran only at
-ss_cold and 85 C.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_cold
-     - ff_hot
-   * - Noise estimate at -40 C (dB)
-     - 10.32 / 9.40 / not run
-     - 12.16 / 10.87 / not run
-     - 9.61 / 8.92 / not run
-   * - Noise estimate at 85 C (dB)
-     - 13.55 / 12.42 / not run
-     - 14.97 / 13.34 / 13.25
-     - 12.77 / 12.03 / not run
-   * - Model gain at the corner's temperature (dB)
-     - 18.34 / 20.12 / not run
-     - 16.28 / 18.61 / not run
-     - 18.36 / 19.07 / not run
-   * - Bandwidth (MHz)
-     - 1.197 / 1.203 / not run
-     - 1.124 / 1.133 / not run
-     - 1.239 / 1.250 / not run
-   * - Chain gain (dB)
-     - 16.09 / 18.26 / 18.23
-     - 13.55 / 16.64 / 16.50
-     - 15.80 / 16.66 / 16.59
-   * - Chain SNDR (dB)
-     - 72.8 / 64.1 / 64.0
-     - 74.0 / 63.4 / 69.3
-     - 64.6 / 66.1 / 66.4
-   * - Loop phase margin (deg)
-     - 93.4 / 92.9 / 92.9
-     - 93.0 / 92.4 / 92.3
-     - 94.2 / 94.0 / 94.0
-   * - Start-up (us)
-     - 9.9 / 9.9 / 9.9
-     - 30.0 / 30.0 / 30.0
-     - 9.9 / 9.9 / 9.9
-   * - Macro power (mW)
-     - 3.91 / 4.36 / 4.27
-     - not run
-     - not run
-
-At ss_cold and 85 C the kept cell's model bench reads gm to CH at
-434.92 MHz of 8.52 mS, so the noise factor is 17.22 from the RF bands, 0.33
-from the baseband and 3.60 from kT/C, against 23.37, 0.95 and 7.10 on the
-landed bias. On 26c8394 every noise point met the 14 dB row, and the model
-bench at the other five points was not rerun on the kept cell, whose main
-inverter is the same. The chain's SNDR fell by 9 to 11 dB at tt and ss_cold
-on 26c8394. A least-squares refit of the bench's nine samples with a 2 MHz
-term added leaves 0.6 uV rms of residue at tt instead of 7.2 uV and gives
-that term 10.0 uV (2.8 uV landed). This points to the second harmonic of
-the IF, from the input devices' square law folded from twice the RF, but
-nine samples fit six terms there, so it is a sign and not a measurement.
-The row's 30 dB leaves over 30 dB of margin. The loop crosses 0 dB at
-715 Hz, 218 Hz and 3.32 kHz on the kept cell (464 Hz, 143 Hz and 2.49 kHz
-landed).
-
-``ta_tb`` of ``make crossings`` was rerun alone at every corner and
-crossing on the kept cell. gm misses 12 mS only at ss_cold and
-ss_cold_rclow (10.2 mS) and at ss, 85 C and 1.62 V (9.9 mS), and ta with
-its replicas draws 1.18 to 6.65 mW (3.55 mW at tt). The start-up bench of
-the same target at ss, 85 C and 1.62 V settled in 118 us against the
-200 us row on 26c8394 and in 34.6 us on the kept cell, where on the landed
-bias its run ended at 260.7 us unsettled.
-The other benches of ``make crossings`` were not rerun.
+No bias reached 12 mS, so the budget needs more inverter current as well,
+which the 5 mW power row bounds (3.91 mW for the macro at tt, section 10.6).
+The chain, the records and the rectify bench were not run on any of these.
 
 10.2  Noise resistance (``make transfer``)
 ------------------------------------------
@@ -1498,8 +1334,7 @@ to the 50 ohm source and gives the equivalent noise resistance less the
 source. The last column is the baseband band's term of the noise estimate,
 2.47 T (1 + Rn/50 ohm) with the 1 MHz figures, against the RF bands' term
 2.47 (1 + Rn/50 ohm) with the 400 MHz figures. Neither includes kT/C noise,
-which the model adds. The table is on the landed cascode bias, and section 10.1
-gives Rn on the bias chosen for gm.
+which the model adds.
 
 .. list-table::
    :header-rows: 1
@@ -1575,9 +1410,7 @@ with the loop bench's gain at 0.01 Hz, both at the kit's process sections as
 
 The static deck reads 0.4, 1.4 and 0.1 dB above the clocked gain. The loop
 crosses 0 dB at 464 Hz, 143 Hz and 2.49 kHz at the sign-off corners, where
-Cs is open, so the load on IOUT does not enter the margin. These runs are
-on the landed cascode bias, and section 10.1 gives the loop bench on the
-bias chosen for gm.
+Cs is open, so the load on IOUT does not enter the margin.
 
 10.4  FAST hold (``make hold``)
 -------------------------------
@@ -1637,8 +1470,7 @@ level, for example by a readout during reset, rather than a shorter hold.
 
 The start-up bench ramps the supplies over 10 us with LO high and releases
 FAST at 30 us, and gives the time after which TAO, VCM and VPRE stay within
-5 mV of their operating point with FAST low. The table is on the landed
-cascode bias, and section 10.1 gives the bench on the bias chosen for gm.
+5 mV of their operating point with FAST low.
 
 .. list-table::
    :header-rows: 1
@@ -1672,9 +1504,7 @@ spare.
 ---------------------------------------
 
 ``signoff sim signoff/betsinc.toml chain --corner C`` and ``power --corner
-tt`` ran on the extracted bank with the other blocks as schematics. The
-table is on the landed cascode bias, and section 10.1 gives both benches on
-the bias chosen for gm.
+tt`` ran on the extracted bank with the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
