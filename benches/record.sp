@@ -9,7 +9,7 @@ betsinc rejection record, one run of three
 .param flo=433.92e6
 .param fif=1e6
 .param fnotch={flo*65/64}
-.param vref=0.1m
+.param vref=0.5m
 .param t_edge=50p
 .param t_reset=30n
 .param t_tone=1.304u

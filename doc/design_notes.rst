@@ -351,11 +351,12 @@ whose threshold is 0.2 V higher, and put the sink in triode.
 - With the LO + 1 MHz reference at 0.5 mV the per-sample residues at
   ss_cold moved by about 3 uV at 1 MHz, which looked like a window still
   settling. The reference and the notch tone mix to 1 MHz at CH, and two
-  samples per bank do not average that out. The reference is now 0.1 mV,
-  which leaves the samples flat within -80 dB of A1 (records, section 13).
+  samples per bank do not average that out. At 0.1 mV the samples are
+  flat within -80 dB of A1 (records, section 13); the trim bench keeps
+  0.5 mV until a CI run has held its records at 0.1 mV.
 - At 15 ps the record's runs parted by 11 ps at ff_hot sample 2 on the
-  present ta, at reltol 1e-5 and at 1e-6, so the trim bench keeps 10 ps
-  and reltol 1e-6. The half-step proof record stopped at 2.78397 us at
+  trial gm bias of ta (records, section 13.5), at reltol 1e-5 and at
+  1e-6, so the trim bench keeps 10 ps and reltol 1e-6. The half-step proof record stopped at 2.78397 us at
   7.5 ps and at 7.4 ps, on the LO and CLK8 edges that end a few ulps apart,
   as the 5 ps record did.
 

@@ -1235,7 +1235,7 @@ capacitors. Every figure in this section is from the schematic without
 mismatch, except the chain runs, which take the extracted bank.
 
 10.1  IF transfer to CH (``make transfer``)
--------------------------------------------
+--------------------------------------------
 
 ``benches/blocks/ta_if_tb.sp`` holds LO high, so that IOUT sits on CH through
 the sampling switch, and holds CH at VPRE's level with a source whose current
@@ -2042,7 +2042,7 @@ and the window is settled. Two samples 106 degrees of the IF apart do not
 average that product out, and it moved the bank A figure by 1.4 dB against
 the fitted constant.
 
-The reference is now 0.1 mV, with A1 scaled by 20. At ss_cold sample 2 the
+With the reference at 0.1 mV A1 is scaled by 20. At ss_cold sample 2 the
 record with 0.1 mV read A1 of 10.940 mV against 10.944 mV at 0.5 mV, and
 its residues (+0.61 + 11.78j and -1.13 + 11.31j uV) match the constants of
 the fit above within 0.5 uV.
@@ -2114,10 +2114,10 @@ at 10 ps. Run alone, the CI record session costs about 8 core-minutes
 sessions and two other jobs on 8 cores the 15 ps sessions of this proof
 took 7 to 9 core-minutes each, read from ps while they ran.
 
-13.4  The cheaper setting on the present ta
--------------------------------------------
+13.4  The cheaper setting on the trial gm bias
+----------------------------------------------
 
-After the main inverter's cascode bias was chosen for gm (section 10.1),
+On the trial gm bias of ta (section 13.5),
 ``signoff sim signoff/betsinc.toml trim --corner ss_cold,ff_hot`` ran the
 trim bench with its records at 15 ps and reltol 1e-5 on commit 9f23a40
 (schematic blocks, extracted bank, three samples). Every code stayed at 4.
@@ -2148,3 +2148,24 @@ did too (337,946 timepoints, -55.02 and -54.98 dB, samples flat within
 -78.4 dB of A1). A 15 ps step therefore does not hold
 the runs together on every sample, and the trim bench keeps the deck's own
 10 ps and reltol 1e-6.
+
+13.5  CI run on the trial gm bias
+---------------------------------
+
+A trial cascode bias of ta's main inverter, chosen for gm at ss, 85 C and
+1.62 V (xmbn w = 0.6 um, the PMOS cascode gate at 0.19 VDDA, the replicas
+on gates of their own at the landed density), raised gm to CH there from
+6.2 to 8.5 mS. ``signoff sim`` on commit 9f23a40 read the noise estimate
+at 14.01 dB at ss_cold and 85 C (16.07 dB before), model agreement of
+0.24 dB at tt, macro power 4.27 mW, and chain gain 18.23, 16.50 and
+16.59 dB with SNDR 64.0, 69.3 and 66.4 dB at tt, ss_cold and ff_hot.
+
+The clean-clone ``.ci/run`` on commit 70b0e66, with that bias and the
+record's reference at 0.1 mV, read rejection after trim from -53.9 to
+-60.1 dB at every job but one: at tt sample 3 the record's three runs at
+10 ps and reltol 1e-6 put their ROT and RD edges 0.645 ps apart, and the
+record refused them, so signoff reported an error on the two rejection
+rows. Both changes were taken back, which returns the trim bench to the
+record that the CI run on 5cb81f9 held at every job (its deck is the same
+byte for byte). Which of the two parted the runs was not found.
+

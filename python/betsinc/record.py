@@ -22,10 +22,10 @@ from betsinc.waves import read_raw
 ROOT = Path(__file__).resolve().parents[2]
 
 # ---------------------------------------------------------------- record -----
-# The tone and the reference mix to 1 MHz at CH. At 0.5 mV that product
-# moved each sample's residue by about 3 uV at ss_cold, so the reference
-# is kept at 0.1 mV and A1 is scaled to the tone.
-REFERENCE_V      = 0.1e-3            # LO + 1 MHz at the pin, every run
+# The tone and the reference mix to 1 MHz at CH, about 3 uV a sample at
+# ss_cold at 0.5 mV; 0.1 mV removes it (records, section 13). The trim
+# bench stays at 0.5 mV until a record at 0.1 mV has run in CI.
+REFERENCE_V      = 0.5e-3            # LO + 1 MHz at the pin, every run
 TONE_V           = 2e-3              # notch tone at the pin, runs 0 and 90
 TONE_START       = 1.304e-6          # s, about 50 ns after FAST falls
 WINDOW_DELAY     = 1.3e-6            # s, tone start to the first sample counted
@@ -37,8 +37,8 @@ STEP             = "10p"             # forced maximum step of every run (the dec
 RELTOL           = 1e-6              # the deck's own reltol
 TRUNCATION       = 7e-3              # xtrtol times reltol: the default test, 7 at 1e-3
 # A cheaper setting, proven against reltol 1e-6 at tt and ss_cold (records,
-# section 13). Its runs parted by 11 ps at ff_hot sample 2 on the present
-# ta, so the trim bench keeps the deck's own 10 ps and reltol 1e-6.
+# section 13). Its runs parted by 11 ps at ff_hot sample 2 on a trial
+# bias of ta, so the trim bench keeps the deck's own 10 ps and reltol 1e-6.
 CHEAP_STEP       = "15p"
 CHEAP_RELTOL     = 1e-5
 RUNS             = {"n": (0.0, 0), "0": (None, 0), "90": (None, 90)}

@@ -99,7 +99,7 @@ The chain figures at each corner are given below, from the same run.
 | ff_hot | 64.6 | 15.8 | 15.5 | 21.1 |
 
 The trim bench runs a record of three ngspice sessions from one reset for
-every corner and sample: a LO + 1 MHz reference at 0.1 mV in each, and the
+every corner and sample: a LO + 1 MHz reference at 0.5 mV in each, and the
 notch tone at 2 mV at 0 and 90 degrees in two of them, on one forced 10 ps
 grid. It chooses the codes at typical with the sample's own draw, through
 the model core and the trim procedure, and verifies them with the record at
