@@ -39,7 +39,13 @@ That run printed SIGNOFF FAIL for one reason only: the pending rows of
 rejection_a and rejection_b stood although both rows were met, and signoff
 refuses a pending row under which nothing fails. The two rows were removed
 in the next commit; every other check was as it is now (`signoff/bank.toml`
-SIGNOFF PASS, three of three planted faults caught in betsinc). In the
+SIGNOFF PASS, three of three planted faults caught in betsinc). Since that
+run the model multiplies the charge per LO cycle by the front end's
+commutation share (records, section 11.7), with the circuits unchanged:
+`signoff sim` on commit 1919f68 read model agreement of 0.33, 0.20 and
+0.16 dB at tt, ss_cold and ff_hot, and a noise estimate of 16.07 dB at ss
+and 85 C and 14.37 dB at tt and 85 C (pending). The model rows of the table
+below are still that run's. In the
 chain, power, trim and agree benches ta, lodrv, swdrv and sf are schematics and the bank is its extracted layout (capacitance only,
 layout/bank.tcl); signoff's own table labels these runs "on the schematic".
 The model bench takes its block parameters from the same netlists, and the
