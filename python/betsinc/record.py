@@ -274,7 +274,7 @@ def measure(folder, header, netlist, vdd, codes_a, codes_b, tone=TONE_V, b=B_DEF
     result = rejection(reference, {0: samples["0"], 90: samples["90"]}, window,
                        (released + A1_SETTLE, RUN_END), b=b)
     scale = tone / reference_v
-    figures = {"step_ps": _picoseconds(step), "reltol": reltol, "reference_mv": 1e3 * reference_v,
+    figures = {"step_ps": picoseconds(step), "reltol": reltol, "reference_mv": 1e3 * reference_v,
                "a1_mv": 1e3 * result.amplitude * scale}
     figures.update({f"timepoints_{run.name}": run.timepoints for run in runs})
     figures.update({
@@ -289,11 +289,9 @@ def measure(folder, header, netlist, vdd, codes_a, codes_b, tone=TONE_V, b=B_DEF
         level = abs(residue) / (result.amplitude * scale)
         figures[f"rejection_{bank.lower()}_db"] = 20 * math.log10(level) if level else -math.inf
 
-    # largest change from one sample of a bank to its next, of A1
     for bank in "AB":
-        steps = np.abs(np.diff(result.samples[bank][1])) / (result.amplitude * scale)
-        figures[f"drift_{bank.lower()}_db"] = (20 * math.log10(steps.max())
-                                               if steps.max() > 0 else -math.inf)
+        figures[f"drift_{bank.lower()}_db"] = drift_db(result.samples[bank][1],
+                                                       result.amplitude * scale)
 
     if opposite:
         split = rejection(reference, {phase: samples[str(phase)] for phase in (0, 90, 180, 270)},
@@ -307,11 +305,17 @@ def measure(folder, header, netlist, vdd, codes_a, codes_b, tone=TONE_V, b=B_DEF
     return figures, result, scale
 
 
-def _picoseconds(step):
+def picoseconds(step):
     match = re.fullmatch(r"([0-9.]+)p", step)
     if not match:
         raise MeasurementError(f"step {step!r} is not written in ps")
     return float(match.group(1))
+
+
+def drift_db(samples, amplitude):
+    """Largest change from one sample of a bank to its next, dB of amplitude."""
+    largest = float(np.abs(np.diff(samples)).max())
+    return 20 * math.log10(largest / amplitude) if largest > 0 else -math.inf
 
 
 # -----------------------------------------------------------------------------

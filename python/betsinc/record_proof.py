@@ -12,7 +12,8 @@ from pathlib import Path
 import numpy as np
 
 from betsinc import MeasurementError
-from betsinc.record import CHEAP_RELTOL, CHEAP_STEP, measure, print_figures
+from betsinc.record import (CHEAP_RELTOL, CHEAP_STEP, drift_db, measure, picoseconds,
+                            print_figures)
 
 TIGHT_RELTOL     = 1e-6
 RESIDUE_BOUND_DB = -70.0             # of A1: residue moved, sample moved, drift
@@ -46,10 +47,7 @@ def read_case(folder):
 
 
 def half(step):
-    match = re.fullmatch(r"([0-9.]+)p", step)
-    if not match:
-        raise MeasurementError(f"step {step!r} is not written in ps")
-    return f"{float(match.group(1)) / 2:g}p"
+    return f"{picoseconds(step) / 2:g}p"
 
 
 # -----------------------------------------------------------------------------
@@ -90,7 +88,7 @@ def compare(ci, reference, name="reference"):
         if not sample_moved <= RESIDUE_BOUND_DB:
             misses.append(f"bank {bank} a sample moved {sample_moved:.1f} dB of A1")
         for record, samples in (("ci", ci_samples), (name, ref_samples)):
-            drift = max(db(value, amplitude) for value in np.diff(samples))
+            drift = drift_db(samples, amplitude)
             figures[f"drift_{key}_{record}_db"] = drift
             if not drift <= RESIDUE_BOUND_DB:
                 misses.append(f"bank {bank} {record} record drifts {drift:.1f} dB of A1 "
