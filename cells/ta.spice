@@ -8,21 +8,28 @@
 * The cascodes keep CH's IF off the gate. Without them the gate-drain
 * capacitance fed back about 1 mS at the IF, which cut the history pole's
 * gain by 15 dB.
-* The NMOS cascode gate comes from a diode at 3.85 times a slice's current
-* density, so the input devices sit at the edge of saturation at every
-* corner. There the loss of drain voltage as the current rises cancels their
-* square-law term, which rectified the notch tone (0.0074 A/V^2 a slice at
-* tt, 0.013 at ss_cold). A fixed divider tap nulled it at one corner only.
-* At 3.4 the rectify bench nulled at tt, but the record kept +25 uV at tt
-* and +48 uV at ss_cold; 3.85 leaves the bench slightly under-compensated
-* (-5 nA tt, -2 nA ss_cold), which the record's own +14 to +18 uV offsets.
-xrb0 VDDA vbp VSS sky130_fd_pr__res_high_po_0p35 l=126.5   $ 180 kohm string, 10 uA, vbp at 0.28 VDDA
-xrb2 vbp VSS VSS sky130_fd_pr__res_high_po_0p35 l=49
-xmbp nb VPRE VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1   $ a tenth of a slice, 60 uA at tt
+* The main inverter's gates (vbn, vbp) are set for gm at ss, 85 C and
+* 1.62 V. Raising the input drains out of triode lifts the share of the RF
+* current that the cascodes deliver (6.2 to 8.5 mS at 434.92 MHz there).
+* The replicas keep gates of their own (vbnr, vbpr) at the older density,
+* which holds their inputs at the edge of saturation. On the main gates the
+* VCM replica rectified the dump ripple 3 times as strongly (-7.4 nA at CH
+* at ss and -40 C against -2.4 nA), which Cs cannot block.
+xrb0 VDDA vbpr VSS sky130_fd_pr__res_high_po_0p35 l=126.5   $ 180 kohm string, 10 uA, vbpr at 0.28 VDDA
+xrb3 vbpr vbp VSS sky130_fd_pr__res_high_po_0p35 l=15.8
+xrb2 vbp VSS VSS sky130_fd_pr__res_high_po_0p35 l=33.4     $ vbp at 0.19 VDDA, 0.09 V more across the input PMOS at tt; 0.13 VDDA gains 0.4 mS at ss, 85 C for 0.2 mW
+xmbp nb VPRE VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1   $ a tenth of a slice, 56 uA at tt
 xmbpc vbn vbp nb VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-xmbn vbn vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.04 l=0.35 ad=0.30 as=0.30 pd=2.66 ps=2.66 nf=1   $ 3.85 times a slice's density, sets the input drains; puts the record's tone DC of tt and ss_cold either side of zero
+xmbn vbn vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.35 ad=0.17 as=0.17 pd=1.78 ps=1.78 nf=1   $ 6.7 times a slice's density, input drains at 0.36 V at tt; at 0.42 um the cascodes fall into triode at ff_hot
 xcbn vbn VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15   $ 0.5 pF, holds the cascode gates
 xcbp vbp VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+
+* replica cascode bias
+xmbpr nbr VPRE VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   $ half of xmbp, to save current
+xmbpcr vbnr vbpr nbr VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+xmbnr vbnr vbnr VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.35 ad=0.15 as=0.15 pd=1.62 ps=1.62 nf=1   $ 3.85 times a slice's density, the landed bias
+xcbnr vbnr VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xcbpr vbpr VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * main inverter, two cascoded slices
 * Low-threshold devices, because at ss_cold and 1.62 V the two standard
@@ -45,9 +52,9 @@ xcs OUT IOUT sky130_fd_pr__cap_mim_m3_1 w=50 l=50   $ 5 pF, 73 ohm at 434 MHz ag
 * IF shunt to the trip replica
 xrsh OUT trip VSS sky130_fd_pr__res_high_po_0p35 l=1.05   $ 2 kohm, 2.8 kohm with the replica, takes 3 % of the RF current
 xmtn vtn trip VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1   $ a quarter slice, about 0.8 kohm at the IF at tt
-xmtcn trip vbn vtn VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
+xmtcn trip vbnr vtn VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 xmtp vtp trip VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1
-xmtcp trip vbp vtp VDDA sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1
+xmtcp trip vbpr vtp VDDA sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1
 
 * gate bias from ta's output
 * A PMOS chain in weak inversion whose gate tracks a replica at a few nA, so
@@ -69,16 +76,20 @@ xmr2 nr2 vbr nr3 FB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.
 xmr3 nr3 vbr RFIN FB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 xmf RFIN FAST FB VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1   $ minimum size, 0.1 mV of charge kick
 
-* dump replica, VCM, an eighth of one slice
-xmvn vcn VCM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1   $ 0.75 mS at tt
-xmvcn VCM vbn vcn VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1
-xmvp vcp VCM VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.73 as=0.73 pd=5.58 ps=5.58 nf=1
-xmvcp VCM vbp vcp VDDA sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.73 as=0.73 pd=5.58 ps=5.58 nf=1
+* dump replica, VCM, half a slice
+* The dump switch puts the opposite of CH's IF current into VCM, and IOUT
+* and Cs carry VCM's IF voltage back into CH, so VCM's IF impedance sets the
+* front end's commutation share (0.74 at tt with an eighth of a slice, about
+* 1.3 kohm). Half a slice, like VPRE, brings it to about 330 ohm.
+xmvn vcn VCM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1   $ 3 mS at tt, 330 ohm
+xmvcn VCM vbnr vcn VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
+xmvp vcp VCM VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
+xmvcp VCM vbpr vcp VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 
 * precharge replica, VPRE, half a slice
 xmqn vqn VPRE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1   $ 3 mS, 330 ohm at tt
-xmqcn VPRE vbn vqn VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
+xmqcn VPRE vbnr vqn VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
 xmqp vqp VPRE VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
-xmqcp VPRE vbp vqp VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
+xmqcp VPRE vbpr vqp VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 
 .ends ta

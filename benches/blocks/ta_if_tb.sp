@@ -55,6 +55,11 @@ set gm_value = "$&gm_ms"
 let kelvin = 273.15 + @rrf[temp]
 set kelvin = "$&kelvin"
 
+* gm to the held CH at the RF, as the model bench reads it
+ac lin 1 434.92meg 434.92meg
+let gm_rf_ms = 1000*abs(i(vch))/abs(v(rfg))
+print gm_rf_ms
+
 * IF transfer
 * The inverter's short-circuit current is gm times the gate voltage, so the
 * power fraction of it that reaches CH is T.
