@@ -388,11 +388,10 @@ model-step: $(RECORD_CELLS)
 # -----------------------------------------------------------------------------
 # Each case is a trim job of the sign-off run in $(SIGNED) (its header with
 # the sample's seed, its cells with the extracted bank, its codes), recorded
-# at the CI step and reltol, at half that step, and at reltol 1e-6. Both
-# cases run at once: eighteen sessions, one thread each. At 7.5 ps every
-# session stopped at 2.78397 us, where an LO and a CLK8 edge end a few ulps
-# apart (records, section 5), so the finer record runs at 7.4 ps.
-# PROOF_ARGS=--reuse keeps runs already finished on the same files.
+# at the CI settings, at half the step, and at a tenth of the reltol with
+# the sparse solver and no bypass. Both cases run at once: eighteen
+# sessions, one thread each. PROOF_ARGS=--reuse keeps runs already finished
+# on the same files.
 .PHONY: record-proof
 
 PROOF_CASES ?= tt_sample_1 ss_cold_sample_2
@@ -402,7 +401,7 @@ record-proof:
 	@mkdir -p $(RECORDS)/proof
 	pids=; for case in $(PROOF_CASES); do \
 	    PYTHONPATH=python python3 -m betsinc.record_proof --case $(SIGNED)/trim/$$case \
-	        --dir $(RECORDS)/proof/$$case --half-step 7.4p $(PROOF_ARGS) \
+	        --dir $(RECORDS)/proof/$$case $(PROOF_ARGS) \
 	        > $(RECORDS)/proof/$$case.txt 2>&1 & \
 	    pids="$$pids $$!"; \
 	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \

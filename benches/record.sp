@@ -1,6 +1,6 @@
 betsinc rejection record, one run of three
 * -----------------------------------------------------------------------------
-* record.sp            one run of a rejection record, forced 10 ps step
+* record.sp            one run of a rejection record, forced 15 ps step
 * -----------------------------------------------------------------------------
 
 * corner, cells, sequencer and this run's tone, written by the record command
@@ -9,7 +9,7 @@ betsinc rejection record, one run of three
 .param flo=433.92e6
 .param fif=1e6
 .param fnotch={flo*65/64}
-.param vref=0.5m
+.param vref=0.1m
 .param t_edge=50p
 .param t_reset=30n
 .param t_tone=1.304u
@@ -43,10 +43,14 @@ rrf tone rfin 50
 cload out 0 2p
 
 * Newton runs to 1e-6 of each node, so a 2 uV tone rises clear of the
-* solver. trtol grows by the same 1000 times, which keeps the truncation
-* error test, and so the 10 ps grid, as at the default reltol.
-* The sparse solver stays, because KLU raised the floor record at tt to -79 dB.
-.option xtrtol=7000 reltol=1e-6 vntol=1e-9 itl4=40
+* solver. xtrtol is set so high that the truncation test never shortens a
+* step: every step is then the forced one or ends on a breakpoint, the same
+* in all three runs. Steps that the test chose moved with the tone and
+* parted the runs' grids by up to 1 ps from its start (records, section 14).
+* KLU with device bypass takes about 30 % less time than the sparse solver.
+* make record-proof holds the record against half its step and against the
+* sparse solver at reltol 1e-7 without bypass.
+.option klu bypass=1 xtrtol=700000 reltol=1e-6 vntol=1e-9 itl4=40
 .save v(out) v(tone) v(ref)
 + v(xdut.rota0_g) v(xdut.rota1_g) v(xdut.rota2_g) v(xdut.rota3_g)
 + v(xdut.rota4_g) v(xdut.rota5_g) v(xdut.rota6_g) v(xdut.rota7_g)
@@ -60,7 +64,7 @@ cload out 0 2p
 + v(xdut.rda) v(xdut.rdb)
 
 .control
-tran 10p 3.2u 0 10p
+tran 15p 3.2u 0 15p
 let timepoints = length(time)
 print timepoints
 set filetype=binary

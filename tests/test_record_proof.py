@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from betsinc import MeasurementError
-from betsinc.record import _spice, write_run
+from betsinc.record import ROOT, _spice, write_run
 from betsinc.record_proof import compare, half, read_case
 from betsinc.rejection import RejectionRecord
 
@@ -79,14 +79,23 @@ def test_reltol_as_decks_write_it():
     assert _spice(2.5e-4) == "2.5e-4"
 
 
-def test_run_deck_takes_step_and_reltol(tmp_path):
+def test_run_deck_takes_step_reltol_and_solver(tmp_path):
     write_run(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.8,
-              [4] * 8, [4] * 8, 2e-3, 0, step="15p", reltol=1e-5)
+              [4] * 8, [4] * 8, 2e-3, 0, step="7.5p", reltol=1e-7, solver="")
 
     deck = (tmp_path / "record.sp").read_text()
 
-    assert "tran 15p 3.2u 0 15p" in deck
-    assert ".option xtrtol=700 reltol=1e-5 " in deck
+    assert "tran 7.5p 3.2u 0 7.5p" in deck
+    assert "\n.option xtrtol=7e+06 reltol=1e-7 vntol" in deck
+
+
+def test_run_deck_keeps_its_own_settings(tmp_path):
+    write_run(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.8,
+              [4] * 8, [4] * 8, 2e-3, 0)
+
+    deck = (tmp_path / "record.sp").read_text()
+
+    assert deck == (ROOT / "benches" / "record.sp").read_text()
 
 
 def test_case_reader(tmp_path):

@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# record_proof.py      The CI record against half its step, and at reltol 1e-6
+# record_proof.py      The CI record against half its step and a finer solver
 # -----------------------------------------------------------------------------
 
 import argparse
@@ -12,10 +12,10 @@ from pathlib import Path
 import numpy as np
 
 from betsinc import MeasurementError
-from betsinc.record import (CHEAP_RELTOL, CHEAP_STEP, drift_db, measure, picoseconds,
+from betsinc.record import (RELTOL, SOLVER, STEP, drift_db, measure, picoseconds,
                             print_figures)
 
-TIGHT_RELTOL     = 1e-6
+TIGHTER          = 10                # reltol divided by, in the tight record
 RESIDUE_BOUND_DB = -70.0             # of A1: residue moved, sample moved, drift
 FIGURE_BOUND_DB  = 0.5               # rejection figure moved
 BANKS            = ("A", "B")
@@ -110,29 +110,31 @@ def print_samples(name, result):
 
 def main():
     parser = argparse.ArgumentParser(
-        description="Prove the CI record's step and reltol against the same record at "
-                    "half its step and reltol 1e-6, on one trim job of a sign-off run.")
+        description="Prove the CI record's settings against the same record at half its "
+                    "step, and at a tenth of its reltol with ngspice's own solver, on one "
+                    "trim job of a sign-off run.")
     parser.add_argument("--case", type=Path, required=True,
                         help="a trim job's folder: header.spice, cells.spice, command.log")
     parser.add_argument("--dir", type=Path, required=True, help="run folder")
-    parser.add_argument("--step", default=CHEAP_STEP)
-    parser.add_argument("--reltol", type=float, default=CHEAP_RELTOL)
+    parser.add_argument("--step", default=STEP)
+    parser.add_argument("--reltol", type=float, default=RELTOL)
     parser.add_argument("--half-step", help="the finer record's step, half of --step unless given")
     parser.add_argument("--reuse", action="store_true",
                         help="keep finished runs whose folders hold the same files")
     options = parser.parse_args()
 
     header, cells, vdd, codes_a, codes_b = read_case(options.case)
-    settings = {"ci": (options.step, options.reltol),
-                "half_step": (options.half_step or half(options.step), options.reltol),
-                "tight": (options.step, TIGHT_RELTOL)}
+    settings = {"ci": (options.step, options.reltol, SOLVER),
+                "half_step": (options.half_step or half(options.step), options.reltol, SOLVER),
+                "tight": (options.step, options.reltol / TIGHTER, "")}
     outcome, errors = {}, []
 
     def one(name):
-        step, reltol = settings[name]
+        step, reltol, solver = settings[name]
         try:
             outcome[name] = measure(options.dir / name, header, cells, vdd, codes_a, codes_b,
-                                    step=step, reltol=reltol, reuse=options.reuse)
+                                    step=step, reltol=reltol, reuse=options.reuse,
+                                    solver=solver)
         except MeasurementError as error:
             errors.append(f"{name} record: {error}")
 
