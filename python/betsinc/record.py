@@ -32,7 +32,9 @@ RUN_END          = 3.2e-6            # s
 A1_SETTLE        = 500e-9            # s after FAST falls, before A1 is fitted
 EDGE_TOLERANCE   = 0.1e-12           # s, any ROT or RD edge between runs
 TONE_QUIET       = 1e-6              # V, the tone source before its start
-STEP             = "15p"             # forced maximum step of every run (the deck's own)
+# At 7.5 ps a run stopped with a timestep too small next to an LO edge, so
+# the step is 14 ps and its proof's half 7 ps (records, section 15).
+STEP             = "14p"             # forced maximum step of every run (the deck's own)
 RELTOL           = 1e-6              # the deck's own reltol
 TRUNCATION       = 0.7               # xtrtol times reltol, so loose that no step is cut
 SOLVER           = "klu bypass=1"    # the deck's own; "" leaves ngspice's defaults
