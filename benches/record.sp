@@ -46,7 +46,7 @@ cload out 0 2p
 * solver. xtrtol is set so high that the truncation test never shortens a
 * step: every step is then the forced one or ends on a breakpoint, the same
 * in all three runs. Steps that the test chose moved with the tone and
-* parted the runs' grids by up to 1 ps from its start (records, section 14).
+* parted the runs' grids by up to 1 ps from its start (records, section 15).
 * KLU with device bypass takes about 30 % less time than the sparse solver.
 * make record-proof holds the record against half its step and against the
 * sparse solver at reltol 1e-7 without bypass.
