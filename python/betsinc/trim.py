@@ -189,7 +189,7 @@ def trim(data, scale=CR_NOMINAL, ch=CH_NOMINAL, h=1.0, bits=None):
         row, column = first[index], index * SLOTS + record.stepped
         predicted = jacobian[row, column] * nominal_unit
         change = record.stepped_notch - record.notches[0]
-        ratio = _step_ratio(name, record.stepped, predicted, change)
+        ratio = step_ratio(name, record.stepped, predicted, change)
         units[name] = nominal_unit * ratio.real
 
     # search on the slot differences
@@ -272,7 +272,8 @@ def _estimate(measured, scale, ch, h):
     return errors, jacobian, fit, int(kept.sum())
 
 
-def _step_ratio(bank, capacitor, predicted, change):
+def step_ratio(bank, capacitor, predicted, change):
+    """Measured first-notch change over the predicted one, if the rule accepts it."""
     axis = math.degrees(abs(math.atan(predicted.imag / predicted.real))) \
         if predicted.real else 90.0
     if axis < STEP_AXIS_DEG:
