@@ -219,24 +219,28 @@ dr26: $(RECORD_CELLS)
 # -----------------------------------------------------------------------------
 # Two records without mismatch on the schematic cells, every code at 4 and
 # bank A capacitor 2 three codes up, run one after the other (three sessions
-# each, about 30 minutes for both). Their difference over A1 is checked by the
-# trim procedure's step rule, and a conjugated copy of it must be refused.
-# A finished record is kept until its inputs change.
+# each, about 20 minutes for both at tt). Their difference over A1 goes
+# through the trim procedure's step rule, and so does its conjugated copy,
+# which must be refused. A finished record is kept until its inputs change.
+# Another capacitor: make sign-convention SIGN_CASE=capacitor3
+# SIGN_STEPPED=4,4,4,7,4,4,4,4,4,4,4,4,4,4,4,4
 SIGN_DIR        = $(RECORDS)/sign_convention
 SIGN_BASE       = 4,4,4,4,4,4,4,4,4,4,4,4,4,4,4,4
-SIGN_STEPPED    = $(DR3_CODES)
+SIGN_CASE      ?= stepped
+SIGN_STEPPED   ?= $(DR3_CODES)
 SIGN_INPUTS     = $(RECORD_CELLS) benches/record.sp benches/headers/$(CORNER).spice \
                   cells/betsinc.spice rtl/sequencer.sv rtl/sequencer_cosim.spice \
                   python/betsinc/record.py
+SIGN_VERDICT    = $(SIGN_DIR)/$(CORNER)_$(SIGN_CASE)_verdict.txt
 
 .PHONY: sign-convention
 
-sign-convention: $(SIGN_DIR)/$(CORNER)_base.txt $(SIGN_DIR)/$(CORNER)_stepped.txt
+sign-convention: $(SIGN_DIR)/$(CORNER)_base.txt $(SIGN_DIR)/$(CORNER)_$(SIGN_CASE).txt
 	PYTHONPATH=$(CURDIR)/python python3 -m betsinc.sign_convention \
 	    --dir $(SIGN_DIR)/$(CORNER)_model $(RECORD_ARGS) \
 	    --base $(SIGN_DIR)/$(CORNER)_base.txt --base-codes $(SIGN_BASE) \
-	    --stepped $(SIGN_DIR)/$(CORNER)_stepped.txt --stepped-codes $(SIGN_STEPPED) \
-	    > $(SIGN_DIR)/$(CORNER).txt; status=$$?; cat $(SIGN_DIR)/$(CORNER).txt; exit $$status
+	    --stepped $(SIGN_DIR)/$(CORNER)_$(SIGN_CASE).txt --stepped-codes $(SIGN_STEPPED) \
+	    > $(SIGN_VERDICT); status=$$?; cat $(SIGN_VERDICT); exit $$status
 
 # The stepped record waits for the base one, so at most three sessions run.
 define sign_record
@@ -249,8 +253,8 @@ endef
 $(SIGN_DIR)/$(CORNER)_base.txt: $(SIGN_INPUTS) | seq
 	$(call sign_record,base,$(SIGN_BASE))
 
-$(SIGN_DIR)/$(CORNER)_stepped.txt: $(SIGN_INPUTS) | seq $(SIGN_DIR)/$(CORNER)_base.txt
-	$(call sign_record,stepped,$(SIGN_STEPPED))
+$(SIGN_DIR)/$(CORNER)_$(SIGN_CASE).txt: $(SIGN_INPUTS) | seq $(SIGN_DIR)/$(CORNER)_base.txt
+	$(call sign_record,$(SIGN_CASE),$(SIGN_STEPPED))
 
 # -----------------------------------------------------------------------------
 # Block benches          each block at tt, ss_cold and ff_hot, plain ngspice

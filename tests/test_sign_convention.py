@@ -188,16 +188,19 @@ def test_missing_printout_is_an_error(tmp_path):
 # codes
 # -----------------------------------------------------------------------------
 
-def test_stepped_slot():
-    assert sign.stepped_slot(sign.parse_codes(BASE_CODES),
-                             sign.parse_codes(STEPPED_CODES)) == ("A", 2)
+@pytest.mark.parametrize("stepped, slot", [
+    (STEPPED_CODES, ("A", 2)),
+    ("4,4,4,5,4,4,4,4,4,4,4,4,4,4,4,4", ("A", 3)),
+    ("4,4,4,4,4,4,4,4,4,4,7,4,4,4,4,4", ("B", 2)),
+])
+def test_stepped_slot(stepped, slot):
+    assert sign.stepped_slot(sign.parse_codes(BASE_CODES), sign.parse_codes(stepped)) == slot
 
 
 @pytest.mark.parametrize("stepped, message", [
     (BASE_CODES, "0 codes differ"),
     ("4,4,7,4,4,4,4,4,4,4,7,4,4,4,4,4", "2 codes differ"),
     ("4,4,1,4,4,4,4,4,4,4,4,4,4,4,4,4", "steps down"),
-    ("4,4,4,7,4,4,4,4,4,4,4,4,4,4,4,4", "step capacitor is 2"),
 ])
 def test_stepped_slot_refused(stepped, message):
     with pytest.raises(MeasurementError, match=message):

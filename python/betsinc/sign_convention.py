@@ -14,7 +14,7 @@ import numpy as np
 from betsinc import MeasurementError
 from betsinc import capacitance, leakage
 from betsinc.model import SLOTS, notch_responses
-from betsinc.trim import BANKS, CODES, STEP_CAPACITOR, step_ratio
+from betsinc.trim import BANKS, CODES, step_ratio
 
 FIGURE  = re.compile(r"^([a-z][a-z_0-9]*) = (\S+)$")
 NEEDED  = ("a1_mv", "residue_a_re_uv", "residue_a_im_uv", "residue_b_re_uv", "residue_b_im_uv")
@@ -105,9 +105,6 @@ def stepped_slot(base_codes, stepped_codes):
     bank, capacitor = (int(index) for index in moved[0])
     if stepped_codes[bank, capacitor] < base_codes[bank, capacitor]:
         raise MeasurementError(f"bank {BANKS[bank]} capacitor {capacitor} steps down")
-    if capacitor != STEP_CAPACITOR:
-        raise MeasurementError(f"capacitor {capacitor} stepped, the tester data's step "
-                               f"capacitor is {STEP_CAPACITOR}")
     return BANKS[bank], capacitor
 
 
