@@ -2172,3 +2172,112 @@ took 84.8 minutes of test-run wall time and 550.5 core-minutes on 8 cores,
 and caught every planted fault (three of three in betsinc, one of one in
 the bank).
 
+
+14  Sign convention of the trim step (``make sign-convention``)
+================================================================
+
+The trim procedure accepts tester data only if the first notch moves with
+one capacitor's code as the model core predicts, in phase within 30 degrees
+and in size within 0.67 to 1.5 times, and only if the model's step lies at
+least 30 degrees off the real axis, where a conjugated copy cannot pass
+(architecture, section 7). ``make sign-convention`` measures that step on
+transistors. It runs two records at tt without mismatch on the schematic
+cells, one with every code at 4 and one with bank A capacitor 2 at code 7,
+each with runs n, 0 and 90 at a forced 10 ps step and reltol 1e-6. The measured step is the second record's
+residue over its A1 less the first record's. The model core's step comes
+from the .ac capacitances of the record's own netlist and the leakage h
+measured on transistors, as in ``make dr3``. The procedure's own step rule
+judges the measured step and its conjugated copy, and the target passes only
+if it accepts the first and refuses the second. With ``SIGN_CASE`` and
+``SIGN_STEPPED`` the same target steps another capacitor.
+
+The records ran with the inputs of commit 20853bb and the checks on commit
+abfeafa, whose changes touch none of the records' inputs. Every session took
+339,321 timepoints, the three runs of each record put every ROT and RD edge
+at the same time within 0.000 ps, and the measured h was 0.962. The table
+below gives the records.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Codes
+     - A1 (mV)
+     - Residue A (uV)
+     - Residue B (uV)
+     - Rejection A / B (dB)
+   * - every code at 4
+     - 16.0069
+     - +0.31 - 0.89j
+     - +0.80 - 0.10j
+     - -84.61 / -85.95
+   * - A2 at 7
+     - 16.0081
+     - -16.83 - 22.46j
+     - +1.27 + 0.34j
+     - -55.12 / -81.73
+   * - A3 at 7
+     - 16.0086
+     - -27.39 - 4.02j
+     - +1.77 - 0.14j
+     - -55.24 / -79.12
+
+The steps are given below in dB of A1 and in degrees, with the ratio of the
+measured step to the model core's and that of its conjugated copy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step, bank
+     - Measured
+     - Model core
+     - Ratio
+     - Conjugated copy
+   * - A2 at 7, A
+     - -55.28 dB, -128.5
+     - -57.92 dB, +72.6
+     - 1.354, +158.9
+     - 1.354, +55.8
+   * - A2 at 7, B
+     - -87.91 dB, +43.4
+     - -86.63 dB, -107.4
+     - 0.863, +150.8
+     - 0.863, +63.9
+   * - A3 at 7, A
+     - -55.18 dB, -173.5
+     - -57.73 dB, +117.6
+     - 1.340, +68.8
+     - 1.340, +55.9
+   * - A3 at 7, B
+     - -84.37 dB, -1.9
+     - -82.52 dB, -62.4
+     - 0.808, +60.5
+     - 0.808, +64.2
+
+The rule refuses the chip's step of capacitor 2 (+159 degrees) and its
+conjugated copy (+56 degrees), so the target fails. The capacitor 3 record
+was added to tell a rotation from a conjugation. The model's step turned by
++45 degrees from capacitor 2 to capacitor 3 and the measured step by
+-45 degrees, while the conjugated copy held 1.34 to 1.35 times the model at
++56 degrees for both. The record's residue is therefore the conjugate of
+the model core's response after that response is turned by about
++56 degrees and made 2.6 dB larger. Bank B's conjugated copy held +64
+degrees for both capacitors.
+
+The conjugation follows from the record's definition. For a tone
+sin(wt + phi) the alias at DC reads Re(G exp(j phi)) for some complex G, so
+(D0 - Dn) + j(D90 - Dn) is the conjugate of G. The turn is not traced yet.
+The tone's phase is counted from time zero, and in run n of the A2 record
+bank A's ROT0 rises 32.1 LO cycles into each 64-cycle frame, which would
+give 180 degrees of it if the model core's slot 0 starts at that edge. The
+front end's phase at the RF and the sign of the chain are not measured.
+
+Bank B's steps lie 29 to 33 dB below bank A's (0.6 to 1.0 uV at OUT) and
+within 2 dB of the model core. Bank A's step is 2.5 to 2.6 dB larger than
+the model core's, against the 1.9 dB gap of ``make dr3`` (section 6), whose
+model core took h = 0.933.
+
+Each record session took 8.8 to 9.6 minutes on one core, so each record
+cost about 28 core-minutes and the target's two records 56 core-minutes in
+19 minutes of wall time. Each check (the .ac capacitances and the leakage
+run) took 1.4 minutes on one core. The capacitor 3 record cost another
+27 core-minutes.
