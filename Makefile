@@ -222,6 +222,8 @@ dr26: $(RECORD_CELLS)
 # each, about 20 minutes for both at tt). Their difference over A1 goes
 # through the trim procedure's step rule, and so does its conjugated copy,
 # which must be refused. A finished record is kept until its inputs change.
+# At tt the target fails, because the record reads the conjugate of the model
+# core's step turned by about 56 degrees (records, section 14).
 # Another capacitor: make sign-convention SIGN_CASE=capacitor3
 # SIGN_STEPPED=4,4,4,7,4,4,4,4,4,4,4,4,4,4,4,4
 SIGN_DIR        = $(RECORDS)/sign_convention
