@@ -433,7 +433,7 @@ model-step: $(RECORD_CELLS)
 # Each case is a trim job of the sign-off run in $(SIGNED) (its header with
 # the sample's seed, its cells with the extracted bank, its codes), recorded
 # at the CI settings, at half the step, and at a tenth of the reltol with
-# the sparse solver and no bypass. Both cases run at once: eighteen
+# the sparse solver. Both cases run at once: eighteen
 # sessions, one thread each. PROOF_ARGS=--reuse keeps runs already finished
 # on the same files.
 .PHONY: record-proof

@@ -47,10 +47,10 @@ cload out 0 2p
 * step: every step is then the forced one or ends on a breakpoint, the same
 * in all three runs. Steps that the test chose moved with the tone and
 * parted the runs' grids by up to 1 ps from its start (records, section 15).
-* KLU with device bypass takes about 30 % less time than the sparse solver.
-* make record-proof holds the record against half its step and against the
-* sparse solver at reltol 1e-7 without bypass.
-.option klu bypass=1 xtrtol=700000 reltol=1e-6 vntol=1e-9 itl4=40
+* KLU takes about 9 % less time than the sparse solver and reads the same
+* record within 0.1 nV. Device bypass saved 29 % more but moved the residues
+* at ss_cold by 3 uV (records, section 15).
+.option klu xtrtol=700000 reltol=1e-6 vntol=1e-9 itl4=40
 .save v(out) v(tone) v(ref)
 + v(xdut.rota0_g) v(xdut.rota1_g) v(xdut.rota2_g) v(xdut.rota3_g)
 + v(xdut.rota4_g) v(xdut.rota5_g) v(xdut.rota6_g) v(xdut.rota7_g)

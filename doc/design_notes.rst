@@ -224,11 +224,14 @@ by a source (records, section 11.7). The model bench now measures that
 commutation share in a clocked run of the front end, and the model
 multiplies the charge per LO cycle by it.
 
-The circuit keeps the loss, which the held runs put at 2.6 to 2.9 dB of
-conversion gain over the sign-off corners. A lower IF impedance on VCM would
-recover it. In the same run an ideal 1 kohm or 250 ohm from VCM to its own
-level raised the share to 0.87 or 0.94. That was a trial in a scratch deck,
-and the replica is unchanged.
+The held runs put the loss at 2.6 to 2.9 dB of conversion gain over the
+sign-off corners. In the same run an ideal 1 kohm or 250 ohm from VCM to
+its own level raised the share to 0.87 or 0.94. The dump replica on VCM is
+therefore half a slice, as VPRE's is, rather than an eighth. It reads 354
+ohm at 1 MHz at tt and the share 0.90 to 0.93, for 0.4 mW more at tt. With
+the main inverter's cascode bias chosen for gm this brings the noise
+estimate within 14 dB at every corner and temperature (records, section
+16).
 
 2  LO driver
 ============
@@ -352,13 +355,20 @@ whose threshold is 0.2 V higher, and put the sink in triode.
   ss_cold moved by about 3 uV at 1 MHz, which looked like a window still
   settling. The reference and the notch tone mix to 1 MHz at CH, and two
   samples per bank do not average that out. At 0.1 mV the samples are
-  flat within -80 dB of A1 (records, section 13); the trim bench keeps
-  0.5 mV until a CI run has held its records at 0.1 mV.
+  flat within -80 dB of A1 (records, section 13), and the record now runs
+  at 0.1 mV.
 - At 15 ps the record's runs parted by 11 ps at ff_hot sample 2 on the
-  trial gm bias of ta (records, section 13.5), at reltol 1e-5 and at
-  1e-6, so the trim bench keeps 10 ps and reltol 1e-6. The half-step proof record stopped at 2.78397 us at
-  7.5 ps and at 7.4 ps, on the LO and CLK8 edges that end a few ulps apart,
-  as the 5 ps record did.
+  trial gm bias of ta, and at 10 ps by 0.645 ps at tt sample 3 in CI, with
+  the same number of timepoints. The truncation test chose some steps
+  (6 to 7 ps among the forced 10 ps ones), and those moved with the tone
+  from its start, so every record's grids parted by 3e-5 to 1 ps and the
+  edge check passed or failed by chance. xtrtol is now 0.7/reltol, so no
+  step is cut, and the runs keep one grid (records, section 15).
+- The half-step proof record stopped at 2.78397 us at 7.5 and 7.4 ps with
+  the truncation test, and at 7.5 ps without it, with a timestep too small
+  beside an LO edge; with CLK8 1 ps late it stopped at 0.553 us. At 5, 7
+  and 8 ps it ran to its end, so the record runs at 14 ps and its proof at
+  7 ps.
 
 7  Bank layout
 ==============

@@ -37,7 +37,7 @@ TONE_QUIET       = 1e-6              # V, the tone source before its start
 STEP             = "14p"             # forced maximum step of every run (the deck's own)
 RELTOL           = 1e-6              # the deck's own reltol
 TRUNCATION       = 0.7               # xtrtol times reltol, so loose that no step is cut
-SOLVER           = "klu bypass=1"    # the deck's own; "" leaves ngspice's defaults
+SOLVER           = "klu"             # the deck's own; "" leaves ngspice's defaults
 RUNS             = {"n": (0.0, 0), "0": (None, 0), "90": (None, 90)}
 
 PHASES  = [f"xdut.rot{bank}{index}" for bank in "ab" for index in range(8)]
