@@ -2281,3 +2281,227 @@ cost about 28 core-minutes and the target's two records 56 core-minutes in
 19 minutes of wall time. Each check (the .ac capacitances and the leakage
 run) took 1.4 minutes on one core. The capacitor 3 record cost another
 27 core-minutes.
+
+15  Record grid and settings
+============================
+
+15.1  Why the runs parted
+-------------------------
+
+In the CI run on 70b0e66 the record at tt sample 3 was refused with its
+ROT and RD edges 0.645 ps apart, although its three runs took the same
+339,323 timepoints. Their time grids were equal up to 1.3047 us, just
+after the notch tone starts, and then parted. The steps that differ are
+not forced 10 ps steps but shorter ones that the truncation test chose
+(9.80 ps, then 6 to 7 ps), and the difference grew to 0.65 ps. Since d_cosim takes CLK8's
+crossing at a timepoint, the sequencer's edges moved with the grid. The
+other records of that run show the same parting from the tone's start, by
+3e-5 ps (ss_cold sample 2) to 1.05 ps (ff_hot sample 2) at most, and each
+was refused or passed according to where its edges fell.
+
+With xtrtol raised from 7000 to 700,000 (0.7/reltol), the truncation test
+no longer cuts a step, so every step is the forced one or ends on a
+breakpoint. On the same case, runs n and 0 to 1.6 us took the same 168,280
+timepoints, equal to 0 s, and at 15 ps to 3.2 us the same 228,254.
+
+15.2  Half step
+---------------
+
+The half-step record does not run at 7.5 ps. Run n of the same case
+stopped with a timestep too small at 2.78397 us, beside an LO edge
+(xdut.xlo.sample1), without the truncation test as with it, and at
+0.553 us (xdut.xlo.lop) with CLK8 1 ps behind LO. At 5, 7 and 8 ps, with
+KLU and bypass, run n alone ran to 3.2 us (660,348, 473,467 and 418,234
+timepoints). The record therefore runs at a forced 14 ps step and its
+proof at 7 ps.
+
+15.3  Cost
+----------
+
+ngspice's own accounting (rusage) of run n to 1.6 us at 10 ps on the same
+case gives the cost of each solver setting. Every run took 169,156
+timepoints and about 572,000 Newton iterations, 3.4 a timepoint, and the
+device load took about 70 % of the time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Solver
+     - Time (s)
+     - Device load (s)
+   * - Sparse, reltol 1e-6 (the landed deck)
+     - 325
+     - 223
+   * - KLU, reltol 1e-6
+     - 296
+     - 209
+   * - KLU, reltol 1e-5
+     - 275
+     - 194
+   * - KLU with bypass, reltol 1e-6
+     - 231
+     - 150
+
+reltol 1e-5 saves little, because the iterations per timepoint hardly
+change, so the record keeps 1e-6, and the forced step sets the number of
+timepoints.
+
+15.4  Device bypass
+-------------------
+
+A first proof (``make record-proof`` on commit ab11ba2, with KLU and device
+bypass) compared the record at 14 ps with the same record at reltol 1e-7 on
+the sparse solver without bypass. At tt sample 1 bank A's residue moved by
+2.08 uV (-80.3 dB of A1) and its figure by 0.29 dB. At ss_cold sample 2
+both banks' residues moved by 3.15 uV (-75.6 dB), by about the same
++2.2 + 2.2j uV, and the figures by 0.90 and 0.81 dB, over the 0.5 dB bound.
+A shift equal in the 0 and 90 degree runs is a DC that the tone runs carry
+and run n does not. The same ss_cold record at 14 ps and reltol 1e-6
+without bypass, once on KLU and once on the sparse solver, read the tight
+record's residues within 0.1 nV (-58.04 and -57.38 dB). Bypass alone moved
+them, so the record runs on KLU without it.
+
+The record's settings are now a forced 14 ps step, reltol 1e-6, xtrtol
+700,000, KLU, and the reference at 0.1 mV.
+
+16  Gain bias and the VCM replica
+=================================
+
+The noise row missed at ss, 85 C and 1.62 V (16.07 dB) and at tt and 85 C
+(14.37 dB) on the landed cell. Two changes to ta bring it within 14 dB at
+every corner and temperature. First, the main inverter's cascode bias is set
+for gm, as in the trial of section 13.5 (xmbn 0.6 um, the PMOS cascode gate
+at 0.19 VDDA, the replicas on gates of their own at the landed density).
+Second, the dump replica on VCM grows from an eighth to half a slice. The
+larger replica lowers VCM's IF impedance, which sets the front end's
+commutation share (section 11.7, design notes 1.7).
+
+16.1  Model bench
+-----------------
+
+``signoff sim signoff/betsinc.toml model`` ran at tt, ss_cold and ff_hot,
+one corner at a time, on the cells of commit 72886d6 (schematic blocks,
+extracted bank). The table gives the model's figures at each bench point.
+The noise factor terms are those of the estimate (RF bands, baseband with
+its T, and sampled kT/C, the last two referred through the commutation
+share).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Gain (dB)
+     - Bandwidth (MHz)
+     - Noise estimate (dB)
+     - RF bands
+     - Baseband
+     - kT/C
+     - Commutation share
+   * - tt, -40 C
+     - 20.38
+     - 1.224
+     - 9.59
+     - 7.48
+     - 0.09
+     - 1.52
+     - 0.930
+   * - tt, 27 C
+     - 18.57
+     - 1.228
+     - 11.36
+     - 10.60
+     - 0.14
+     - 2.95
+     - 0.918
+   * - tt, 85 C
+     - 17.03
+     - 1.234
+     - 12.83
+     - 14.01
+     - 0.17
+     - 4.99
+     - 0.907
+   * - ss_cold (-40 C)
+     - 17.23
+     - 1.166
+     - 11.15
+     - 9.99
+     - 0.28
+     - 2.76
+     - 0.910
+   * - ss, 85 C, 1.62 V
+     - 15.69
+     - 1.184
+     - 13.72
+     - 17.22
+     - 0.41
+     - 5.92
+     - 0.900
+   * - ff_hot (85 C)
+     - 16.93
+     - 1.272
+     - 12.62
+     - 12.33
+     - 0.08
+     - 5.87
+     - 0.901
+   * - ff, -40 C
+     - 20.73
+     - 1.269
+     - 9.18
+     - 6.64
+     - 0.04
+     - 1.60
+     - 0.928
+
+The worst point, ss at 85 C and 1.62 V, reads 13.72 dB against 14 dB
+(16.07 dB on the landed cell, 14.01 dB with the gm bias alone). Against
+the gm bias alone, the kT/C term fell from 7.3 to 5.9 and the baseband term
+from 0.68 to 0.41. The commutation share at that point is 0.90, against
+0.69 on the landed cell.
+
+16.2  Blocks and rows at tt
+---------------------------
+
+``make crossings`` on the same cells gives ta's figures at every corner
+and crossing. VCM's replica reads 354 ohm at 1 MHz at tt and 221 to 568 ohm
+over all eleven, within its 1 kohm everywhere (1232 to 2367 ohm before).
+ta's gm is 15.0 mS at tt and 9.9 to 10.2 mS at ss_cold, ss_cold_rclow and
+ss_hot_lv. ta with its replicas draws 3.95 mW at tt (3.55 mW with the gm
+bias alone). The bias loop's phase margin is 92.1 to 94.2 degrees, and
+start-up enters its 5 mV band within 36.1 us at every corner and crossing,
+including ss_hot_lv, which did not settle within 260.7 us on the landed
+cell.
+
+``signoff sim`` at tt, one bench at a time, read a chain gain of
+18.82 dB with an SNDR of 63.7 dB, and macro power of 4.68 mW against the
+5 mW row.
+
+16.3  Trim records
+------------------
+
+``signoff sim signoff/betsinc.toml trim`` ran at tt and then at ss_cold on
+the same cells, with the record of section 15 at a forced 15 ps step on
+KLU with device bypass (commit 85edf53), settings that section 15 later
+changed. Every code stayed at 4, and in every record the three
+runs took the same 228,254 timepoints with their edges 0.000 ps apart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sample 1, A / B (dB)
+     - Sample 2, A / B (dB)
+     - Sample 3, A / B (dB)
+   * - tt
+     - -56.23 / -56.28
+     - -56.75 / -56.02
+     - -56.75 / -56.84
+   * - ss_cold
+     - -57.22 / -57.41
+     - -59.53 / -58.91
+     - -58.34 / -58.17
+
+At tt sample 2 bank A's two samples in the window differ by -66.3 dB of
+A1 (drift), against -73 to -95 dB elsewhere, so its window is not as flat
+as the others. That sample is not one of the proof's cases.
