@@ -289,22 +289,24 @@ The model bench runs .noise of ta with its series capacitor at 433.92 MHz
 and at 1 MHz, folds the input noise resistance over the bands that the
 single-ended sampler folds (pi^2/2 in all), weighs the baseband band with
 the transfer T of ta's IF current to CH, and adds the model's sampled kT/C
-noise referred to the pin. The table below gives the estimate at each corner
-and temperature from ``signoff sim signoff/betsinc.toml model`` on commit
-efd3e52 (schematic blocks, extracted bank); section 4 gives the same rows
-from the sign-off run.
+noise referred to the pin, both through the front end's commutation share.
+The table below gives the estimate at each corner and temperature from
+``signoff sim signoff/betsinc.toml model`` at tt, ss_cold and ff_hot on the
+cells of commit 72886d6 (schematic blocks, extracted bank); section 4 gives
+the same rows from the sign-off run.
 
 ==========  ===========  ==============  ==========  ==========  ==========
 corner      temperature  NF estimate     RF bands    baseband    kT/C
 ==========  ===========  ==============  ==========  ==========  ==========
-tt          -40 C        10.3 dB         8.92        0.12        1.74
-tt          85 C         13.6 dB         17.57       0.31        4.77
-ss_cold     -40 C        12.2 dB         12.57       0.45        3.42
-ss_cold     85 C         15.0 dB         23.37       0.95        7.10
-ff_hot      -40 C        9.6 dB          7.59        0.05        1.50
-ff_hot      85 C         12.8 dB         14.61       0.13        4.20
+tt          -40 C        9.6 dB          7.48        0.09        1.52
+tt          27 C         11.4 dB         10.60       0.14        2.95
+tt          85 C         12.8 dB         14.01       0.17        4.99
+ss_cold     -40 C        11.1 dB         9.99        0.28        2.76
+ss_cold     85 C         13.7 dB         17.22       0.41        5.92
+ff_hot      -40 C        9.2 dB          6.64        0.04        1.60
+ff_hot      85 C         12.6 dB         12.33       0.08        5.87
 ==========  ===========  ==============  ==========  ==========  ==========
 
-The last three columns are the parts of the noise factor. The estimate
-misses the 14 dB limit at ss, 1.62 V and 85 C, where ta's gm is 6.2 mS
-against the 12 mS of its budget.
+The last three columns are the parts of the noise factor. The estimate is
+within the 14 dB limit at every corner and temperature, closest at ss,
+1.62 V and 85 C, where ta's gm is 9.9 mS against the 12 mS of its budget.

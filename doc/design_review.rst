@@ -319,7 +319,8 @@ says so and stands in ``signoff/pending``.
        DC at CH from -11.3 nA to +0.18 nA at tt. In the CI run on 5cb81f9
        the rejection rows are met at every corner and sample (-54.1 dB
        worst, ff_hot; ss_cold sample 2 from -49.7 to -60.1 dB). The noise
-       row misses only at ss, 85 C and 1.62 V, pending (``noise_figure``).
+       row is met at every corner and temperature since the gm bias and the
+       larger VCM replica (13.72 dB worst, records section 16).
        The phase-free DC at ss_cold sample 2 fell from +27.4 to +3.4 uV
        (records, section 12).
    * - DR31
@@ -344,9 +345,9 @@ says so and stands in ``signoff/pending``.
      - The estimate counts the baseband band with its T at every corner and
        temperature; IOUT's IF impedance is fixed by a shunt to a replica.
      - Done. The model bench prints nf_baseband with T at every corner and
-       temperature (0.05 to 0.95 of the noise factor, records section 11);
-       the row misses at ss, 85 C and 1.62 V on gm, pending
-       (``noise_figure``).
+       temperature (0.05 to 0.95 of the noise factor, records section 11;
+       0.04 to 0.41 on the present cell, section 16). The row is met at
+       every corner and temperature, 13.72 dB worst at ss, 85 C and 1.62 V.
    * - DR34
      - With the chip-read record in every trim bench, CI needs 72 record
        sessions.
@@ -364,7 +365,10 @@ says so and stands in ``signoff/pending``.
      - major
      - A recorded make target measures the step on the chip and checks its
        convention against the model.
-     - Belongs to the chip-read trim; not built yet, pending
+     - ``make sign-convention`` (records, section 14) measures the step at
+       tt. The chip's step is refused, because the record reads the
+       conjugate of the model core's response turned by about 56 degrees;
+       the conjugated copy is refused as well. Pending
        (``trim-sign-convention``).
    * - DR36
      - Cs removes only ta's share of the phase-free DC.
@@ -389,4 +393,5 @@ says so and stands in ``signoff/pending``.
        IOUT and Cs. The model now multiplies the charge per LO cycle by the
        commutation share of a clocked run into a held CH, and the row
        reads 0.33, 0.20 and 0.16 dB at tt, ss_cold and ff_hot (records,
-       section 11.7).
+       section 11.7). The VCM replica is now half a slice, which raises the
+       share to 0.90 to 0.93 and reads 0.24 dB at tt (records, section 16).
