@@ -291,21 +291,21 @@ says so and stands in ``signoff/pending``.
      - The CI record is compared, at tt and ss_cold, with the same record
        at half its step and at reltol 1e-6 (residues within -70 dB of A1,
        figures within 0.5 dB, per-sample differences flat in the window).
-     - ``make record-proof`` (records, section 13). Against reltol 1e-6 the
-       15 ps record holds at tt and ss_cold, after the reference fell to
-       0.1 mV to keep the tone's product off the samples, but it parted
-       its runs at ff_hot sample 2. The half-step record stops at
-       2.78397 us on coincident LO and CLK8 edges. Pending
-       (``record-proof``).
+     - ``make record-proof`` (records, sections 13 and 15). The record's
+       runs now keep one grid, because the truncation test no longer cuts
+       a step (section 15.1). At 14 ps on KLU it holds against reltol 1e-7
+       on the sparse solver at tt and ss_cold (-86.0 dB of A1 or less,
+       0.15 dB). The half-step record at 7 ps stops at 2.78397 us on
+       coincident LO and CLK8 edges. Pending (``record-proof``).
    * - DR29
      - CI took 70.9 minutes and 556 core-minutes on 8 cores; 2 cores would
        need over four hours.
      - major
      - Fewer and cheaper record sessions, proven as DR28 asks.
      - ``.ci/run`` prints each run's wall time and the core-minutes.
-       The untrimmed bench is gone. The 15 ps record let the runs part at
-       ff_hot sample 2 (records, section 13.4), so the trim bench keeps
-       10 ps. Pending (``ci-time``, ``record-proof``).
+       The untrimmed bench is gone. A record session at 14 ps on KLU takes
+       about half the core time of one at 10 ps on the sparse solver
+       (records, section 15.3). Pending (``ci-time``, ``record-proof``).
    * - DR30
      - Half of ta's IF-band current reaches CH, carrying its flicker noise
        (noise figure about 19.7 dB at tt) and the tone's rectified DC that
@@ -356,9 +356,10 @@ says so and stands in ``signoff/pending``.
        untrimmed bench goes, the record runs at 15 ps and reltol 1e-5 once
        proven, and FAST ends when ta's self-bias has settled.
      - The untrimmed bench has left the configuration and the lock reads
-       the trim bench. The 15 ps record holds against reltol 1e-6 at tt
-       and ss_cold but parted its runs at ff_hot sample 2, so the records
-       stay at 10 ps. Pending (``ci-time``, ``record-proof``).
+       the trim bench. The record runs at 14 ps on KLU with one grid for
+       its three runs (records, section 15). FAST keeps its eight-frame
+       hold, because the runs' length is set by Cb's start from reset
+       (records, section 10.4). Pending (``ci-time``, ``record-proof``).
    * - DR35
      - With the code step from the model, the sign and phase refusal tests
        nothing on the chip.
