@@ -305,7 +305,8 @@ says so and stands in ``signoff/pending``.
      - ``.ci/run`` prints each run's wall time and the core-minutes.
        The untrimmed bench is gone. A record session at 14 ps on KLU takes
        about half the core time of one at 10 ps on the sparse solver
-       (records, section 15.3). Pending (``ci-time``, ``record-proof``).
+       (records, section 15.3). The CI run on af7ffec took 86.4 minutes
+       and 536.9 core-minutes. Pending (``ci-time``, ``record-proof``).
    * - DR30
      - Half of ta's IF-band current reaches CH, carrying its flicker noise
        (noise figure about 19.7 dB at tt) and the tone's rectified DC that

@@ -2555,3 +2555,15 @@ that a CLK8 edge ends with a few ulps apart. With device bypass the same
 7 ps record had run to its end but parted its grids there by ulps, and its
 edges by 0.142 ps. The half-step part of the proof is therefore still not
 made.
+
+15.6  CI run on the present settings
+------------------------------------
+
+The clean-clone ``.ci/run`` on commit af7ffec printed SIGNOFF OPEN with
+only setup_slack_slow pending, and SIGNOFF PASS for the bank. It caught
+three of three planted faults in betsinc and one of one in the bank. Every
+trim record's three runs took the same 247,862 timepoints with their edges
+0.000 ps apart. The test run took 86.4 minutes of wall time and 536.9
+core-minutes on 8 cores: 70.7 minutes for the spec check, then 15.2 for
+the planted faults. The trim jobs took 24 to 27 minutes each, the chain
+runs 28, the model bench's points 10 to 19 and the agree bench's 13 to 16.

@@ -33,19 +33,10 @@ TRIM[47:0] --> trim switches, code 4 when untrimmed
 ## 2 Results
 
 The figures below come from the sign-off run of `make test` (`signoff run
-signoff/betsinc.toml`) in `bash .ci/run` on a clean clone of commit 5cb81f9,
-which took 91.9 minutes of wall time and 607.7 core-minutes on 8 cores.
-That run printed SIGNOFF FAIL for one reason only: the pending rows of
-rejection_a and rejection_b stood although both rows were met, and signoff
-refuses a pending row under which nothing fails. The two rows were removed
-in the next commit; every other check was as it is now (`signoff/bank.toml`
-SIGNOFF PASS, three of three planted faults caught in betsinc). Since that
-run the model multiplies the charge per LO cycle by the front end's
-commutation share (records, section 11.7), with the circuits unchanged:
-`signoff sim` on commit 1919f68 read model agreement of 0.33, 0.20 and
-0.16 dB at tt, ss_cold and ff_hot, and a noise estimate of 16.07 dB at ss
-and 85 C and 14.37 dB at tt and 85 C (pending). The model rows of the table
-below are still that run's. In the
+signoff/betsinc.toml`) in `bash .ci/run` on a clean clone of commit af7ffec,
+which took 86.4 minutes of test-run wall time and 536.9 core-minutes on 8 cores
+and printed SIGNOFF OPEN, with only setup_slack_slow pending
+(`signoff/bank.toml` SIGNOFF PASS). In the
 chain, power, trim and agree benches ta, lodrv, swdrv and sf are schematics and the bank is its extracted layout (capacitance only,
 layout/bank.tcl); signoff's own table labels these runs "on the schematic".
 The model bench takes its block parameters from the same netlists, and the
@@ -57,28 +48,27 @@ curves, is in the datasheet (section 4).
 
 <!-- results table begins: written by python/betsinc/datasheet_table.py -->
 
-The table below gives every row of the specification from the sign-off run in
-.ci/run on a clean clone of commit 5cb81f9. Typical is the figure at tt, worst
-the one nearest to its limit over the row's corners and samples, and the unit
-is the limit's.
+The table below gives every row of the specification from .ci/run on a clean
+clone of commit af7ffec. Typical is the figure at tt, worst the one nearest to
+its limit over the row's corners and samples, and the unit is the limit's.
 
 | parameter | limit | typical | worst | at | source |
 |---|---|---|---|---|---|
-| function_typical | >= 30 dB | 72.78 | 72.78 | tt | schematic blocks, extracted bank |
-| function | >= 30 dB | 72.78 | 64.64 | ff_hot | schematic blocks, extracted bank |
-| gain | >= 12 dB | 16.09 | 13.55 | ss_cold | schematic blocks, extracted bank |
-| rejection_a | <= -50 dB | -58.85 to -58.49 | -54.65 | ff_hot sample 2 | schematic blocks, extracted bank, mismatch |
-| rejection_b | <= -50 dB | -58.59 to -57.87 | -54.14 | ff_hot sample 2 | schematic blocks, extracted bank, mismatch |
-| rejection_a_before_trim | reported | -59.07 to -58.49 | -58.49 | tt sample 2 | schematic blocks, extracted bank, mismatch |
-| rejection_b_before_trim | reported | -58.47 to -57.87 | -57.87 | tt sample 2 | schematic blocks, extracted bank, mismatch |
-| rejection_a_stretch | stretch <= -58 dB | -58.85 to -58.49 | -54.65 | ff_hot sample 2 | schematic blocks, extracted bank, mismatch |
-| rejection_b_stretch | stretch <= -58 dB | -58.59 to -57.87 | -54.14 | ff_hot sample 2 | schematic blocks, extracted bank, mismatch |
-| bandwidth | >= 0.75 MHz | 1.197 | 1.124 | ss_cold | model, block parameters from schematic runs |
-| noise_figure | <= 14 dB | 10.32 to 13.55 | 14.97 | ss_cold temp=85 | model, block parameters from schematic runs |
-| noise_figure_stretch | stretch <= 10 dB | 12.14 | 12.77 | ff_hot | model, block parameters from schematic runs |
-| power | <= 5 mW | 3.909 | 3.909 | tt | schematic blocks, extracted bank, sequencer as kit cells |
-| model_agreement | <= 1 dB | 2.251 | 2.728 | ss_cold | model against schematic blocks, extracted bank |
-| bias_loop_stability | >= 45 deg | 93.43 | 93.02 | ss_cold | schematic |
+| function_typical | >= 30 dB | 63.66 | 63.66 | tt | schematic blocks, extracted bank |
+| function | >= 30 dB | 63.66 | 63.66 | tt | schematic blocks, extracted bank |
+| gain | >= 12 dB | 18.82 | 17.05 | ff_hot | schematic blocks, extracted bank |
+| rejection_a | <= -50 dB | -57.35 to -56.16 | -51.74 | ff_hot sample 2 | schematic blocks, extracted bank, mismatch |
+| rejection_b | <= -50 dB | -57.62 to -56.21 | -51.64 | ff_hot sample 2 | schematic blocks, extracted bank, mismatch |
+| rejection_a_before_trim | reported | -57.35 to -56.16 | -56.16 | tt sample 1 | schematic blocks, extracted bank, mismatch |
+| rejection_b_before_trim | reported | -57.62 to -56.21 | -56.21 | tt sample 1 | schematic blocks, extracted bank, mismatch |
+| rejection_a_stretch | stretch <= -58 dB | -57.35 to -56.16 | -51.74 | ff_hot sample 2 | schematic blocks, extracted bank, mismatch |
+| rejection_b_stretch | stretch <= -58 dB | -57.62 to -56.21 | -51.64 | ff_hot sample 2 | schematic blocks, extracted bank, mismatch |
+| bandwidth | >= 0.75 MHz | 1.228 | 1.166 | ss_cold | model, block parameters from schematic runs |
+| noise_figure | <= 14 dB | 9.588 to 12.83 | 13.72 | ss_cold temp=85 | model, block parameters from schematic runs |
+| noise_figure_stretch | stretch <= 10 dB | 11.36 | 12.62 | ff_hot | model, block parameters from schematic runs |
+| power | <= 5 mW | 4.678 | 4.678 | tt | schematic blocks, extracted bank, sequencer as kit cells |
+| model_agreement | <= 1 dB | 0.244 | 0.244 | tt | model against schematic blocks, extracted bank |
+| bias_loop_stability | >= 45 deg | 92.88 | 92.32 | ss_cold | schematic |
 | startup | <= 200 us | 9.905 | 30 | ss_cold | schematic |
 | logic_bench | <= 0 | 0 | 0 | tt | RTL in Icarus |
 | logic_reset | <= 0 | 0 | 0 | tt | RTL in Icarus |
@@ -100,39 +90,40 @@ The chain figures at each corner are given below, from the same run.
 
 | corner | SNDR (dB) | gain (dB) | half peak-to-peak at CB (mV) | half peak-to-peak at one Cr (mV) |
 |---|---|---|---|---|
-| tt | 72.8 | 16.1 | 15.4 | 20.4 |
-| ss_cold | 74.0 | 13.6 | 11.6 | 14.6 |
-| ff_hot | 64.6 | 15.8 | 15.5 | 21.1 |
+| tt | 63.7 | 18.8 | 20.6 | 25.5 |
+| ss_cold | 65.2 | 17.5 | 17.6 | 20.9 |
+| ff_hot | 65.0 | 17.0 | 17.5 | 24.0 |
 
 The trim bench runs a record of three ngspice sessions from one reset for
-every corner and sample: a LO + 1 MHz reference at 0.5 mV in each, and the
-notch tone at 2 mV at 0 and 90 degrees in two of them, on one forced 10 ps
-grid. It chooses the codes at typical with the sample's own draw, through
-the model core and the trim procedure, and verifies them with the record at
-its own corner. At tt it also gives the depth before trim, from the
-verification record where no code moved and from a record with every code
-at 4 where one did. The figures per corner and sample are given below, with
-codes listed capacitor 0 first.
+every corner and sample: a LO + 1 MHz reference at 0.1 mV in each, and the
+notch tone at 2 mV at 0 and 90 degrees in two of them, on one forced 14 ps
+grid that the truncation test never cuts (betsinc records, section 15). It
+chooses the codes at typical with the sample's own draw, through the model
+core and the trim procedure, and verifies them with the record at its own
+corner. At tt it also gives the depth before trim, from the verification
+record where no code moved and from a record with every code at 4 where one
+did. The figures per corner and sample are given below, with codes listed
+capacitor 0 first.
 
 | corner | sample | codes (bank A, bank B) | A1 (mV) | bank A (dB) | bank B (dB) | before trim, A and B (dB) |
 |---|---|---|---|---|---|---|
-| tt | 1 | 44444444, 44444444 | 16.12 | -58.8 | -58.2 | -58.8, -58.2 |
-| tt | 2 | 44444444, 44444444 | 15.16 | -58.5 | -57.9 | -58.5, -57.9 |
-| tt | 3 | 44444444, 34443444 | 16.29 | -58.8 | -58.6 | -59.1, -58.5 |
-| ss_cold | 1 | 44444444, 44444444 | 12.36 | -61.4 | -60.5 | |
-| ss_cold | 2 | 44444444, 44444444 | 10.91 | -60.7 | -60.1 | |
-| ss_cold | 3 | 44444444, 34443444 | 12.87 | -58.6 | -59.0 | |
-| ff_hot | 1 | 44444444, 44444444 | 15.59 | -54.9 | -54.1 | |
-| ff_hot | 2 | 44444444, 44444444 | 15.08 | -54.6 | -54.1 | |
-| ff_hot | 3 | 44444444, 34443444 | 15.56 | -55.9 | -54.9 | |
+| tt | 1 | 44444444, 44444444 | 21.48 | -56.2 | -56.2 | -56.2, -56.2 |
+| tt | 2 | 44444444, 44444444 | 22.04 | -57.2 | -57.1 | -57.2, -57.1 |
+| tt | 3 | 44444444, 44444444 | 21.89 | -57.3 | -57.6 | -57.3, -57.6 |
+| ss_cold | 1 | 44444444, 44444444 | 18.73 | -57.9 | -58.1 | |
+| ss_cold | 2 | 44444444, 44444444 | 19.07 | -58.0 | -57.4 | |
+| ss_cold | 3 | 44444444, 44444444 | 19.02 | -60.2 | -60.4 | |
+| ff_hot | 1 | 44444444, 44444444 | 17.80 | -52.1 | -52.1 | |
+| ff_hot | 2 | 44444444, 44444444 | 18.02 | -51.7 | -51.6 | |
+| ff_hot | 3 | 44444444, 44444444 | 17.68 | -51.8 | -51.8 | |
 
-With the series capacitor the main figure is met at every corner and
-sample; ss_cold sample 2, which read -49.7 dB on the first-landing front end,
-now reads -60.7 and -60.1 dB. The codes still come from .ac capacitances,
-which match to about 0.1 % on the drawn bank, so they move only for sample 3
-and change its tt figure by less than 0.3 dB; the trim that reads the chip's
-own first notch is not built yet (`signoff/pending`, `trim-chip-read`). The
--58 dB stretch is missed at ff_hot and at tt sample 2.
+The main figure is met at every corner and sample, closest at ff_hot
+(-51.6 dB), where it read -54.1 dB before the gm bias and the larger VCM
+replica. The -58 dB stretch is met only at ss_cold, in both banks of sample
+3, bank A of sample 2 and bank B of sample 1.
+The codes still come from .ac capacitances, which match to about 0.1 % on
+the drawn bank, so every code stays at 4; the trim that reads the chip's
+own first notch is not built yet (`signoff/pending`, `trim-chip-read`).
 
 The plot shows OUT at tt with the samples of both banks and the fitted sine,
 from the chain run at tt of the same sign-off run (doc/chain_tt.png, written
