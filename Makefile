@@ -180,7 +180,7 @@ dr1: seq $(RECORD_CELLS)
 floor: seq $(RECORD_CELLS)
 	$(call record_run,floor,--tone 2e-6)
 
-# forced 5 ps step, against the 10 ps record
+# forced 5 ps step, against the record at its own step
 step5: seq $(RECORD_CELLS)
 	$(call record_run,step5,--step 5p)
 
@@ -433,9 +433,8 @@ model-step: $(RECORD_CELLS)
 # Each case is a trim job of the sign-off run in $(SIGNED) (its header with
 # the sample's seed, its cells with the extracted bank, its codes), recorded
 # at the CI settings, at half the step, and at a tenth of the reltol with
-# the sparse solver. Both cases run at once: eighteen
-# sessions, one thread each. PROOF_ARGS=--reuse keeps runs already finished
-# on the same files.
+# the sparse solver. Both cases run at once: eighteen sessions, one thread
+# each. PROOF_ARGS=--reuse keeps runs already finished on the same files.
 .PHONY: record-proof
 
 PROOF_CASES ?= tt_sample_1 ss_cold_sample_2
