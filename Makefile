@@ -380,23 +380,29 @@ endef
 $(foreach c,$(CROSS_CORNERS),$(eval $(call cross_rule,$(c))))
 
 # -----------------------------------------------------------------------------
-# DR11                   rotation edges against LOP, one corner a run
+# DR11                   retimed rotation edges against LOP, one corner a run
 # -----------------------------------------------------------------------------
-# make dr11 CORNER=ss_cold (tt, ss_cold or ff_hot, or any header's name).
-# Prints each ROT edge of bank A after its LOP rise, the time left before LOP
-# falls, and the skew among the eight capacitors.
-DR11_DIR = $(RECORDS)/dr11/$(CORNER)
+# make dr11 CORNER=ss_cold (any header's name). One session sweeps the
+# sequencer's output delay after CLK8 over DR11_DELAYS and prints every
+# ROT gate edge against the LO-low window that it must fall in, the
+# break-before-make between gates and the skew among the sixteen. At fs_typ
+# and sf_typ the delays are the routed sequencer's at the fast and slow
+# Liberty corners: make dr11 CORNER=fs_typ DR11_DELAYS="0.3n 1.76n".
+DR11_DIR    = $(RECORDS)/dr11/$(CORNER)
+DR11_DELAYS ?= 0.1n 0.3n 0.5n 0.7n 0.9n 1.1n 1.3n 1.5n 1.7n 1.9n 2.0n
 
 .PHONY: dr11
 
-dr11: seq
+dr11:
 	@mkdir -p $(DR11_DIR)
-	printf 'set num_threads=1\nset ngbehavior=hsa\n' > $(DR11_DIR)/.spiceinit
+	rm -f $(DR11_DIR)/dr11_*.raw
+	printf 'set num_threads=1\n' > $(DR11_DIR)/.spiceinit
 	sed -e 's#^\.lib /opt/pdk/.*sky130\.lib\.spice .*#.include $(CURDIR)/benches/headers/$(CORNER).spice#' \
-	    -e '/^\.param vdd=1\.8$$/d' -e 's#\.\./cells/#$(CURDIR)/cells/#' \
-	    -e 's#\.\./build/#$(CURDIR)/build/#' benches/dr11.sp > $(DR11_DIR)/run.sp
+	    -e '/^\.param vdd *= *1\.8$$/d' -e 's#\.\./cells/#$(CURDIR)/cells/#' \
+	    -e 's#^set delays = .*#set delays = ( $(DR11_DELAYS) )#' benches/dr11.sp > $(DR11_DIR)/run.sp
 	cd $(DR11_DIR) && ngspice -b run.sp > run.log 2>&1
-	@grep -E '^(edge |[a-z_0-9]+ = )' $(DR11_DIR)/run.log | tee $(DR11_DIR)/edges.txt
+	PYTHONPATH=$(CURDIR)/python python3 -m betsinc.edges $(DR11_DIR) > $(DR11_DIR)/edges.txt; \
+	    status=$$?; cat $(DR11_DIR)/edges.txt; exit $$status
 
 # -----------------------------------------------------------------------------
 # FAST hold              ta's self-bias from a fast supply ramp, FAST held

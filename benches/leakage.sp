@@ -32,7 +32,7 @@ ikick    0        ch       pulse(0 {kick} {t_kick} 10p 10p 100p {1000*t_lo})
 * ============================================================================
 xcc      rfin     rfg      sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xta      rfg      tao      0        tao      iout     vcm      vpre     vdda     0        ta
-xlo      lo iout ch vcm vddd 0 lodrv
+xlo      lo iout ch vcm lop lon vddd 0 lodrv
 
 * history capacitor
 xch0     ch       0        sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2

@@ -23,7 +23,7 @@ rrf rf_src rfin 50
 xcc rfin rfg sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 xta rfg fbi fast tao iout vcm vpre vdda 0 ta
-xlo lo iout ch vcm vddd 0 lodrv
+xlo lo iout ch vcm lop lon vddd 0 lodrv
 
 * CH: history capacitor and the capacitor on it
 * TAO gets no load resistor: Cs blocks the switches' DC, and the clocked

@@ -26,7 +26,7 @@ rfast fast_src fast 1k
 
 xcc rfin rfg sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xta rfg tao fast tao iout vcm vpre vdda 0 ta
-xlo lo iout ch vcm vddd 0 lodrv
+xlo lo iout ch vcm lop lon vddd 0 lodrv
 
 * CH as in the loop bench
 xch0 ch 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2

@@ -15,7 +15,7 @@ xcc RFIN rfg sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xta rfg TAO FAST_G TAO IOUT VCM VPRE VDDA VSS ta
 
 * LO driver and sampling switches
-xlo LO IOUT CH VCM VDDD VSS lodrv
+xlo LO IOUT CH VCM LOP LON VDDD VSS lodrv
 
 * history capacitor, 6 pF
 xch0 CH VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2   $ six 1 pF units
@@ -29,7 +29,7 @@ xch5 CH VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xseq CLK8 RSTN rota0 rota1 rota2 rota3 rota4 rota5 rota6 rota7 rotb0 rotb1 rotb2 rotb3 rotb4 rotb5
 + rotb6 rotb7 rda rdb prea preb fast VDDD VSS sequencer
 xsw rota0 rota1 rota2 rota3 rota4 rota5 rota6 rota7 rotb0 rotb1 rotb2 rotb3 rotb4 rotb5 rotb6 rotb7
-+ rda rdb prea preb fast ROTA0_G ROTA1_G ROTA2_G ROTA3_G ROTA4_G ROTA5_G ROTA6_G ROTA7_G ROTB0_G
++ rda rdb prea preb fast CLK8 LOP LON ROTA0_G ROTA1_G ROTA2_G ROTA3_G ROTA4_G ROTA5_G ROTA6_G ROTA7_G ROTB0_G
 + ROTB1_G ROTB2_G ROTB3_G ROTB4_G ROTB5_G ROTB6_G ROTB7_G RDA_G RDB_G PREA_G PREB_G FAST_G VDDD VSS
 + swdrv
 
@@ -66,6 +66,8 @@ cw_vpre VPRE VSS 120f
 * lodrv
 cw_lo LO VSS 20f
 cw_ch CH VSS 80f
+cw_lop LOP VSS 10f
+cw_lon LON VSS 10f
 
 * swdrv
 cw_rota0_g ROTA0_G VSS 15f

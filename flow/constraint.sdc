@@ -27,16 +27,18 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
 set_load 0.025 [all_outputs]
 
 # Outputs
-# The phases go straight to the switch drivers, with no register between,
-# so their delay from the CLK8 pin places the rotation edges within LO.
-# In the chain the sequencer's 0.3 ns puts them just after the LOP rise,
-# with 1.0 ns left before LOP falls. The window is therefore 0.3 ns to
-# 1.3 ns after CLK8 rises, at every corner. At ss_cold LOP falls 1.55 ns
-# after CLK8 (make dr11, with the LOP duty of make crossings) and swdrv
-# takes up to 0.22 ns, which leaves 1.33 ns at the pin, so the same bound
-# serves the slow corner.
-set output_earliest 0.3
-set output_latest   1.3
+# swdrv retimes the ROT phases on the first LO fall while CLK8 is low, half
+# a slot and half an LO cycle after the CLK8 edge at the pins, and its strobe
+# opens later still, after lodrv's delay to LOP. ROT must therefore settle
+# before that LO fall, less the 0.2 ns that the retiming stage needs ahead
+# of its strobe. RD, PRE and FAST drive their switches directly and hold the
+# same bound, which keeps them half a slot from every ROT edge. No output
+# may change before the CLK8 edge that starts its slot.
+set lo_period       [expr {$clock_period / 8}]
+set capture_edge    [expr {$clock_period / 2 + $lo_period / 2}]
+set stage_setup     0.2
+set output_earliest 0.0
+set output_latest   [expr {$capture_edge - $stage_setup}]
 set_output_delay -clock CLK8 -max [expr {$clock_period - $output_latest}] [all_outputs]
 set_output_delay -clock CLK8 -min [expr {-$output_earliest}] [all_outputs]
 

@@ -102,3 +102,24 @@ def test_power_post(tmp_path, wrdata, supply_waves, sign):
     else:
         assert code != 0
         assert "power_mw" not in figures
+
+
+@pytest.mark.parametrize("case", ["good", "missing", "positive", "renamed"])
+def test_power_post_block(tmp_path, wrdata, supply_waves, case):
+    time, ((vdda, idda), (vddd, iddd)) = supply_waves()
+    wrdata(tmp_path / "power.txt", time, [vdda, idda, vddd, iddd],
+           ["v(vdda)", "i(vdda_src)", "v(vddd)", "i(vddd_src)"])
+    current = np.full_like(time, -40e-6 if case != "positive" else 40e-6)
+    name = "swdrv_current" if case != "renamed" else "lodrv_current"
+    if case != "missing":
+        wrdata(tmp_path / "swdrv.txt", time, [vdda, current], ["v(vddd)", name])
+
+    code, figures = post("betsinc.power_post", tmp_path, "0.37e-9", "3", "--block", "swdrv")
+
+    if case == "good":
+        assert code == 0
+        assert float(figures["swdrv_mw"]) == pytest.approx(0.072, rel=1e-3)
+        assert float(figures["swdrv_ua"]) == pytest.approx(40.0, rel=1e-3)
+    else:
+        assert code != 0
+        assert "swdrv_mw" not in figures

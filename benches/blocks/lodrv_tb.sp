@@ -31,7 +31,7 @@ vvcm     vcmref   0        0.7
 rvcm     vcmref   vcm      100
 
 * CH has no DC path while the sampling switch is open, so it starts at 0.7 V.
-xdut     lo iout ch vcm vddd 0 lodrv
+xdut     lo iout ch vcm lop lon vddd 0 lodrv
 .ic v(ch)=0.7
 
 * ============================================================================
@@ -42,11 +42,11 @@ xdut     lo iout ch vcm vddd 0 lodrv
 vdds     vdds     0        {vdd}
 vtop     top      0        0.85
 isample  0        ios      dc 10u ac 1
-xsample  vdds ios top top vdds 0 lodrv
+xsample  vdds ios top top lops lons vdds 0 lodrv
 idump    0        iod      dc 10u ac 1
-xdump    0    iod top top vdds 0 lodrv
+xdump    0    iod top top lopd lond vdds 0 lodrv
 
-.save v(lo) v(xdut.lop) v(xdut.lon) v(iout) v(vddd) i(vddd)
+.save v(lo) v(lop) v(lon) v(iout) v(vddd) i(vddd)
 .save v(ios) v(iod) v(top)
 
 .control
@@ -75,11 +75,11 @@ print iout_cap_ff
 
 * clocked transient, cycles 3 to 6
 tran 1p 14.5n
-meas tran t_lop_rise when v(xdut.lop)=$threshold rise=4
-meas tran t_lon_fall when v(xdut.lon)=$threshold fall=4
-meas tran t_lop_fall when v(xdut.lop)=$threshold fall=4
-meas tran t_lon_rise when v(xdut.lon)=$threshold rise=4
-meas tran t_lop_next when v(xdut.lop)=$threshold rise=5
+meas tran t_lop_rise when v(lop)=$threshold rise=4
+meas tran t_lon_fall when v(lon)=$threshold fall=4
+meas tran t_lop_fall when v(lop)=$threshold fall=4
+meas tran t_lon_rise when v(lon)=$threshold rise=4
+meas tran t_lop_next when v(lop)=$threshold rise=5
 let overlap_rise_ps = (t_lon_fall - t_lop_rise) * 1e12
 let overlap_fall_ps = (t_lop_fall - t_lon_rise) * 1e12
 if overlap_rise_ps > overlap_fall_ps

@@ -10,41 +10,50 @@ swdrv_tb -- switch driver block bench
 
 .include ../../cells/swdrv.spice
 
-.param slot = 1n
-.param edge = 100p
+.param flo    = 433.92e6
+.param t_lo   = {1/flo}
+.param slot   = {8*t_lo}
+.param edge   = 100p
+.param lo_lag = 300p
 .options noinit
 
 vddd     vddd     0        {vdd}
 vchan    chan     0        0.7
 
 * ============================================================================
-* phase inputs
+* clocks and phase inputs
 * ============================================================================
-* One-hot rotation over 16 slots, ROTA k in slot k and ROTB k in slot 8+k,
-* with the readout, precharge and FAST phases inside the same period.
-vrota0    rota0    0        pulse(0 {vdd} {1*slot} {edge} {edge} {slot-edge} {17*slot})
-vrota1    rota1    0        pulse(0 {vdd} {2*slot} {edge} {edge} {slot-edge} {17*slot})
-vrota2    rota2    0        pulse(0 {vdd} {3*slot} {edge} {edge} {slot-edge} {17*slot})
-vrota3    rota3    0        pulse(0 {vdd} {4*slot} {edge} {edge} {slot-edge} {17*slot})
-vrota4    rota4    0        pulse(0 {vdd} {5*slot} {edge} {edge} {slot-edge} {17*slot})
-vrota5    rota5    0        pulse(0 {vdd} {6*slot} {edge} {edge} {slot-edge} {17*slot})
-vrota6    rota6    0        pulse(0 {vdd} {7*slot} {edge} {edge} {slot-edge} {17*slot})
-vrota7    rota7    0        pulse(0 {vdd} {8*slot} {edge} {edge} {slot-edge} {17*slot})
-vrotb0    rotb0    0        pulse(0 {vdd} {9*slot} {edge} {edge} {slot-edge} {17*slot})
-vrotb1    rotb1    0        pulse(0 {vdd} {10*slot} {edge} {edge} {slot-edge} {17*slot})
-vrotb2    rotb2    0        pulse(0 {vdd} {11*slot} {edge} {edge} {slot-edge} {17*slot})
-vrotb3    rotb3    0        pulse(0 {vdd} {12*slot} {edge} {edge} {slot-edge} {17*slot})
-vrotb4    rotb4    0        pulse(0 {vdd} {13*slot} {edge} {edge} {slot-edge} {17*slot})
-vrotb5    rotb5    0        pulse(0 {vdd} {14*slot} {edge} {edge} {slot-edge} {17*slot})
-vrotb6    rotb6    0        pulse(0 {vdd} {15*slot} {edge} {edge} {slot-edge} {17*slot})
-vrotb7    rotb7    0        pulse(0 {vdd} {16*slot} {edge} {edge} {slot-edge} {17*slot})
-vrda      rda      0        pulse(0 {vdd} {2*slot+0.5*slot} {edge} {edge} {3*slot-edge} {17*slot})
-vrdb      rdb      0        pulse(0 {vdd} {10*slot+0.5*slot} {edge} {edge} {3*slot-edge} {17*slot})
-vprea     prea     0        pulse(0 {vdd} {6*slot+0.5*slot} {edge} {edge} {2*slot-edge} {17*slot})
-vpreb     preb     0        pulse(0 {vdd} {14*slot+0.5*slot} {edge} {edge} {2*slot-edge} {17*slot})
-vfast     fast     0        pulse(0 {vdd} {1*slot+0.5*slot} {edge} {edge} {15*slot-edge} {17*slot})
+* LOP and LON in antiphase as lodrv drives them, lo_lag after each LO rise at
+* the pins, and CLK8 rising with every eighth LO rise. One-hot rotation over
+* 16 slots, ROTA k in slot 1 + k and ROTB k in slot 9 + k, with the readout,
+* precharge and FAST phases inside the same period, 0.3 ns after CLK8.
+vlop      lop      0        pulse(0 {vdd} {lo_lag} 50p 50p {t_lo/2-50p} {t_lo})
+vlon      lon      0        pulse({vdd} 0 {lo_lag} 50p 50p {t_lo/2-50p} {t_lo})
+vclk8     clk8     0        pulse(0 {vdd} 0 50p 50p {slot/2-50p} {slot})
+vrota0    rota0    0        pulse(0 {vdd} {1*slot+0.3n} {edge} {edge} {slot-edge} {16*slot})
+vrota1    rota1    0        pulse(0 {vdd} {2*slot+0.3n} {edge} {edge} {slot-edge} {16*slot})
+vrota2    rota2    0        pulse(0 {vdd} {3*slot+0.3n} {edge} {edge} {slot-edge} {16*slot})
+vrota3    rota3    0        pulse(0 {vdd} {4*slot+0.3n} {edge} {edge} {slot-edge} {16*slot})
+vrota4    rota4    0        pulse(0 {vdd} {5*slot+0.3n} {edge} {edge} {slot-edge} {16*slot})
+vrota5    rota5    0        pulse(0 {vdd} {6*slot+0.3n} {edge} {edge} {slot-edge} {16*slot})
+vrota6    rota6    0        pulse(0 {vdd} {7*slot+0.3n} {edge} {edge} {slot-edge} {16*slot})
+vrota7    rota7    0        pulse(0 {vdd} {8*slot+0.3n} {edge} {edge} {slot-edge} {16*slot})
+vrotb0    rotb0    0        pulse(0 {vdd} {9*slot+0.3n} {edge} {edge} {slot-edge} {16*slot})
+vrotb1    rotb1    0        pulse(0 {vdd} {10*slot+0.3n} {edge} {edge} {slot-edge} {16*slot})
+vrotb2    rotb2    0        pulse(0 {vdd} {11*slot+0.3n} {edge} {edge} {slot-edge} {16*slot})
+vrotb3    rotb3    0        pulse(0 {vdd} {12*slot+0.3n} {edge} {edge} {slot-edge} {16*slot})
+vrotb4    rotb4    0        pulse(0 {vdd} {13*slot+0.3n} {edge} {edge} {slot-edge} {16*slot})
+vrotb5    rotb5    0        pulse(0 {vdd} {14*slot+0.3n} {edge} {edge} {slot-edge} {16*slot})
+vrotb6    rotb6    0        pulse(0 {vdd} {15*slot+0.3n} {edge} {edge} {slot-edge} {16*slot})
+vrotb7    rotb7    0        pulse(0 {vdd} {16*slot+0.3n} {edge} {edge} {slot-edge} {16*slot})
+vrda      rda      0        pulse(0 {vdd} {2*slot+0.3n} {edge} {edge} {3*slot-edge} {16*slot})
+vrdb      rdb      0        pulse(0 {vdd} {10*slot+0.3n} {edge} {edge} {3*slot-edge} {16*slot})
+vprea     prea     0        pulse(0 {vdd} {6*slot+0.3n} {edge} {edge} {2*slot-edge} {16*slot})
+vpreb     preb     0        pulse(0 {vdd} {14*slot+0.3n} {edge} {edge} {2*slot-edge} {16*slot})
+vfast     fast     0        pulse(0 {vdd} {1*slot+0.3n} {edge} {edge} {15*slot-edge} {16*slot})
 
 xdut     rota0 rota1 rota2 rota3 rota4 rota5 rota6 rota7 rotb0 rotb1 rotb2 rotb3 rotb4 rotb5 rotb6 rotb7 rda rdb prea preb fast
++        clk8 lop lon
 +        grota0 grota1 grota2 grota3 grota4 grota5 grota6 grota7 grotb0 grotb1 grotb2 grotb3 grotb4 grotb5 grotb6 grotb7 grda grdb gprea gpreb gfast vddd 0 swdrv
 
 * ============================================================================
@@ -122,7 +131,7 @@ cwpreb    gpreb    0        40f
 xlfast    chan     gfast    chan     0        sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 cwfast    gfast    0        10f
 
-.save v(rota0) v(grota0) v(rota1) v(grota1) v(rota2) v(grota2) v(rota3) v(grota3)
+.save v(lop) v(clk8) v(rota0) v(grota0) v(rota1) v(grota1) v(rota2) v(grota2) v(rota3) v(grota3)
 +     v(rota4) v(grota4) v(rota5) v(grota5) v(rota6) v(grota6) v(rota7) v(grota7)
 +     v(rotb0) v(grotb0) v(rotb1) v(grotb1) v(rotb2) v(grotb2) v(rotb3) v(grotb3)
 +     v(rotb4) v(grotb4) v(rotb5) v(grotb5) v(rotb6) v(grotb6) v(rotb7) v(grotb7)
@@ -131,7 +140,7 @@ cwfast    gfast    0        10f
 
 .control
 set num_threads = 1
-tran 0.5p 17n
+tran 5p 340n 0 5p
 
 let half_level = v(vddd)[0] / 2
 let low_level = v(vddd)[0] * 0.1
@@ -140,13 +149,18 @@ set half = "$&half_level"
 set low = "$&low_level"
 set high = "$&high_level"
 
-* every rotation buffer, both edges
+* every rotation stage, both edges, from the LOP fall half a slot after
+* the CLK8 edge that launched it
 let rise_delays = vector(16)
 let fall_delays = vector(16)
 let index = 0
 foreach phase rota0 rota1 rota2 rota3 rota4 rota5 rota6 rota7 rotb0 rotb1 rotb2 rotb3 rotb4 rotb5 rotb6 rotb7
-  meas tran delay_up trig v($phase) val=$half rise=1 targ v(g$phase) val=$half rise=1
-  meas tran delay_down trig v($phase) val=$half fall=1 targ v(g$phase) val=$half fall=1
+  let launch_rise = (index + 1.5) * 8 / 433.92e6
+  let launch_fall = (index + 2.5) * 8 / 433.92e6
+  set td_rise = "$&launch_rise"
+  set td_fall = "$&launch_fall"
+  meas tran delay_up trig v(lop) val=$half fall=1 td=$td_rise targ v(g$phase) val=$half rise=1
+  meas tran delay_down trig v(lop) val=$half fall=1 td=$td_fall targ v(g$phase) val=$half fall=1
   let rise_delays[index] = delay_up
   let fall_delays[index] = delay_down
   let index = index + 1

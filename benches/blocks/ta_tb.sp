@@ -25,7 +25,7 @@ rrf      rf_src   rfin     50
 
 xcc      rfin     rfg      sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xta      rfg      tao      0        tao      iout     vcm      vpre     vdda     0        ta
-xlo      lo iout ch vcm vddd 0 lodrv
+xlo      lo iout ch vcm lop lon vddd 0 lodrv
 
 * decoupling and wire loads as in the macro
 xdvcm    vcm      0        sky130_fd_pr__cap_mim_m3_1 w=50 l=50

@@ -85,7 +85,7 @@ vprea     prea_g    0        pulse(0 {vdd} {13*t_slot + t_rise} {edge} {edge}
 * netlist's own ports
 * ============================================================================
 .include ta_instance.spice
-xlo      lo iout ch vcm vddd 0 lodrv
+xlo      lo iout ch vcm lop lon vddd 0 lodrv
 
 * Cc, Ch, Cb, decoupling and wire loads, taken from the macro by the model
 * command

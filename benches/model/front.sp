@@ -30,7 +30,7 @@ rrf      rf_src   rfin     50
 * transconductor and LO driver as in the macro, ta on the netlist's own ports
 * ============================================================================
 .include ta_instance.spice
-xlo      lo iout ch vcm vddd 0 lodrv
+xlo      lo iout ch vcm lop lon vddd 0 lodrv
 
 * Cc, decoupling and wire loads, taken from the macro by the model command
 .include front.spice

@@ -33,6 +33,9 @@ def main(arguments=None):
                     "pairs, one pair a supply.")
     parser.add_argument("start", type=float, help="window start, s")
     parser.add_argument("frames", type=int, help="window length in whole frames")
+    parser.add_argument("--block", action="append", default=[],
+                        help="a block whose own current the deck wrote to BLOCK.txt as "
+                             "its supply voltage and BLOCK_current, in a source's sign")
     options = parser.parse_args(arguments)
 
     run_dir = os.environ.get("SIGNOFF_DIR")
@@ -54,6 +57,21 @@ def main(arguments=None):
     if total <= 0:
         raise MeasurementError(f"total power {total:.4f} mW is not positive")
     print(f"power_mw = {total:.4f}")
+
+    # blocks on a shared supply, part of the total above
+    for block in options.block:
+        path = Path(run_dir) / f"{block}.txt"
+        names = header_names(path)
+        if len(names) != 2 or canonical_name(names[1]) != f"{block}_current":
+            raise MeasurementError(f"{path}: vectors {names}, expected a voltage and "
+                                   f"{block}_current")
+        waves = read_wrdata(path, names)
+        power = supply_power_mw(waves.time, waves[names[0]], waves[names[1]],
+                                options.start, options.frames)
+        if power <= 0:
+            raise MeasurementError(f"{block} power {power:.4f} mW is not positive")
+        print(f"{block}_mw = {power:.4f}")
+        print(f"{block}_ua = {1e3 * power / float(waves[names[0]].mean()):.2f}")
 
 
 if __name__ == "__main__":
