@@ -320,6 +320,72 @@ def test_file_missing_lines_refused(tmp_path):
         read_tester_data(path)
 
 
+@pytest.mark.parametrize("content, message", [
+    (b"",                                   "the file is empty"),
+    (b"\n  \n",                             "the file is empty"),
+    (b"# betsinc trim data\n",              "no title line, only comments"),
+    (b"\xff\xfebetsinc trim data\n",        "UTF-16 byte-order mark .FF FE."),
+    (b"betsinc trim data\n\xef\xbb\xbfbank A\n", "line 2: a byte-order mark .U.FEFF."),
+    (b"betsinc trim data\n# \xe9\n",        "line 2: not UTF-8 text"),
+])
+def test_file_text_refused(tmp_path, content, message):
+    path = tmp_path / "broken.trim"
+    path.write_bytes(content)
+
+    with pytest.raises(MeasurementError, match=message):
+        read_tester_data(path)
+
+
+def test_byte_order_mark_named():
+    with pytest.raises(MeasurementError, match="UTF-8 byte-order mark .EF BB BF. "
+                                               "precedes the title line"):
+        read_tester_data(CASES / "byte_order_mark.trim")
+
+
+def test_missing_file_refused(tmp_path):
+    with pytest.raises(MeasurementError, match="cannot be read"):
+        read_tester_data(tmp_path / "absent.trim")
+
+
+def test_crlf_file_reads_alike(tmp_path):
+    source = CASES / "capacitor_3_high.trim"
+    path = tmp_path / "crlf.trim"
+    path.write_bytes(source.read_bytes().replace(b"\n", b"\r\n"))
+
+    data, again = read_tester_data(source), read_tester_data(path)
+
+    for name in ("A", "B"):
+        np.testing.assert_array_equal(again[name].notches, data[name].notches)
+        assert again[name].stepped_notch == data[name].stepped_notch
+
+
+# ------------------------------------------------------------ bank labels ----
+def test_step_lines_exchanged_refused():
+    data = records_from_capacitances(*random_banks())
+    swapped = {"A": replace(data["A"], stepped_notch=data["B"].stepped_notch),
+               "B": replace(data["B"], stepped_notch=data["A"].stepped_notch)}
+
+    with pytest.raises(MeasurementError, match="step of capacitor 2"):
+        trim(swapped)
+
+
+def test_whole_banks_exchanged_are_a_real_die():
+    # A file whose two bank blocks are exchanged is the data of a die with
+    # its banks' errors exchanged, so the procedure accepts it. Its codes,
+    # set under the file's labels, leave the real die worse than untrimmed.
+    bank_a, bank_b = random_banks()
+    data = records_from_capacitances(bank_a, bank_b)
+    right = trim(data)
+
+    exchanged = trim({"A": data["B"], "B": data["A"]})
+
+    assert (exchanged.codes_a, exchanged.codes_b) == (right.codes_b, right.codes_a)
+    assert exchanged.fit_residual < 1e-12
+    before = predicted_residue_db(bank_a, bank_b, UNTRIMMED, UNTRIMMED)
+    after = predicted_residue_db(bank_a, bank_b, exchanged.codes_a, exchanged.codes_b)
+    assert min(after) > max(before) + 3
+
+
 BITS = np.tile([11.648e-15, 21.695e-15, 41.578e-15], (8, 1))
 
 

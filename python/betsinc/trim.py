@@ -3,7 +3,10 @@
 # -----------------------------------------------------------------------------
 """First-notch trim of the rotating capacitors from tester data."""
 
+import argparse
+import io
 import math
+import sys
 from dataclasses import dataclass
 
 import numpy as np
@@ -17,6 +20,9 @@ CODES           = 2 ** TRIM_BITS
 TITLE           = "betsinc trim data"
 STEP_CAPACITOR  = 2
 NOTCH_COUNT     = len(NOTCH_ORDERS)
+BYTE_ORDER_MARKS = ((b"\xef\xbb\xbf", "UTF-8"),
+                    (b"\xff\xfe", "UTF-16"),
+                    (b"\xfe\xff", "UTF-16"))
 
 # ------------------------------------------------------------ step check -----
 STEP_PHASE_DEG  = 30.0
@@ -180,7 +186,7 @@ def trim(data, scale=CR_NOMINAL, ch=CH_NOMINAL, h=1.0, bits=None):
         raise MeasurementError(
             f"no single die explains both banks: the notches are fitted to "
             f"{fit:.2e} rms against {spread:.2e} rms of data (banks from "
-            "different dies, or one bank's data garbled?)")
+            "different dies, one bank's data garbled, or the wrong leakage h?)")
 
     # step check and code unit
     first = np.array([0, NOTCH_COUNT])
@@ -395,10 +401,14 @@ def write_tester_data(path, data):
 
 def read_tester_data(path):
     """Tester data from a file, refused whole if any line is wrong."""
-    with open(path) as handle:
-        lines = [(number, line.split()) for number, line in enumerate(handle, 1)
-                 if line.strip() and not line.lstrip().startswith("#")]
-    if not lines or " ".join(lines[0][1]) != TITLE:
+    text = _tester_text(path)
+    lines = [(number, line.split())
+             for number, line in enumerate(io.StringIO(text, newline=None), 1)
+             if line.strip() and not line.lstrip().startswith("#")]
+    if not lines:
+        raise MeasurementError(f"{path}: the file is empty" if not text.strip() else
+                               f"{path}: no title line, only comments")
+    if " ".join(lines[0][1]) != TITLE:
         raise MeasurementError(f"{path}: first line is not '{TITLE}'")
 
     banks, bank, ended = {}, None, False
@@ -453,6 +463,32 @@ def read_tester_data(path):
         data[name] = BankRecord(bank["codes"], notches, *bank["step"])
         _checked_record(name, data)
     return data
+
+
+def _tester_text(path):
+    try:
+        with open(path, "rb") as handle:
+            raw = handle.read()
+    except OSError as error:
+        raise MeasurementError(f"{path}: cannot be read ({error.strerror})") from None
+
+    # byte-order marks
+    for mark, name in BYTE_ORDER_MARKS:
+        if raw.startswith(mark):
+            raise MeasurementError(
+                f"{path}: a {name} byte-order mark ({mark.hex(' ').upper()}) "
+                "precedes the title line, and the tester file must be plain "
+                "text without one")
+    try:
+        text = raw.decode("utf-8")
+    except UnicodeDecodeError as error:
+        number = raw[:error.start].count(b"\n") + 1
+        raise MeasurementError(f"{path} line {number}: not UTF-8 text") from None
+    if "\ufeff" in text:
+        number = text[:text.index("\ufeff")].count("\n") + 1
+        raise MeasurementError(f"{path} line {number}: a byte-order mark (U+FEFF) "
+                               "inside the file")
+    return text
 
 
 def _fields(where, fields, count):
@@ -523,3 +559,76 @@ def _db(values):
     magnitude = np.abs(np.asarray(values))
     with np.errstate(divide="ignore"):
         return 20 * np.log10(magnitude)
+
+
+# =============================================================== command =====
+def _leakage_option(text):
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not 0 < value <= 1:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a leakage h in (0, 1]")
+    return value
+
+
+def _capacitance_option(text):
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not (math.isfinite(value) and value > 0):
+        raise argparse.ArgumentTypeError(f"'{text}' is not a positive capacitance in F")
+    return value
+
+
+def _parser():
+    parser = argparse.ArgumentParser(
+        prog="python -m betsinc.trim", allow_abbrev=False,
+        description="First-notch trim codes and trim word from a tester file.",
+        epilog="Exit status 0 when the trim is printed, 1 when the data are "
+               "refused or the file cannot be read, 2 for a usage error.")
+    parser.add_argument("file", metavar="FILE", help="tester file")
+    parser.add_argument("--h", type=_leakage_option, default=1.0, metavar="H",
+                        help="charge kept on CH over one LO cycle "
+                             "(default %(default)s, no leakage)")
+    parser.add_argument("--scale", type=_capacitance_option, default=CR_NOMINAL,
+                        metavar="F", help="present capacitance of a rotating "
+                                          "capacitor in F (default %(default)g)")
+    parser.add_argument("--ch", type=_capacitance_option, default=CH_NOMINAL,
+                        metavar="F", help="history capacitance in F "
+                                          "(default %(default)g)")
+    return parser
+
+
+def report_lines(result, h, scale, ch):
+    """The command's output, one 'name = value' line each."""
+    values = [("h",           f"{h:g}"),
+              ("scale",       f"{scale:g} F"),
+              ("ch",          f"{ch:g} F"),
+              ("trim_word",   f"{trim_word(result.codes_a, result.codes_b):#014x}"),
+              ("codes_a",     ",".join(str(code) for code in result.codes_a)),
+              ("codes_b",     ",".join(str(code) for code in result.codes_b))]
+    for index, name in enumerate(BANKS):
+        values += [(f"unit_{name.lower()}", f"{result.units[name]:.4g} F"),
+                   (f"residue_{name.lower()}_before", f"{result.db_before[index]:.2f} dB"),
+                   (f"residue_{name.lower()}_after", f"{result.db_after[index]:.2f} dB")]
+    values.append(("certified", "yes" if result.certified else "no"))
+    width = max(len(name) for name, _ in values)
+    return [f"{name:<{width}} = {value}" for name, value in values]
+
+
+def main(argv=None):
+    options = _parser().parse_args(argv)
+    try:
+        result = trim(read_tester_data(options.file), scale=options.scale,
+                      ch=options.ch, h=options.h)
+    except MeasurementError as error:
+        print(f"trim refused: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(report_lines(result, options.h, options.scale, options.ch)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
