@@ -228,8 +228,9 @@ first-notch response with one named capacitor stepped up by one code. The
 procedure (``python/betsinc/trim.py``) estimates the eight errors e_k of each
 bank from the seven notches by Gauss-Newton on the model core's notch
 responses, checks the step against the model, and chooses the codes that
-minimise the first-notch residue of both banks. It writes the 48-bit trim
-word.
+minimise the first-notch residue of both banks. The tester command of
+section 7.4 prints the result as the 48-bit trim word, with bank A's codes in
+TRIM[23:0] (capacitor k in bits 3k+2 to 3k) and bank B's in TRIM[47:24].
 
 An error common to a slot's two capacitors (A k and B k) leaves every notch
 null when there is no leakage, because the charge on CH then repeats every
@@ -256,9 +257,8 @@ this ratio lies within 30 degrees of the real axis and its magnitude lies
 between 1/1.5 and 1.5. The stepped capacitor's own change must lie at least
 30 degrees from the real axis, otherwise conjugated data would pass.
 Capacitor 2 is stepped, which sits near 53 degrees with nominal capacitors.
-The real part of the ratio gives the bank's code unit. Conjugated,
-slot-rotated (one and four slots) and bank-swapped data are refused, and so
-are garbled and truncated files.
+The real part of the ratio gives the bank's code unit. Section 7.5 lists
+the data that the step check and the other checks refuse.
 
 7.3  Tester file
 ----------------
@@ -278,7 +278,89 @@ line                      content
 ``end``                   last line, after both banks
 ========================  ====================================================
 
-Every bank holds one codes line, seven notch lines and one step line.
+Every bank holds one codes line, seven notch lines and one step line. The
+file is UTF-8 text without a byte-order mark, and line ends may be LF or
+CR LF.
+
+7.4  Tester command
+-------------------
+
+The procedure runs on one tester file as
+``PYTHONPATH=python python3 -m betsinc.trim [options] FILE``. The leakage and
+the capacitances that the model needs are not part of the tester file, so
+they are given as the options in the table below.
+
+===============  ==========  ======================================================
+option           default     meaning
+===============  ==========  ======================================================
+``--h H``        1.0         leakage h, the fraction of CH's charge kept over one
+                             LO cycle, 0 < h <= 1
+``--scale F``    1.04e-12    present capacitance of a rotating capacitor, in F
+``--ch F``       6e-12       history capacitance CH, in F
+===============  ==========  ======================================================
+
+The leakage h must be the die's own at its test conditions. In the test
+suite's runs of the command on model data, data made at h = 0.95 are refused
+at the default h = 1 and accepted with ``--h 0.95``, and data without leakage
+are refused with ``--h 0.95``. A smaller error of h between two leakages is
+not refused (the same h = 0.95 data pass at h = 0.96) and gives a poorer
+trim. When the data are accepted, the command
+prints the lines below on standard output, one ``name = value`` pair a line,
+in this order.
+
+====================  ==========================================================
+line                  value
+====================  ==========================================================
+``h``                 leakage used
+``scale``             capacitance scale used, in F
+``ch``                history capacitance used, in F
+``trim_word``         TRIM[47:0] in hexadecimal, 12 digits (``0x924924924924``
+                      untrimmed)
+``codes_a``           bank A's codes, capacitors 0 to 7, comma-separated
+``codes_b``           bank B's codes, likewise
+``unit_a``            bank A's code unit from the step check, in F
+``residue_a_before``  bank A's measured first-notch residue, in dB
+``residue_a_after``   bank A's first-notch residue predicted at the new codes,
+                      in dB
+``unit_b``            bank B's code unit, in F
+``residue_b_before``  bank B's measured first-notch residue, in dB
+``residue_b_after``   bank B's predicted first-notch residue, in dB
+``certified``         ``yes`` when no code set outside the search window can
+                      cost less, otherwise ``no``
+====================  ==========================================================
+
+When the whole model does not prefer the searched codes to the present ones,
+the present codes are printed and the after residues equal the before ones.
+The exit status is given in the table below. A refusal prints nothing on
+standard output and one line starting with ``trim refused:`` on standard
+error, which gives the reason.
+
+======  ======================================================================
+status  meaning
+======  ======================================================================
+0       data accepted, trim printed
+1       data refused, or the file is missing, empty or unreadable
+2       usage error (a missing file name, an unknown option or a value out of
+        range)
+======  ======================================================================
+
+7.5  Refused data
+-----------------
+
+The step check refuses conjugated data and data rotated by any number of
+slots from one to seven, because one slot turns the first-notch change by
+45 degrees against the 30 degrees allowed. It also refuses a file whose step
+lines alone, or whose notch lines alone, are exchanged between the two
+banks. The one-die fit refuses two banks whose notches no single die can
+produce, such as banks measured on two dies. Data with leakage read at h = 1
+are refused by the one or the other (section 7.4). The reader refuses a
+garbled, incomplete or truncated file, an empty one and one that starts with
+a byte-order mark, whose message names the mark.
+
+A file whose two whole bank blocks are exchanged is the data of a real die
+with its banks' errors exchanged. No check on the data can refuse it, and the
+procedure returns the right codes under the wrong labels, which can leave the
+die worse than untrimmed. The bank labels are therefore the tester's to keep.
 
 8  Noise estimate
 =================

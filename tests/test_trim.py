@@ -360,13 +360,22 @@ def test_crlf_file_reads_alike(tmp_path):
 
 
 # ------------------------------------------------------------ bank labels ----
-def test_step_lines_exchanged_refused():
+@pytest.mark.parametrize("field", ["stepped_notch", "notches"])
+def test_lines_of_one_kind_exchanged_refused(field):
     data = records_from_capacitances(*random_banks())
-    swapped = {"A": replace(data["A"], stepped_notch=data["B"].stepped_notch),
-               "B": replace(data["B"], stepped_notch=data["A"].stepped_notch)}
+    swapped = {"A": replace(data["A"], **{field: getattr(data["B"], field)}),
+               "B": replace(data["B"], **{field: getattr(data["A"], field)})}
 
     with pytest.raises(MeasurementError, match="step of capacitor 2"):
         trim(swapped)
+
+
+@pytest.mark.parametrize("slots", range(1, 8))
+def test_every_rotation_refused(slots):
+    data = rotated(records_from_capacitances(*random_banks()), slots)
+
+    with pytest.raises(MeasurementError, match="step of capacitor 2"):
+        trim(data)
 
 
 def test_whole_banks_exchanged_are_a_real_die():

@@ -11,8 +11,8 @@ import numpy as np
 import pytest
 
 from betsinc.model import CR_NOMINAL, TRIM_UNIT
-from betsinc.trim import (measured_bank, read_tester_data, records_from_capacitances,
-                          trim, trim_word)
+from betsinc.trim import (MISFIT_FLOOR, measured_bank, read_tester_data,
+                          records_from_capacitances, trim, trim_word)
 
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "trim"
@@ -132,6 +132,15 @@ def test_tt_leakage_accepted_at_its_h():
         assert values[name] == value, name
     assert values["codes_a"] == "4,4,4,1,4,4,4,4"
     assert values["h"] == "0.95"
+
+
+def test_small_leakage_error_passes():
+    # Between two leakages an error of h is not refused, only trimmed worse.
+    data = read_tester_data(CASES / "leakage_tt.trim")
+
+    result = trim(data, h=0.96)
+
+    assert result.fit_residual < MISFIT_FLOOR
 
 
 def test_no_leakage_refused_at_the_tt_h():
