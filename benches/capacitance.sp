@@ -42,6 +42,11 @@ vpreb PREB VSS 0
 vfast FAST VSS 0
 .ends sequencer
 
+* swdrv retimes the phases on an LO strobe, which a static LO never opens,
+* so the strobe is held open and the stages pass the static phases.
+vstrobe  xdut.xsw.stb  0 {vdd}
+vstroben xdut.xsw.stbn 0 0
+
 * supplies and static inputs
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}

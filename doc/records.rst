@@ -2364,6 +2364,68 @@ them, so the record runs on KLU without it.
 The record's settings are now a forced 14 ps step, reltol 1e-6, xtrtol
 700,000, KLU, and the reference at 0.1 mV.
 
+15.5  Proof of the present settings
+-----------------------------------
+
+``make record-proof SIGNED=build/records/proof_cases`` ran on commit
+a45856c with the cases tt sample 1 and ss_cold sample 2 on the cells of
+72886d6. The ss_cold case is that job's folder from the ``signoff sim``
+trim run of section 16.3. The tt case holds the header that signoff writes
+for tt sample 1, the same cells and every code at 4, because the tt run's
+folder had been emptied by the next run. In the CI record (14 ps, reltol
+1e-6, KLU) and the tight record (14 ps, reltol 1e-7, sparse solver) the
+three runs took the same 247,862 timepoints with their edges 0.000 ps
+apart. The table compares them, with levels of the tight record's A1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case, bank
+     - Rejection, CI (dB)
+     - Figure moved (dB)
+     - Residue moved (dB of A1)
+     - Drift, CI / tight (dB of A1)
+   * - tt sample 1, A
+     - -56.16
+     - -0.15
+     - -86.3
+     - -88.0 / -90.8
+   * - tt sample 1, B
+     - -56.21
+     - -0.14
+     - -86.0
+     - -85.1 / -86.0
+   * - ss_cold sample 2, A
+     - -58.04
+     - 0.00
+     - below -160
+     - -85.8 / -85.8
+   * - ss_cold sample 2, B
+     - -57.38
+     - 0.00
+     - below -160
+     - -85.6 / -85.6
+
+Against the tighter solver the record holds within the bounds at both
+cases. The half-step record at 7 ps did not run: all six sessions stopped
+with a timestep too small at 2.78397 us at xdut.xlo.sample1, the LO edge
+that a CLK8 edge ends with a few ulps apart. With device bypass the same
+7 ps record had run to its end but parted its grids there by ulps, and its
+edges by 0.142 ps. The half-step part of the proof is therefore still not
+made.
+
+15.6  CI run on the present settings
+------------------------------------
+
+The clean-clone ``.ci/run`` on commit af7ffec printed SIGNOFF OPEN with
+only setup_slack_slow pending, and SIGNOFF PASS for the bank. It caught
+three of three planted faults in betsinc and one of one in the bank. Every
+trim record's three runs took the same 247,862 timepoints with their edges
+0.000 ps apart. The test run took 86.4 minutes of wall time and 536.9
+core-minutes on 8 cores: 70.7 minutes for the spec check, then 15.2 for
+the planted faults. The trim jobs took 24 to 27 minutes each, the chain
+runs 28, the model bench's points 10 to 19 and the agree bench's 13 to 16.
+
 16  Gain bias and the VCM replica
 =================================
 
@@ -2505,65 +2567,3 @@ runs took the same 228,254 timepoints with their edges 0.000 ps apart.
 At tt sample 2 bank A's two samples in the window differ by -66.3 dB of
 A1 (drift), against -73 to -95 dB elsewhere, so its window is not as flat
 as the others. That sample is not one of the proof's cases.
-
-15.5  Proof of the present settings
------------------------------------
-
-``make record-proof SIGNED=build/records/proof_cases`` ran on commit
-a45856c with the cases tt sample 1 and ss_cold sample 2 on the cells of
-72886d6. The ss_cold case is that job's folder from the ``signoff sim``
-trim run of section 16.3. The tt case holds the header that signoff writes
-for tt sample 1, the same cells and every code at 4, because the tt run's
-folder had been emptied by the next run. In the CI record (14 ps, reltol
-1e-6, KLU) and the tight record (14 ps, reltol 1e-7, sparse solver) the
-three runs took the same 247,862 timepoints with their edges 0.000 ps
-apart. The table compares them, with levels of the tight record's A1.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Case, bank
-     - Rejection, CI (dB)
-     - Figure moved (dB)
-     - Residue moved (dB of A1)
-     - Drift, CI / tight (dB of A1)
-   * - tt sample 1, A
-     - -56.16
-     - -0.15
-     - -86.3
-     - -88.0 / -90.8
-   * - tt sample 1, B
-     - -56.21
-     - -0.14
-     - -86.0
-     - -85.1 / -86.0
-   * - ss_cold sample 2, A
-     - -58.04
-     - 0.00
-     - below -160
-     - -85.8 / -85.8
-   * - ss_cold sample 2, B
-     - -57.38
-     - 0.00
-     - below -160
-     - -85.6 / -85.6
-
-Against the tighter solver the record holds within the bounds at both
-cases. The half-step record at 7 ps did not run: all six sessions stopped
-with a timestep too small at 2.78397 us at xdut.xlo.sample1, the LO edge
-that a CLK8 edge ends with a few ulps apart. With device bypass the same
-7 ps record had run to its end but parted its grids there by ulps, and its
-edges by 0.142 ps. The half-step part of the proof is therefore still not
-made.
-
-15.6  CI run on the present settings
-------------------------------------
-
-The clean-clone ``.ci/run`` on commit af7ffec printed SIGNOFF OPEN with
-only setup_slack_slow pending, and SIGNOFF PASS for the bank. It caught
-three of three planted faults in betsinc and one of one in the bank. Every
-trim record's three runs took the same 247,862 timepoints with their edges
-0.000 ps apart. The test run took 86.4 minutes of wall time and 536.9
-core-minutes on 8 cores: 70.7 minutes for the spec check, then 15.2 for
-the planted faults. The trim jobs took 24 to 27 minutes each, the chain
-runs 28, the model bench's points 10 to 19 and the agree bench's 13 to 16.

@@ -53,6 +53,11 @@ vrf      rfin     0        0
 
 .include macro.spice
 
+* swdrv retimes the phases on an LO strobe, which a static LO never opens,
+* so the strobe is held open and the stages pass the static phases.
+vstrobe  xdut.xsw.stb  0 {vdd}
+vstroben xdut.xsw.stbn 0 0
+
 * CH, CB and VPRE held at the charge level; one at a time carries the AC probe
 vpch     xdut.ch   0       dc {vcharge} ac 0
 vpcb     xdut.cb   0       dc {vcharge} ac 0
