@@ -103,8 +103,8 @@ rchb     ch       vpre     1meg
 * estimated wire loads of the macro
 cw_lo    lo       0        20f
 cw_ch    ch       0        80f
-cw_lop   lop      0        10f
-cw_lon   lon      0        10f
+cw_lop   lop      0        5f
+cw_lon   lon      0        5f
 cw_iout  iout     0        10f
 cw_cb    cb       0        60f
 cw_rota0_g rota0_g 0 15f

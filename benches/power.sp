@@ -25,8 +25,9 @@ betsinc power, whole macro with the sequencer as kit cells
 
 .control
 * swdrv shares VDDD with lodrv and the sequencer, so its own current is the
-* sum of the channel currents of its PMOS devices on VDDD, in the sign of a
-* source's branch current
+* sum of the channel currents of its PMOS devices on VDDD. ngspice gives a
+* PMOS drain current positive from source to drain, so the sum is negated
+* into the sign of a source's branch current.
 let pmos_on_vddd = 0
 foreach stage xrota0 xrota1 xrota2 xrota3 xrota4 xrota5 xrota6 xrota7 xrotb0 xrotb1 xrotb2 xrotb3 xrotb4 xrotb5 xrotb6 xrotb7
   foreach device xmpd xmp2 xmpk
@@ -70,6 +71,7 @@ foreach stage xrda xrdb xprea xpreb xfast
     let swdrv_current = swdrv_current + @m.xdut.xsw.{$stage}.{$device}.msky130_fd_pr__pfet_01v8[id]
   end
 end
+let swdrv_current = -swdrv_current
 wrdata swdrv.txt v(vddd) swdrv_current
 .endc
 

@@ -66,8 +66,8 @@ cw_vpre VPRE VSS 120f
 * lodrv
 cw_lo LO VSS 20f
 cw_ch CH VSS 80f
-cw_lop LOP VSS 10f
-cw_lon LON VSS 10f
+cw_lop LOP VSS 5f
+cw_lon LON VSS 5f
 
 * swdrv
 cw_rota0_g ROTA0_G VSS 15f

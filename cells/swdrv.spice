@@ -41,10 +41,10 @@ xmne1  enable high_now VSS VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218
 xmne2  enable low_last VSS VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  nf=1
 
 * strobe, LON NAND enable, and its inverse
-xmp1   STBN  LON    VDDD VDDD sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  nf=1 $ closes the strobe on the LO rise
-xmp2   STBN  enable VDDD VDDD sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  nf=1
-xmn1   STBN  LON    s1   VSS  sky130_fd_pr__nfet_01v8  w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  nf=1 $ 16 pull-up gates, about 6 fF on LON
-xmn2   s1    enable VSS  VSS  sky130_fd_pr__nfet_01v8  w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  nf=1
+xmp1   STBN  LON    VDDD VDDD sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  nf=1 $ closing is not timed, LO-rate load kept low
+xmp2   STBN  enable VDDD VDDD sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  nf=1
+xmn1   STBN  LON    s1   VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  nf=1 $ 16 pull-up gates, about 4 fF on LON
+xmn2   s1    enable VSS  VSS  sky130_fd_pr__nfet_01v8  w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  nf=1 $ enable is static in LO low
 xmps   STB   STBN   VDDD VDDD sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  nf=1 $ 16 pull-down gates and the wire
 xmns   STB   STBN   VSS  VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  nf=1
 .ends swdrv_strobe
@@ -100,6 +100,8 @@ xmp2   OUT  mid  VDDD VDDD sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0
 + VDDD VSS
 
 * rotation strobe from the sampling switch's own LO
+* The strobe is placed at lodrv's output stage, so LOP and LON carry only
+* short taps at the LO rate and the strobe's two lines run to the stages.
 xstrobe  CLK8 LOP LON stb stbn VDDD VSS swdrv_strobe
 cw_stb   stb  VSS 30f
 cw_stbn  stbn VSS 30f

@@ -296,6 +296,27 @@ whose threshold is 0.2 V higher, and put the sink in triode.
   same OpenSTA case gives dfrtp_1 alone 0.48 ns at tt_025C_1v80 and 0.96 ns
   at ss_n40C_1v60.
 
+- The ROT phases are therefore retimed by swdrv on the first LO fall while
+  CLK8 is low (records, section 17), so neither the place nor the skew of
+  a rotation edge depends on the routed logic. The output constraint ends
+  at that LO fall less 0.2 ns for the stage, 10.17 ns after the CLK8
+  edge, and begins at the edge itself. RD, PRE and FAST are not retimed
+  and hold the same bound, half a slot from every ROT edge. The routed ROT
+  outputs arrive 2.08 ns after CLK8 at the slow view and 0.69 ns at the
+  fast one, with 7.99 ns of setup slack, and the flow's worst setup path
+  is now RSTN's one-LO-cycle bound (2.29 ns of slack).
+- The first strobe was a three-input NAND of LON and both latches driving
+  the stages' 16 pull-up gates. It opened 0.13 ns after LON rose and the
+  stages' minimum devices added 0.3 ns more, so at tt the gates rose
+  0.75 ns into the 1.15 ns LO low. The enable is now formed in LO high and
+  the strobe is a two-input NAND, which brought the rise to 0.42 ns at tt
+  and 0.75 ns at ss_cold.
+- A static LO never opens the strobe, so benches that hold LO at 0 (the
+  capacitances and the model's static deck) left the stages in whatever
+  state the operating point found, and ``.nodeset`` did not steer it
+  reliably (all sixteen capacitors on CH in one probe). Those benches hold
+  the strobe's two nets open with sources.
+
 5  Benches and measurement
 ==========================
 

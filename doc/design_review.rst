@@ -14,7 +14,8 @@ The plan was broken by hand calculation before design work started (DR1 to
 DR13), a second reading added three more cases (R1 to R3), the first landing
 was rerun and reviewed (DR14 to DR21), followed by its changed plan (DR22 to
 DR26), and the second landing and its changed plan were reviewed in turn
-(DR27 to DR37). Each row gives the failing case, its severity, the fix taken,
+(DR27 to DR37), and so were the third landing and its changed plan (DR38 to
+DR48). Each row gives the failing case, its severity, the fix taken,
 and the run or test that covers it. Records are cited by section of the
 betsinc records. A row whose covering run is not built yet
 says so and stands in ``signoff/pending``.
@@ -397,3 +398,95 @@ says so and stands in ``signoff/pending``.
        reads 0.33, 0.20 and 0.16 dB at tt, ss_cold and ff_hot (records,
        section 11.7). The VCM replica is now half a slice, which raises the
        share to 0.90 to 0.93 and reads 0.24 dB at tt (records, section 16).
+   * - DR38
+     - The slow Liberty puts the routed ROT outputs 1.76 ns after CLK8 and the
+       fast one 0.3 ns, wider than the LO-high half, so no window after
+       the CLK8 edge holds both (setup slack -1.057 ns).
+     - blocker
+     - swdrv retimes the 16 ROT phases into LO low on the first LO fall
+       while CLK8 is low, with break-before-make made by its stage, and the
+       sequencer's constraint ends at that LO fall.
+     - Done. ``make dr11`` at tt, ss_cold and ff_hot with the sequencer's
+       outputs delayed 0.1 to 2.0 ns, and at fs_typ and sf_typ with the
+       routed 0.69 and 2.08 ns: every edge in LO low, 229 ps or more after
+       the LOP fall and 433 ps or more before the LOP rise, break before
+       make 73 ps or more, skew 8 ps or less (records, section 17). The
+       five flow rows are met (``flow`` bench, setup slack 2.29 ns at the
+       slow view, records section 17 and design notes section 4).
+   * - DR39
+     - The notch tone's phase-free DC at ff_hot sample 2 reads +17.7 and
+       +18.2 uV against the 12 uV budget.
+     - major
+     - The split at every corner, the level step at ff_hot, and the source
+       mended.
+     - Belongs to the phase-free DC work on the trimmed circuit. Pending
+       (``phase-free-dc``).
+   * - DR40
+     - The trim never moves a code, since the .ac capacitances match to
+       0.1 %, while the records' residues are the circuit's own.
+     - major
+     - A recorded make target trims from the chip's own first notch at tt
+       and verifies the codes at three corners beside CI's codes.
+     - Belongs to the chip-read trim. Pending (``trim-chip-read``).
+   * - DR41
+     - ``python -m betsinc.trim FILE`` printed nothing and exited 0 for any
+       file.
+     - major
+     - A tester command that prints the trim word and predicted residues
+       and exits non-zero with its refusal; h and the scale are options.
+     - Done. The command prints trim_word, the codes and the residues and
+       exits 1 with ``trim refused:`` on standard error; ``--h``,
+       ``--scale`` and ``--ch`` have stated defaults (datasheet, section
+       7.4). ``tests/test_trim_command.py`` runs it on a good, a refused, an
+       empty, a byte-order-marked and a tt-leakage file, with exit status.
+   * - DR42
+     - A whole-bank label swap cannot be refused, while the datasheet said
+       bank-swapped data are.
+     - minor
+     - The datasheet says which swaps are refused and that the bank labels
+       are the tester's to keep; a byte-order mark is named.
+     - Done: datasheet, section 7.5, and the byte-order-mark test of
+       ``tests/test_trim_command.py``.
+   * - DR43
+     - The noise estimate leaves out the replicas' own noise.
+     - minor
+     - The estimate counts VCM through its measured IF transfer and VPRE
+       through the precharge with its folded band.
+     - DR43_COVER
+   * - DR44
+     - The clean-clone CI took 86.4 minutes and 537 core-minutes on 8 cores.
+     - major
+     - The whole of .ci/run within 200 core-minutes, printed per bench, with
+       the records proven at their new settings.
+     - Belongs to the CI-budget work. Pending (``ci-time``).
+   * - DR45
+     - No retiming on the nearest LO edges holds the ROT arrival spread.
+     - blocker
+     - Capture on the first LO fall while CLK8 is low, about 10.6 ns after
+       the CLK8 edge.
+     - Done, as DR38: ``make dr11`` and the four slack rows. The strobe
+       opens on that LO fall at every corner and for every arrival swept.
+   * - DR46
+     - The 200 core-minute budget does not close with the chip-read trim in
+       CI.
+     - major
+     - CI takes the first notch from the model core; the chip-read trim is
+       a recorded make target.
+     - Belongs to the CI-budget and chip-read trim work. Pending
+       (``ci-time``, ``trim-chip-read``).
+   * - DR47
+     - A free-running LO clock past both banks would overrun the 70 uW left
+       for the retiming.
+     - major
+     - The retiming stages are clocked once a slot by a strobe, and swdrv's
+       supply current comes from a transistor run.
+     - DR47_COVER
+   * - DR48
+     - Each trim job ran its record's three sessions at once, so CI held up
+       to 24 ngspice processes on 8 cores and the chain timed out.
+     - major
+     - No job runs more than one simulation at once, each bench's time-out
+       comes from its measured core-minutes, and .ci/run prints each
+       bench's wall time and core-minutes.
+     - DR48_COVER
+

@@ -1107,6 +1107,9 @@ the bank's switches; the replica's own 389 to 704 ohm lengthens it further.
 9  Rotation edges against LOP (``make dr11``)
 ==============================================
 
+This section is of the rotation placed by the sequencer's own delay after
+the CLK8 edge, before swdrv retimed it (section 17).
+
 ``benches/dr11.sp`` runs swdrv into both banks with lodrv making LOP from the
 same LO, and the sequencer as kit cells (the power bench's netlist from
 Yosys), so the clock-to-output delay of its flip-flops is the corner's. LO
@@ -2567,3 +2570,107 @@ runs took the same 228,254 timepoints with their edges 0.000 ps apart.
 At tt sample 2 bank A's two samples in the window differ by -66.3 dB of
 A1 (drift), against -73 to -95 dB elsewhere, so its window is not as flat
 as the others. That sample is not one of the proof's cases.
+
+17  Rotation retimed by LO (``make dr11``)
+==========================================
+
+swdrv takes the 16 ROT phases on the first LO fall while CLK8 is low. Three
+latches on LOP and LON take CLK8 in LO high and delay it by one LO cycle, a
+NOR of the two gives an enable that settles in LO high, and the strobe is
+LON NAND enable, open for one LO low a slot. Each rotation stage is a
+clocked inverter on the strobe with a weak keeper and a driver whose
+pull-down is the stronger side. RD, PRE and FAST are buffered as before.
+
+``benches/dr11.sp`` drives swdrv's 21 phase inputs from sources that switch
+rot_delay after each CLK8 edge (100 ps edges), with lodrv making LOP and
+LON from the same LO, both banks on the gates, the macro's estimated wire
+loads, CH at 6 pF, and IOUT, VCM and VPRE behind 2 kohm, 1 kohm and 300 ohm
+at 0.7 V. One session sweeps rot_delay from 0.1 to 2.0 ns in 0.2 ns steps
+(and 2.0 ns), one transient of 350 ns each with a forced 10 ps step
+(37,164 timepoints, about 1.5 minutes on one core). An edge is the time at
+which a gate crosses V(CH) plus the ROT switch's Vth at the operating
+point, and LOP is read at the same level. Each edge is timed against the
+LOP fall that follows its CLK8 edge by half a slot and the LOP rise after
+it; ``python -m betsinc.edges`` refuses a run in which an edge falls outside
+that window or within 100 ps of either end, in which a gate rises less than
+50 ps after the previous gate has fallen (bank B capacitor 7 into bank A
+capacitor 0 included), or in which the 16 rising or the 16 falling edges
+spread over more than 50 ps.
+
+The table below gives the least margins over the sweep, on the schematic
+cells of commit 0b8c921, without mismatch. At fs_typ and sf_typ the sweep
+holds the routed sequencer's two delays, 0.69 and 2.08 ns (``make dr11
+CORNER=fs_typ DR11_DELAYS="0.69n 2.08n"``). Every run of a sweep read the
+same figures within 0.1 ps, so no arrival of the sequencer's outputs from
+0.1 to 2.0 ns moves an edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - switch level (V)
+     - fall after LOP fall (ps)
+     - rise before LOP rise (ps)
+     - break before make (ps)
+     - skew (ps)
+     - rise after LOP fall (ps)
+   * - tt
+     - 1.254
+     - 305.9
+     - 725.2
+     - 106.4
+     - 8.00
+     - 415.9
+   * - ss_cold
+     - 1.472
+     - 488.2
+     - 433.3
+     - 258.8
+     - 1.05
+     - 747.3
+   * - ff_hot
+     - 1.239
+     - 229.5
+     - 831.7
+     - 73.2
+     - 0.67
+     - 302.8
+   * - fs_typ, routed delays
+     - 1.304
+     - 289.1
+     - 748.1
+     - 118.2
+     - 7.81
+     - 410.7
+   * - sf_typ, routed delays
+     - 1.286
+     - 323.2
+     - 694.8
+     - 111.5
+     - 1.29
+     - 435.0
+
+The routed sequencer's outputs reach swdrv 0.69 ns after CLK8 at the fast
+Liberty view and 2.08 ns at the slow one (``make flow``, commit 0b8c921), so
+both fall inside the sweep. At ss_cold the rising gate crosses the switch
+level (91 % of the 1.62 V supply) 0.75 ns after LOP falls, which leaves
+0.43 ns before LOP rises. At ff_hot the break before make is the least,
+73 ps, and the falling edge comes 0.23 ns after LOP falls.
+
+The first cut took its strobe from a three-input NAND of LON and both
+latches into the 16 pull-up gates, a clocked inverter of minimum devices
+and a pull-up of 1.5 um. At tt the gates fell 0.44 ns and rose 0.75 ns
+after LOP fell, and the strobe closed 0.49 ns into LO high; at ss_cold the
+rise would have come within about 0.2 ns of LOP's rise. The enable is now
+settled in LO high, so the strobe is a two-input NAND of 3 um devices, and
+the stage's devices are two to three times wider.
+
+Static benches (the capacitances of the trim bench and the model bench's
+static deck) hold LO at 0, which never opens the strobe, so the stages kept
+whatever state the operating point chose. ``.nodeset`` of every stage's
+state gave the right capacitances for most probes but not for all (at
+state 0 with every switch open it read 22.6 pF, all sixteen closed). Those
+benches now hold the strobe open with sources on its two nets, and the
+capacitances at tt (commit 9496806, no mismatch) read 1066.17 fF for every
+capacitor at code 4, with 6.2308 pF on CH with every switch open.
+

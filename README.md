@@ -157,10 +157,24 @@ The macro `betsinc` has these pins.
 
 ## 4 Set-up
 
-The project needs ngspice 45, Icarus Verilog, Yosys with read_slang, the
-sky130A kit under `PDK_ROOT`, Python 3 with numpy, scipy, pytest (and
-matplotlib for the plots), and the sign-off command `signoff`. The
-last line that `signoff` prints decides: only SIGNOFF PASS is signed off.
+`make test` uses the tools below, which the machine must provide.
+
+| tool | used for |
+|---|---|
+| ngspice 45 | every bench, with Icarus in d_cosim |
+| Icarus Verilog | the sequencer in d_cosim and its self-checking testbench |
+| Yosys with read_slang | the sequencer as kit cells for the power bench |
+| Magic | the bank's layout from layout/bank.tcl (`make layout`) |
+| Netgen | the bank's LVS, run by `signoff` |
+| OpenROAD with its flow under `FLOW_HOME` | the routed sequencer (`make flow`) |
+| the sky130A kit under `PDK_ROOT` | devices, standard cells and Liberty views |
+| Python 3 with numpy, scipy and pytest | measurement, model, trim procedure and tests |
+| `signoff` | the sign-off command |
+
+The bank's layout picture (`make bank-picture`) needs KLayout's Python
+module (`$PYTHON_EXE`), and the datasheet's plots need matplotlib; neither
+is part of `make test`. The last line that `signoff` prints decides: only
+SIGNOFF PASS is signed off.
 
 ```
 make          # builds the sequencer views and runs the chain at tt
