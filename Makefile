@@ -219,7 +219,7 @@ dr26: $(RECORD_CELLS)
 # -----------------------------------------------------------------------------
 # Two records without mismatch on the schematic cells, every code at 4 and
 # bank A capacitor 2 three codes up, run one after the other (three sessions
-# each, about 20 minutes for both at tt). Their difference over A1 goes
+# each, one at a time). Their difference over A1 goes
 # through the trim procedure's step rule, and so does its conjugated copy,
 # which must be refused. A finished record is kept until its inputs change.
 # At tt the target fails, because the record reads the conjugate of the model
@@ -244,7 +244,7 @@ sign-convention: $(SIGN_DIR)/$(CORNER)_base.txt $(SIGN_DIR)/$(CORNER)_$(SIGN_CAS
 	    --stepped $(SIGN_DIR)/$(CORNER)_$(SIGN_CASE).txt --stepped-codes $(SIGN_STEPPED) \
 	    > $(SIGN_VERDICT); status=$$?; cat $(SIGN_VERDICT); exit $$status
 
-# The stepped record waits for the base one, so at most three sessions run.
+# The stepped record waits for the base one, so one session runs at a time.
 define sign_record
 	@mkdir -p $(@D)
 	$(RECORD) --dir $(SIGN_DIR)/$(CORNER)_$(1) $(RECORD_ARGS) --codes $(2) > $@.tmp
@@ -433,8 +433,10 @@ model-step: $(RECORD_CELLS)
 # Each case is a trim job of the sign-off run in $(SIGNED) (its header with
 # the sample's seed, its cells with the extracted bank, its codes), recorded
 # at the CI settings, at half the step, and at a tenth of the reltol with
-# the sparse solver. Both cases run at once: eighteen sessions, one thread
-# each. PROOF_ARGS=--reuse keeps runs already finished on the same files.
+# the sparse solver. Outside CI both cases and their three records run side
+# by side, each record's sessions one after another: six sessions at once,
+# one thread each. PROOF_ARGS=--reuse keeps runs already finished on the
+# same files.
 .PHONY: record-proof
 
 PROOF_CASES ?= tt_sample_1 ss_cold_sample_2

@@ -4,7 +4,6 @@
 
 import subprocess
 import sys
-import threading
 
 from betsinc import MeasurementError
 from betsinc.chain_post import chain_figures
@@ -61,23 +60,9 @@ def run_chain(folder, header, netlist, vdd):
 def main():
     folder, header, netlist, vdd, temperature = environment()
 
-    # the chain runs beside the model's block decks, two at a time
-    failure = []
-
-    def chain():
-        try:
-            run_chain(folder / "chain", header, netlist, vdd)
-        except MeasurementError as error:
-            failure.append(error)
-    worker = threading.Thread(target=chain)
-    worker.start()
-    try:
-        params, extra = measure(folder / "model", header, netlist, vdd, temperature,
-                                sessions=2)
-    finally:
-        worker.join()
-    if failure:
-        raise failure[0]
+    # the chain, then the model's block decks
+    run_chain(folder / "chain", header, netlist, vdd)
+    params, extra = measure(folder / "model", header, netlist, vdd, temperature)
 
     found = TIMEPOINTS.findall((folder / "chain" / "run.log").read_text(errors="replace"))
     if len(found) != 1:

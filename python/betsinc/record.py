@@ -131,24 +131,19 @@ def _inputs(folder):
 
 
 def run_sessions(folders):
-    """Each run in its own ngspice session, all at once.
+    """Each run in its own ngspice session, one after another, in folders' order.
 
     Icarus starts once per session, so no run can follow another in one.
+    signoff gives the bench job one core, so the sessions never overlap, and
+    the first run that fails ends the record.
     """
-    sessions = []
     for folder in folders:
-        log = open(folder / "run.log", "w")
-        sessions.append((folder, log, subprocess.Popen(
-            ["ngspice", "-b", "record.sp"], cwd=folder, stdout=log,
-            stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)))
-    failed = []
-    for folder, log, process in sessions:
-        status = process.wait()
-        log.close()
+        with open(folder / "run.log", "w") as log:
+            status = subprocess.run(["ngspice", "-b", "record.sp"], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT,
+                                    stdin=subprocess.DEVNULL).returncode
         if status != 0:
-            failed.append(f"{folder.name} exited with {status}")
-    if failed:
-        raise MeasurementError("ngspice failed: " + ", ".join(failed))
+            raise MeasurementError(f"ngspice failed: {folder.name} exited with {status}")
 
 
 def read_run(name, folder):

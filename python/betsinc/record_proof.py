@@ -138,6 +138,8 @@ def main():
         except MeasurementError as error:
             errors.append(f"{name} record: {error}")
 
+    # The three records run side by side, a session each at a time. This is
+    # a recorded make target outside CI, where no job's core limits it.
     threads = [threading.Thread(target=one, args=(name,)) for name in settings]
     for thread in threads:
         thread.start()
