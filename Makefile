@@ -26,7 +26,10 @@ SEQ_BUILD     := build/sequencer
 SEQ_LIBERTY   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SEQ_KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: seq logic
+.PHONY: seq logic logic-run
+
+# The logic and flow benches print their own time line for CI's table.
+BENCH_TIME := PYTHONPATH=$(CURDIR)/python $(PYTHON) -m betsinc.bench_time run --
 
 seq: $(SEQ_BUILD)/sequencer.vvp $(SEQ_BUILD)/sequencer_gates.spice
 
@@ -45,7 +48,10 @@ $(SEQ_BUILD)/sequencer_gates.spice: rtl/sequencer.sv rtl/sequencer.ys python/bet
 	    --kit $(SEQ_KIT_SPICE) --top sequencer -o $@
 
 # Self-checking testbench
-logic: rtl/sequencer.sv rtl/sequencer_tb.sv
+logic:
+	@$(BENCH_TIME) $(MAKE) -s logic-run
+
+logic-run: rtl/sequencer.sv rtl/sequencer_tb.sv
 	@mkdir -p $(SEQ_BUILD)
 	iverilog -g2012 -Wall -o $(SEQ_BUILD)/sequencer_tb.vvp rtl/sequencer.sv rtl/sequencer_tb.sv
 	@vvp -n $(SEQ_BUILD)/sequencer_tb.vvp > $(SEQ_BUILD)/logic.log; status=$$?; \
@@ -60,7 +66,7 @@ logic: rtl/sequencer.sv rtl/sequencer_tb.sv
 .PHONY: flow
 
 flow:
-	flow/run.sh
+	$(BENCH_TIME) flow/run.sh
 
 # -----------------------------------------------------------------------------
 # Bank layout           Magic on the kit's generators, GDS under build/bank
@@ -106,6 +112,7 @@ $(RECORDS)/%/$(CORNER)/run.sp: benches/%.sp
 	@mkdir -p $(@D)
 	printf 'set num_threads=1\nset ngbehavior=hsa\n' > $(@D)/.spiceinit
 	sed -e 's#\.\./cells/#$(CURDIR)/cells/#' -e 's#\.\./rtl/sequencer_cosim.spice#cosim.spice#' \
+	    -e 's#\$$ROOT#$(CURDIR)#' \
 	    -e 's#^\.include macro_stimulus#.include $(CURDIR)/benches/macro_stimulus#' \
 	    -e 's#^\(\.lib .*\) tt$$#\1 $(word 1,$(corner_words))\n.temp $(word 3,$(corner_words))#' \
 	    -e 's#^\.end$$#.param vdd=$(word 2,$(corner_words))\n.end#' $< > $@
@@ -372,7 +379,8 @@ $(CROSS_DIR)/$(1)/%.log: benches/%.sp benches/headers/$(1).spice cells/ta.spice 
 	@printf 'set num_threads=1\n' > $$(@D)/.spiceinit
 	@sed -e 's#^\.lib /opt/pdk/.*sky130\.lib\.spice .*#.include $(CURDIR)/benches/headers/$(1).spice#' \
 	    -e '/^\.param vdd *= *1\.8$$$$/d' -e '/^\.temp 27$$$$/d' \
-	    -e 's#\.\./\.\./cells/#$(CURDIR)/cells/#' -e 's#\.\./cells/#$(CURDIR)/cells/#' $$< > $$(@:.log=.sp)
+	    -e 's#\.\./\.\./cells/#$(CURDIR)/cells/#' -e 's#\.\./cells/#$(CURDIR)/cells/#' \
+	    -e 's#\$$$$ROOT#$(CURDIR)#' $$< > $$(@:.log=.sp)
 	@echo "== $(1) $$*"
 	@cd $$(@D) && { ngspice -b $$(notdir $$(@:.log=.sp)) > $$(notdir $$@).tmp 2>&1 \
 	    || echo "ngspice exited with $$$$?" >> $$(notdir $$@).tmp; } && mv $$(notdir $$@).tmp $$(notdir $$@)

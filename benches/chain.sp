@@ -38,6 +38,7 @@ let cb_swing_mv = 1000*(cb_max - cb_min)/2
 let cr_swing_mv = 1000*(cr_max - cr_min)/2
 print cb_swing_mv cr_swing_mv
 wrdata chain.txt v(out) v(xdut.rda_g) v(xdut.rdb_g) v(xdut.fast_g)
+shell python3 $ROOT/python/betsinc/bench_time.py ngspice
 .endc
 
 .end

@@ -55,6 +55,7 @@ meas ac phase_at_crossover find phase_deg at=crossover_hz
 meas ac dc_gain_db find gain_db at=0.01
 let phase_margin_deg = 180 + phase_at_crossover
 print phase_margin_deg
+shell python3 $ROOT/python/betsinc/bench_time.py ngspice
 .endc
 
 .end

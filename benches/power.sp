@@ -27,6 +27,7 @@ betsinc power, whole macro with the sequencer as kit cells
 tran 20p 0.36u 0 20p
 set wr_vecnames
 wrdata power.txt v(vdda) i(vdda) v(vddd) i(vddd)
+shell python3 $ROOT/python/betsinc/bench_time.py ngspice
 .endc
 
 .end

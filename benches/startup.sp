@@ -65,6 +65,7 @@ else
   let settle_us = 2000
 end
 print settle_us
+shell python3 $ROOT/python/betsinc/bench_time.py ngspice
 .endc
 
 .end

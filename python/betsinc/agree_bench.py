@@ -5,7 +5,7 @@
 import subprocess
 import sys
 
-from betsinc import MeasurementError
+from betsinc import MeasurementError, bench_time
 from betsinc.chain_post import chain_figures
 from betsinc.model import gain_db
 from betsinc.model_bench import IF_HZ, TIMEPOINTS, environment, measure, print_all
@@ -19,8 +19,10 @@ def chain_deck(text, vdd):
 
     The deck's own model library and leaf cells give way to setup.spice,
     the levels above them keep their absolute paths, and the supply is set
-    after the stimulus file's own.
+    after the stimulus file's own. $ROOT becomes the project's root, as
+    signoff writes it into its own decks.
     """
+    text = text.replace("$ROOT", str(ROOT))
     changes = [(line, "") for line in text.splitlines()
                if line.startswith(".lib ")]
     changes += [(f".include ../cells/{cell}.spice", "") for cell in LEAF_CELLS]
@@ -77,6 +79,7 @@ def main():
 
 
 if __name__ == "__main__":
+    bench_time.print_at_exit()
     try:
         main()
     except MeasurementError as error:

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from betsinc import MeasurementError
+from betsinc import MeasurementError, bench_time
 from betsinc.capacitance import REPEAT_SPREAD, parse_log, typical_header
 from betsinc.model import (CODE_UNTRIMMED, FRAME_RATE, NOTCH_ORDERS, SLOT, SLOTS,
                            TRIM_BITS, moving_average)
@@ -213,6 +213,7 @@ def main():
 
 
 if __name__ == "__main__":
+    bench_time.print_at_exit()
     try:
         main()
     except MeasurementError as error:

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from betsinc import MeasurementError
-from betsinc import capacitance, leakage
+from betsinc import bench_time, capacitance, leakage
 from betsinc.record import environment, print_figures, record
 from betsinc.trim import (CODE_UNTRIMMED, measured_bank, predicted_residue_db,
                           records_from_capacitances, trim, trim_word)
@@ -100,6 +100,7 @@ def predict():
 
 
 if __name__ == "__main__":
+    bench_time.print_at_exit()
     try:
         predict() if sys.argv[1:2] == ["predict"] else main()
     except MeasurementError as error:
