@@ -44,8 +44,8 @@ def test_jobs_and_report_from_a_run_folder(tmp_path):
 
     assert [job.name for job in jobs] == ["betsinc/spec/chain/tt", "betsinc/spec/trim/tt_sample_1"]
     assert (jobs[0].cpu, jobs[0].wall) == (840.0, 900.0)
-    assert lines[1].split()[1:] == ["15.00", "14.00"]
-    assert lines[2].split()[1:] == ["25.50", "25.00"]
+    assert lines[1].split()[1:] == ["15.000", "14.000"]
+    assert lines[2].split()[1:] == ["25.500", "25.000"]
     assert lines[-1].strip() == "2 of 2 jobs timed, 39.0 core-minutes"
 
 
@@ -63,7 +63,7 @@ def test_missing_or_garbled_log_is_missing(tmp_path, text, problem):
     lines = report(jobs)
 
     assert jobs[0].cpu is None and problem in jobs[0].problem
-    assert "missing" in lines[1] and "0.00" not in lines[1]
+    assert "missing" in lines[1] and "0.000" not in lines[1]
     assert lines[-1].strip() == "0 of 1 jobs timed, 0.0 core-minutes"
     assert bench_time.main(["collect", str(tmp_path)]) == 1
 
@@ -90,8 +90,8 @@ def test_report_marks_a_job_that_waited_for_its_core():
                     Job("loop", 0.4, 50.0)])
 
     assert lines[1].endswith("wall over twice its core-minutes")
-    assert lines[2].split()[1:] == ["27.98", "14.00"]
-    assert lines[3].split()[1:] == ["0.83", "0.01"]
+    assert lines[2].split()[1:] == ["27.983", "14.000"]
+    assert lines[3].split()[1:] == ["0.833", "0.007"]
 
 
 # ---------------------------------------------------------------- processes --

@@ -149,7 +149,7 @@ def report(jobs):
         if job.cpu is None:
             lines.append(f"  {job.name:<{width}}  missing ({job.problem})")
             continue
-        line = f"  {job.name:<{width}}  {job.wall / 60:8.2f}  {job.cpu / 60:8.2f}"
+        line = f"  {job.name:<{width}}  {job.wall / 60:8.3f}  {job.cpu / 60:8.3f}"
         waited = job.wall > 2 * job.cpu and job.wall > WAIT_FLOOR
         lines.append(line + ("  wall over twice its core-minutes" if waited else ""))
     timed = [job for job in jobs if job.cpu is not None]
