@@ -26,7 +26,10 @@ SEQ_BUILD     := build/sequencer
 SEQ_LIBERTY   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SEQ_KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: seq logic
+.PHONY: seq logic logic-run
+
+# The logic and flow benches print their own time line for CI's table.
+BENCH_TIME := PYTHONPATH=$(CURDIR)/python $(PYTHON) -m betsinc.bench_time run --
 
 seq: $(SEQ_BUILD)/sequencer.vvp $(SEQ_BUILD)/sequencer_gates.spice
 
@@ -45,7 +48,10 @@ $(SEQ_BUILD)/sequencer_gates.spice: rtl/sequencer.sv rtl/sequencer.ys python/bet
 	    --kit $(SEQ_KIT_SPICE) --top sequencer -o $@
 
 # Self-checking testbench
-logic: rtl/sequencer.sv rtl/sequencer_tb.sv
+logic:
+	@$(BENCH_TIME) $(MAKE) -s logic-run
+
+logic-run: rtl/sequencer.sv rtl/sequencer_tb.sv
 	@mkdir -p $(SEQ_BUILD)
 	iverilog -g2012 -Wall -o $(SEQ_BUILD)/sequencer_tb.vvp rtl/sequencer.sv rtl/sequencer_tb.sv
 	@vvp -n $(SEQ_BUILD)/sequencer_tb.vvp > $(SEQ_BUILD)/logic.log; status=$$?; \
@@ -60,7 +66,7 @@ logic: rtl/sequencer.sv rtl/sequencer_tb.sv
 .PHONY: flow
 
 flow:
-	flow/run.sh
+	$(BENCH_TIME) flow/run.sh
 
 # -----------------------------------------------------------------------------
 # Bank layout           Magic on the kit's generators, GDS under build/bank
@@ -106,6 +112,7 @@ $(RECORDS)/%/$(CORNER)/run.sp: benches/%.sp
 	@mkdir -p $(@D)
 	printf 'set num_threads=1\nset ngbehavior=hsa\n' > $(@D)/.spiceinit
 	sed -e 's#\.\./cells/#$(CURDIR)/cells/#' -e 's#\.\./rtl/sequencer_cosim.spice#cosim.spice#' \
+	    -e 's#\$$ROOT#$(CURDIR)#' \
 	    -e 's#^\.include macro_stimulus#.include $(CURDIR)/benches/macro_stimulus#' \
 	    -e 's#^\(\.lib .*\) tt$$#\1 $(word 1,$(corner_words))\n.temp $(word 3,$(corner_words))#' \
 	    -e 's#^\.end$$#.param vdd=$(word 2,$(corner_words))\n.end#' $< > $@
@@ -219,7 +226,7 @@ dr26: $(RECORD_CELLS)
 # -----------------------------------------------------------------------------
 # Two records without mismatch on the schematic cells, every code at 4 and
 # bank A capacitor 2 three codes up, run one after the other (three sessions
-# each, about 20 minutes for both at tt). Their difference over A1 goes
+# each, one at a time). Their difference over A1 goes
 # through the trim procedure's step rule, and so does its conjugated copy,
 # which must be refused. A finished record is kept until its inputs change.
 # At tt the target fails, because the record reads the conjugate of the model
@@ -244,7 +251,7 @@ sign-convention: $(SIGN_DIR)/$(CORNER)_base.txt $(SIGN_DIR)/$(CORNER)_$(SIGN_CAS
 	    --stepped $(SIGN_DIR)/$(CORNER)_$(SIGN_CASE).txt --stepped-codes $(SIGN_STEPPED) \
 	    > $(SIGN_VERDICT); status=$$?; cat $(SIGN_VERDICT); exit $$status
 
-# The stepped record waits for the base one, so at most three sessions run.
+# The stepped record waits for the base one, so one session runs at a time.
 define sign_record
 	@mkdir -p $(@D)
 	$(RECORD) --dir $(SIGN_DIR)/$(CORNER)_$(1) $(RECORD_ARGS) --codes $(2) > $@.tmp
@@ -372,7 +379,8 @@ $(CROSS_DIR)/$(1)/%.log: benches/%.sp benches/headers/$(1).spice cells/ta.spice 
 	@printf 'set num_threads=1\n' > $$(@D)/.spiceinit
 	@sed -e 's#^\.lib /opt/pdk/.*sky130\.lib\.spice .*#.include $(CURDIR)/benches/headers/$(1).spice#' \
 	    -e '/^\.param vdd *= *1\.8$$$$/d' -e '/^\.temp 27$$$$/d' \
-	    -e 's#\.\./\.\./cells/#$(CURDIR)/cells/#' -e 's#\.\./cells/#$(CURDIR)/cells/#' $$< > $$(@:.log=.sp)
+	    -e 's#\.\./\.\./cells/#$(CURDIR)/cells/#' -e 's#\.\./cells/#$(CURDIR)/cells/#' \
+	    -e 's#\$$$$ROOT#$(CURDIR)#' $$< > $$(@:.log=.sp)
 	@echo "== $(1) $$*"
 	@cd $$(@D) && { ngspice -b $$(notdir $$(@:.log=.sp)) > $$(notdir $$@).tmp 2>&1 \
 	    || echo "ngspice exited with $$$$?" >> $$(notdir $$@).tmp; } && mv $$(notdir $$@).tmp $$(notdir $$@)
@@ -439,8 +447,10 @@ model-step: $(RECORD_CELLS)
 # Each case is a trim job of the sign-off run in $(SIGNED) (its header with
 # the sample's seed, its cells with the extracted bank, its codes), recorded
 # at the CI settings, at half the step, and at a tenth of the reltol with
-# the sparse solver. Both cases run at once: eighteen sessions, one thread
-# each. PROOF_ARGS=--reuse keeps runs already finished on the same files.
+# the sparse solver. Outside CI both cases and their three records run side
+# by side, each record's sessions one after another: six sessions at once,
+# one thread each. PROOF_ARGS=--reuse keeps runs already finished on the
+# same files.
 .PHONY: record-proof
 
 PROOF_CASES ?= tt_sample_1 ss_cold_sample_2

@@ -73,6 +73,7 @@ foreach stage xrda xrdb xprea xpreb xfast
 end
 let swdrv_current = -swdrv_current
 wrdata swdrv.txt v(vddd) swdrv_current
+shell python3 $ROOT/python/betsinc/bench_time.py ngspice
 .endc
 
 .end

@@ -4,9 +4,8 @@
 
 import subprocess
 import sys
-import threading
 
-from betsinc import MeasurementError
+from betsinc import MeasurementError, bench_time
 from betsinc.chain_post import chain_figures
 from betsinc.model import gain_db
 from betsinc.model_bench import IF_HZ, TIMEPOINTS, environment, measure, print_all
@@ -20,8 +19,10 @@ def chain_deck(text, vdd):
 
     The deck's own model library and leaf cells give way to setup.spice,
     the levels above them keep their absolute paths, and the supply is set
-    after the stimulus file's own.
+    after the stimulus file's own. $ROOT becomes the project's root, as
+    signoff writes it into its own decks.
     """
+    text = text.replace("$ROOT", str(ROOT))
     changes = [(line, "") for line in text.splitlines()
                if line.startswith(".lib ")]
     changes += [(f".include ../cells/{cell}.spice", "") for cell in LEAF_CELLS]
@@ -61,23 +62,9 @@ def run_chain(folder, header, netlist, vdd):
 def main():
     folder, header, netlist, vdd, temperature = environment()
 
-    # the chain runs beside the model's block decks, two at a time
-    failure = []
-
-    def chain():
-        try:
-            run_chain(folder / "chain", header, netlist, vdd)
-        except MeasurementError as error:
-            failure.append(error)
-    worker = threading.Thread(target=chain)
-    worker.start()
-    try:
-        params, extra = measure(folder / "model", header, netlist, vdd, temperature,
-                                sessions=2)
-    finally:
-        worker.join()
-    if failure:
-        raise failure[0]
+    # the chain, then the model's block decks
+    run_chain(folder / "chain", header, netlist, vdd)
+    params, extra = measure(folder / "model", header, netlist, vdd, temperature)
 
     found = TIMEPOINTS.findall((folder / "chain" / "run.log").read_text(errors="replace"))
     if len(found) != 1:
@@ -92,6 +79,7 @@ def main():
 
 
 if __name__ == "__main__":
+    bench_time.print_at_exit()
     try:
         main()
     except MeasurementError as error:
