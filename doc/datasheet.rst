@@ -196,7 +196,13 @@ Figure 4 shows the drawn bank (``make bank-picture``).
 One frame lasts eight CLK8 slots (64 LO cycles, 147.5 ns), and the banks
 swap roles every frame. The sequencer registers its outputs on the CLK8
 rising edge, so each phase opens one CLK8 period after the slot count that
-decodes it. The table below gives one frame.
+decodes it. RD, PRE and FAST reach their switches through buffers alone. The
+rotation phases are retimed in swdrv on the first LO fall while CLK8 is
+low, half a slot and half an LO cycle after the CLK8 edge, so each capacitor
+joins and leaves CH in LO low, when no current reaches CH, and the
+sequencer's own delay moves no rotation edge. A slot's rotation therefore
+starts about 10.4 ns after its CLK8 edge and its readout and precharge
+about 8 ns before that. The table below gives one frame.
 
 ======  ==================  ==============================================
 slot    integrating bank    other bank
@@ -215,6 +221,23 @@ chain, so the bias settles quickly. OUT holds each bank's sample from the end
 of its read-out to the next read-out and is sampled in slot 7. Cb keeps b of
 the previous sample, so each bank's own value is recovered as
 x_A = (y_A - b y_B) / (1 - b).
+
+The rotation edges measured on the schematic (records, section 17, ``make
+dr11``) are given in the table below as the least margins over arrivals of
+the sequencer's outputs from 0.1 to 2.0 ns after CLK8.
+
+==============================================  ======  =======  ======
+edge timing                                     tt      ss_cold  ff_hot
+==============================================  ======  =======  ======
+gate falls after the LOP fall (ps)              332     520      253
+gate rises before the LOP rise (ps)             699     397      813
+next gate rises after one falls (ps)            106     259      59
+skew among the 16 rising or falling edges (ps)  8       1        5
+==============================================  ======  =======  ======
+
+Timing the routed sequencer (``make flow``) puts its outputs 2.08 ns after
+CLK8 at the kit's slow Liberty view and 0.69 ns at the fast one, within the
+10.17 ns that the retiming allows.
 
 7  Trim procedure
 =================

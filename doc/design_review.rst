@@ -105,8 +105,10 @@ says so and stands in ``signoff/pending``.
      - A typical point with both records took 36 minutes against 30.
      - major
      - untrimmed is its own bench, each record's three sessions run at
-       once, minutes = 45.
-     - The CI log's per-run wall times.
+       once, minutes = 45. The sessions now run one after another inside
+       the job (DR48), and the untrimmed bench has gone (DR34).
+     - The wall time and core-minutes that ``.ci/run`` prints for each
+       bench job.
    * - DR10
      - Cb keeps b of the previous sample, so bank figures mix.
      - minor
@@ -207,13 +209,14 @@ says so and stands in ``signoff/pending``.
      - major
      - Each run of a record is its own ngspice session, in one command
        bench.
-     - ``signoff/pending``; the CI log's record wall times.
+     - ``signoff/pending``; the core-minutes that ``.ci/run`` prints for
+       each trim job.
    * - DR19
      - Twelve records add about 300 core-minutes to CI.
      - major
      - Records of three 3.2 us runs, no run that CI does not need.
-     - ``.ci/run`` prints each run's wall time and the total
-       core-minutes (see DR25); pending.
+     - ``.ci/run`` prints each bench job's wall time and core-minutes and
+       the total (DR48); pending (``ci-time``).
    * - DR20
      - The operating point after FAST falls depends on the IF phase at that
        moment (28 mV apart at OUT for opposite phases).
@@ -480,7 +483,11 @@ says so and stands in ``signoff/pending``.
      - major
      - The retiming stages are clocked once a slot by a strobe, and swdrv's
        supply current comes from a transistor run.
-     - DR47_COVER
+     - Done. The strobe's stages switch once a slot. The power bench at tt
+       prints swdrv's own supply power from its PMOS channel currents,
+       62.7 uW (34.8 uA), and the macro reads 4.7388 mW, 61 uW more than
+       without the retiming (records, section 17). lodrv, swdrv, the
+       sequencer and sf take about 0.79 mW of their 0.8 mW.
    * - DR48
      - Each trim job ran its record's three sessions at once, so CI held up
        to 24 ngspice processes on 8 cores and the chain timed out.
@@ -488,5 +495,13 @@ says so and stands in ``signoff/pending``.
      - No job runs more than one simulation at once, each bench's time-out
        comes from its measured core-minutes, and .ci/run prints each
        bench's wall time and core-minutes.
-     - DR48_COVER
+     - Done. A record's sessions run one after another, and so do the
+       agree bench's chain and model decks and the model bench's decks.
+       Each deck bench prints its ngspice session's CPU and wall time and
+       each command bench its own and its children's (python -m
+       betsinc.bench_time, ``tests/test_bench_time.py``); ``.ci/run``
+       collects them per job, planted-fault reruns included, and marks a
+       job whose wall time passes twice its core-minutes. The time-outs in
+       ``signoff/betsinc.toml`` state the measured core-minutes they come
+       from.
 
