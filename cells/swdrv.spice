@@ -7,7 +7,8 @@
 * ============================================================================
 * Transparent while CKN is high and CKP low; X is the inverted data and Y
 * its copy. Clocked on the LO rate by LOP and LON, so its devices stay
-* minimum: these gates are all the LO-rate load that the retiming adds.
+* minimum: with the strobe NAND's LON input they are the LO-rate load
+* that the retiming adds.
 .subckt swdrv_latch D CKN CKP X Y VDDD VSS
 xmpd   pd   D    VDDD VDDD sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  nf=1 $ minimum, data on the rail
 xmpc   X    CKP  pd   VDDD sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  nf=1 $ clock next to X

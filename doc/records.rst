@@ -2688,3 +2688,12 @@ benches now hold the strobe open with sources on its two nets, and the
 capacitances at tt (commit 9496806, no mismatch) read 1066.17 fF for every
 capacitor at code 4, with 6.2308 pF on CH with every switch open.
 
+The rejection record (``python -m betsinc.record`` at tt, no mismatch,
+schematic cells of commit c9e6a5d with the bank's schematic, 14 ps,
+reltol 1e-6, reference at 0.1 mV) holds its three runs on one grid with
+the retimed rotation: 247,862 timepoints in each, the sequencer's ROT and
+RD edges 0.000 ps apart and the buffered gates 0.197 ps apart. It reads
+A1 = 22.38 mV and residues of +11.98 + 11.37j uV (bank A) and
++12.13 + 11.78j uV (bank B), -62.6 and -62.4 dB, with the samples flat
+within -86 dB of A1.
+

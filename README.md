@@ -81,8 +81,10 @@ its limit over the row's corners and samples, and the unit is the limit's.
 <!-- results table ends -->
 
 The flow bench times the routed sequencer with the kit's ss_n40C_1v60 and
-ff_n40C_1v95 Liberty views. Its slow setup slack is set by the output
-window of the sequencer's constraints (design notes, section 4). The bank's
+ff_n40C_1v95 Liberty views. swdrv retimes the rotation phases on the first
+LO fall while CLK8 is low, so the sequencer's outputs need only settle
+10.17 ns after the CLK8 edge, and no rotation edge follows the routed
+logic's delay (design notes, section 4; records, section 17). The bank's
 own row, bank_residue_after_trim (`signoff/bank.toml`), is met in the same
 run on the extracted bank alone.
 
