@@ -3,11 +3,13 @@
 # -----------------------------------------------------------------------------
 
 import math
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from betsinc import MeasurementError
+from betsinc import MeasurementError, model_bench
 from betsinc.model import BOLTZMANN, LO_PERIOD, T0
 from betsinc.model_bench import (TONE_START, history, history_fit, macro_parts,
                                  noise_resistance,
@@ -231,3 +233,29 @@ def test_macro_parts_bring_loads_of_ta_nets():
 def test_ta_instance_refuses(top, ta):
     with pytest.raises(MeasurementError):
         ta_instance(top, ta)
+
+
+# ------------------------------------------------------------- sessions ------
+class FakeRun:
+    def __init__(self, codes):
+        self.codes, self.calls, self.open = dict(codes), [], 0
+
+    def __call__(self, command, cwd, **_):
+        self.open += 1
+        assert self.open == 1, "two sessions at once"
+        self.calls.append(Path(cwd).name)
+        self.open -= 1
+        return subprocess.CompletedProcess(command, self.codes.get(Path(cwd).name, 0))
+
+
+def test_run_decks_one_session_at_a_time(tmp_path, monkeypatch):
+    folders = [tmp_path / name for name in ("quiet", "inject", "front")]
+    for folder in folders:
+        folder.mkdir()
+    fake = FakeRun({"inject": 1})
+    monkeypatch.setattr(model_bench.subprocess, "run", fake)
+
+    with pytest.raises(MeasurementError, match="inject exited with 1"):
+        model_bench.run_decks([(folder, "deck.sp") for folder in folders])
+    assert fake.calls == ["quiet", "inject", "front"]
+    assert all((folder / "run.log").is_file() for folder in folders)

@@ -8,7 +8,6 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -27,7 +26,6 @@ IF_HZ          = 1e6
 RF_HZ          = 434.92e6            # LO + IF, ta's gain and IOUT's load
 CAPACITANCE_HZ = 1e6
 CODES          = [4] * 8
-SESSIONS       = 1                   # ngspice sessions at once
 
 # clocked runs, as in clocked.sp
 TONE_START     = 300e-9              # s
@@ -187,17 +185,18 @@ def write_folder(folder, deck, header, netlist, vdd, extra=(), step=STEP):
     return folder
 
 
-def run_decks(runs, sessions=SESSIONS):
-    """Run (folder, deck) pairs, sessions at a time; every one must exit 0."""
-    def one(run):
-        folder, deck = run
+def run_decks(runs):
+    """Run (folder, deck) pairs one after another; every one must exit 0.
+
+    signoff gives the job one core, so the sessions never overlap (DR48).
+    """
+    failed = []
+    for folder, deck in runs:
         with open(folder / "run.log", "w") as log:
-            return subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
+            code = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
-    with ThreadPoolExecutor(max_workers=sessions) as pool:
-        codes = list(pool.map(one, runs))
-    failed = [f"{folder.name} exited with {code}" for (folder, _), code in zip(runs, codes)
-              if code != 0]
+        if code != 0:
+            failed.append(f"{folder.name} exited with {code}")
     if failed:
         raise MeasurementError("ngspice failed: " + ", ".join(failed))
 
@@ -395,8 +394,13 @@ def clocked(folders):
 # block parameters at the corner
 # -----------------------------------------------------------------------------
 
-def measure(folder, header, netlist, vdd, temperature, sessions=SESSIONS, step=STEP):
-    """Block parameters, and the other figures they came from."""
+def measure(folder, header, netlist, vdd, temperature, sessions=1, step=STEP):
+    """Block parameters, and the other figures they came from.
+
+    Every deck runs one session at a time whatever sessions asks, since the
+    job holds one core (DR48). The argument stays for callers that still
+    pass it.
+    """
     folder = Path(folder)
 
     # transconductor, sampling switch, follower, noise
@@ -409,7 +413,7 @@ def measure(folder, header, netlist, vdd, temperature, sessions=SESSIONS, step=S
                                  [f".include {ROOT / 'cells' / 'betsinc.spice'}",
                                   f".param vcharge={ta['vpre_v']:.6f}"])
     (static_folder / "macro.spice").write_text(macro_line(CODES, CODES))
-    run_decks([(static_folder, "static.sp")], sessions=1)
+    run_decks([(static_folder, "static.sp")])
     static = read_log(static_folder, STATIC_VALUES)
     caps = capacitance.measure(folder / "capacitance", header, netlist, vdd).at(
         np.full((2, 8), 4))
@@ -422,8 +426,7 @@ def measure(folder, header, netlist, vdd, temperature, sessions=SESSIONS, step=S
                                   vdd, [f".param inject={inject!r}"], step)
     front_folder = write_folder(folder / "front", "front.sp", header, netlist, vdd,
                                 [f".param vcharge={ta['vpre_v']:.6f}"])
-    run_decks([*[(path, "clocked.sp") for path in runs.values()], (front_folder, "front.sp")],
-              sessions)
+    run_decks([*[(path, "clocked.sp") for path in runs.values()], (front_folder, "front.sp")])
     fit = clocked(runs)
     front = read_log(front_folder, FRONT_VALUES)
 
