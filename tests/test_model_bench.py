@@ -93,7 +93,10 @@ def test_sample_times_fall_in_lo_low_once_a_slot():
     times = sample_times(0.0, 1.1e-6)
     phase = (times / LO_PERIOD) % 8
 
-    np.testing.assert_allclose(phase, 0.3, atol=1e-9)
+    # 0.35 ns after the LO fall, 0.1 ns before the ROT gate falls
+    np.testing.assert_allclose(phase, 5.15, atol=1e-9)
+    after_fall = (phase - 5) * LO_PERIOD
+    assert np.all((0.3e-9 < after_fall) & (after_fall < 0.45e-9))
     np.testing.assert_allclose(np.diff(times), 8 * LO_PERIOD, rtol=1e-12)
     assert times[-1] <= 1.1e-6 < times[-1] + 8 * LO_PERIOD
 

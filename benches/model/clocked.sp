@@ -12,8 +12,13 @@ betsinc model, clocked history node
 .param fif     = 1e6
 .param t_start = 300n
 .param edge    = 50p
-.param t_fall  = {t_lo/2 + 300p}
-.param t_rise  = {t_lo/2 + 340p}
+
+* edges from each slot's CLK8-equivalent LO rise, t_clk8 + k*t_slot
+.param t_clk8     = {t_lo/2}
+.param t_fall     = 300p
+.param t_rise     = 340p
+.param t_rot_fall = {4.5*t_lo + 0.45n}
+.param t_rot_rise = {4.5*t_lo + 0.60n}
 
 * ============================================================================
 * sources
@@ -36,48 +41,50 @@ iinject  0        ch       sin(0 {inject} {fif} {t_start})
 * ============================================================================
 * switch phases of one period, two frames
 * ============================================================================
-* Each edge follows an LO rise as the sequencer's and swdrv's delays place it
-* (a ROT gate falls 40 ps before the next one rises), bank A integrating in
-* the first frame.
-vrota0    rota0_g   0        pulse(0 {vdd} {0*t_slot + t_rise} {edge} {edge}
-+        {1*t_slot - t_rise + t_fall - edge} {16*t_slot})
-vrota1    rota1_g   0        pulse(0 {vdd} {1*t_slot + t_rise} {edge} {edge}
-+        {1*t_slot - t_rise + t_fall - edge} {16*t_slot})
-vrota2    rota2_g   0        pulse(0 {vdd} {2*t_slot + t_rise} {edge} {edge}
-+        {1*t_slot - t_rise + t_fall - edge} {16*t_slot})
-vrota3    rota3_g   0        pulse(0 {vdd} {3*t_slot + t_rise} {edge} {edge}
-+        {1*t_slot - t_rise + t_fall - edge} {16*t_slot})
-vrota4    rota4_g   0        pulse(0 {vdd} {4*t_slot + t_rise} {edge} {edge}
-+        {1*t_slot - t_rise + t_fall - edge} {16*t_slot})
-vrota5    rota5_g   0        pulse(0 {vdd} {5*t_slot + t_rise} {edge} {edge}
-+        {1*t_slot - t_rise + t_fall - edge} {16*t_slot})
-vrota6    rota6_g   0        pulse(0 {vdd} {6*t_slot + t_rise} {edge} {edge}
-+        {1*t_slot - t_rise + t_fall - edge} {16*t_slot})
-vrota7    rota7_g   0        pulse(0 {vdd} {7*t_slot + t_rise} {edge} {edge}
-+        {1*t_slot - t_rise + t_fall - edge} {16*t_slot})
-vrotb0    rotb0_g   0        pulse(0 {vdd} {8*t_slot + t_rise} {edge} {edge}
-+        {1*t_slot - t_rise + t_fall - edge} {16*t_slot})
-vrotb1    rotb1_g   0        pulse(0 {vdd} {9*t_slot + t_rise} {edge} {edge}
-+        {1*t_slot - t_rise + t_fall - edge} {16*t_slot})
-vrotb2    rotb2_g   0        pulse(0 {vdd} {10*t_slot + t_rise} {edge} {edge}
-+        {1*t_slot - t_rise + t_fall - edge} {16*t_slot})
-vrotb3    rotb3_g   0        pulse(0 {vdd} {11*t_slot + t_rise} {edge} {edge}
-+        {1*t_slot - t_rise + t_fall - edge} {16*t_slot})
-vrotb4    rotb4_g   0        pulse(0 {vdd} {12*t_slot + t_rise} {edge} {edge}
-+        {1*t_slot - t_rise + t_fall - edge} {16*t_slot})
-vrotb5    rotb5_g   0        pulse(0 {vdd} {13*t_slot + t_rise} {edge} {edge}
-+        {1*t_slot - t_rise + t_fall - edge} {16*t_slot})
-vrotb6    rotb6_g   0        pulse(0 {vdd} {14*t_slot + t_rise} {edge} {edge}
-+        {1*t_slot - t_rise + t_fall - edge} {16*t_slot})
-vrotb7    rotb7_g   0        pulse(0 {vdd} {15*t_slot + t_rise} {edge} {edge}
-+        {1*t_slot - t_rise + t_fall - edge} {16*t_slot})
-vrdb      rdb_g     0        pulse(0 {vdd} {1*t_slot + t_rise} {edge} {edge}
+* RD and PRE follow the slot's LO rise as the sequencer's and swdrv's delays
+* place them. The ROT edges sit where swdrv retimes them, on the first LO
+* fall while CLK8 is low, 4.5 LO periods after that rise and inside LO low,
+* with each ROT gate falling 150 ps before the next one rises. Bank A
+* integrates in the first frame.
+vrota0    rota0_g   0        pulse(0 {vdd} {0*t_slot + t_clk8 + t_rot_rise} {edge} {edge}
++        {1*t_slot - t_rot_rise + t_rot_fall - edge} {16*t_slot})
+vrota1    rota1_g   0        pulse(0 {vdd} {1*t_slot + t_clk8 + t_rot_rise} {edge} {edge}
++        {1*t_slot - t_rot_rise + t_rot_fall - edge} {16*t_slot})
+vrota2    rota2_g   0        pulse(0 {vdd} {2*t_slot + t_clk8 + t_rot_rise} {edge} {edge}
++        {1*t_slot - t_rot_rise + t_rot_fall - edge} {16*t_slot})
+vrota3    rota3_g   0        pulse(0 {vdd} {3*t_slot + t_clk8 + t_rot_rise} {edge} {edge}
++        {1*t_slot - t_rot_rise + t_rot_fall - edge} {16*t_slot})
+vrota4    rota4_g   0        pulse(0 {vdd} {4*t_slot + t_clk8 + t_rot_rise} {edge} {edge}
++        {1*t_slot - t_rot_rise + t_rot_fall - edge} {16*t_slot})
+vrota5    rota5_g   0        pulse(0 {vdd} {5*t_slot + t_clk8 + t_rot_rise} {edge} {edge}
++        {1*t_slot - t_rot_rise + t_rot_fall - edge} {16*t_slot})
+vrota6    rota6_g   0        pulse(0 {vdd} {6*t_slot + t_clk8 + t_rot_rise} {edge} {edge}
++        {1*t_slot - t_rot_rise + t_rot_fall - edge} {16*t_slot})
+vrota7    rota7_g   0        pulse(0 {vdd} {7*t_slot + t_clk8 + t_rot_rise} {edge} {edge}
++        {1*t_slot - t_rot_rise + t_rot_fall - edge} {16*t_slot})
+vrotb0    rotb0_g   0        pulse(0 {vdd} {8*t_slot + t_clk8 + t_rot_rise} {edge} {edge}
++        {1*t_slot - t_rot_rise + t_rot_fall - edge} {16*t_slot})
+vrotb1    rotb1_g   0        pulse(0 {vdd} {9*t_slot + t_clk8 + t_rot_rise} {edge} {edge}
++        {1*t_slot - t_rot_rise + t_rot_fall - edge} {16*t_slot})
+vrotb2    rotb2_g   0        pulse(0 {vdd} {10*t_slot + t_clk8 + t_rot_rise} {edge} {edge}
++        {1*t_slot - t_rot_rise + t_rot_fall - edge} {16*t_slot})
+vrotb3    rotb3_g   0        pulse(0 {vdd} {11*t_slot + t_clk8 + t_rot_rise} {edge} {edge}
++        {1*t_slot - t_rot_rise + t_rot_fall - edge} {16*t_slot})
+vrotb4    rotb4_g   0        pulse(0 {vdd} {12*t_slot + t_clk8 + t_rot_rise} {edge} {edge}
++        {1*t_slot - t_rot_rise + t_rot_fall - edge} {16*t_slot})
+vrotb5    rotb5_g   0        pulse(0 {vdd} {13*t_slot + t_clk8 + t_rot_rise} {edge} {edge}
++        {1*t_slot - t_rot_rise + t_rot_fall - edge} {16*t_slot})
+vrotb6    rotb6_g   0        pulse(0 {vdd} {14*t_slot + t_clk8 + t_rot_rise} {edge} {edge}
++        {1*t_slot - t_rot_rise + t_rot_fall - edge} {16*t_slot})
+vrotb7    rotb7_g   0        pulse(0 {vdd} {15*t_slot + t_clk8 + t_rot_rise} {edge} {edge}
++        {1*t_slot - t_rot_rise + t_rot_fall - edge} {16*t_slot})
+vrdb      rdb_g     0        pulse(0 {vdd} {1*t_slot + t_clk8 + t_rise} {edge} {edge}
 +        {3*t_slot - t_rise + t_fall - edge} {16*t_slot})
-vpreb     preb_g    0        pulse(0 {vdd} {5*t_slot + t_rise} {edge} {edge}
+vpreb     preb_g    0        pulse(0 {vdd} {5*t_slot + t_clk8 + t_rise} {edge} {edge}
 +        {2*t_slot - t_rise + t_fall - edge} {16*t_slot})
-vrda      rda_g     0        pulse(0 {vdd} {9*t_slot + t_rise} {edge} {edge}
+vrda      rda_g     0        pulse(0 {vdd} {9*t_slot + t_clk8 + t_rise} {edge} {edge}
 +        {3*t_slot - t_rise + t_fall - edge} {16*t_slot})
-vprea     prea_g    0        pulse(0 {vdd} {13*t_slot + t_rise} {edge} {edge}
+vprea     prea_g    0        pulse(0 {vdd} {13*t_slot + t_clk8 + t_rise} {edge} {edge}
 +        {2*t_slot - t_rise + t_fall - edge} {16*t_slot})
 
 * ============================================================================

@@ -31,7 +31,10 @@ CODES          = [4] * 8
 TONE_START     = 300e-9              # s
 RUN_END        = 0.8e-6              # s
 STEP           = "10p"               # forced step, the deck's own
-SAMPLE_PHASE   = 0.3                 # of an LO period after the LO fall, CH isolated
+# CH is sampled 4.65 LO periods after the slot's LO rise, so 0.35 ns after the
+# LO falls (the sampling switch is off) and 0.1 ns before the retimed ROT
+# gate falls. The charge of the whole slot then stays on one Cr.
+SAMPLE_PHASE   = 5.15                # LO periods from the slot's start
 INJECT_A       = 0.2e-6              # A into CH, run inject
 CLOCKED_RUNS   = {"quiet": 0.0, "inject": INJECT_A}
 MAX_MISFIT     = 0.05                # rms residue of a fit over its rms signal
@@ -292,7 +295,7 @@ def noise_resistance(density, temperature, rs=SOURCE_OHM):
 # -----------------------------------------------------------------------------
 
 def sample_times(start=0.0, end=RUN_END, phase=SAMPLE_PHASE):
-    """One time a slot, while LO is low before each slot's rotation edge."""
+    """One time a slot, in the LO low that holds the slot's rotation edges."""
     first = math.ceil((start / LO_PERIOD - phase) / 8)
     last = math.floor((end / LO_PERIOD - phase) / 8)
     return (8 * np.arange(first, last + 1) + phase) * LO_PERIOD
