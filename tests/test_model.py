@@ -11,9 +11,10 @@ from betsinc import MeasurementError
 from betsinc.model import (CH_NOMINAL, CR_NOMINAL, FRAME_RATE, LO_PERIOD, SLOT_RATE,
                            BlockParameters, _readouts, bandwidth, bank_responses,
                            buffer_memory, charge_per_volt, commutation_share,
-                           conversion_gain, folded_noise,
+                           conversion_gain, folded_noise, history_gain,
                            history_pole, integration_sinc, ktc_noise, leakage, moving_average,
-                           notch_responses, pole_corner, pole_response, settled)
+                           noise_figure_db, notch_responses, pole_corner, pole_response,
+                           replica_noise, settled)
 from betsinc.sampling import B_DEFAULT
 
 EQUAL = np.full(8, CR_NOMINAL)
@@ -147,7 +148,9 @@ def ideal_parameters(**changes):
     values = dict(gm_rf=12e-3, divider=1.0, commutation=1.0, ro=1e12, ro_rf=1e12, c_iout=0.0,
                   ron_sample=1e-3, ron_rot=1e-3, ron_rd=1e-3, ron_pre=1e-3,
                   caps=np.full((2, 8), 1e-12), cb=4e-12, ch=6e-12, h=1.0, follower=1.0,
-                  transfer=1.0, rn_rf=0.0, rn_if=0.0, temperature=300.0)
+                  transfer=1.0, rn_rf=0.0, rn_if=0.0, temperature=300.0,
+                  vcm_transfer=0j, vpre_transfer=0j, vcm_noise=0.0, vpre_noise=0.0,
+                  vpre_fold=1.0, replica_correlation=0j)
     values.update(changes)
     return BlockParameters(**values)
 
@@ -258,3 +261,77 @@ def test_ktc_noise_falls_with_capacitance():
     # twice every capacitor halves kT/C and the conversion gain alike
     assert large == pytest.approx(2 * small, rel=1e-6)
     assert 0 < small < 5
+
+
+# ------------------------------------------------------------ replicas -------
+def with_history_gain(gain, **changes):
+    """Ideal parameters whose CH gain for LO + 1 MHz is the given value.
+
+    The gain is 8 gm T_LO / (pi Cr) times the integration sinc and the
+    history pole at 1 MHz, worked out here apart from the model.
+    """
+    offset = 1e6
+    sinc = abs(sum(np.exp(2j * math.pi * offset * n * LO_PERIOD) for n in range(8))) / 8
+    a = 6 / 7
+    pole = (1 - a) / abs(1 - a * np.exp(-2j * math.pi * offset / SLOT_RATE))
+    per_siemens = 8 * LO_PERIOD / (math.pi * 1e-12) * sinc * pole
+    return ideal_parameters(gm_rf=gain / per_siemens, **changes)
+
+
+REPLICAS = dict(vcm_transfer=0.71 + 0j, vpre_transfer=0.25 * np.exp(1j * math.pi / 3),
+                vcm_noise=5.4e-9 ** 2, vpre_noise=5.5e-9 ** 2, vpre_fold=8.0,
+                replica_correlation=0.5 * np.exp(1j * math.pi / 3))
+
+
+def test_history_gain_at_dc_and_1mhz():
+    ideal = ideal_parameters()
+
+    assert abs(history_gain(0.0, ideal)) == pytest.approx(8 * 12e-3 * LO_PERIOD /
+                                                          (math.pi * 1e-12), rel=1e-4)
+    assert abs(history_gain(1e6, with_history_gain(11.6))) == pytest.approx(11.6, rel=1e-4)
+
+
+def test_replica_noise_known_answer():
+    """DR43's figures at tt: 0.71 of a VCM volt at CH against 11.6 per pin volt.
+
+    4 k T0 50 ohm is 8.0064e-19 V^2/Hz, so VCM gives
+    0.71^2 (5.4 nV)^2 / (11.6^2 x 8.0064e-19) = 0.1364, VPRE with eight
+    times its 1 MHz band 0.25^2 (5.5 nV)^2 8 / ... = 0.1404, and the cross
+    term 2 x 0.71 x 0.25 x 0.5 x 5.4 nV x 5.5 nV / ... = 0.0489, the
+    transfer's and the correlation's phases cancelling.
+    """
+    vcm, vpre, cross = replica_noise(with_history_gain(11.6, **REPLICAS))
+
+    assert vcm == pytest.approx(0.1364, rel=1e-3)
+    assert vpre == pytest.approx(0.1404, rel=1e-3)
+    assert cross == pytest.approx(0.0489, rel=1e-3)
+
+
+def test_replica_cross_term_follows_the_phases():
+    # the correlation against the transfer's phase turns the cross term negative
+    turned = dict(REPLICAS, replica_correlation=0.5 * np.exp(-1j * math.pi / 3))
+
+    _, _, cross = replica_noise(with_history_gain(11.6, **turned))
+    assert cross == pytest.approx(-0.0489 / 2, rel=1e-3)
+
+
+def test_noise_figure_counts_the_replicas():
+    quiet = with_history_gain(11.6)
+    noisy = with_history_gain(11.6, **REPLICAS)
+    base = 10 ** (noise_figure_db(1e6, quiet) / 10)
+
+    assert 10 ** (noise_figure_db(1e6, noisy) / 10) == pytest.approx(
+        base + 0.1364 + 0.1404 + 0.0489, rel=1e-3)
+    assert replica_noise(quiet) == (0.0, 0.0, 0.0)
+
+
+@pytest.mark.parametrize("change", [
+    {"vcm_noise": -1e-18},
+    {"vpre_noise": float("nan")},
+    {"vpre_fold": 0.9},
+    {"replica_correlation": 1.2 + 0j},
+    {"vcm_transfer": complex("nan")},
+])
+def test_replica_noise_refuses(change):
+    with pytest.raises(MeasurementError):
+        replica_noise(with_history_gain(11.6, **dict(REPLICAS, **change)))

@@ -12,10 +12,11 @@ import pytest
 from betsinc import MeasurementError, model_bench
 from betsinc.model import BOLTZMANN, LO_PERIOD, T0
 from betsinc.model_bench import (TONE_START, history, history_fit, macro_parts,
-                                 noise_resistance,
-                                 parse_values, sample_times, side_admittance, switch_resistance,
-                                 switch_side,
-                                 ta_instance, ta_ports, tone_charges)
+                                 noise_resistance, parse_values, replica_inputs,
+                                 replica_transfers, sample_times, side_admittance,
+                                 switch_resistance, switch_side, ta_instance, ta_ports,
+                                 tone_charges, tone_fit)
+from betsinc.waves import Waves
 
 ALPHA, BETA = 7.2e-12, 3.4e-12
 
@@ -211,9 +212,10 @@ SERIES_TOP = "xta rfg TAO FAST_G TAO IOUT VCM\n+ VPRE VDDA VSS ta   $ own output
 
 def test_ta_instance_follows_the_macro():
     assert ta_ports(FIRST_TA) == ["RFIN", "FB", "FAST", "IOUT", "VCM", "VPRE", "VDDA", "VSS"]
-    assert ta_instance(FIRST_TOP, FIRST_TA) == ("xta rfg ch fast iout vcm vpre vdda 0 ta\n", [])
+    assert ta_instance(FIRST_TOP, FIRST_TA) == (
+        "xta rfg ch fast iout vcm_replica vpre_replica vdda 0 ta\n", [])
     assert ta_instance(SERIES_TOP, SERIES_TA) == (
-        "xta rfg tao fast tao iout vcm vpre vdda 0 ta\n", ["TAO"])
+        "xta rfg tao fast tao iout vcm_replica vpre_replica vdda 0 ta\n", ["TAO"])
 
 
 def test_macro_parts_bring_loads_of_ta_nets():
@@ -262,3 +264,117 @@ def test_run_decks_one_session_at_a_time(tmp_path, monkeypatch):
         model_bench.run_decks([(folder, "deck.sp") for folder in folders])
     assert fake.calls == ["quiet", "inject", "front"]
     assert all((folder / "run.log").is_file() for folder in folders)
+
+
+# ------------------------------------------------------------- replicas ------
+def tone(times, amplitude, frequency=1e6):
+    return (amplitude * np.exp(2j * math.pi * frequency * np.asarray(times))).imag
+
+
+def test_tone_fit_recovers_the_phasor_beside_images():
+    times = sample_times(300e-9)
+    wanted = 0.71e-3 * np.exp(-0.4j)
+    values = tone(times, wanted) + tone(times, 0.2e-3j, 5.78e6) + tone(times, 0.1e-3, 7.78e6)
+
+    found, misfit = tone_fit(times, values)
+    assert found == pytest.approx(wanted, abs=1e-12)
+    assert misfit < 1e-9
+    # sin(w t) is the phasor 1, cos(w t) the phasor j
+    assert tone_fit(times, np.sin(2 * math.pi * 1e6 * times))[0] == pytest.approx(1, abs=1e-9)
+    assert tone_fit(times, np.cos(2 * math.pi * 1e6 * times))[0] == pytest.approx(1j, abs=1e-9)
+
+
+def test_tone_fit_refuses_short_or_silent_runs():
+    times = sample_times(300e-9)
+    with pytest.raises(MeasurementError):
+        tone_fit(times[:9], tone(times[:9], 1e-3))
+    with pytest.raises(MeasurementError):
+        tone_fit(times, np.zeros(len(times)))
+
+
+def runs(changes):
+    """CH of the clocked runs on a fine grid, the quiet run drifting."""
+    time = np.linspace(0, 0.8e-6, 80001)
+    quiet = 0.70 + 0.01 * time / 0.8e-6
+    return {name: Waves(time=time, values={"ch": quiet + (0 if name == "quiet" else
+                                                           changes[name](time))})
+            for name in ("quiet", "vcm", "vpre", "vpre_fold")}
+
+
+def test_replica_transfers_per_volt_of_each_tone():
+    waves = runs({"vcm": lambda t: tone(t, 0.71e-3 * np.exp(-0.3j)),
+                  "vpre": lambda t: tone(t, 0.25e-3 * np.exp(1.1j)),
+                  "vpre_fold": lambda t: tone(t, 0.90 * 0.25e-3 * np.exp(2j))})
+
+    transfers, misfits = replica_transfers(waves)
+    assert transfers["vcm"] == pytest.approx(0.71 * np.exp(-0.3j), abs=1e-6)
+    assert transfers["vpre"] == pytest.approx(0.25 * np.exp(1.1j), abs=1e-6)
+    assert abs(transfers["vpre_fold"]) == pytest.approx(0.225, abs=1e-6)
+    assert max(misfits.values()) < 1e-4
+
+
+def test_replica_transfers_refuse_a_run_without_its_tone():
+    waves = runs({"vcm": lambda t: 1e-4 * np.sin(2 * math.pi * 3.3e6 * t),
+                  "vpre": lambda t: tone(t, 0.25e-3),
+                  "vpre_fold": lambda t: tone(t, 0.2e-3)})
+    with pytest.raises(MeasurementError, match="run vcm"):
+        replica_transfers(waves)
+
+
+def densities(correlation=0.4 + 0.2j, vcm=2.9e-17, vpre=3.0e-17):
+    """ta.sp's printed densities for a known cross spectrum, node at 0.98 at 7.78 MHz."""
+    cross = correlation * math.sqrt(vcm * vpre)
+    return {
+        "vcm_noise_v2": vcm, "vcm_node_v2": vcm,
+        "vpre_noise_v2": vpre, "vpre_node_v2": vpre,
+        "vpre_alias_noise_v2": 1.5e-17, "vpre_alias_node_v2": 0.98 ** 2 * 1.5e-17,
+        "vpre_fold_low_v2": 1.1e-16, "vpre_fold_high_v2": 1.0e-16,
+        "replica_difference_v2": vcm + vpre - 2 * cross.real,
+        "replica_quadrature_v2": vcm + vpre - 2 * cross.imag,
+        "quadrature_check_v2": 2 * vpre,
+        "vcm_lo_node_v2": 3.5e-19,
+    }
+
+
+TRANSFERS = {"vcm": 0.71 + 0.1j, "vpre": 0.25 - 0.05j, "vpre_fold": 0.9 * (0.25 - 0.05j)}
+
+
+def test_replica_inputs_known_answer():
+    fields, ratios = replica_inputs(densities(), TRANSFERS)
+
+    assert fields["replica_correlation"] == pytest.approx(0.4 + 0.2j, abs=1e-9)
+    assert fields["vpre_fold"] == pytest.approx((3.0e-17 + 2.1e-16) / 3.0e-17, rel=1e-12)
+    assert fields["vcm_noise"] == 2.9e-17 and fields["vpre_noise"] == 3.0e-17
+    assert fields["vcm_transfer"] == TRANSFERS["vcm"]
+    assert fields["vpre_transfer"] == TRANSFERS["vpre"]
+    assert ratios["node_ratio"] == pytest.approx(0.98, rel=1e-12)
+    assert ratios["precharge_ratio"] == pytest.approx(0.9, rel=1e-12)
+
+    # the cross spectrum's parts in the other order read the conjugate
+    swapped, _ = replica_inputs(densities(0.4 - 0.2j), TRANSFERS)
+    assert swapped["replica_correlation"] == pytest.approx(0.4 - 0.2j, abs=1e-9)
+
+
+@pytest.mark.parametrize("change", [
+    {"vpre_fold_low_v2": None},                      # missing
+    {"vcm_noise_v2": 0.0},                           # silent
+    {"replica_quadrature_v2": float("nan")},         # garbled
+    {"quadrature_check_v2": 2 * 3.0e-17 * 1.01},     # 90 degree copy off
+    {"vpre_alias_node_v2": 0.80 ** 2 * 1.5e-17},     # precharge wider than its node
+])
+def test_replica_inputs_refuse(change):
+    values = densities()
+    for name, value in change.items():
+        if value is None:
+            del values[name]
+        else:
+            values[name] = value
+    with pytest.raises(MeasurementError):
+        replica_inputs(values, TRANSFERS)
+
+
+def test_replica_inputs_refuse_a_missing_transfer():
+    with pytest.raises(MeasurementError):
+        replica_inputs(densities(), {"vcm": 0.7, "vpre": 0.25})
+    with pytest.raises(MeasurementError):
+        replica_inputs(densities(), {**TRANSFERS, "vpre": 0j})

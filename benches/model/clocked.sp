@@ -3,7 +3,8 @@ betsinc model, clocked history node
 * clocked.sp           CH's load with the LO running
 * -----------------------------------------------------------------------------
 
-* corner, cells and the run's injected current, written by the model command
+* corner, cells, the run's injected current and replica tones, written by the
+* model command
 .include setup.spice
 
 .param flo     = 433.92e6
@@ -28,7 +29,7 @@ vddd     vddd     0        {vdd}
 vfast    fast     0        0
 
 * LO starts high, since the operating point with the dump switch closed
-* latches the gate low
+* latches the gate low. It falls at once, so it rises at t_clk8 + k*t_lo.
 vlo      lo_src   0        pulse({vdd} 0 0 {edge} {edge} {t_lo/2-edge} {t_lo})
 rlo      lo_src   lo       50
 
@@ -93,6 +94,11 @@ vprea     prea_g    0        pulse(0 {vdd} {13*t_slot + t_clk8 + t_rise} {edge} 
 * ============================================================================
 .include ta_instance.spice
 xlo      lo iout ch vcm vddd 0 lodrv
+
+* replica outputs through series sources, with a tone in runs vcm, vpre and
+* vpre_fold
+vsvcm    vcm      vcm_replica   sin(0 {vcm_tone} {fif} 0)
+vsvpre   vpre     vpre_replica  sin(0 {vpre_tone} {f_vpre} 0)
 
 * Cc, Ch, Cb, decoupling and wire loads, taken from the macro by the model
 * command

@@ -32,6 +32,10 @@ rrf      rf_src   rfin     50
 .include ta_instance.spice
 xlo      lo iout ch vcm vddd 0 lodrv
 
+* replica outputs through the series sources of clocked.sp, quiet here
+vsvcm    vcm      vcm_replica   0
+vsvpre   vpre     vpre_replica  0
+
 * Cc, decoupling and wire loads, taken from the macro by the model command
 .include front.spice
 

@@ -27,6 +27,17 @@ rrf      rf_src   rfin     50
 .include ta_instance.spice
 xlo      lo iout ch vcm vddd 0 lodrv
 
+* replica outputs through series sources, to which .noise refers each
+* replica's own noise
+vsvcm    vcm      vcm_replica   dc 0 ac 0
+vsvpre   vpre     vpre_replica  dc 0 ac 0
+
+* VPRE turned by 90 degrees at 1 MHz through ideal parts, which add no noise
+equad    quad_in  0        vpre     0        1
+cquad    quad_in  quad_sense  159.1549431p   $ 1/(2 pi 1 MHz 1 kohm)
+vquad    quad_sense 0      0
+hquad    quad     0        vquad    1e3
+
 * Cc, decoupling and wire loads, taken from the macro by the model command
 .include front.spice
 
@@ -109,6 +120,48 @@ print noise_if_v2
 noise v(sense) vrf lin 1 433.92meg 433.92meg
 let noise_rf_v2 = inoise_spectrum^2
 print noise_rf_v2
+
+* replicas at 1 MHz, referred to their series sources and at their nodes
+noise v(vcm) vsvcm lin 1 1meg 1meg
+let vcm_noise_v2 = inoise_spectrum^2
+let vcm_node_v2 = onoise_spectrum^2
+print vcm_noise_v2 vcm_node_v2
+noise v(vpre) vsvpre lin 1 1meg 1meg
+let vpre_noise_v2 = inoise_spectrum^2
+let vpre_node_v2 = onoise_spectrum^2
+print vpre_noise_v2 vpre_node_v2
+noise v(vcm) vsvcm lin 1 433.92meg 433.92meg
+let vcm_lo_node_v2 = onoise_spectrum^2
+print vcm_lo_node_v2
+
+* VPRE's aliases of 1 MHz at k 6.78 MHz -/+ 1 MHz up to 1 GHz, as the
+* precharge samples its node; the spectra stand in the plot before the
+* sweep's totals
+noise v(vpre) vsvpre lin 1 7.78meg 7.78meg
+let vpre_alias_noise_v2 = inoise_spectrum^2
+let vpre_alias_node_v2 = onoise_spectrum^2
+print vpre_alias_noise_v2 vpre_alias_node_v2
+noise v(vpre) vsvpre lin 148 5.78meg 1002.44meg
+setplot previous
+let fold_low = onoise_spectrum^2
+let vpre_fold_low_v2 = mean(fold_low)*length(fold_low)
+print vpre_fold_low_v2
+noise v(vpre) vsvpre lin 148 7.78meg 1004.44meg
+setplot previous
+let fold_high = onoise_spectrum^2
+let vpre_fold_high_v2 = mean(fold_high)*length(fold_high)
+print vpre_fold_high_v2
+
+* cross spectrum of the replicas at 1 MHz, from VCM - VPRE and VCM - jVPRE
+noise v(vcm,vpre) vsvcm lin 1 1meg 1meg
+let replica_difference_v2 = onoise_spectrum^2
+print replica_difference_v2
+noise v(vcm,quad) vsvcm lin 1 1meg 1meg
+let replica_quadrature_v2 = onoise_spectrum^2
+print replica_quadrature_v2
+noise v(vpre,quad) vsvcm lin 1 1meg 1meg
+let quadrature_check_v2 = onoise_spectrum^2
+print quadrature_check_v2
 .endc
 
 .end

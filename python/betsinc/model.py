@@ -2,6 +2,7 @@
 # model.py             Charge-domain sampler response and its factors
 # -----------------------------------------------------------------------------
 
+import cmath
 import math
 from dataclasses import dataclass
 
@@ -169,6 +170,7 @@ IMAGE_BAND      = 1.0
 HARMONIC_BANDS  = math.pi ** 2 / 4 - SIGNAL_BAND - IMAGE_BAND
 # DC term 1/2 of the LO-high gating against its fundamental 1/pi
 BASEBAND_WEIGHT = math.pi ** 2 / 4
+REPLICA_HZ      = 1e6                # IF of the replicas' measured transfers
 
 
 @dataclass(frozen=True)
@@ -192,6 +194,12 @@ class BlockParameters:
     rn_rf: float                     # ohm, input noise resistance at the RF
     rn_if: float                     # ohm, input noise resistance at the IF
     temperature: float               # K
+    vcm_transfer: complex            # CH at 1 MHz per volt in series with the VCM replica
+    vpre_transfer: complex           # CH at 1 MHz per volt in series with the VPRE replica
+    vcm_noise: float                 # V^2/Hz, VCM replica at 1 MHz, referred to its output
+    vpre_noise: float                # V^2/Hz, VPRE replica at 1 MHz, referred to its output
+    vpre_fold: float                 # VPRE's aliases sampled by the precharge, over its 1 MHz
+    replica_correlation: complex     # VCM against VPRE at 1 MHz, E[a b*] / sqrt(Sa Sb)
 
 
 def sampling_share(p):
@@ -339,5 +347,53 @@ def ktc_noise(offset, p, rs=SOURCE_OHM):
     return density / to_cb ** 2 / (4 * BOLTZMANN * T0 * rs)
 
 
+def history_gain(offset, p):
+    """Complex CH voltage per pin volt for a tone at LO + offset.
+
+    CH's slot samples follow (Ch + Cr) V_n - h^8 Ch V_(n-1) = Q_n, so the
+    gain is the slot charge through the history pole over Cr. At DC with
+    h = 1 it is 8 G T_LO / (pi Cr).
+    """
+    cr = float(np.mean(_checked(np.asarray(p.caps, dtype=float)[0])))
+    cycles = float(np.sum(p.h ** np.arange(CYCLES)))
+    slot = charge_per_volt(p) * cycles * integration_sinc(offset, p.h)
+    a = history_pole(p.ch, cr)
+    kept = a * p.h ** CYCLES
+    history = (1 - a) / (1 - kept) * pole_response(offset, kept, SLOT_RATE)
+    return complex(slot * history / cr)
+
+
+def replica_noise(p):
+    """Noise factors of the VCM and VPRE replicas and of their cross spectrum.
+
+    Each replica's density at 1 MHz, referred to its output, reaches CH
+    through its measured transfer. VPRE's counts its aliases too, which
+    the precharge samples at the frame rate (vpre_fold). The cross term
+    holds only the 1 MHz part of VPRE, since aliases at other frequencies
+    do not correlate with VCM at 1 MHz. All three are referred to the pin
+    through CH's own gain for LO + 1 MHz.
+    """
+    for name in ("vcm_noise", "vpre_noise"):
+        value = getattr(p, name)
+        if not (math.isfinite(value) and value >= 0):
+            raise MeasurementError(f"{name} = {value} is not a non-negative number")
+    for name in ("vcm_transfer", "vpre_transfer", "replica_correlation"):
+        if not cmath.isfinite(getattr(p, name)):
+            raise MeasurementError(f"{name} = {getattr(p, name)} is not a finite number")
+    if not (math.isfinite(p.vpre_fold) and p.vpre_fold >= 1):
+        raise MeasurementError(f"vpre_fold = {p.vpre_fold} is below its own 1 MHz band")
+    if not abs(p.replica_correlation) <= 1 + 1e-9:
+        raise MeasurementError(f"replica correlation {p.replica_correlation:.4f} exceeds 1")
+    scale = abs(history_gain(REPLICA_HZ, p)) ** 2 * 4 * BOLTZMANN * T0 * SOURCE_OHM
+    vcm = abs(p.vcm_transfer) ** 2 * p.vcm_noise / scale
+    vpre = abs(p.vpre_transfer) ** 2 * p.vpre_noise * p.vpre_fold / scale
+    cross = 2 * (p.vcm_transfer * p.vpre_transfer.conjugate() * p.replica_correlation).real \
+        * math.sqrt(p.vcm_noise * p.vpre_noise) / scale
+    return vcm, vpre, cross
+
+
 def noise_figure_db(offset, p):
-    return 10 * math.log10(folded_noise(p.rn_rf, p.rn_if, p.transfer) + ktc_noise(offset, p))
+    """Noise figure at LO + offset, the replicas' terms taken at 1 MHz."""
+    replicas = sum(replica_noise(p))
+    return 10 * math.log10(folded_noise(p.rn_rf, p.rn_if, p.transfer) + ktc_noise(offset, p)
+                           + replicas)

@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 
 import argparse
+import cmath
 import math
 import os
 import re
@@ -14,9 +15,10 @@ from pathlib import Path
 import numpy as np
 
 from betsinc import MeasurementError, capacitance
-from betsinc.model import (BOLTZMANN, LO_PERIOD, SLOTS, SOURCE_OHM, T0, BlockParameters,
-                           bandwidth, charge_per_volt, commutation_share, folded_noise,
-                           gain_db, ktc_noise, leakage, noise_figure_db, readout_settling,
+from betsinc.model import (BOLTZMANN, FRAME_RATE, LO_PERIOD, REPLICA_HZ, SLOT_RATE, SLOTS,
+                           SOURCE_OHM, T0, BlockParameters, bandwidth, charge_per_volt, commutation_share,
+                           folded_noise, gain_db, history_gain, ktc_noise, leakage,
+                           noise_figure_db, readout_settling, replica_noise,
                            rotation_settling, sampling_share)
 from betsinc.record import ROOT, SPICEINIT, macro_line
 from betsinc.waves import read_wrdata
@@ -36,14 +38,39 @@ STEP           = "10p"               # forced step, the deck's own
 # gate falls. The charge of the whole slot then stays on one Cr.
 SAMPLE_PHASE   = 5.15                # LO periods from the slot's start
 INJECT_A       = 0.2e-6              # A into CH, run inject
-CLOCKED_RUNS   = {"quiet": 0.0, "inject": INJECT_A}
+TONE_V         = 1e-3                # V in series with a replica's output
+FOLD_HZ        = FRAME_RATE + IF_HZ  # VPRE's first alias of the IF, 7.78 MHz
+CLOCKED_PARAMS = {"inject": 0.0, "vcm_tone": 0.0, "vpre_tone": 0.0, "f_vpre": IF_HZ}
+CLOCKED_RUNS   = {
+    "quiet":     {},
+    "inject":    {"inject": INJECT_A},
+    "vcm":       {"vcm_tone": TONE_V},
+    "vpre":      {"vpre_tone": TONE_V},
+    "vpre_fold": {"vpre_tone": TONE_V, "f_vpre": FOLD_HZ},
+}
+TRANSFER_START = 300e-9              # s, replica runs fitted from here to the end
 MAX_MISFIT     = 0.05                # rms residue of a fit over its rms signal
+
+# The precharge hands each VPRE sample to CH one capacitor a slot, so CH's
+# slot samples also carry the IF's images at the frame rate. Every image
+# below half the slot rate is fitted beside the IF; the first two alone left
+# 6 % of run vpre unfitted at tt.
+IMAGES_HZ      = sorted(frequency for order in range(1, SLOTS)
+                        for frequency in (order * FRAME_RATE - IF_HZ, order * FRAME_RATE + IF_HZ)
+                        if frequency < SLOT_RATE / 2)
+FOLD_MARGIN    = 1.05                # precharge's alias ratio over its node's, at most
+QUADRATURE_TOL = 1e-3                # 90 degree copy of VPRE, power error
 
 VALUE          = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$")
 TA_PROBES      = ["ych_if", "iout_if", "ych_rf", "iout_rf"]
+REPLICA_VALUES = ["vcm_noise_v2", "vcm_node_v2", "vpre_noise_v2", "vpre_node_v2",
+                  "vpre_alias_noise_v2", "vpre_alias_node_v2", "vpre_fold_low_v2",
+                  "vpre_fold_high_v2", "replica_difference_v2", "replica_quadrature_v2",
+                  "quadrature_check_v2", "vcm_lo_node_v2"]
 TA_VALUES      = ["vpre_v", "vcm_v", "gate_v", "sf_gain", "gm_if_s", "pin_if_s", "gm_rf_s",
                   "divider_rf", "noise_if_v2", "noise_rf_v2",
-                  *[f"{probe}_{part}" for probe in TA_PROBES for part in ("re", "im")]]
+                  *[f"{probe}_{part}" for probe in TA_PROBES for part in ("re", "im")],
+                  *REPLICA_VALUES]
 STATIC_PROBES  = ["ch_open_1meg", "ch_open", "cb_open_1meg", "cb_open", "pre_open",
                   "ch_rot", "cb_rd", "pre_pre"]
 STATIC_VALUES  = [f"{probe}_{part}" for probe in STATIC_PROBES for part in ("re", "im")]
@@ -57,9 +84,10 @@ STORAGE_PART   = re.compile(r"^x(ch|cb)\d+$")
 NETS           = {"RFIN": "rfin", "rfg": "rfg", "CH": "ch", "CB": "cb", "VCM": "vcm",
                   "VPRE": "vpre", "IOUT": "iout", "LO": "lo", "VSS": "0"}
 
-# nets of the macro's ta line that the decks drive by name
-TA_NETS        = {"rfg": "rfg", "CH": "ch", "FAST_G": "fast", "IOUT": "iout", "VCM": "vcm",
-                  "VPRE": "vpre", "VDDA": "vdda", "VSS": "0"}
+# nets of the macro's ta line that the decks drive by name; the replicas
+# reach vcm and vpre through each deck's series sources
+TA_NETS        = {"rfg": "rfg", "CH": "ch", "FAST_G": "fast", "IOUT": "iout",
+                  "VCM": "vcm_replica", "VPRE": "vpre_replica", "VDDA": "vdda", "VSS": "0"}
 TA_NEEDED      = ["rfg", "FAST_G", "IOUT", "VCM", "VPRE", "VDDA", "VSS"]
 MACRO_PINS     = {"RFIN", "LO", "CLK8", "RSTN", "OUT", "VDDD"}
 
@@ -362,16 +390,57 @@ def _misfit(target, fitted):
     return math.sqrt(float(np.mean(np.square(target - fitted)))) / scale
 
 
+def tone_fit(times, values, frequency=IF_HZ, images=IMAGES_HZ):
+    """Complex amplitude c of values = Im(c exp(j w t)) beside the images, and the misfit.
+
+    A source A sin(w t) is Im(A exp(j w t)), so c / A is the phasor transfer.
+    """
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    frequencies = [frequency, *images]
+    if len(values) != len(times) or len(times) < 2 * len(frequencies) + 4:
+        raise MeasurementError(f"{len(values)} samples for {len(frequencies)} tones")
+    columns = []
+    for tone in frequencies:
+        phase = 2 * math.pi * tone * times
+        columns += [np.sin(phase), np.cos(phase)]
+    design = np.column_stack(columns)
+    coefficients, *_ = np.linalg.lstsq(design, values, rcond=None)
+    misfit = _misfit(values, design @ coefficients)
+    return complex(coefficients[0], coefficients[1]), misfit
+
+
+def replica_transfers(waves, start=TRANSFER_START, end=RUN_END):
+    """CH at 1 MHz per volt in series with each replica, and each fit's misfit.
+
+    Run vpre_fold drives VPRE at 7.78 MHz, which the precharge folds onto
+    the IF, so only its size against run vpre means anything.
+    """
+    times = sample_times(start, end)
+    quiet = np.interp(times, waves["quiet"].time, waves["quiet"]["ch"])
+    transfers, misfits = {}, {}
+    for name in ("vcm", "vpre", "vpre_fold"):
+        difference = np.interp(times, waves[name].time, waves[name]["ch"]) - quiet
+        amplitude, misfits[name] = tone_fit(times, difference)
+        if misfits[name] > MAX_MISFIT:
+            raise MeasurementError(f"run {name}: CH departs from a 1 MHz tone by "
+                                   f"{misfits[name]:.1%}")
+        transfers[name] = amplitude / TONE_V
+    return transfers, misfits
+
+
 @dataclass(frozen=True)
 class Clocked:
     alpha: float
     beta: float
     misfit: float
     timepoints: dict
+    transfers: dict
+    transfer_misfits: dict
 
 
 def clocked(folders):
-    """CH's recursion from run inject against run quiet."""
+    """CH's recursion from run inject against run quiet, and the replicas' transfers."""
     times = sample_times()
     waves, timepoints = {}, {}
     for name, folder in folders.items():
@@ -390,7 +459,61 @@ def clocked(folders):
     alpha, beta, misfit = history_fit(difference, INJECT_A * tone_charges(times).imag)
     if misfit > MAX_MISFIT:
         raise MeasurementError(f"CH's recursion departs from the model by {misfit:.1%}")
-    return Clocked(alpha, beta, misfit, timepoints)
+    transfers, transfer_misfits = replica_transfers(waves)
+    return Clocked(alpha, beta, misfit, timepoints, transfers, transfer_misfits)
+
+
+# -----------------------------------------------------------------------------
+# replicas' own noise
+# -----------------------------------------------------------------------------
+
+def replica_inputs(values, transfers):
+    """The replicas' noise parameters from ta.sp's .noise and the clocked transfers.
+
+    values holds the densities that ta.sp prints (V^2/Hz): each replica
+    referred to its series source (noise) and at its node (node), VPRE at
+    7.78 MHz, VPRE's node summed over k 6.78 MHz -/+ 1 MHz to 1 GHz, and
+    the node noise of VCM - VPRE, of VCM - jVPRE and of VPRE - jVPRE.
+    VPRE's aliases are weighed by its node's own roll-off, which is wider
+    than the precharge's as long as the precharge's measured 7.78 MHz
+    ratio stays within it. Returns the BlockParameters fields and the two
+    ratios.
+    """
+    missing = [name for name in REPLICA_VALUES if name not in values]
+    if missing:
+        raise MeasurementError(f"no value for {', '.join(missing)}")
+    bad = [name for name in REPLICA_VALUES if not (math.isfinite(values[name])
+                                                   and values[name] > 0)]
+    if bad:
+        raise MeasurementError(f"{', '.join(bad)} not a positive density")
+    missing = [name for name in ("vcm", "vpre", "vpre_fold") if name not in transfers]
+    if missing or not all(abs(transfers[name]) > 0 for name in ("vcm", "vpre", "vpre_fold")):
+        raise MeasurementError(f"replica transfers lack {', '.join(missing) or 'a response'}")
+
+    vcm, vpre = values["vcm_node_v2"], values["vpre_node_v2"]
+    if abs(values["quadrature_check_v2"] / (2 * vpre) - 1) > QUADRATURE_TOL:
+        raise MeasurementError("the 90 degree copy of VPRE does not hold its size")
+    cross = complex(vcm + vpre - values["replica_difference_v2"],
+                    vcm + vpre - values["replica_quadrature_v2"]) / 2
+    correlation = cross / math.sqrt(vcm * vpre)
+
+    fold = (vpre + values["vpre_fold_low_v2"] + values["vpre_fold_high_v2"]) / vpre
+    node_ratio = math.sqrt(values["vpre_alias_node_v2"] / values["vpre_alias_noise_v2"]
+                           / (vpre / values["vpre_noise_v2"]))
+    precharge_ratio = abs(transfers["vpre_fold"]) / abs(transfers["vpre"])
+    if precharge_ratio > FOLD_MARGIN * node_ratio:
+        raise MeasurementError(f"the precharge passes 7.78 MHz at {precharge_ratio:.3f} of "
+                               f"1 MHz, its node at {node_ratio:.3f}, so the folded band "
+                               f"would read low")
+    fields = {
+        "vcm_transfer": complex(transfers["vcm"]),
+        "vpre_transfer": complex(transfers["vpre"]),
+        "vcm_noise": values["vcm_noise_v2"],
+        "vpre_noise": values["vpre_noise_v2"],
+        "vpre_fold": fold,
+        "replica_correlation": correlation,
+    }
+    return fields, {"precharge_ratio": precharge_ratio, "node_ratio": node_ratio}
 
 
 # -----------------------------------------------------------------------------
@@ -424,9 +547,11 @@ def measure(folder, header, netlist, vdd, temperature, sessions=1, step=STEP):
     # clocked history node, with Cs where ta holds one, and the clocked front
     # end's IF current into a held CH
     runs = {}
-    for name, inject in CLOCKED_RUNS.items():
+    for name, changes in CLOCKED_RUNS.items():
+        values = {**CLOCKED_PARAMS, **changes}
         runs[name] = write_folder(folder / f"clocked_{name}", "clocked.sp", header, netlist,
-                                  vdd, [f".param inject={inject!r}"], step)
+                                  vdd, [f".param {key}={value!r}" for key, value in values.items()],
+                                  step)
     front_folder = write_folder(folder / "front", "front.sp", header, netlist, vdd,
                                 [f".param vcharge={ta['vpre_v']:.6f}"])
     run_decks([*[(path, "clocked.sp") for path in runs.values()], (front_folder, "front.sp")])
@@ -435,6 +560,7 @@ def measure(folder, header, netlist, vdd, temperature, sessions=1, step=STEP):
 
     cr = float(caps[0].mean())
     ch, h = history(fit.alpha, fit.beta, cr)
+    replica, ratios = replica_inputs(ta, fit.transfers)
 
     # ta's side of IOUT, seen from CH through the closed switch
     side_if = side_admittance(admittance(ta, "ych_if"), admittance(ta, "iout_if"))
@@ -465,6 +591,7 @@ def measure(folder, header, netlist, vdd, temperature, sessions=1, step=STEP):
         rn_rf=noise_resistance(ta["noise_rf_v2"], temperature),
         rn_if=noise_resistance(ta["noise_if_v2"], temperature),
         temperature=temperature,
+        **replica,
     )
 
     # T, the IF current at a held CH against the RF current that the same pin
@@ -481,6 +608,9 @@ def measure(folder, header, netlist, vdd, temperature, sessions=1, step=STEP):
         "ch_static_pf": 1e12 * static["ch_open_1meg_im"] / (2 * math.pi * CAPACITANCE_HZ),
         "h_ro": leakage(params.ro, ch + cr),
         "history_misfit": fit.misfit,
+        "transfer_misfit": max(fit.transfer_misfits.values()),
+        **ratios,
+        "vcm_lo_node": ta["vcm_lo_node_v2"],
         "timepoints": {**fit.timepoints, "front": int(front["timepoints"])},
         "front_if_ms": 1e3 * front["front_if_a"] / front["front_pin_v"],
         "ta_ports": " ".join(ta_ports(Path(netlist).read_text())),
@@ -541,6 +671,23 @@ def parameter_table(p, extra):
         ("Rn at 433.92 MHz", f"{p.rn_rf:.1f}", "ohm"),
         ("Rn at 1 MHz", f"{p.rn_if:.1f}", "ohm"),
         ("precharge level", f"{extra['vpre_v']:.4f}", "V"),
+        ("CH per pin volt, LO + 1 MHz", f"{abs(history_gain(REPLICA_HZ, p)):.3f}", ""),
+        ("CH per volt in series with VCM, 1 MHz", f"{abs(p.vcm_transfer):.4f}", ""),
+        ("  its phase", f"{math.degrees(cmath.phase(p.vcm_transfer)):.1f}", "deg"),
+        ("CH per volt in series with VPRE, 1 MHz", f"{abs(p.vpre_transfer):.4f}", ""),
+        ("  its phase", f"{math.degrees(cmath.phase(p.vpre_transfer)):.1f}", "deg"),
+        ("VPRE at 7.78 MHz over 1 MHz, precharge to CH", f"{extra['precharge_ratio']:.4f}", ""),
+        ("VPRE at 7.78 MHz over 1 MHz, node", f"{extra['node_ratio']:.4f}", ""),
+        ("VCM replica noise at 1 MHz", f"{math.sqrt(p.vcm_noise) * 1e9:.3f}", "nV/rtHz"),
+        ("VPRE replica noise at 1 MHz", f"{math.sqrt(p.vpre_noise) * 1e9:.3f}", "nV/rtHz"),
+        ("VPRE folded over its 1 MHz, aliases to 1 GHz", f"{p.vpre_fold:.3f}", ""),
+        ("VCM against VPRE at 1 MHz, correlation", f"{abs(p.replica_correlation):.4f}", ""),
+        ("  its phase", f"{math.degrees(cmath.phase(p.replica_correlation)):.1f}", "deg"),
+        ("replica terms, VCM and VPRE at 1 MHz fully correlated",
+         f"{extra['replicas_correlated']:.4f}", ""),
+        ("VCM node noise at 433.92 MHz, not counted",
+         f"{math.sqrt(extra['vcm_lo_node']) * 1e9:.3f}", "nV/rtHz"),
+        ("replica fits, largest misfit", f"{extra['transfer_misfit']:.4f}", ""),
     ]
     width = max(len(name) for name, _, _ in rows)
     lines = [f"{'parameter':<{width}}  {'value':>10}  unit"]
@@ -550,6 +697,7 @@ def parameter_table(p, extra):
 
 def figures(p, extra):
     """The model's figures, in the order they are printed."""
+    vcm, vpre, cross = replica_noise(p)
     return {
         "gain_model_db": gain_db(IF_HZ, p),
         "bw_mhz": bandwidth(p) * 1e-6,
@@ -558,6 +706,9 @@ def figures(p, extra):
         "nf_baseband": folded_noise(p.rn_rf, p.rn_if, p.transfer)
                        - folded_noise(p.rn_rf, p.rn_if, 0.0),
         "nf_ktc": float(ktc_noise(IF_HZ, p)),
+        "nf_vcm": vcm,
+        "nf_vpre": vpre,
+        "nf_replica_cross": cross,
         "sampling_share": sampling_share(p),
         "commutation_share": p.commutation,
         "rotation_settled": rotation_settling(p),
@@ -567,12 +718,17 @@ def figures(p, extra):
 
 
 def print_all(p, extra):
+    vcm, vpre, _ = replica_noise(p)
+    extra = {**extra, "replicas_correlated": vcm + vpre + 2 * math.sqrt(vcm * vpre / p.vpre_fold)}
     print("block parameters at this corner, schematic blocks and the netlist's bank")
     print(f"ta as the macro connects it: {extra['ta_line']}")
     print(parameter_table(p, extra))
     print("nf_est_db is an estimate: .noise of ta folded over the RF bands (signal, image, "
           "odd LO harmonics) and the baseband with T, plus the model's sampled kT/C noise, "
-          "as noise factors nf_rf_bands, nf_baseband and nf_ktc")
+          "plus the replicas' own .noise, VCM's at 1 MHz through its clocked transfer to CH "
+          "and VPRE's through the precharge with its aliases to 1 GHz, and their measured "
+          "cross spectrum, as noise factors nf_rf_bands, nf_baseband, nf_ktc, nf_vcm, "
+          "nf_vpre and nf_replica_cross")
     for name, count in extra["timepoints"].items():
         print(f"timepoints_{name} = {count}")
     for name, value in figures(p, extra).items():
