@@ -16,9 +16,9 @@ import numpy as np
 
 from betsinc import MeasurementError, capacitance
 from betsinc.model import (BOLTZMANN, FRAME_RATE, LO_PERIOD, REPLICA_HZ, SLOT_RATE, SLOTS,
-                           SOURCE_OHM, T0, BlockParameters, bandwidth, charge_per_volt, commutation_share,
-                           folded_noise, gain_db, history_gain, ktc_noise, leakage,
-                           noise_figure_db, readout_settling, replica_noise,
+                           SOURCE_OHM, T0, BlockParameters, bandwidth, charge_per_volt,
+                           commutation_share, folded_noise, gain_db, history_gain, ktc_noise,
+                           leakage, noise_figure_db, readout_settling, replica_noise,
                            rotation_settling, sampling_share)
 from betsinc.record import ROOT, SPICEINIT, macro_line
 from betsinc.waves import read_wrdata
