@@ -2567,3 +2567,245 @@ trim record's three runs took the same 247,862 timepoints with their edges
 core-minutes on 8 cores: 70.7 minutes for the spec check, then 15.2 for
 the planted faults. The trim jobs took 24 to 27 minutes each, the chain
 runs 28, the model bench's points 10 to 19 and the agree bench's 13 to 16.
+
+17  Replicas' own noise and the retimed rotation
+================================================
+
+The model bench now counts the noise of the VCM and VPRE replicas in its
+noise estimate (DR43), and its clocked deck puts the ROT edges where the
+retiming of DR45 puts them. Every figure in this section is from
+``signoff sim signoff/betsinc.toml model`` with the blocks as schematics and
+the extracted bank, one corner and temperature at a time (``--at temp=T``),
+no mismatch.
+
+17.1  Rotation edges in the clocked deck
+----------------------------------------
+
+The ROT gates of the clocked deck switch 4.5 LO periods after each slot's
+CLK8-equivalent LO rise, on the first LO fall while CLK8 is low. Each ROT
+gate falls 0.45 ns after that LO fall and the next one rises 0.15 ns later,
+both inside LO low. RD and PRE keep their edges 0.30 and 0.34 ns after the
+slot's LO rise. CH is sampled for the history fit 0.35 ns after the LO fall,
+before the ROT gate falls, because a sample early in the slot would leave
+most of the slot's charge on the capacitor that leaves. The table compares
+the bench at tt before (commit 6dbf632) and after (commit 84d1bb0) the move.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run at tt, 27 C
+     - Gain (dB)
+     - Bandwidth (MHz)
+     - Noise estimate (dB)
+     - Ch (pF)
+     - h
+   * - ROT after the LO rise
+     - 18.571
+     - 1.2282
+     - 11.362
+     - 7.9130
+     - 0.94823
+   * - ROT on the LO fall
+     - 18.536
+     - 1.2287
+     - 11.370
+     - 7.9203
+     - 0.94798
+
+The fit's misfit rose from 0.8 % to 1.4 %, within its 5 % bound.
+
+17.2  Replica measurements
+--------------------------
+
+Each replica reaches its node (VCM, VPRE) through a series voltage source
+in the model's decks, zero except in three more clocked runs. Runs vcm and
+vpre carry 1 mV at 1 MHz on VCM and on VPRE, and run vpre_fold carries 1 mV
+at 7.78 MHz on VPRE, which the precharge folds onto 1 MHz. CH's slot
+samples from 0.3 us to the end of each 0.8 us run, less those of the quiet
+run, are fitted with a 1 MHz tone and its seven frame-rate images below
+27.12 MHz. The images are needed because the precharge hands each VPRE
+sample to CH one capacitor a slot. With only the first two images the fit of
+run vpre left 6 % unfitted at tt, against 1 % with all seven.
+
+.noise of the model's ta deck (LO held high, sparse solver) refers each
+replica's noise to its own series source at 1 MHz. VPRE's node noise is summed over its
+aliases k x 6.78 MHz -/+ 1 MHz up to 1 GHz, and that sum over the 1 MHz
+density is VPRE's folded weight. The weight takes the node's own roll-off
+(the replica against its 10 pF decoupling), which is wider than the
+precharge's, so it reads high. The bench refuses the weight if the
+precharge passes 7.78 MHz more than 5 % above the node's own ratio. The
+replicas' cross spectrum at 1 MHz comes from the noise of VCM - VPRE and of
+VCM - jVPRE, where jVPRE is a copy of VPRE turned by 90 degrees through
+ideal controlled sources and a capacitor, which add no noise. The copy is
+checked by the noise of VPRE - jVPRE, twice VPRE's own.
+
+The estimate adds three noise factors, each referred to the pin through
+CH's gain for LO + 1 MHz (the model's slot charge through the history pole,
+over Cr):
+
+- VCM: its 1 MHz density through its transfer to CH,
+- VPRE: its 1 MHz density times its folded weight through its transfer,
+- cross: twice the real part of the VCM transfer times the conjugate VPRE
+  transfer times the cross spectrum. Only VPRE's 1 MHz part correlates with
+  VCM at 1 MHz.
+
+17.3  Figures at every corner and temperature
+---------------------------------------------
+
+The bench ran on commit 7ad8b17 with the import wrap of 674dd25, which
+changes no figure. The first table gives the replicas' measurements. The
+transfers are CH's 1 MHz amplitude per volt at the source, the 7.78 MHz
+ratio is run vpre_fold over run vpre (the node's own ratio in brackets),
+and CH's gain is per pin volt for LO + 1 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - VCM to CH
+     - VPRE to CH
+     - 7.78 MHz ratio
+     - VCM, VPRE (nV/rtHz)
+     - Folded weight
+     - Correlation
+     - CH's gain
+   * - tt, -40 C
+     - 0.751
+     - 0.203
+     - 0.949 (0.988)
+     - 4.21, 4.27
+     - 9.49
+     - 0.46
+     - 14.72
+   * - tt, 27 C
+     - 0.757
+     - 0.192
+     - 0.943 (0.984)
+     - 5.39, 5.46
+     - 8.29
+     - 0.50
+     - 11.98
+   * - tt, 85 C
+     - 0.762
+     - 0.181
+     - 0.935 (0.981)
+     - 6.38, 6.46
+     - 7.59
+     - 0.52
+     - 10.05
+   * - ss_cold (-40 C)
+     - 0.651
+     - 0.250
+     - 0.915 (0.950)
+     - 5.29, 5.44
+     - 5.80
+     - 0.55
+     - 10.35
+   * - ss, 85 C, 1.62 V
+     - 0.676
+     - 0.234
+     - 0.895 (0.949)
+     - 7.24, 7.38
+     - 5.56
+     - 0.56
+     - 8.77
+   * - ff_hot (85 C)
+     - 0.838
+     - 0.122
+     - 0.961 (0.991)
+     - 6.05, 6.10
+     - 9.20
+     - 0.47
+     - 9.75
+
+The correlation's phase is 0.4 to 0.9 degrees at every point, so the two
+replicas' noise is about half common at 1 MHz, as their shared cascode
+gates lead one to expect. The second table gives the noise estimate before
+(section 16.1) and after the replicas are counted, with their three terms
+as parts of the noise factor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Before (dB)
+     - After (dB)
+     - VCM
+     - VPRE
+     - Cross
+     - Gain (dB)
+     - Bandwidth (MHz)
+   * - tt, -40 C
+     - 9.59
+     - 9.65
+     - 0.058
+     - 0.041
+     - 0.012
+     - 20.35
+     - 1.224
+   * - tt, 27 C
+     - 11.36
+     - 11.45
+     - 0.145
+     - 0.080
+     - 0.029
+     - 18.53
+     - 1.229
+   * - tt, 85 C
+     - 12.83
+     - 12.94
+     - 0.292
+     - 0.128
+     - 0.056
+     - 16.98
+     - 1.233
+   * - ss_cold (-40 C)
+     - 11.15
+     - 11.25
+     - 0.138
+     - 0.125
+     - 0.046
+     - 17.20
+     - 1.166
+   * - ss, 85 C, 1.62 V
+     - 13.72
+     - 13.87
+     - 0.389
+     - 0.269
+     - 0.119
+     - 15.67
+     - 1.183
+   * - ff_hot (85 C)
+     - 12.62
+     - 12.75
+     - 0.338
+     - 0.067
+     - 0.036
+     - 16.83
+     - 1.271
+
+The worst point, ss at 85 C and 1.62 V, reads 13.87 dB against the 14 dB
+limit. With the two replicas' 1 MHz noise fully correlated it would read
+13.89 dB. Each point took 18 to 20 minutes of one core (10 minutes before
+the three replica runs), against the bench's 30-minute time-out.
+
+17.4  Limits of the replica terms
+---------------------------------
+
+The replica fits left at most 4.6 % of their signal unfitted (run vpre at
+ss_cold), against the bench's 5 % bound. There the VPRE transfer still
+rises through the window (0.250 from 0.3 us, 0.257 from 0.4 us), so the
+VPRE term at ss_cold may read about 6 % low, 0.007 of the noise factor.
+
+VCM's node noise at 433.92 MHz is 0.35 to 0.80 nV/rtHz, under 2 % of its
+1 MHz power, and is not counted. The kT/C term already gives each Cr the
+kT Cr of charge that a passive source at VPRE would leave, so the VPRE term,
+which counts the replica's whole noise, reads high by up to the thermal
+noise that such a source would give. The node's own kT/C (about 22 uV rms
+on 10 pF at 85 C) is about half of the folded variance at ss, 85 C.
+
+The ta deck of the ss, 85 C run, rerun with VPRE's decoupling at 20 pF and
+at 40 pF, reads a folded weight of 3.25 and 1.99 against 5.56, so the VPRE
+term would fall from 0.269 to 0.157 and 0.096 and the estimate to about
+13.85 and 13.84 dB. VCM's own 1 MHz noise through its transfer is the
+largest replica term at every point.
