@@ -2717,8 +2717,16 @@ and CH's gain is per pin volt for LO + 1 MHz.
      - 9.20
      - 0.47
      - 9.75
+   * - ff, -40 C, 1.98 V
+     - 0.821
+     - 0.132
+     - 0.984 (0.995)
+     - 4.09, 4.13
+     - 11.42
+     - 0.43
+     - 15.17
 
-The correlation's phase is 0.4 to 0.9 degrees at every point, so the two
+The correlation's phase is 0.3 to 0.9 degrees at every point, so the two
 replicas' noise is about half common at 1 MHz, as their shared cascode
 gates lead one to expect. The second table gives the noise estimate before
 (section 16.1) and after the replicas are counted, with their three terms
@@ -2783,6 +2791,14 @@ as parts of the noise factor.
      - 0.036
      - 16.83
      - 1.271
+   * - ff, -40 C, 1.98 V
+     - 9.18
+     - 9.23
+     - 0.061
+     - 0.019
+     - 0.007
+     - 20.70
+     - 1.266
 
 The worst point, ss at 85 C and 1.62 V, reads 13.87 dB against the 14 dB
 limit. With the two replicas' 1 MHz noise fully correlated it would read
