@@ -411,9 +411,9 @@ says so and stands in ``signoff/pending``.
        sequencer's constraint ends at that LO fall.
      - Done. ``make dr11`` at tt, ss_cold and ff_hot with the sequencer's
        outputs delayed 0.1 to 2.0 ns, and at fs_typ and sf_typ with the
-       routed 0.69 and 2.08 ns: every edge in LO low, 229 ps or more after
-       the LOP fall and 433 ps or more before the LOP rise, break before
-       make 73 ps or more, skew 8 ps or less (records, section 17). The
+       routed 0.69 and 2.08 ns: every edge in LO low, 253 ps or more after
+       the LOP fall and 397 ps or more before the LOP rise, break before
+       make 59 ps or more, skew 8.1 ps or less (records, section 17). The
        five flow rows are met (``flow`` bench, setup slack 2.29 ns at the
        slow view, records section 17 and design notes section 4).
    * - DR39
