@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from betsinc import MeasurementError, capacitance
+from betsinc import MeasurementError, bench_time, capacitance
 from betsinc.model import (BOLTZMANN, FRAME_RATE, LO_PERIOD, REPLICA_HZ, SLOT_RATE, SLOTS,
                            SOURCE_OHM, T0, BlockParameters, bandwidth, charge_per_volt,
                            commutation_share, folded_noise, gain_db, history_gain, ktc_noise,
@@ -520,13 +520,8 @@ def replica_inputs(values, transfers):
 # block parameters at the corner
 # -----------------------------------------------------------------------------
 
-def measure(folder, header, netlist, vdd, temperature, sessions=1, step=STEP):
-    """Block parameters, and the other figures they came from.
-
-    Every deck runs one session at a time whatever sessions asks, since the
-    job holds one core (DR48). The argument stays for callers that still
-    pass it.
-    """
+def measure(folder, header, netlist, vdd, temperature, step=STEP):
+    """Block parameters, and the other figures they came from."""
     folder = Path(folder)
 
     # transconductor, sampling switch, follower, noise
@@ -777,6 +772,7 @@ def main():
 
 
 if __name__ == "__main__":
+    bench_time.print_at_exit()
     try:
         main()
     except MeasurementError as error:
