@@ -394,23 +394,30 @@ and at 1 MHz, folds the input noise resistance over the bands that the
 single-ended sampler folds (pi^2/2 in all), weighs the baseband band with
 the transfer T of ta's IF current to CH, and adds the model's sampled kT/C
 noise referred to the pin, both through the front end's commutation share.
-The table below gives the estimate at each corner and temperature from
-``signoff sim signoff/betsinc.toml model`` at tt, ss_cold and ff_hot on the
-cells of commit 72886d6 (schematic blocks, extracted bank); section 4 gives
-the same rows from the sign-off run.
+It also counts the replicas' own noise. VCM's 1 MHz noise enters through
+its measured clocked transfer to CH, and VPRE's through its measured
+transfer by the precharge, weighted by its aliases up to 1 GHz. Their
+measured cross spectrum at 1 MHz is included, and all three are referred
+to the pin through CH's gain. The table below gives the estimate at each
+corner and temperature from ``signoff sim signoff/betsinc.toml model`` at
+tt, ss_cold and ff_hot (schematic blocks, extracted bank, records section
+18). The RF, baseband and kT/C parts are from the cells of commit 72886d6
+(records section 16.1), which the replica terms leave unchanged; section 4
+gives the same rows from the sign-off run.
 
-==========  ===========  ==============  ==========  ==========  ==========
-corner      temperature  NF estimate     RF bands    baseband    kT/C
-==========  ===========  ==============  ==========  ==========  ==========
-tt          -40 C        9.6 dB          7.48        0.09        1.52
-tt          27 C         11.4 dB         10.60       0.14        2.95
-tt          85 C         12.8 dB         14.01       0.17        4.99
-ss_cold     -40 C        11.1 dB         9.99        0.28        2.76
-ss_cold     85 C         13.7 dB         17.22       0.41        5.92
-ff_hot      -40 C        9.2 dB          6.64        0.04        1.60
-ff_hot      85 C         12.6 dB         12.33       0.08        5.87
-==========  ===========  ==============  ==========  ==========  ==========
+==========  ===========  ===========  ========  ========  ======  ========
+corner      temperature  NF estimate  RF bands  baseband  kT/C    replicas
+==========  ===========  ===========  ========  ========  ======  ========
+tt          -40 C        9.65 dB      7.48      0.09      1.52    0.11
+tt          27 C         11.45 dB     10.60     0.14      2.95    0.25
+tt          85 C         12.94 dB     14.01     0.17      4.99    0.48
+ss_cold     -40 C        11.25 dB     9.99      0.28      2.76    0.31
+ss_cold     85 C         13.87 dB     17.22     0.41      5.92    0.78
+ff_hot      -40 C        9.23 dB      6.64      0.04      1.60    0.09
+ff_hot      85 C         12.75 dB     12.33     0.08      5.87    0.44
+==========  ===========  ===========  ========  ========  ======  ========
 
-The last three columns are the parts of the noise factor. The estimate is
+The last four columns are the parts of the noise factor. The estimate is
 within the 14 dB limit at every corner and temperature, closest at ss,
-1.62 V and 85 C, where ta's gm is 9.9 mS against the 12 mS of its budget.
+1.62 V and 85 C (0.13 dB from it), where ta's gm is 9.9 mS against the
+12 mS of its budget and VCM's noise is the largest replica term.

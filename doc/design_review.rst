@@ -455,7 +455,11 @@ says so and stands in ``signoff/pending``.
      - minor
      - The estimate counts VCM through its measured IF transfer and VPRE
        through the precharge with its folded band.
-     - DR43_COVER
+     - Done. The model bench measures VCM's and VPRE's clocked transfer to
+       CH, their .noise at 1 MHz, VPRE's folded band and their cross
+       spectrum (correlation 0.43 to 0.56), and the estimate counts all
+       three (records, section 18). The noise row is met at every corner
+       and temperature, 13.87 dB worst at ss, 85 C and 1.62 V.
    * - DR44
      - The clean-clone CI took 86.4 minutes and 537 core-minutes on 8 cores.
      - major

@@ -2932,7 +2932,7 @@ as parts of the noise factor.
 The worst point, ss at 85 C and 1.62 V, reads 13.87 dB against the 14 dB
 limit. With the two replicas' 1 MHz noise fully correlated it would read
 13.89 dB. Each point took 18 to 20 minutes of one core (10 minutes before
-the three replica runs), against the bench's 30-minute time-out.
+the three replica runs); the bench's time-out is now 45 minutes.
 
 18.4  Limits of the replica terms
 ---------------------------------
