@@ -30,16 +30,16 @@ betsinc power, whole macro with the sequencer as kit cells
 * into the sign of a source's branch current.
 let pmos_on_vddd = 0
 foreach stage xrota0 xrota1 xrota2 xrota3 xrota4 xrota5 xrota6 xrota7 xrotb0 xrotb1 xrotb2 xrotb3 xrotb4 xrotb5 xrotb6 xrotb7
-  foreach device xmpd xmp2 xmpk
+  foreach device xmpd xmp2
     save @m.xdut.xsw.{$stage}.{$device}.msky130_fd_pr__pfet_01v8[id]
   end
 end
 foreach latch xnow xhalf xlast
-  foreach device xmpd xmpy xmpk
+  foreach device xmpd
     save @m.xdut.xsw.xstrobe.{$latch}.{$device}.msky130_fd_pr__pfet_01v8[id]
   end
 end
-foreach device xmpe1 xmp1 xmp2 xmps
+foreach device xmpn xmpe1 xmp1 xmp2 xmps
   save @m.xdut.xsw.xstrobe.{$device}.msky130_fd_pr__pfet_01v8[id]
 end
 foreach stage xrda xrdb xprea xpreb xfast
@@ -54,16 +54,16 @@ wrdata power.txt v(vdda) i(vdda) v(vddd) i(vddd)
 
 let swdrv_current = 0 * time
 foreach stage xrota0 xrota1 xrota2 xrota3 xrota4 xrota5 xrota6 xrota7 xrotb0 xrotb1 xrotb2 xrotb3 xrotb4 xrotb5 xrotb6 xrotb7
-  foreach device xmpd xmp2 xmpk
+  foreach device xmpd xmp2
     let swdrv_current = swdrv_current + @m.xdut.xsw.{$stage}.{$device}.msky130_fd_pr__pfet_01v8[id]
   end
 end
 foreach latch xnow xhalf xlast
-  foreach device xmpd xmpy xmpk
+  foreach device xmpd
     let swdrv_current = swdrv_current + @m.xdut.xsw.xstrobe.{$latch}.{$device}.msky130_fd_pr__pfet_01v8[id]
   end
 end
-foreach device xmpe1 xmp1 xmp2 xmps
+foreach device xmpn xmpe1 xmp1 xmp2 xmps
   let swdrv_current = swdrv_current + @m.xdut.xsw.xstrobe.{$device}.msky130_fd_pr__pfet_01v8[id]
 end
 foreach stage xrda xrdb xprea xpreb xfast

@@ -3,21 +3,18 @@
 * -----------------------------------------------------------------------------
 
 * ============================================================================
-* LO latch, clocked inverter with a weak keeper
+* LO latch, clocked inverter
 * ============================================================================
-* Transparent while CKN is high and CKP low; X is the inverted data and Y
-* its copy. Clocked on the LO rate by LOP and LON, so its devices stay
-* minimum: with the strobe NAND's LON input they are the LO-rate load
-* that the retiming adds.
-.subckt swdrv_latch D CKN CKP X Y VDDD VSS
+* Transparent while CKN is high and CKP low, with X the inverted data. It is
+* driven again every LO cycle, so X holds on its own gates for half of one.
+* Clocked on the LO rate by LOP and LON, so its devices stay minimum: with
+* the strobe NAND's LON input they are the LO-rate load that the retiming
+* adds.
+.subckt swdrv_latch D CKN CKP X VDDD VSS
 xmpd   pd   D    VDDD VDDD sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  nf=1 $ minimum, data on the rail
 xmpc   X    CKP  pd   VDDD sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  nf=1 $ clock next to X
 xmnc   X    CKN  nd   VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  nf=1
 xmnd   nd   D    VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  nf=1
-xmpy   Y    X    VDDD VDDD sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  nf=1
-xmny   Y    X    VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  nf=1
-xmpk   X    Y    VDDD VDDD sky130_fd_pr__pfet_01v8  w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  nf=1 $ keeper, a fifth of the stack
-xmnk   X    Y    VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  nf=1
 .ends swdrv_latch
 
 * ============================================================================
@@ -31,9 +28,11 @@ xmnk   X    Y    VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=2    ad=0.1218 as=0
 * of the stages open one inverter before the pull-downs and a falling gate
 * always leads a rising one.
 .subckt swdrv_strobe CLK8 LOP LON STB STBN VDDD VSS
-xnow   CLK8  LOP  LON  low   high_now  VDDD VSS swdrv_latch
-xhalf  low   LON  LOP  high  low_half  VDDD VSS swdrv_latch
-xlast  high  LOP  LON  low_last high_last VDDD VSS swdrv_latch
+xnow   CLK8  LOP  LON  low      VDDD VSS swdrv_latch
+xhalf  low   LON  LOP  high     VDDD VSS swdrv_latch
+xlast  high  LOP  LON  low_last VDDD VSS swdrv_latch
+xmpn   high_now low VDDD VDDD sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  nf=1
+xmnn   high_now low VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  nf=1
 
 * enable, high_now NOR low_last
 xmpe1  pe    high_now VDDD VDDD sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  nf=1 $ settles within LO high
@@ -53,10 +52,11 @@ xmns   STB   STBN   VSS  VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58   a
 * ============================================================================
 * rotation stage, retimed, one NMOS gate of 10 um and 20 fF of wire
 * ============================================================================
-* A clocked inverter takes the phase only while the strobe is open and a
-* weak keeper holds it for the rest of the slot. The switch threshold sits
-* high on the gate swing, so a falling gate crosses it early and a rising
-* one late, and the pull-down is the stronger side.
+* A clocked inverter takes the phase only while the strobe is open, and the
+* driver's gates hold it for the rest of the slot (17 ns, refreshed every
+* slot while the LO runs). The switch threshold sits high on the gate
+* swing, so a falling gate crosses it early and a rising one late, and the
+* pull-down is the stronger side.
 .subckt swdrv_rot IN STB STBN OUT VDDD VSS
 xmpd   pd   IN   VDDD VDDD sky130_fd_pr__pfet_01v8  w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58  nf=1 $ data on the rails, about 5 fF on the logic
 xmpc   mid  STBN pd   VDDD sky130_fd_pr__pfet_01v8  w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58  nf=1 $ 100 ps into the driver
@@ -64,8 +64,6 @@ xmnc   mid  STB  nd   VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29   as=0
 xmnd   nd   IN   VSS  VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  nf=1
 xmn2   OUT  mid  VSS  VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  nf=1 $ 60 ps fall into 30 fF
 xmp2   OUT  mid  VDDD VDDD sky130_fd_pr__pfet_01v8  w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  nf=1 $ 130 ps rise into 30 fF
-xmpk   mid  OUT  VDDD VDDD sky130_fd_pr__pfet_01v8  w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  nf=1 $ keeper, a tenth of the stack
-xmnk   mid  OUT  VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  nf=1
 .ends swdrv_rot
 
 * ============================================================================

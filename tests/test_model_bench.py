@@ -378,3 +378,13 @@ def test_replica_inputs_refuse_a_missing_transfer():
         replica_inputs(densities(), {"vcm": 0.7, "vpre": 0.25})
     with pytest.raises(MeasurementError):
         replica_inputs(densities(), {**TRANSFERS, "vpre": 0j})
+
+
+def test_replica_transfers_need_their_runs():
+    from betsinc.model_bench import replica_transfers
+    from betsinc.waves import Waves
+    time = np.linspace(0, 1e-6, 2001)
+    quiet = Waves(time, {"ch": np.full_like(time, 0.7)})
+
+    with pytest.raises(MeasurementError, match="no run vcm"):
+        replica_transfers({"quiet": quiet})

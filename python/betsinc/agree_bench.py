@@ -7,8 +7,8 @@ import sys
 
 from betsinc import MeasurementError, bench_time
 from betsinc.chain_post import chain_figures
-from betsinc.model import gain_db
-from betsinc.model_bench import IF_HZ, TIMEPOINTS, environment, measure, print_all
+from betsinc.model import bandwidth, gain_db
+from betsinc.model_bench import IF_HZ, TIMEPOINTS, environment, measure
 from betsinc.record import ROOT, SPICEINIT
 
 LEAF_CELLS = ["ta", "lodrv", "swdrv", "bank", "sf"]
@@ -64,7 +64,8 @@ def main():
 
     # the chain, then the model's block decks
     run_chain(folder / "chain", header, netlist, vdd)
-    params, extra = measure(folder / "model", header, netlist, vdd, temperature)
+    params, extra = measure(folder / "model", header, netlist, vdd, temperature,
+                            replicas=False)
 
     found = TIMEPOINTS.findall((folder / "chain" / "run.log").read_text(errors="replace"))
     if len(found) != 1:
@@ -72,7 +73,13 @@ def main():
     _, gain_chain, note = chain_figures(folder / "chain", vdd)
     gain_model = gain_db(IF_HZ, params)
     print(f"chain: {note}")
-    print_all(params, extra)
+    print("block parameters at this corner, schematic blocks and the netlist's bank; "
+          "the replicas' noise runs are left out, as only the gain is compared")
+    for name, count in extra["timepoints"].items():
+        print(f"timepoints_{name} = {count}")
+    print(f"history_misfit = {extra['history_misfit']:.4f}")
+    print(f"bw_mhz = {bandwidth(params) * 1e-6:.4f}")
+    print(f"gain_model_db = {gain_model:.4f}")
     print(f"timepoints_chain = {int(float(found[0]))}")
     print(f"gain_chain_db = {gain_chain:.4f}")
     print(f"gain_error_db = {abs(gain_model - gain_chain):.4f}")

@@ -48,6 +48,9 @@ CLOCKED_RUNS   = {
     "vpre":      {"vpre_tone": TONE_V},
     "vpre_fold": {"vpre_tone": TONE_V, "f_vpre": FOLD_HZ},
 }
+REPLICA_RUNS   = ("vcm", "vpre", "vpre_fold")
+REPLICA_FIELDS = ("vcm_transfer", "vpre_transfer", "vcm_noise", "vpre_noise", "vpre_fold",
+                  "replica_correlation")
 TRANSFER_START = 300e-9              # s, replica runs fitted from here to the end
 MAX_MISFIT     = 0.05                # rms residue of a fit over its rms signal
 
@@ -419,7 +422,9 @@ def replica_transfers(waves, start=TRANSFER_START, end=RUN_END):
     times = sample_times(start, end)
     quiet = np.interp(times, waves["quiet"].time, waves["quiet"]["ch"])
     transfers, misfits = {}, {}
-    for name in ("vcm", "vpre", "vpre_fold"):
+    for name in REPLICA_RUNS:
+        if name not in waves:
+            raise MeasurementError(f"no run {name} for the replicas' transfers")
         difference = np.interp(times, waves[name].time, waves[name]["ch"]) - quiet
         amplitude, misfits[name] = tone_fit(times, difference)
         if misfits[name] > MAX_MISFIT:
@@ -440,7 +445,8 @@ class Clocked:
 
 
 def clocked(folders):
-    """CH's recursion from run inject against run quiet, and the replicas' transfers."""
+    """CH's recursion from run inject against run quiet, and the replicas' transfers
+    where their runs are among the folders."""
     times = sample_times()
     waves, timepoints = {}, {}
     for name, folder in folders.items():
@@ -459,7 +465,9 @@ def clocked(folders):
     alpha, beta, misfit = history_fit(difference, INJECT_A * tone_charges(times).imag)
     if misfit > MAX_MISFIT:
         raise MeasurementError(f"CH's recursion departs from the model by {misfit:.1%}")
-    transfers, transfer_misfits = replica_transfers(waves)
+    transfers, transfer_misfits = {}, {}
+    if any(name in waves for name in REPLICA_RUNS):
+        transfers, transfer_misfits = replica_transfers(waves)
     return Clocked(alpha, beta, misfit, timepoints, transfers, transfer_misfits)
 
 
@@ -520,8 +528,13 @@ def replica_inputs(values, transfers):
 # block parameters at the corner
 # -----------------------------------------------------------------------------
 
-def measure(folder, header, netlist, vdd, temperature, step=STEP):
-    """Block parameters, and the other figures they came from."""
+def measure(folder, header, netlist, vdd, temperature, step=STEP, replicas=True):
+    """Block parameters, and the other figures they came from.
+
+    Without replicas the three replica runs are left out, for figures of
+    gain and bandwidth alone; the parameters then carry no replica noise and
+    the noise figure cannot be taken from them.
+    """
     folder = Path(folder)
 
     # transconductor, sampling switch, follower, noise
@@ -543,6 +556,8 @@ def measure(folder, header, netlist, vdd, temperature, step=STEP):
     # end's IF current into a held CH
     runs = {}
     for name, changes in CLOCKED_RUNS.items():
+        if not replicas and name in REPLICA_RUNS:
+            continue
         values = {**CLOCKED_PARAMS, **changes}
         runs[name] = write_folder(folder / f"clocked_{name}", "clocked.sp", header, netlist,
                                   vdd, [f".param {key}={value!r}" for key, value in values.items()],
@@ -555,7 +570,11 @@ def measure(folder, header, netlist, vdd, temperature, step=STEP):
 
     cr = float(caps[0].mean())
     ch, h = history(fit.alpha, fit.beta, cr)
-    replica, ratios = replica_inputs(ta, fit.transfers)
+    if replicas:
+        replica, ratios = replica_inputs(ta, fit.transfers)
+    else:
+        replica = {name: None for name in REPLICA_FIELDS}
+        ratios = {}
 
     # ta's side of IOUT, seen from CH through the closed switch
     side_if = side_admittance(admittance(ta, "ych_if"), admittance(ta, "iout_if"))
@@ -603,7 +622,7 @@ def measure(folder, header, netlist, vdd, temperature, step=STEP):
         "ch_static_pf": 1e12 * static["ch_open_1meg_im"] / (2 * math.pi * CAPACITANCE_HZ),
         "h_ro": leakage(params.ro, ch + cr),
         "history_misfit": fit.misfit,
-        "transfer_misfit": max(fit.transfer_misfits.values()),
+        "transfer_misfit": max(fit.transfer_misfits.values(), default=None),
         **ratios,
         "vcm_lo_node": ta["vcm_lo_node_v2"],
         "timepoints": {**fit.timepoints, "front": int(front["timepoints"])},
