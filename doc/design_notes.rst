@@ -316,6 +316,13 @@ whose threshold is 0.2 V higher, and put the sink in triode.
   state the operating point found, and ``.nodeset`` did not steer it
   reliably (all sixteen capacitors on CH in one probe). Those benches hold
   the strobe's two nets open with sources.
+- The first retiming stages kept their phase with a weak keeper, and the
+  LO latches had keepers and output inverters of their own. With them
+  swdrv held 182 devices against 84 before, and a trim job at tt took 43
+  core-minutes against 33 on the earlier cells (bench times of ``signoff
+  sim``), which counted over every bench put CI near its 120 minutes. The rotation stages now hold their phase
+  on the driver's gates for the 17 ns between strobes, and the LO latches,
+  driven again every LO cycle, for half of one; swdrv holds 140 devices.
 
 5  Benches and measurement
 ==========================
