@@ -229,10 +229,10 @@ the sequencer's outputs from 0.1 to 2.0 ns after CLK8.
 ==============================================  ======  =======  ======
 edge timing                                     tt      ss_cold  ff_hot
 ==============================================  ======  =======  ======
-gate falls after the LOP fall (ps)              332     520      253
-gate rises before the LOP rise (ps)             699     397      813
-next gate rises after one falls (ps)            106     259      59
-skew among the 16 rising or falling edges (ps)  8       1        5
+gate falls after the LOP fall (ps)              267     406      197
+gate rises before the LOP rise (ps)             743     489      845
+next gate rises after one falls (ps)            127     250      82
+skew among the 16 rising or falling edges (ps)  8       15       5
 ==============================================  ======  =======  ======
 
 Timing the routed sequencer (``make flow``) puts its outputs 2.08 ns after

@@ -411,9 +411,9 @@ says so and stands in ``signoff/pending``.
        sequencer's constraint ends at that LO fall.
      - Done. ``make dr11`` at tt, ss_cold and ff_hot with the sequencer's
        outputs delayed 0.1 to 2.0 ns, and at fs_typ and sf_typ with the
-       routed 0.69 and 2.08 ns: every edge in LO low, 253 ps or more after
-       the LOP fall and 397 ps or more before the LOP rise, break before
-       make 59 ps or more, skew 8.1 ps or less (records, section 17). The
+       routed 0.69 and 2.08 ns: every edge in LO low, 197 ps or more after
+       the LOP fall and 489 ps or more before the LOP rise, break before
+       make 82 ps or more, skew 15 ps or less (records, section 17). The
        five flow rows are met (``flow`` bench, setup slack 2.29 ns at the
        slow view, records section 17 and design notes section 4).
    * - DR39
@@ -489,9 +489,9 @@ says so and stands in ``signoff/pending``.
        supply current comes from a transistor run.
      - Done. The strobe's stages switch once a slot. The power bench at tt
        prints swdrv's own supply power from its PMOS channel currents,
-       62.7 uW (34.8 uA), and the macro reads 4.7388 mW, 61 uW more than
+       47.9 uW (26.6 uA), and the macro reads 4.7267 mW, 49 uW more than
        without the retiming (records, section 17). lodrv, swdrv, the
-       sequencer and sf take about 0.79 mW of their 0.8 mW.
+       sequencer and sf take about 0.78 mW of their 0.8 mW.
    * - DR48
      - Each trim job ran its record's three sessions at once, so CI held up
        to 24 ngspice processes on 8 cores and the chain timed out.

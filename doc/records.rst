@@ -2598,7 +2598,7 @@ capacitor 0 included), or in which the 16 rising or the 16 falling edges
 spread over more than 50 ps.
 
 The table below gives the least margins over the sweep, on the schematic
-cells of commit c9e6a5d, without mismatch. At fs_typ and sf_typ the sweep
+cells of commit 03e8712, without mismatch. At fs_typ and sf_typ the sweep
 holds the routed sequencer's two delays, 0.69 and 2.08 ns (``make dr11
 CORNER=fs_typ DR11_DELAYS="0.69n 2.08n"``). Every run of a sweep read the
 same figures within 0.1 ps, so no arrival of the sequencer's outputs from
@@ -2616,46 +2616,46 @@ same figures within 0.1 ps, so no arrival of the sequencer's outputs from
      - rise after LOP fall (ps)
    * - tt
      - 1.254
-     - 331.5
-     - 698.8
-     - 106.2
-     - 8.08
-     - 441.3
+     - 266.6
+     - 743.0
+     - 126.6
+     - 8.42
+     - 396.9
    * - ss_cold
-     - 1.472
-     - 519.8
-     - 397.1
-     - 259.1
-     - 1.14
-     - 779.1
+     - 1.360
+     - 405.5
+     - 489.2
+     - 250.0
+     - 14.97
+     - 662.5
    * - ff_hot
      - 1.144
-     - 253.1
-     - 813.1
-     - 59.2
-     - 5.25
-     - 314.6
+     - 196.8
+     - 845.4
+     - 82.1
+     - 5.44
+     - 282.1
    * - fs_typ, routed delays
      - 1.304
-     - 315.6
-     - 719.9
-     - 118.8
-     - 7.79
-     - 437.9
+     - 258.7
+     - 764.0
+     - 131.2
+     - 8.20
+     - 393.5
    * - sf_typ, routed delays
-     - 1.299
-     - 346.4
-     - 668.5
-     - 114.0
-     - 0.87
-     - 460.5
+     - 1.205
+     - 275.5
+     - 716.1
+     - 123.6
+     - 8.67
+     - 402.9
 
 The routed sequencer's outputs reach swdrv 0.69 ns after CLK8 at the fast
 Liberty view and 2.08 ns at the slow one (``make flow``, commit 0b8c921), so
 both fall inside the sweep. At ss_cold the rising gate crosses the switch
-level (91 % of the 1.62 V supply) 0.78 ns after LOP falls, which leaves
-0.40 ns before LOP rises. At ff_hot the break before make is the least,
-59 ps, and the falling edge comes 0.25 ns after LOP falls.
+level (84 % of the 1.62 V supply) 0.66 ns after LOP falls, which leaves
+0.49 ns before LOP rises. At ff_hot the break before make is the least,
+82 ps, and the falling edge comes 0.20 ns after LOP falls.
 
 The strobe's LO-rate load (its latches' clock gates and the NAND's LON
 input, with the LOP and LON taps) was cut after the first power run, which
@@ -2663,13 +2663,16 @@ read 65 uW in swdrv and 78.6 uW more on VDDD than the macro without the
 retiming. A NAND pull-down of 2 um on LON instead of 3 um and pull-ups of
 0.84 um, with the strobe placed at lodrv's output stage so that its taps
 carry 5 fF of wire rather than 10 fF, moved each edge by up to 26 ps and
-cut the break before make at ff_hot from 73 to 59 ps. The power bench at
-tt (``signoff sim``, commit c9e6a5d) then read 4.7388 mW for the macro,
-0.5374 mW on VDDD against 0.4766 mW on the cells of 6dbf632, and 62.7 uW
-(34.8 uA) in swdrv's own PMOS channel currents. VDDA carries 4.2014 mW, of
-which ta takes 3.95 mW (``make crossings``, section 16), so lodrv, swdrv,
-the sequencer and sf together take about 0.79 mW of the 0.8 mW that the
-architecture allows them.
+cut the break before make at ff_hot from 73 to 59 ps (commit c9e6a5d,
+4.7388 mW for the macro, 62.7 uW in swdrv). The stages' and latches'
+keepers then went to save simulation time (design notes, section 4), which
+gave the figures of the table. The power bench at tt (``signoff sim``,
+commit 03e8712) reads 4.7267 mW for the macro, 0.5253 mW on VDDD against
+0.4766 mW on the cells of 6dbf632, and 47.9 uW (26.6 uA) in swdrv's own
+PMOS channel currents. VDDA carries 4.2014 mW, of which ta takes 3.95 mW
+(``make crossings``, section 16), so lodrv, swdrv, the sequencer and sf
+together take about 0.78 mW of the 0.8 mW that the architecture allows
+them.
 
 The first cut took its strobe from a three-input NAND of LON and both
 latches into the 16 pull-up gates, a clocked inverter of minimum devices
