@@ -16,9 +16,17 @@ chain: seq
 # continuous integration: every configuration in signoff/, whole
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# The configurations run side by side, each into its own log, which is
+# printed whole once both have ended: the bank's short jobs then fill the
+# cores that the macro's planted faults leave idle.
 test: seq layout
 	PYTHONPATH=python python3 -m pytest -q tests
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	@status=0; pids=; for config in $(CONFIGS); do \
+	    $(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & \
+	    pids="$$pids $$!"; \
+	done; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 PDK_ROOT      ?= /opt/pdk
 PYTHON        ?= python3
