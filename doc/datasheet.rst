@@ -396,7 +396,7 @@ the transfer T of ta's IF current to CH, and adds the model's sampled kT/C
 noise referred to the pin, both through the front end's commutation share.
 It also counts the replicas' own noise. VCM's 1 MHz noise enters through
 its measured clocked transfer to CH, and VPRE's through its measured
-transfer by the precharge, weighted by its aliases up to 1 GHz. Their
+transfer by the precharge, weighted by its node's aliases up to 1 GHz. Their
 measured cross spectrum at 1 MHz is included, and all three are referred
 to the pin through CH's gain. The table below gives the estimate at each
 corner and temperature from ``signoff sim signoff/betsinc.toml model`` at

@@ -459,7 +459,9 @@ says so and stands in ``signoff/pending``.
        CH, their .noise at 1 MHz, VPRE's folded band and their cross
        spectrum (correlation 0.43 to 0.56), and the estimate counts all
        three (records, section 18). The noise row is met at every corner
-       and temperature, 13.87 dB worst at ss, 85 C and 1.62 V.
+       and temperature, 13.87 dB worst at ss, 85 C and 1.62 V. The clocked
+       check of the precharge's fold at 7.78 MHz is recorded but not in CI
+       (pending, ``replica-fold-check``).
    * - DR44
      - The clean-clone CI took 86.4 minutes and 537 core-minutes on 8 cores.
      - major

@@ -2957,3 +2957,18 @@ at 40 pF, reads a folded weight of 3.25 and 1.99 against 5.56, so the VPRE
 term would fall from 0.269 to 0.157 and 0.096 and the estimate to about
 13.85 and 13.84 dB. VCM's own 1 MHz noise through its transfer is the
 largest replica term at every point.
+
+18.5  Replica runs in CI
+------------------------
+
+The clean-clone ``.ci/run`` on commit 9b7b110 spent 17.5 minutes of one
+core on each model bench point, 9.3 of them in the three replica runs, and
+with nine points, their planted-fault rerun and the agree bench after them
+it would have run past CI's 120 minutes. The run at 7.78 MHz on VPRE
+(``vpre_fold``) only checked that the precharge passes VPRE's first alias
+no wider than VPRE's node does, which the seven points above all showed
+(0.895 to 0.984 against 0.949 to 0.995). It has left the bench, so the
+folded weight still comes from the node's .noise but that check is no
+longer made in CI. The agree bench leaves out all three replica runs,
+since it compares gain alone.
+

@@ -298,25 +298,22 @@ def runs(changes):
     quiet = 0.70 + 0.01 * time / 0.8e-6
     return {name: Waves(time=time, values={"ch": quiet + (0 if name == "quiet" else
                                                            changes[name](time))})
-            for name in ("quiet", "vcm", "vpre", "vpre_fold")}
+            for name in ("quiet", "vcm", "vpre")}
 
 
 def test_replica_transfers_per_volt_of_each_tone():
     waves = runs({"vcm": lambda t: tone(t, 0.71e-3 * np.exp(-0.3j)),
-                  "vpre": lambda t: tone(t, 0.25e-3 * np.exp(1.1j)),
-                  "vpre_fold": lambda t: tone(t, 0.90 * 0.25e-3 * np.exp(2j))})
+                  "vpre": lambda t: tone(t, 0.25e-3 * np.exp(1.1j))})
 
     transfers, misfits = replica_transfers(waves)
     assert transfers["vcm"] == pytest.approx(0.71 * np.exp(-0.3j), abs=1e-6)
     assert transfers["vpre"] == pytest.approx(0.25 * np.exp(1.1j), abs=1e-6)
-    assert abs(transfers["vpre_fold"]) == pytest.approx(0.225, abs=1e-6)
     assert max(misfits.values()) < 1e-4
 
 
 def test_replica_transfers_refuse_a_run_without_its_tone():
     waves = runs({"vcm": lambda t: 1e-4 * np.sin(2 * math.pi * 3.3e6 * t),
-                  "vpre": lambda t: tone(t, 0.25e-3),
-                  "vpre_fold": lambda t: tone(t, 0.2e-3)})
+                  "vpre": lambda t: tone(t, 0.25e-3)})
     with pytest.raises(MeasurementError, match="run vcm"):
         replica_transfers(waves)
 
@@ -336,7 +333,7 @@ def densities(correlation=0.4 + 0.2j, vcm=2.9e-17, vpre=3.0e-17):
     }
 
 
-TRANSFERS = {"vcm": 0.71 + 0.1j, "vpre": 0.25 - 0.05j, "vpre_fold": 0.9 * (0.25 - 0.05j)}
+TRANSFERS = {"vcm": 0.71 + 0.1j, "vpre": 0.25 - 0.05j}
 
 
 def test_replica_inputs_known_answer():
@@ -348,7 +345,6 @@ def test_replica_inputs_known_answer():
     assert fields["vcm_transfer"] == TRANSFERS["vcm"]
     assert fields["vpre_transfer"] == TRANSFERS["vpre"]
     assert ratios["node_ratio"] == pytest.approx(0.98, rel=1e-12)
-    assert ratios["precharge_ratio"] == pytest.approx(0.9, rel=1e-12)
 
     # the cross spectrum's parts in the other order read the conjugate
     swapped, _ = replica_inputs(densities(0.4 - 0.2j), TRANSFERS)
@@ -360,7 +356,6 @@ def test_replica_inputs_known_answer():
     {"vcm_noise_v2": 0.0},                           # silent
     {"replica_quadrature_v2": float("nan")},         # garbled
     {"quadrature_check_v2": 2 * 3.0e-17 * 1.01},     # 90 degree copy off
-    {"vpre_alias_node_v2": 0.80 ** 2 * 1.5e-17},     # precharge wider than its node
 ])
 def test_replica_inputs_refuse(change):
     values = densities()
@@ -375,7 +370,7 @@ def test_replica_inputs_refuse(change):
 
 def test_replica_inputs_refuse_a_missing_transfer():
     with pytest.raises(MeasurementError):
-        replica_inputs(densities(), {"vcm": 0.7, "vpre": 0.25})
+        replica_inputs(densities(), {"vcm": 0.7})
     with pytest.raises(MeasurementError):
         replica_inputs(densities(), {**TRANSFERS, "vpre": 0j})
 

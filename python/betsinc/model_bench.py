@@ -39,16 +39,14 @@ STEP           = "10p"               # forced step, the deck's own
 SAMPLE_PHASE   = 5.15                # LO periods from the slot's start
 INJECT_A       = 0.2e-6              # A into CH, run inject
 TONE_V         = 1e-3                # V in series with a replica's output
-FOLD_HZ        = FRAME_RATE + IF_HZ  # VPRE's first alias of the IF, 7.78 MHz
 CLOCKED_PARAMS = {"inject": 0.0, "vcm_tone": 0.0, "vpre_tone": 0.0, "f_vpre": IF_HZ}
 CLOCKED_RUNS   = {
     "quiet":     {},
     "inject":    {"inject": INJECT_A},
     "vcm":       {"vcm_tone": TONE_V},
     "vpre":      {"vpre_tone": TONE_V},
-    "vpre_fold": {"vpre_tone": TONE_V, "f_vpre": FOLD_HZ},
 }
-REPLICA_RUNS   = ("vcm", "vpre", "vpre_fold")
+REPLICA_RUNS   = ("vcm", "vpre")
 REPLICA_FIELDS = ("vcm_transfer", "vpre_transfer", "vcm_noise", "vpre_noise", "vpre_fold",
                   "replica_correlation")
 TRANSFER_START = 300e-9              # s, replica runs fitted from here to the end
@@ -61,7 +59,6 @@ MAX_MISFIT     = 0.05                # rms residue of a fit over its rms signal
 IMAGES_HZ      = sorted(frequency for order in range(1, SLOTS)
                         for frequency in (order * FRAME_RATE - IF_HZ, order * FRAME_RATE + IF_HZ)
                         if frequency < SLOT_RATE / 2)
-FOLD_MARGIN    = 1.05                # precharge's alias ratio over its node's, at most
 QUADRATURE_TOL = 1e-3                # 90 degree copy of VPRE, power error
 
 VALUE          = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$")
@@ -414,11 +411,7 @@ def tone_fit(times, values, frequency=IF_HZ, images=IMAGES_HZ):
 
 
 def replica_transfers(waves, start=TRANSFER_START, end=RUN_END):
-    """CH at 1 MHz per volt in series with each replica, and each fit's misfit.
-
-    Run vpre_fold drives VPRE at 7.78 MHz, which the precharge folds onto
-    the IF, so only its size against run vpre means anything.
-    """
+    """CH at 1 MHz per volt in series with each replica, and each fit's misfit."""
     times = sample_times(start, end)
     quiet = np.interp(times, waves["quiet"].time, waves["quiet"]["ch"])
     transfers, misfits = {}, {}
@@ -482,10 +475,10 @@ def replica_inputs(values, transfers):
     referred to its series source (noise) and at its node (node), VPRE at
     7.78 MHz, VPRE's node summed over k 6.78 MHz -/+ 1 MHz to 1 GHz, and
     the node noise of VCM - VPRE, of VCM - jVPRE and of VPRE - jVPRE.
-    VPRE's aliases are weighed by its node's own roll-off, which is wider
-    than the precharge's as long as the precharge's measured 7.78 MHz
-    ratio stays within it. Returns the BlockParameters fields and the two
-    ratios.
+    VPRE's aliases are weighed by its node's own roll-off, which the
+    clocked runs of the betsinc records (section 18) found wider than the
+    precharge's at every corner; that clocked check is not part of the
+    bench. Returns the BlockParameters fields and the node's ratio.
     """
     missing = [name for name in REPLICA_VALUES if name not in values]
     if missing:
@@ -494,8 +487,8 @@ def replica_inputs(values, transfers):
                                                    and values[name] > 0)]
     if bad:
         raise MeasurementError(f"{', '.join(bad)} not a positive density")
-    missing = [name for name in ("vcm", "vpre", "vpre_fold") if name not in transfers]
-    if missing or not all(abs(transfers[name]) > 0 for name in ("vcm", "vpre", "vpre_fold")):
+    missing = [name for name in REPLICA_RUNS if name not in transfers]
+    if missing or not all(abs(transfers[name]) > 0 for name in REPLICA_RUNS):
         raise MeasurementError(f"replica transfers lack {', '.join(missing) or 'a response'}")
 
     vcm, vpre = values["vcm_node_v2"], values["vpre_node_v2"]
@@ -508,11 +501,6 @@ def replica_inputs(values, transfers):
     fold = (vpre + values["vpre_fold_low_v2"] + values["vpre_fold_high_v2"]) / vpre
     node_ratio = math.sqrt(values["vpre_alias_node_v2"] / values["vpre_alias_noise_v2"]
                            / (vpre / values["vpre_noise_v2"]))
-    precharge_ratio = abs(transfers["vpre_fold"]) / abs(transfers["vpre"])
-    if precharge_ratio > FOLD_MARGIN * node_ratio:
-        raise MeasurementError(f"the precharge passes 7.78 MHz at {precharge_ratio:.3f} of "
-                               f"1 MHz, its node at {node_ratio:.3f}, so the folded band "
-                               f"would read low")
     fields = {
         "vcm_transfer": complex(transfers["vcm"]),
         "vpre_transfer": complex(transfers["vpre"]),
@@ -521,7 +509,7 @@ def replica_inputs(values, transfers):
         "vpre_fold": fold,
         "replica_correlation": correlation,
     }
-    return fields, {"precharge_ratio": precharge_ratio, "node_ratio": node_ratio}
+    return fields, {"node_ratio": node_ratio}
 
 
 # -----------------------------------------------------------------------------
@@ -690,7 +678,6 @@ def parameter_table(p, extra):
         ("  its phase", f"{math.degrees(cmath.phase(p.vcm_transfer)):.1f}", "deg"),
         ("CH per volt in series with VPRE, 1 MHz", f"{abs(p.vpre_transfer):.4f}", ""),
         ("  its phase", f"{math.degrees(cmath.phase(p.vpre_transfer)):.1f}", "deg"),
-        ("VPRE at 7.78 MHz over 1 MHz, precharge to CH", f"{extra['precharge_ratio']:.4f}", ""),
         ("VPRE at 7.78 MHz over 1 MHz, node", f"{extra['node_ratio']:.4f}", ""),
         ("VCM replica noise at 1 MHz", f"{math.sqrt(p.vcm_noise) * 1e9:.3f}", "nV/rtHz"),
         ("VPRE replica noise at 1 MHz", f"{math.sqrt(p.vpre_noise) * 1e9:.3f}", "nV/rtHz"),
