@@ -131,18 +131,20 @@ The tables above are from the circuit before the rotation was retimed by
 LO. The clean-clone `.ci/run` on commit 9b7b110, which carries the
 retiming, read the rows below; the run had not finished when this was
 written, so the planted faults, the agree bench, the power bench and the
-bank's configuration are not in it (the power bench's `signoff sim` at tt
+bank's configuration are not in it. Its model points read a bandwidth of
+1.166 MHz or more and a noise estimate of 13.87 dB or less (the power bench's `signoff sim` at tt
 on commit 03e8712 read 4.7267 mW, with 47.9 uW in swdrv).
 
 | row | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | chain SNDR (dB) | 61.9 | 61.2 | 66.1 |
 | chain gain (dB) | 18.9 | 17.5 | 17.3 |
-| rejection A, samples 1 to 3 (dB) | -57.7, -58.6, -58.4 | -58.4, -58.0, -61.3 | -52.4, -52.2, not yet |
-| rejection B, samples 1 to 3 (dB) | -57.3, -58.0, -57.8 | -57.6, -56.5, -60.1 | -52.1, -51.8, not yet |
+| rejection A, samples 1 to 3 (dB) | -57.7, -58.6, -58.4 | -58.4, -58.0, -61.3 | -52.4, -52.2, -52.5 |
+| rejection B, samples 1 to 3 (dB) | -57.3, -58.0, -57.8 | -57.6, -56.5, -60.1 | -52.1, -51.8, -52.1 |
 
 Sample 2 took code 3 for bank B's capacitors 0 and 4, so its depth before
-trim comes from a second record at tt.
+trim comes from a second record at tt: -58.8 and -57.9 dB. Every other
+sample kept every code at 4.
 
 The plot shows OUT at tt with the samples of both banks and the fitted sine,
 from the chain run at tt of the same sign-off run (doc/chain_tt.png, written
