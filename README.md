@@ -128,7 +128,8 @@ the drawn bank, so every code stays at 4; the trim that reads the chip's
 own first notch is not built yet (`signoff/pending`, `trim-chip-read`).
 
 The tables above are from the circuit before the rotation was retimed by
-LO. The clean-clone `.ci/run` on commit 9b7b110, which carries the
+LO. The clean-clone `.ci/run` on commit 9b7b110 (schematic blocks, extracted
+bank, the model from their block runs), which carries the
 retiming, passed every item of the spec check (18 of 18 in betsinc.toml,
 2 of 2 in bank.toml), missing only the stretch rows. The planted faults had
 not finished when this was written. Its power row read 4.7267 mW (47.9 uW
