@@ -28,24 +28,25 @@ betsinc power, whole macro with the sequencer as kit cells
 * sum of the channel currents of its PMOS devices on VDDD. ngspice gives a
 * PMOS drain current positive from source to drain, so the sum is negated
 * into the sign of a source's branch current.
-let pmos_on_vddd = 0
+set pmos = ( )
 foreach stage xrota0 xrota1 xrota2 xrota3 xrota4 xrota5 xrota6 xrota7 xrotb0 xrotb1 xrotb2 xrotb3 xrotb4 xrotb5 xrotb6 xrotb7
   foreach device xmpd xmp2
-    save @m.xdut.xsw.{$stage}.{$device}.msky130_fd_pr__pfet_01v8[id]
+    set pmos = ( $pmos @m.xdut.xsw.{$stage}.{$device}.msky130_fd_pr__pfet_01v8[id] )
   end
 end
 foreach latch xnow xhalf xlast
-  foreach device xmpd
-    save @m.xdut.xsw.xstrobe.{$latch}.{$device}.msky130_fd_pr__pfet_01v8[id]
-  end
+  set pmos = ( $pmos @m.xdut.xsw.xstrobe.{$latch}.xmpd.msky130_fd_pr__pfet_01v8[id] )
 end
 foreach device xmpn xmpe1 xmp1 xmp2 xmps
-  save @m.xdut.xsw.xstrobe.{$device}.msky130_fd_pr__pfet_01v8[id]
+  set pmos = ( $pmos @m.xdut.xsw.xstrobe.{$device}.msky130_fd_pr__pfet_01v8[id] )
 end
 foreach stage xrda xrdb xprea xpreb xfast
   foreach device xmp1 xmp2
-    save @m.xdut.xsw.{$stage}.{$device}.msky130_fd_pr__pfet_01v8[id]
+    set pmos = ( $pmos @m.xdut.xsw.{$stage}.{$device}.msky130_fd_pr__pfet_01v8[id] )
   end
+end
+foreach device $pmos
+  save $device
 end
 
 tran 20p 0.36u 0 20p
@@ -53,23 +54,8 @@ set wr_vecnames
 wrdata power.txt v(vdda) i(vdda) v(vddd) i(vddd)
 
 let swdrv_current = 0 * time
-foreach stage xrota0 xrota1 xrota2 xrota3 xrota4 xrota5 xrota6 xrota7 xrotb0 xrotb1 xrotb2 xrotb3 xrotb4 xrotb5 xrotb6 xrotb7
-  foreach device xmpd xmp2
-    let swdrv_current = swdrv_current + @m.xdut.xsw.{$stage}.{$device}.msky130_fd_pr__pfet_01v8[id]
-  end
-end
-foreach latch xnow xhalf xlast
-  foreach device xmpd
-    let swdrv_current = swdrv_current + @m.xdut.xsw.xstrobe.{$latch}.{$device}.msky130_fd_pr__pfet_01v8[id]
-  end
-end
-foreach device xmpn xmpe1 xmp1 xmp2 xmps
-  let swdrv_current = swdrv_current + @m.xdut.xsw.xstrobe.{$device}.msky130_fd_pr__pfet_01v8[id]
-end
-foreach stage xrda xrdb xprea xpreb xfast
-  foreach device xmp1 xmp2
-    let swdrv_current = swdrv_current + @m.xdut.xsw.{$stage}.{$device}.msky130_fd_pr__pfet_01v8[id]
-  end
+foreach device $pmos
+  let swdrv_current = swdrv_current + $device
 end
 let swdrv_current = -swdrv_current
 wrdata swdrv.txt v(vddd) swdrv_current
