@@ -144,16 +144,16 @@ endef
 
 .PHONY: dr17 dr20
 
-# forced 20, 12.5 and 10 ps steps, gain within 0.05 dB between the two
-# smallest; at 8 ps and below ngspice stops on a timestep too small at the
-# sequencer's output bridge
-DR17_STEPS = 20p 12.5p 10p
+# forced steps in place of the deck's own; at 8 ps and below ngspice stops on
+# a timestep too small at the sequencer's output bridge
+DR17_STEPS ?= 15p 12.5p 10p
 
 dr17: seq $(CHAIN_RUN)/run.sp
-	$(call chain_variant,step_20p,s#tran 10p 3.6u 0 10p#tran 20p 3.6u 0 20p#)
-	$(call chain_variant,step_12.5p,s#tran 10p 3.6u 0 10p#tran 12.5p 3.6u 0 12.5p#)
-	$(call chain_variant,step_10p,s#tran 10p 3.6u 0 10p#tran 10p 3.6u 0 10p#)
 	for step in $(DR17_STEPS); do \
+	    mkdir -p $(CHAIN_RUN)/step_$$step; \
+	    cp $(CHAIN_RUN)/.spiceinit $(CHAIN_RUN)/cosim.spice $(CHAIN_RUN)/step_$$step/; \
+	    sed -e "s#^tran [0-9.]*p 3.6u 0 [0-9.]*p#tran $$step 3.6u 0 $$step#" $(CHAIN_RUN)/run.sp \
+	        > $(CHAIN_RUN)/step_$$step/run.sp; \
 	    (cd $(CHAIN_RUN)/step_$$step && ngspice -b run.sp > run.log 2>&1) & \
 	done; wait
 	for step in $(DR17_STEPS); do echo "== step $$step"; \

@@ -1,6 +1,6 @@
 betsinc rejection record, one run of three
 * -----------------------------------------------------------------------------
-* record.sp            one run of a rejection record, forced 14 ps step
+* record.sp            one run of a rejection record at a forced step
 * -----------------------------------------------------------------------------
 
 * corner, cells, sequencer and this run's tone, written by the record command
@@ -64,7 +64,7 @@ cload out 0 2p
 + v(xdut.rda) v(xdut.rdb)
 
 .control
-tran 14p 3.2u 0 14p
+tran 20p 2.9u 0 20p
 let timepoints = length(time)
 print timepoints
 set filetype=binary

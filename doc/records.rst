@@ -2972,3 +2972,153 @@ folded weight still comes from the node's .noise but that check is no
 longer made in CI. The agree bench leaves out all three replica runs,
 since it compares gain alone.
 
+
+19  Shorter records and chain runs
+==================================
+
+19.1  Record at 28 ps
+---------------------
+
+``make record-proof`` ran the record at a forced 28 ps step (3.2 us, reltol
+1e-6, KLU) on two trim jobs of the CI run on 9b7b110 (tt sample 1, ss_cold
+sample 2, each with its header, cells and codes), against 14 ps and against
+28 ps at reltol 1e-7 on the sparse solver. A session took 131,566
+timepoints against 247,862 at 14 ps and about 0.55 of its time. At tt the
+record held: the figures moved by -0.08 and -0.05 dB and the residues by
+-94.1 and -95.5 dB of A1 against 14 ps. At ss_cold it did not. The
+figures read -62.96 and -60.92 dB at 28 ps against -57.96 and -56.54 dB at
+14 ps, the residues moved by -55.7 and -55.6 dB of A1, and A1 itself by
+1.6 %. The tighter solver at 28 ps read the 28 ps record within -132 dB, so
+the step and not the solver made the difference, and 28 ps was not taken.
+
+The read-out edges come from the circuit, so records at different steps
+sample OUT up to about a step apart (6.4 ps here, in the middle of a held
+slot). The proof now compares samples taken within 50 ps of each other and
+prints the shift.
+
+19.2  Settling after the tone
+-----------------------------
+
+Each bank's residue per sample, read from the 14 ps, 3.2 us records (tt
+sample 1 and ss_cold sample 2 from the proof above, ff_hot sample 2 from
+the CI run's own job), is given against the last sample of its bank, in dB
+of A1. The tone starts at 1.304 us and FAST falls at 1.254 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bank, time after the tone's start
+     - tt sample 1 (dB)
+     - ss_cold sample 2 (dB)
+     - ff_hot sample 2 (dB)
+   * - A, 0.531 us
+     - -53.2
+     - -66.4
+     - -52.7
+   * - A, 0.826 us
+     - -72.2
+     - -82.2
+     - -77.4
+   * - A, 1.121 us
+     - -89.5
+     - -88.0
+     - -85.0
+   * - A, 1.416 us
+     - -87.9
+     - -84.5
+     - -78.2
+   * - B, 0.678 us
+     - -63.0
+     - -80.1
+     - -63.5
+   * - B, 0.973 us
+     - -81.5
+     - -95.0
+     - -88.6
+   * - B, 1.268 us
+     - -89.4
+     - -83.4
+     - -77.0
+   * - B, 1.563 us
+     - -86.1
+     - -82.5
+     - -79.2
+
+From 0.83 us after the tone every sample lies within -72 dB of A1 of the
+last, at every corner. The window therefore opens 0.95 us after the tone
+(2.254 us). A first try ended the run at 2.75 us with two samples a bank,
+but the A1 fit, which starts 0.5 us after FAST falls, then had seven
+samples, and the record refuses a sine fit on fewer than eight. The run
+now ends at 2.9 us: bank A keeps two samples (2.42 and 2.72 us), bank B
+three (2.28, 2.57 and 2.87 us), and A1 spans about 1.15 IF periods. Taken
+from the same 14 ps records, the new window moves the residues by -87.5 to
+-98.2 dB of A1, the figures by 0.11 dB or less and A1 by 0.04 % or less.
+
+19.4  Chain step
+----------------
+
+``make dr17`` (schematic bank, no mismatch) ran the chain at forced steps
+of 15, 12.5 and 10 ps at tt and at 15 and 10 ps at ss_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, step
+     - Gain (dB)
+     - SNDR (dB)
+     - Timepoints
+     - Time (s, eight runs at once)
+   * - tt, 15 ps
+     - 18.921
+     - 60.73
+     - 264,595
+     - 721
+   * - tt, 12.5 ps
+     - 18.962
+     - 61.89
+     - 308,344
+     - 842
+   * - tt, 10 ps
+     - 18.949
+     - 61.63
+     - 381,757
+     - 1005
+   * - ss_cold, 15 ps
+     - 17.729
+     - 58.35
+     - 261,678
+     - 815
+   * - ss_cold, 10 ps
+     - 17.696
+     - 60.92
+     - 382,903
+     - 1115
+   * - ff_hot, 15 ps
+     - 17.533
+     - 63.71
+     - 263,059
+     - 860
+   * - ff_hot, 10 ps
+     - 17.507
+     - 66.00
+     - 380,195
+     - 1113
+
+At 15 ps the gain is within 0.033 dB of 10 ps at every corner and the SNDR
+within 2.6 dB, against rows of 12 and 30 dB, in about 27 % less time. The
+chain deck, and with it the agree bench's chain run, now takes 15 ps. The
+model's clocked runs keep 10 ps (section 11.3), so the agree bench's gain
+error moves by no more than the chain's 0.033 dB.
+
+19.5  Model bench
+-----------------
+
+The model bench's clocked runs at a forced 20 ps took 95,000 to 103,000
+timepoints against 119,900 to 128,200 at 10 ps, but the bench took 13.3 and
+14.9 core-minutes at ss, 85 C and at tt against about 14.4 at 10 ps, and moved
+nf_est_db by -0.003 dB and the model's gain by +0.010 and +0.017 dB (runs
+outside CI on the headers of the CI run on 9b7b110). With the truncation
+test out of step control at 10 ps the clocked runs took the same
+timepoints as with it (119,860 to 119,886 at ss, 85 C and 128,091 to
+128,234 at tt), so the corners of the pulse sources set the steps. Neither
+setting was taken.

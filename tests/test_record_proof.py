@@ -60,10 +60,22 @@ def test_drift_between_samples_fails():
 def test_records_sampled_apart_are_refused():
     reference = outcome(1e-6, 1e-6)
     late = outcome(1e-6, 1e-6)
-    late[1].samples["A"] = (TIMES + 2e-12, late[1].samples["A"][1])
+    late[1].samples["A"] = (TIMES + 60e-12, late[1].samples["A"][1])
 
-    with pytest.raises(MeasurementError, match="different times"):
+    with pytest.raises(MeasurementError, match="60.0 ps apart"):
         compare(late, reference)
+
+
+def test_edge_shift_within_a_step_is_compared():
+    reference = outcome(1e-6, 1e-6)
+    late = outcome(1e-6, 1e-6)
+    late[1].samples["B"] = (TIMES + 14e-12, late[1].samples["B"][1])
+
+    figures, misses = compare(late, reference)
+
+    assert misses == []
+    assert figures["sample_b_time_moved_ps"] == pytest.approx(14.0)
+    assert figures["sample_a_time_moved_ps"] == 0.0
 
 
 def test_half_step():
@@ -85,7 +97,7 @@ def test_run_deck_takes_step_reltol_and_solver(tmp_path):
 
     deck = (tmp_path / "record.sp").read_text()
 
-    assert "tran 7.5p 3.2u 0 7.5p" in deck
+    assert "tran 7.5p 2.9u 0 7.5p" in deck
     assert "\n.option xtrtol=7e+06 reltol=1e-7 vntol" in deck
 
 

@@ -27,14 +27,18 @@ ROOT = Path(__file__).resolve().parents[2]
 REFERENCE_V      = 0.1e-3            # LO + 1 MHz at the pin, every run
 TONE_V           = 2e-3              # notch tone at the pin, runs 0 and 90
 TONE_START       = 1.304e-6          # s, about 50 ns after FAST falls
-WINDOW_DELAY     = 1.3e-6            # s, tone start to the first sample counted
-RUN_END          = 3.2e-6            # s
+# Every bank's samples are flat within -72 dB of A1 from 0.83 us after the
+# tone's start at tt, ss_cold and ff_hot (records, section 19), so the window
+# opens at 0.95 us. The run ends once the A1 fit has its eight samples.
+WINDOW_DELAY     = 0.95e-6           # s, tone start to the first sample counted
+RUN_END          = 2.9e-6            # s
 A1_SETTLE        = 500e-9            # s after FAST falls, before A1 is fitted
 EDGE_TOLERANCE   = 0.1e-12           # s, any ROT or RD edge between runs
 TONE_QUIET       = 1e-6              # V, the tone source before its start
-# At 7.5 ps a run stopped with a timestep too small next to an LO edge, so
-# the step is 14 ps and its proof's half 7 ps (records, section 15).
-STEP             = "14p"             # forced maximum step of every run (the deck's own)
+# 10 ps stops on a timestep too small at the strobe's latch, so the proof's
+# finer record runs at 14 ps; 28 ps moved the figures at ss_cold by 5 dB
+# (records, section 19).
+STEP             = "20p"             # forced maximum step of every run (the deck's own)
 RELTOL           = 1e-6              # the deck's own reltol
 TRUNCATION       = 0.7               # xtrtol times reltol, so loose that no step is cut
 SOLVER           = "klu"             # the deck's own; "" leaves ngspice's defaults
@@ -98,7 +102,8 @@ def write_run(folder, header, netlist, vdd, codes_a, codes_b, amplitude, phase,
     (folder / "setup.spice").write_text("\n".join(setup) + "\n")
     (folder / "trim.spice").write_text(macro_line(codes_a, codes_b))
     deck = (ROOT / "benches" / "record.sp").read_text()
-    deck = _replace_once(deck, f"tran {STEP} 3.2u 0 {STEP}", f"tran {step} 3.2u 0 {step}")
+    end = f"{RUN_END * 1e6:g}u"
+    deck = _replace_once(deck, f"tran {STEP} {end} 0 {STEP}", f"tran {step} {end} 0 {step}")
     deck = _replace_once(deck, f".param vref={REFERENCE_V * 1e3:g}m",
                          f".param vref={reference_v * 1e3:g}m")
     deck = _replace_once(deck, _options(SOLVER, RELTOL), _options(solver, reltol))

@@ -18,6 +18,10 @@ from betsinc.record import (RELTOL, SOLVER, STEP, drift_db, measure, picoseconds
 TIGHTER          = 10                # reltol divided by, in the tight record
 RESIDUE_BOUND_DB = -70.0             # of A1: residue moved, sample moved, drift
 FIGURE_BOUND_DB  = 0.5               # rejection figure moved
+# Read-out edges come from the circuit, so records at different steps place
+# them up to about a step apart. Each sample is taken mid-slot, where OUT is
+# held, and is compared within this much of its time.
+SAMPLE_TIME_TOL  = 50e-12            # s
 BANKS            = ("A", "B")
 
 CODE_LINE = re.compile(r"^code_([ab])([0-7]) = (\d+)$", re.MULTILINE)
@@ -81,8 +85,14 @@ def compare(ci, reference, name="reference"):
 
         ci_times, ci_samples = ci_result.samples[bank]
         ref_times, ref_samples = ref_result.samples[bank]
-        if len(ci_times) != len(ref_times) or np.abs(ci_times - ref_times).max() > 1e-12:
-            raise MeasurementError(f"bank {bank}: the two records sample at different times")
+        if len(ci_times) != len(ref_times):
+            raise MeasurementError(f"bank {bank}: {len(ci_times)} samples against "
+                                   f"{len(ref_times)}")
+        shift = np.abs(ci_times - ref_times).max()
+        figures[f"sample_{key}_time_moved_ps"] = shift * 1e12
+        if shift > SAMPLE_TIME_TOL:
+            raise MeasurementError(f"bank {bank}: the two records sample "
+                                   f"{shift * 1e12:.1f} ps apart")
         sample_moved = max(db(value, amplitude) for value in ci_samples - ref_samples)
         figures[f"sample_{key}_moved_db"] = sample_moved
         if not sample_moved <= RESIDUE_BOUND_DB:

@@ -98,14 +98,16 @@ The chain figures at each corner are given below, from the same run.
 
 The trim bench runs a record of three ngspice sessions from one reset for
 every corner and sample: a LO + 1 MHz reference at 0.1 mV in each, and the
-notch tone at 2 mV at 0 and 90 degrees in two of them, on one forced 14 ps
-grid that the truncation test never cuts (betsinc records, section 15). It
+notch tone at 2 mV at 0 and 90 degrees in two of them, on one forced 20 ps
+grid that the truncation test never cuts, to 2.9 us (betsinc records,
+sections 15 and 19). It
 chooses the codes at typical with the sample's own draw, through the model
 core and the trim procedure, and verifies them with the record at its own
 corner. At tt it also gives the depth before trim, from the verification
 record where no code moved and from a record with every code at 4 where one
 did. The figures per corner and sample are given below, with codes listed
-capacitor 0 first.
+capacitor 0 first. The records of this table and of the CI run on 9b7b110
+below ran at 14 ps to 3.2 us.
 
 | corner | sample | codes (bank A, bank B) | A1 (mV) | bank A (dB) | bank B (dB) | before trim, A and B (dB) |
 |---|---|---|---|---|---|---|
