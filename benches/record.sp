@@ -64,7 +64,7 @@ cload out 0 2p
 + v(xdut.rda) v(xdut.rdb)
 
 .control
-tran 20p 2.9u 0 20p
+tran 14p 2.9u 0 14p
 let timepoints = length(time)
 print timepoints
 set filetype=binary

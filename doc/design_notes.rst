@@ -398,10 +398,10 @@ whose threshold is 0.2 V higher, and put the sink in triode.
   and 8 ps it ran to its end, so the record runs at 14 ps and its proof at
   7 ps.
 - To cut CI's time the record went to a forced 28 ps step. It held at tt
-  but read ss_cold sample 2 5 dB deeper than at 14 ps, with A1 1.6 % off,
-  so the step is 20 ps. Its half, 10 ps, stops at 1.918 us with a timestep
-  too small at the strobe latch of swdrv, and the proof's finer record runs
-  at 14 ps (records, section 19).
+  but read ss_cold sample 2 5 dB deeper than at 14 ps, with A1 1.6 % off.
+  At 20 ps it read ss_cold 1.6 to 2.0 dB shallower, and 10 ps stops at
+  1.918 us with a timestep too small at the strobe latch of swdrv, so the
+  record keeps 14 ps (records, section 19).
 - The first shorter record ended at 2.75 us, which left the A1 fit seven
   samples, and the record refuses a sine fit on fewer than eight. It now
   ends at 2.9 us.

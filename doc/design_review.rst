@@ -467,7 +467,14 @@ says so and stands in ``signoff/pending``.
      - major
      - The whole of .ci/run within 200 core-minutes, printed per bench, with
        the records proven at their new settings.
-     - Belongs to the CI-budget work. Pending (``ci-time``).
+     - Partly done. The record ends at 2.9 us with its window 0.95 us
+       after the tone, from the settling recorded at tt, ss_cold and
+       ff_hot (records section 19.2), and keeps its 14 ps step, since
+       28 and 20 ps moved the ss_cold figures past the proof's bounds
+       (``make record-proof``, records sections 19.1 and 19.3). The chain
+       runs at 15 ps (``make dr17`` at three corners). Cb and the bank
+       started near their levels and a shorter FAST are not built, so the
+       budget is not met (pending, ``ci-time``).
    * - DR45
      - No retiming on the nearest LO edges holds the ROT arrival spread.
      - blocker

@@ -3054,6 +3054,68 @@ three (2.28, 2.57 and 2.87 us), and A1 spans about 1.15 IF periods. Taken
 from the same 14 ps records, the new window moves the residues by -87.5 to
 -98.2 dB of A1, the figures by 0.11 dB or less and A1 by 0.04 % or less.
 
+19.3  Record at 20 ps
+---------------------
+
+``make record-proof PROOF_CASES="tt_sample_1 ss_cold_sample_2
+ff_hot_sample_2" PROOF_ARGS="--half-step 14p"`` ran the record at a forced
+20 ps step to 2.9 us with the new window on the same trim jobs, against
+14 ps and against 20 ps at reltol 1e-7 on the sparse solver. Its half step,
+10 ps, stopped in all three cases at 1.91764 us with a timestep too small at
+the strobe latch's internal node (xdut.xsw.xstrobe.xnow.nd), so the finer
+record ran at 14 ps. A 20 ps session took 159,035 timepoints and 535 to
+542 s, a 14 ps one 224,622 timepoints and 658 to 742 s, with nine
+simulations on 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case, bank
+     - 20 ps (dB)
+     - 14 ps (dB)
+     - Residue moved (dB of A1)
+     - Against reltol 1e-7: figure, residue (dB)
+   * - tt sample 1, A
+     - -58.19
+     - -57.69
+     - -80.1
+     - -0.24, -87.0
+   * - tt sample 1, B
+     - -57.84
+     - -57.39
+     - -80.2
+     - -0.21, -87.4
+   * - ss_cold sample 2, A
+     - -56.04
+     - -58.00
+     - -69.0
+     - 0.00, -136.0
+   * - ss_cold sample 2, B
+     - -55.02
+     - -56.59
+     - -69.0
+     - 0.00, -140.1
+   * - ff_hot sample 2, A
+     - -52.57
+     - -52.26
+     - -79.4
+     - -0.01, -114.7
+   * - ff_hot sample 2, B
+     - -52.26
+     - -51.95
+     - -79.6
+     - -0.01, -116.2
+
+At ss_cold the figures moved by 1.96 and 1.57 dB and the residues by
+-69.0 dB of A1, past both bounds, and at tt the figure moved by 0.50 dB,
+on its bound. The ss_cold residue moved by 6.8 uV from 14 to 20 ps and by
+31.6 uV from 14 to 28 ps, faster than the step grows, so the 14 ps record
+itself may sit a few uV from the limit of a fine step there. That half-step comparison of the 14 ps
+record cannot be run while 7 and 10 ps stop, so it stays pending. The
+record keeps 14 ps and takes the new window and run end, which section
+19.2 read on 14 ps records: one 14 ps session to 2.9 us took 224,622
+timepoints against 247,862 to 3.2 us.
+
 19.4  Chain step
 ----------------
 
@@ -3122,3 +3184,14 @@ test out of step control at 10 ps the clocked runs took the same
 timepoints as with it (119,860 to 119,886 at ss, 85 C and 128,091 to
 128,234 at tt), so the corners of the pulse sources set the steps. Neither
 setting was taken.
+
+19.6  Device bypass in the chain
+--------------------------------
+
+The chain at 15 ps with device bypass (``.option bypass=1``) ran in about
+0.6 of the time but read a gain of 18.359, 17.520 and 16.791 dB and an SNDR
+of 34.8, 33.5 and 26.5 dB at tt, ss_cold and ff_hot (schematic bank),
+against 18.921, 17.729 and 17.533 dB and 60.7, 58.4 and 63.7 dB without
+it. Bypass was not taken for the chain, nor tried further on the model
+bench.
+

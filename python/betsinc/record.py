@@ -35,10 +35,10 @@ RUN_END          = 2.9e-6            # s
 A1_SETTLE        = 500e-9            # s after FAST falls, before A1 is fitted
 EDGE_TOLERANCE   = 0.1e-12           # s, any ROT or RD edge between runs
 TONE_QUIET       = 1e-6              # V, the tone source before its start
-# 10 ps stops on a timestep too small at the strobe's latch, so the proof's
-# finer record runs at 14 ps; 28 ps moved the figures at ss_cold by 5 dB
-# (records, section 19).
-STEP             = "20p"             # forced maximum step of every run (the deck's own)
+# 20 ps moved the figures at ss_cold by 1.6 to 2.0 dB against 14 ps, and
+# 7 and 10 ps stop on a timestep too small beside an LO or strobe edge
+# (records, sections 15 and 19).
+STEP             = "14p"             # forced maximum step of every run (the deck's own)
 RELTOL           = 1e-6              # the deck's own reltol
 TRUNCATION       = 0.7               # xtrtol times reltol, so loose that no step is cut
 SOLVER           = "klu"             # the deck's own; "" leaves ngspice's defaults
