@@ -3195,3 +3195,19 @@ against 18.921, 17.729 and 17.533 dB and 60.7, 58.4 and 63.7 dB without
 it. Bypass was not taken for the chain, nor tried further on the model
 bench.
 
+
+19.7  CI run on the shorter runs
+--------------------------------
+
+The clean-clone ``.ci/run`` on commit d81f4fd printed SIGNOFF PASS for
+betsinc and for the bank, with every spec item met (18 of 18) and every
+planted fault caught (3 of 3 and 1 of 1). The test run took 100.1 minutes
+of wall time and 546.8 core-minutes on 8 cores: 72 minutes for the spec
+check and 28 for the planted faults. The trim jobs took 27.8 to 30.2
+minutes each and tt sample 2, whose codes moved (bank B capacitor 0 at
+code 3), 55.5; the chain runs 10.0 to 10.2, the agree bench 17.8 to 18.3,
+the model bench's points 12.0 to 15.7 and its fault rerun 13.9 to 14.2 a
+corner. Rejection after trim read -52.26 and -51.95 dB at ff_hot sample 2,
+the worst case, and -57.69 to -58.75 dB before trim at tt. The chain read
+an SNDR of 61.0, 57.9 and 62.8 dB and a gain of 18.91, 17.57 and 17.36 dB
+at tt, ss_cold and ff_hot.
