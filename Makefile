@@ -136,11 +136,9 @@ CHAIN_RUN    = $(RECORDS)/chain/$(CORNER)
 CHAIN_POST   = PYTHONPATH=$(CURDIR)/python SIGNOFF_VDD=$(word 2,$(corner_words)) \
                python3 -m betsinc.chain_post
 
-define chain_variant
-	mkdir -p $(CHAIN_RUN)/$(1)
-	cp $(CHAIN_RUN)/.spiceinit $(CHAIN_RUN)/cosim.spice $(CHAIN_RUN)/$(1)/
-	sed -e '$(2)' $(CHAIN_RUN)/run.sp > $(CHAIN_RUN)/$(1)/run.sp
-endef
+chain_variant = mkdir -p $(CHAIN_RUN)/$(1) && \
+    cp $(CHAIN_RUN)/.spiceinit $(CHAIN_RUN)/cosim.spice $(CHAIN_RUN)/$(1)/ && \
+    sed -e '$(2)' $(CHAIN_RUN)/run.sp > $(CHAIN_RUN)/$(1)/run.sp;
 
 .PHONY: dr17 dr20
 
@@ -149,11 +147,8 @@ endef
 DR17_STEPS ?= 15p 12.5p 10p
 
 dr17: seq $(CHAIN_RUN)/run.sp
+	$(foreach step,$(DR17_STEPS),$(call chain_variant,step_$(step),s#^tran [0-9.]*p 3.6u 0 [0-9.]*p#tran $(step) 3.6u 0 $(step)#))
 	for step in $(DR17_STEPS); do \
-	    mkdir -p $(CHAIN_RUN)/step_$$step; \
-	    cp $(CHAIN_RUN)/.spiceinit $(CHAIN_RUN)/cosim.spice $(CHAIN_RUN)/step_$$step/; \
-	    sed -e "s#^tran [0-9.]*p 3.6u 0 [0-9.]*p#tran $$step 3.6u 0 $$step#" $(CHAIN_RUN)/run.sp \
-	        > $(CHAIN_RUN)/step_$$step/run.sp; \
 	    (cd $(CHAIN_RUN)/step_$$step && ngspice -b run.sp > run.log 2>&1) & \
 	done; wait
 	for step in $(DR17_STEPS); do echo "== step $$step"; \

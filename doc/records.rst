@@ -2981,7 +2981,8 @@ since it compares gain alone.
 
 ``make record-proof`` ran the record at a forced 28 ps step (3.2 us, reltol
 1e-6, KLU) on two trim jobs of the CI run on 9b7b110 (tt sample 1, ss_cold
-sample 2, each with its header, cells and codes), against 14 ps and against
+sample 2, each with its header, cells and codes; schematic blocks and the
+extracted bank), against 14 ps and against
 28 ps at reltol 1e-7 on the sparse solver. A session took 131,566
 timepoints against 247,862 at 14 ps and about 0.55 of its time. At tt the
 record held: the figures moved by -0.08 and -0.05 dB and the residues by
@@ -3199,7 +3200,8 @@ bench.
 19.7  CI run on the shorter runs
 --------------------------------
 
-The clean-clone ``.ci/run`` on commit d81f4fd printed SIGNOFF PASS for
+The clean-clone ``.ci/run`` on commit d81f4fd (schematic blocks, extracted
+bank, the model from their block runs) printed SIGNOFF PASS for
 betsinc and for the bank, with every spec item met (18 of 18) and every
 planted fault caught (3 of 3 and 1 of 1). The test run took 100.1 minutes
 of wall time and 546.8 core-minutes on 8 cores: 72 minutes for the spec
