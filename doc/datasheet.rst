@@ -90,8 +90,9 @@ VSS           supply     common ground
 ============  =========  =======================================================
 
 Bits TRIM[3k+2:3k] hold the code of bank A capacitor k, and
-TRIM[24+3k+2:24+3k] the code of bank B capacitor k. Code c adds c x 10 fF
-to its capacitor.
+TRIM[24+3k+2:24+3k] the code of bank B capacitor k. Bits 0, 1 and 2 switch
+MIM units of 10, 20 and 40 fF. With their switch and wiring they add 12.7,
+24.7 and 46.6 fF at tt on the extracted bank (design notes, section 7.3).
 
 3  Operating conditions
 =======================
@@ -153,6 +154,10 @@ hold_slack_fast          >= 0 ns            0.1003            0.1003  tt        
 =======================  =================  ================  ======  ===============  ========================================================
 
 .. electrical table ends
+
+The startup row is the time from the start of a 10 us supply ramp, with FAST
+released at 30 us, after which TAO, VCM and VPRE stay within 5 mV of their
+operating points with FAST low.
 
 5  Typical curves
 =================
@@ -270,6 +275,10 @@ first notch's weight, and each code step is traded against a residue of
 -120 dB, which keeps the capacitors matched where many code sets null the
 first notch.
 
+The procedure has been run only on data that the model core makes from .ac
+capacitances. The convention of data measured on the chip is not defined yet,
+and the step check refused the chip's own step (records, section 14).
+
 7.2  Step check
 ---------------
 
@@ -280,8 +289,10 @@ this ratio lies within 30 degrees of the real axis and its magnitude lies
 between 1/1.5 and 1.5. The stepped capacitor's own change must lie at least
 30 degrees from the real axis, otherwise conjugated data would pass.
 Capacitor 2 is stepped, which sits near 53 degrees with nominal capacitors.
-The real part of the ratio gives the bank's code unit. Section 7.5 lists
-the data that the step check and the other checks refuse.
+The real part of the ratio gives the bank's code unit. The tester command
+takes the three bits as 1, 2 and 4 code units, while on the extracted bank
+they add 12.7, 24.7 and 46.6 fF (section 2). Section 7.5 lists the data that
+the step check and the other checks refuse.
 
 7.3  Tester file
 ----------------
