@@ -92,7 +92,8 @@ VSS           supply     common ground
 Bits TRIM[3k+2:3k] hold the code of bank A capacitor k, and
 TRIM[24+3k+2:24+3k] the code of bank B capacitor k. Bits 0, 1 and 2 switch
 MIM units of 10, 20 and 40 fF. With their switch and wiring they add 12.7,
-24.7 and 46.6 fF at tt on the extracted bank (design notes, section 7.3).
+24.7 and 46.6 fF at tt on the extracted bank, by .ac in the bank's sign-off
+bench bankcap (design notes, section 7.3).
 
 3  Operating conditions
 =======================

@@ -3213,3 +3213,21 @@ corner. Rejection after trim read -52.26 and -51.95 dB at ff_hot sample 2,
 the worst case, and -57.69 to -58.75 dB before trim at tt. The chain read
 an SNDR of 61.0, 57.9 and 62.8 dB and a gain of 18.91, 17.57 and 17.36 dB
 at tt, ss_cold and ff_hot.
+
+19.8  CI run on 04ba0fa
+-----------------------
+
+The clean-clone ``.ci/run`` on commit 04ba0fa, whose benches, cells and
+settings are those of d81f4fd, printed SIGNOFF PASS for betsinc and for the
+bank, with 18 of 18 spec items met and 3 of 3 and 1 of 1 planted faults
+caught. Every figure of section 19.7 read the same, to the digits given
+there. The test run took 121.0 minutes of wall time and 685.7 core-minutes
+on 8 cores: 91 minutes for the spec check and 30 for the planted faults.
+The long jobs took 10 to 33 % longer than in section 19.7: the trim jobs
+35.4 to 38.5 minutes and tt sample 2 72.1, the chain runs 11.1 to 11.4, the
+agree bench 21.3 to 22.1, the model bench's points 15.9 to 20.1 and its
+fault rerun 14.6 to 16.2 a corner. Between the two commits ``git diff``
+touches only the Makefile's dr17 target, the time-outs, the records, the
+pending list and the datasheet, none of which a bench reads, so the
+difference is taken to be the machine's. The run came out 1.0 minute over
+CI's 120.
