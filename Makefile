@@ -147,7 +147,7 @@ chain_variant = mkdir -p $(CHAIN_RUN)/$(1) && \
 DR17_STEPS ?= 15p 12.5p 10p
 
 dr17: seq $(CHAIN_RUN)/run.sp
-	$(foreach step,$(DR17_STEPS),$(call chain_variant,step_$(step),s#^tran [0-9.]*p 3.6u 0 [0-9.]*p#tran $(step) 3.6u 0 $(step)#))
+	$(foreach step,$(DR17_STEPS),$(call chain_variant,step_$(step),s#^tran [0-9.]*p 3.01u 0 [0-9.]*p#tran $(step) 3.01u 0 $(step)#))
 	for step in $(DR17_STEPS); do \
 	    (cd $(CHAIN_RUN)/step_$$step && ngspice -b run.sp > run.log 2>&1) & \
 	done; wait

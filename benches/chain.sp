@@ -20,21 +20,21 @@ betsinc chain, whole macro in one transient
 
 .control
 * 15 ps reads the gain within 0.033 dB of 10 ps at every corner, in 27 % less time
-tran 15p 3.6u 0 15p
+tran 15p 3.01u 0 15p
 let timepoints = length(time)
 print timepoints
 * RF amplitude at the pin by lock-in over one IF period, which leaves out
 * the LO kickback exactly, since it lies 1 MHz away
 let rf_sin = v(rfin)*sin(2*pi*434.92e6*time)
 let rf_cos = v(rfin)*cos(2*pi*434.92e6*time)
-meas tran rf_sin_mean integ rf_sin from=2.4u to=3.4u
-meas tran rf_cos_mean integ rf_cos from=2.4u to=3.4u
+meas tran rf_sin_mean integ rf_sin from=1.81u to=2.81u
+meas tran rf_cos_mean integ rf_cos from=1.81u to=2.81u
 let pin_amplitude = 2*sqrt(rf_sin_mean^2 + rf_cos_mean^2)/1u
 print pin_amplitude
-meas tran cb_max max v(xdut.cb) from=2.2u to=3.6u
-meas tran cb_min min v(xdut.cb) from=2.2u to=3.6u
-meas tran cr_max max v(xdut.xbanka.c0) from=2.2u to=3.6u
-meas tran cr_min min v(xdut.xbanka.c0) from=2.2u to=3.6u
+meas tran cb_max max v(xdut.cb) from=1.61u to=3.01u
+meas tran cb_min min v(xdut.cb) from=1.61u to=3.01u
+meas tran cr_max max v(xdut.xbanka.c0) from=1.61u to=3.01u
+meas tran cr_min min v(xdut.xbanka.c0) from=1.61u to=3.01u
 let cb_swing_mv = 1000*(cb_max - cb_min)/2
 let cr_swing_mv = 1000*(cr_max - cr_min)/2
 print cb_swing_mv cr_swing_mv

@@ -8,7 +8,12 @@
 .param vrf=2m
 .param if_phase=0
 .param t_edge=50p
-.param t_reset=30n
+* Reset holds every bank switch closed, which brings CH, the capacitors and
+* Cb to VPRE from the operating point in about 150 ns. Released at 170 ns,
+* slot 0 opens eight CLK8 periods later than after a 30 ns reset, so FAST,
+* falling as frame 3 opens, falls exactly four frames earlier than it did
+* at frame 8, and every later time is the earlier run's less four frames.
+.param t_reset=170n
 .param vstep=0
 .param t_step=1.6u
 

@@ -49,7 +49,7 @@ foreach device $pmos
   save $device
 end
 
-tran 20p 0.36u 0 20p
+tran 20p 0.508u 0 20p
 set wr_vecnames
 wrdata power.txt v(vdda) i(vdda) v(vddd) i(vddd)
 

@@ -11,8 +11,13 @@ betsinc rejection record, one run of three
 .param fnotch={flo*65/64}
 .param vref=0.1m
 .param t_edge=50p
-.param t_reset=30n
-.param t_tone=1.304u
+* Reset holds every bank switch closed, which brings CH, the capacitors and
+* Cb to VPRE from the operating point in about 150 ns. Released at 170 ns,
+* slot 0 opens eight CLK8 periods later than after a 30 ns reset, so FAST,
+* falling as frame 3 opens, falls exactly four frames earlier than it did
+* at frame 8, and every later time is the earlier run's less four frames.
+.param t_reset=170n
+.param t_tone=0.71403u
 .param t_ramp=20n
 
 * supplies
@@ -64,7 +69,7 @@ cload out 0 2p
 + v(xdut.rda) v(xdut.rdb)
 
 .control
-tran 14p 2.9u 0 14p
+tran 14p 2.31u 0 14p
 let timepoints = length(time)
 print timepoints
 set filetype=binary

@@ -3230,4 +3230,82 @@ fault rerun 14.6 to 16.2 a corner. Between the two commits ``git diff``
 touches only the Makefile's dr17 target, the time-outs, the records, the
 pending list and the datasheet, none of which a bench reads, so the
 difference is taken to be the machine's. The run came out 1.0 minute over
-CI's 120.
+CI's 120, and CI's own run of the commit did not end within its 120
+minutes.
+
+19.9  Switches closed in reset, FAST to frame 3
+-----------------------------------------------
+
+In reset the sequencer now closes every ROT, RD and PRE switch, so CH, the
+sixteen capacitors and Cb are held at VPRE, and FAST falls as frame 3 opens
+instead of frame 8 (section 10.4: ta's self-bias settles within 0.19 us).
+The operating point at t = 0 does not see the reset state through d_cosim
+(CH and Cb read 0 V there), so the benches hold RSTN low for 170 ns: trial
+chains showed VPRE back at its level about 150 ns after the switches close.
+Released at 170 ns instead of 30 ns, slot 0 opens eight CLK8 periods later,
+so FAST falls exactly four frames earlier than before (0.664 us against
+1.254 us) and the record's and chain's times after it are the earlier
+ones less four frames (0.58997 us): the notch tone starts at 0.71403 us,
+the record ends at 2.31 us and the chain at 3.01 us, with the same windows
+after FAST falls and the tones in the same phase to each frame. A first
+trial released at 150 ns, 33 slots earlier, which is not a whole number of
+frames, turned the tone against the frames and read the records 2.9 to
+3.7 dB deeper, from the same residues' alias and phase-free parts adding at
+another angle; it was not taken.
+
+Runs outside CI on the headers, cells and codes of the CI run on 04ba0fa
+(schematic blocks, extracted bank, make seq on the new sequencer):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Before (2.9 us)
+     - Now (2.31 us)
+     - Residue moved (dB of A1)
+   * - record tt sample 1, bank A / B (dB)
+     - -57.69 / -57.39
+     - -58.01 / -57.51
+     - -85.3 / -94.3
+   * - record ss_cold sample 2
+     - -58.00 / -56.59
+     - -57.85 / -56.56
+     - -93.7 / -98.0
+   * - record ff_hot sample 2
+     - -52.26 / -51.95
+     - -52.21 / -51.91
+     - -91.5 / -93.5
+   * - chain tt, gain (dB) / SNDR (dB)
+     - 18.914 / 61.0
+     - 18.948 / 61.3
+     -
+   * - chain ss_cold
+     - 17.570 / 57.9
+     - 17.575 / 58.0
+     -
+   * - chain ff_hot
+     - 17.356 / 62.8
+     - 17.378 / 61.6
+     -
+
+A1 moved by 0.03 % or less, the per-bank drift read -76 dB of A1 or less,
+and a record session took 178,891 timepoints against 224,622 (20 % fewer).
+The largest move, 0.32 dB at tt sample 1 bank A (a residue change of
+1.2 uV, -85.3 dB of A1), is above the 0.11 dB and -87.5 dB that the shorter
+window moved (section 19.2); the early history differs (the release of
+FAST and the switches' state before it), and the half-step proof stays
+pending (``record-proof``). The chain ran through ``signoff sim
+signoff/betsinc.toml chain``; the records through the record command's own
+functions with the three sessions side by side, outside any bench job.
+
+19.10  Model bench's clocked runs at reltol 1e-4
+------------------------------------------------
+
+The model bench ran outside CI with its clocked runs at reltol 1e-4 instead
+of 1e-5, on the headers of the CI run on 04ba0fa. A session took 92,600 to
+96,400 timepoints against 119,900 to 128,300 and the bench about 34 % less
+CPU time. At ss, 85 C and 1.62 V nf_est_db read 13.874 against 13.867 dB
+and the gain moved by -0.030 dB; at tt the gain moved by +0.084 dB, nf_est_db
+by -0.019 dB, and the history fit's misfit rose from 1.2 % to 2.3 %. The
+looser setting doubles the error of the fit that sets Ch and h, so it was
+not taken.

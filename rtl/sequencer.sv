@@ -67,16 +67,20 @@ module sequencer (
     assign precharge = (slot_next == 3'd5) || (slot_next == 3'd6);
 
     // Output registers
-    // FAST falls as frame 8 opens and stays low, although the frame count
-    // wraps, because nothing but reset sets it again.
+    // In reset every rotation, read-out and precharge switch is closed, so
+    // CH, the sixteen capacitors and Cb all sit at VPRE when slot 0 opens
+    // and start within a few mV of their levels. FAST falls as frame 3
+    // opens, about twice the time ta's self-bias takes to settle at the
+    // slowest corner, and stays low, although the frame count wraps,
+    // because nothing but reset sets it again.
     always_ff @(posedge CLK8 or negedge reset_n) begin
         if (!reset_n) begin
-            ROTA <= 8'd0;
-            ROTB <= 8'd0;
-            RDA  <= 1'b0;
-            RDB  <= 1'b0;
-            PREA <= 1'b0;
-            PREB <= 1'b0;
+            ROTA <= 8'hff;
+            ROTB <= 8'hff;
+            RDA  <= 1'b1;
+            RDB  <= 1'b1;
+            PREA <= 1'b1;
+            PREB <= 1'b1;
             FAST <= 1'b1;
         end else begin
             ROTA <= bank_b ? 8'd0 : rotate;
@@ -85,7 +89,7 @@ module sequencer (
             RDB  <= ~bank_b & readout;
             PREA <= bank_b & precharge;
             PREB <= ~bank_b & precharge;
-            FAST <= FAST & (frame_next != 4'd8);
+            FAST <= FAST & (frame_next != 4'd3);
         end
     end
 

@@ -7,7 +7,7 @@ module sequencer_tb;
 
     localparam real PERIOD     = 18.4366;   // ns, 54.24 MHz
     localparam int  LATENCY    = 3;         // edges from RSTN rise to slot 0
-    localparam int  FAST_SLOTS = 64;
+    localparam int  FAST_SLOTS = 24;        // FAST falls as frame 3 opens
     localparam int  SHOW       = 10;
 
     logic       CLK8 = 1'b0;
@@ -52,12 +52,16 @@ module sequencer_tb;
         int         index, frame, slot;
         logic       other_rd, other_pre;
 
-        rot_a = '0;
-        rot_b = '0;
-        {rd_a, rd_b, pre_a, pre_b} = '0;
+        // in reset, and until slot 0 opens, every switch is closed
+        rot_a = '1;
+        rot_b = '1;
+        {rd_a, rd_b, pre_a, pre_b} = '1;
         fast  = 1'b1;
 
         if (!reset_low && count >= LATENCY) begin
+            rot_a = '0;
+            rot_b = '0;
+            {rd_a, rd_b, pre_a, pre_b} = '0;
             index = count - LATENCY;
             frame = index / 8;
             slot  = index % 8;

@@ -28,11 +28,14 @@ def write_wrdata(path, time, columns, names=None):
         np.savetxt(handle, table, fmt="% .8e", delimiter=" ")
 
 
-def readout_waves(frames, value_of, first_bank="A", vdd=1.8, fast_frames=8, seed=1):
+def readout_waves(frames, value_of, first_bank="A", vdd=1.8, fast_frames=8, seed=1,
+                  preset=False):
     """Sequencer phases and a held OUT for frames frames.
 
     value_of(times, banks) gives the value OUT settles to for each read-out,
-    at its expected sample time. Returns the waves and those samples.
+    at its expected sample time. With preset both read-out phases are high
+    from the start until slot 0 opens, as in reset. Returns the waves and
+    those samples.
     """
     # read-out edges
     other = {"A": "B", "B": "A"}[first_bank]
@@ -48,7 +51,7 @@ def readout_waves(frames, value_of, first_bank="A", vdd=1.8, fast_frames=8, seed
 
     # breakpoints of each phase
     def pulses(mask):
-        points = [(0.0, 0.0)]
+        points = [(0.0, vdd), (START, vdd), (START + EDGE, 0.0)] if preset else [(0.0, 0.0)]
         for rise, fall in zip(rises[mask], falls[mask]):
             points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
         return points + [(end, 0.0)]

@@ -22,7 +22,7 @@ def test_chain_deck_takes_the_bench_header_and_netlist():
     assert ".include cosim.spice" in lines
     position = lines.index(f".include {ROOT / 'benches' / 'macro_stimulus.spice'}")
     assert lines[position + 1] == ".param vdd=1.62"
-    assert "tran 15p 3.6u 0 15p" in lines
+    assert "tran 15p 3.01u 0 15p" in lines
     assert not [line for line in lines if "$ROOT" in line]
 
 

@@ -97,7 +97,7 @@ def test_run_deck_takes_step_reltol_and_solver(tmp_path):
 
     deck = (tmp_path / "record.sp").read_text()
 
-    assert "tran 7.5p 2.9u 0 7.5p" in deck
+    assert "tran 7.5p 2.31u 0 7.5p" in deck
     assert "\n.option xtrtol=7e+06 reltol=1e-7 vntol" in deck
 
 

@@ -25,6 +25,15 @@ def test_samples_mid_slot_seven(readout, first_bank):
     np.testing.assert_allclose(samples.values, values, rtol=0, atol=1e-12)
 
 
+def test_reset_release_is_no_read_out(readout):
+    waves, (times, banks, values) = readout(12, bank_levels, preset=True)
+
+    samples = locate_samples(waves["time"], waves["out"], waves["rda"], waves["rdb"], 1.8)
+
+    np.testing.assert_array_equal(samples.banks, banks)
+    np.testing.assert_allclose(samples.times, times, rtol=0, atol=1e-12)
+
+
 @pytest.mark.parametrize("fault", ["missing_pulse", "long_frame"])
 def test_refuses_broken_read_out(readout, fault):
     waves, _ = readout(12, bank_levels)

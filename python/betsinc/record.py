@@ -26,12 +26,12 @@ ROOT = Path(__file__).resolve().parents[2]
 # ss_cold at 0.5 mV; 0.1 mV removes it (records, section 13).
 REFERENCE_V      = 0.1e-3            # LO + 1 MHz at the pin, every run
 TONE_V           = 2e-3              # notch tone at the pin, runs 0 and 90
-TONE_START       = 1.304e-6          # s, about 50 ns after FAST falls
+TONE_START       = 0.71403e-6        # s, about 50 ns after FAST falls
 # Every bank's samples are flat within -72 dB of A1 from 0.83 us after the
 # tone's start at tt, ss_cold and ff_hot (records, section 19), so the window
 # opens at 0.95 us. The run ends once the A1 fit has its eight samples.
 WINDOW_DELAY     = 0.95e-6           # s, tone start to the first sample counted
-RUN_END          = 2.9e-6            # s
+RUN_END          = 2.31e-6           # s
 A1_SETTLE        = 500e-9            # s after FAST falls, before A1 is fitted
 EDGE_TOLERANCE   = 0.1e-12           # s, any ROT or RD edge between runs
 TONE_QUIET       = 1e-6              # V, the tone source before its start

@@ -50,8 +50,14 @@ def locate_samples(time, out, rda, rdb, vdd):
     level = vdd / 2
 
     # read-out edges in time order
+    # Reset closes both banks' read-out switches; they open together as slot
+    # 0 of the first frame opens. That release reads out nothing, so a fall
+    # of one bank within a slot of the other's is left out.
     falls_a = falling_edges(time, rda, level)
     falls_b = falling_edges(time, rdb, level)
+    together_a = np.array([np.any(np.abs(falls_b - fall) < SLOT) for fall in falls_a], bool)
+    together_b = np.array([np.any(np.abs(falls_a - fall) < SLOT) for fall in falls_b], bool)
+    falls_a, falls_b = falls_a[~together_a], falls_b[~together_b]
     falls = np.concatenate([falls_a, falls_b])
     banks = np.array(["A"] * len(falls_a) + ["B"] * len(falls_b))
     order = np.argsort(falls, kind="stable")
