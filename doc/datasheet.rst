@@ -221,11 +221,15 @@ slot    integrating bank    other bank
 ======  ==================  ==============================================
 
 RSTN is retimed by two flip-flops, so slot 0 of the first frame opens at the
-third CLK8 rising edge after RSTN rises, with bank A integrating. FAST is
-held high for eight frames after reset and shorts the transconductor's bias
-chain, so the bias settles quickly. OUT holds each bank's sample from the end
-of its read-out to the next read-out and is sampled in slot 7. Cb keeps b of
-the previous sample, so each bank's own value is recovered as
+third CLK8 rising edge after RSTN rises, with bank A integrating. In reset
+every ROT, RD and PRE switch is closed, so CH, the sixteen capacitors and Cb
+sit at VPRE when slot 0 opens; hold RSTN low for 150 ns or more after the
+supplies and VPRE have settled (the benches hold it 170 ns; records,
+section 19.9). FAST is held high until frame 3 opens and shorts the
+transconductor's bias chain, so the bias settles quickly. OUT holds each
+bank's sample from the end of its read-out to the next read-out and is
+sampled in slot 7. Cb keeps b of the previous sample, so each bank's own
+value is recovered as
 x_A = (y_A - b y_B) / (1 - b).
 
 The rotation edges measured on the schematic (records, section 17, ``make

@@ -403,8 +403,14 @@ whose threshold is 0.2 V higher, and put the sink in triode.
   1.918 us with a timestep too small at the strobe latch of swdrv, so the
   record keeps 14 ps (records, section 19).
 - The first shorter record ended at 2.75 us, which left the A1 fit seven
-  samples, and the record refuses a sine fit on fewer than eight. It now
-  ends at 2.9 us.
+  samples, and the record refuses a sine fit on fewer than eight. It ended
+  at 2.9 us, and ends at 2.31 us since reset closes the bank switches and
+  FAST falls four frames earlier (records, section 19.9).
+- A trial of that change released reset 33 slots, not a whole number of
+  frames, before the earlier timing, which turned the notch tone against
+  the frames and read the records up to 3.7 dB deeper. Benches keep the
+  tone in the same phase to each frame by moving reset by whole frames
+  against FAST.
 
 7  Bank layout
 ==============

@@ -69,8 +69,8 @@ says so and stands in ``signoff/pending``.
    * - DR5
      - The bias loop drifts through a run after the fast start.
      - major
-     - FAST held until eight frames after reset; drift cancels in the
-       subtraction.
+     - FAST held until frame 3 opens after reset, with every bank switch
+       closed in reset; drift cancels in the subtraction.
      - Sequencer bench (FAST edge); ``make floor`` (records, section 5), the
        record with the notch tone at 2 uV (DR22 replaced the tone-free
        record, which cannot fail): -90.6 and -83.4 dB at tt, -64.9 and
@@ -229,7 +229,7 @@ says so and stands in ``signoff/pending``.
    * - DR21
      - The chain's SNDR window opened inside the release kick.
      - minor
-     - The window opens 1.0 us after FAST falls, and the chain runs 3.6 us.
+     - The window opens 1.0 us after FAST falls, and the chain runs 3.01 us.
      - ``chain`` bench.
    * - DR22
      - A floor record without a tone cannot fail.
@@ -362,9 +362,10 @@ says so and stands in ``signoff/pending``.
        proven, and FAST ends when ta's self-bias has settled.
      - The untrimmed bench has left the configuration and the lock reads
        the trim bench. The record runs at 14 ps on KLU with one grid for
-       its three runs (records, section 15). FAST keeps its eight-frame
-       hold, because the runs' length is set by Cb's start from reset
-       (records, section 10.4). Pending (``ci-time``, ``record-proof``).
+       its three runs (records, section 15). Reset closes every bank
+       switch and FAST falls as frame 3 opens, so the runs are four frames
+       shorter (records, section 19.9). Pending (``ci-time``,
+       ``record-proof``).
    * - DR35
      - With the code step from the model, the sign and phase refusal tests
        nothing on the chip.
@@ -467,14 +468,16 @@ says so and stands in ``signoff/pending``.
      - major
      - The whole of .ci/run within 200 core-minutes, printed per bench, with
        the records proven at their new settings.
-     - Partly done. The record ends at 2.9 us with its window 0.95 us
-       after the tone, from the settling recorded at tt, ss_cold and
-       ff_hot (records section 19.2), and keeps its 14 ps step, since
-       28 and 20 ps moved the ss_cold figures past the proof's bounds
-       (``make record-proof``, records sections 19.1 and 19.3). The chain
-       runs at 15 ps (``make dr17`` at three corners). Cb and the bank
-       started near their levels and a shorter FAST are not built, so the
-       budget is not met (pending, ``ci-time``).
+     - Partly done. The record's window opens 0.95 us after the tone, from
+       the settling recorded at tt, ss_cold and ff_hot (records section
+       19.2), and keeps its 14 ps step, since 28 and 20 ps moved the
+       ss_cold figures past the proof's bounds (``make record-proof``,
+       records sections 19.1 and 19.3). The chain runs at 15 ps (``make
+       dr17`` at three corners). Reset closes every bank switch and FAST
+       falls as frame 3 opens, so the record ends at 2.31 us and the chain
+       at 3.01 us (records, section 19.9). The model bench's clocked runs
+       keep their length (records, sections 19.10 and 19.11). The budget is
+       not met (pending, ``ci-time``).
    * - DR45
      - No retiming on the nearest LO edges holds the ROT arrival spread.
      - blocker

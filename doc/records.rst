@@ -3309,3 +3309,18 @@ and the gain moved by -0.030 dB; at tt the gain moved by +0.084 dB, nf_est_db
 by -0.019 dB, and the history fit's misfit rose from 1.2 % to 2.3 %. The
 looser setting doubles the error of the fit that sets Ch and h, so it was
 not taken.
+
+19.11  Model bench's clocked runs from VPRE's level
+--------------------------------------------------
+
+The clocked deck was run with CH, Cb and the sixteen capacitors set to
+VPRE's level at the operating point (.ic from the ta deck's VPRE), the
+injected tone from 150 ns and the run to 0.65 us, outside CI on the
+header of the CI run on 04ba0fa at ss, 85 C and 1.62 V. The bench took
+622 s of CPU against 952 s, but refused run vpre: fitted from 150 ns, CH
+departed from a 1 MHz tone by 5.8 %, over the 5 % the bench allows. Fitted
+again from the same waves from 200 to 250 ns on, the misfit fell to 1.3 to
+0.8 %, but VPRE's transfer read 0.246 to 0.2457 against 0.2328 from the
+0.8 us run fitted from 250 ns, 5.5 % larger, which would raise nf_vpre by
+about a tenth where the noise row has 0.13 dB to spare. The change was not
+taken.

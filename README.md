@@ -98,8 +98,8 @@ The chain figures at each corner are given below, from the same run.
 
 The trim bench runs a record of three ngspice sessions from one reset for
 every corner and sample: a LO + 1 MHz reference at 0.1 mV in each, and the
-notch tone at 2 mV at 0 and 90 degrees in two of them, on one forced 20 ps
-grid that the truncation test never cuts, to 2.9 us (betsinc records,
+notch tone at 2 mV at 0 and 90 degrees in two of them, on one forced 14 ps
+grid that the truncation test never cuts, to 2.31 us (betsinc records,
 sections 15 and 19). It
 chooses the codes at typical with the sample's own draw, through the model
 core and the trim procedure, and verifies them with the record at its own
