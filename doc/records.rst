@@ -3320,7 +3320,7 @@ header of the CI run on 04ba0fa at ss, 85 C and 1.62 V. The bench took
 622 s of CPU against 952 s, but refused run vpre: fitted from 150 ns, CH
 departed from a 1 MHz tone by 5.8 %, over the 5 % the bench allows. Fitted
 again from the same waves from 200 to 250 ns on, the misfit fell to 1.3 to
-0.8 %, but VPRE's transfer read 0.246 to 0.2457 against 0.2328 from the
+0.8 %, but VPRE's transfer read 0.2462 to 0.2457 against 0.2328 from the
 0.8 us run fitted from 250 ns, 5.5 % larger, which would raise nf_vpre by
 about a tenth where the noise row has 0.13 dB to spare. The change was not
 taken.
