@@ -3324,3 +3324,23 @@ again from the same waves from 200 to 250 ns on, the misfit fell to 1.3 to
 0.8 us run fitted from 250 ns, 5.5 % larger, which would raise nf_vpre by
 about a tenth where the noise row has 0.13 dB to spare. The change was not
 taken.
+
+19.12  CI run on eaa91d6
+------------------------
+
+The clean-clone ``.ci/run`` on commit eaa91d6 (reset closing every bank
+switch, FAST to frame 3, benches four frames shorter; section 19.9)
+printed SIGNOFF PASS for betsinc and for the bank, with 18 of 18 spec items
+met and 3 of 3 and 1 of 1 planted faults caught. The test run took 96.4
+minutes of wall time and 527.2 core-minutes on 8 cores: 68 minutes for the
+spec check and 28 for the planted faults. The trim jobs took 24.8 to 27.5
+minutes and tt sample 2, whose codes moved, 49.1; the chain runs 9.1 to
+9.5, the agree bench 16.8 to 17.2, the model bench's points 13.0 to 16.3
+and its fault rerun 13.7 to 14.5 a corner, and the power bench 8.2. The
+codes are those of the run on 04ba0fa (bank B capacitors 0 and 4 at 3 in
+sample 2 at every corner, every other code 4). Rejection after trim read
+-52.21 and -51.91 dB at ff_hot sample 2, the worst case, and -57.51 to
+-59.04 dB before trim at tt. The chain read an SNDR of
+61.3, 58.0 and 61.6 dB and a gain of 18.95, 17.58 and 17.38 dB at tt,
+ss_cold and ff_hot, the agree bench a gain error of 0.41, 0.37 and 0.55 dB,
+and the power bench 4.7197 mW at tt.
