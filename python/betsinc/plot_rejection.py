@@ -69,7 +69,7 @@ def main(values, png):
     axis.set_xticks(list(positions))
     axis.set_xticklabels([f"{corner}\n{sample}" for corner, sample in places], fontsize=7)
     axis.set_ylabel("rejection at LO + 6.78 MHz (dB)")
-    axis.legend(loc="upper right", fontsize=7)
+    axis.legend(loc="center right", fontsize=7)
     figure.tight_layout()
     figure.savefig(png)
     return 0

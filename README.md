@@ -33,10 +33,10 @@ TRIM[47:0] --> trim switches, code 4 when untrimmed
 ## 2 Results
 
 The figures below come from the sign-off run of `make test` (`signoff run
-signoff/betsinc.toml`) in `bash .ci/run` on a clean clone of commit af7ffec,
-which took 86.4 minutes of test-run wall time and 536.9 core-minutes on 8 cores
-and printed SIGNOFF OPEN, with only setup_slack_slow pending
-(`signoff/bank.toml` SIGNOFF PASS). In the
+signoff/betsinc.toml`) in `bash .ci/run` on a clean clone of commit eaa91d6,
+which took 96.4 minutes of test-run wall time and 527.2 core-minutes on 8 cores
+and printed SIGNOFF PASS, with every spec item met and every planted fault
+caught (`signoff/bank.toml` SIGNOFF PASS). In the
 chain, power, trim and agree benches ta, lodrv, swdrv and sf are schematics and the bank is its extracted layout (capacitance only,
 layout/bank.tcl); signoff's own table labels these runs "on the schematic".
 The model bench takes its block parameters from the same netlists, and the
@@ -49,34 +49,34 @@ curves, is in the datasheet (section 4).
 <!-- results table begins: written by python/betsinc/datasheet_table.py -->
 
 The table below gives every row of the specification from .ci/run on a clean
-clone of commit af7ffec. Typical is the figure at tt, worst the one nearest to
+clone of commit eaa91d6. Typical is the figure at tt, worst the one nearest to
 its limit over the row's corners and samples, and the unit is the limit's.
 
 | parameter | limit | typical | worst | at | source |
 |---|---|---|---|---|---|
-| function_typical | >= 30 dB | 63.66 | 63.66 | tt | schematic blocks, extracted bank |
-| function | >= 30 dB | 63.66 | 63.66 | tt | schematic blocks, extracted bank |
-| gain | >= 12 dB | 18.82 | 17.05 | ff_hot | schematic blocks, extracted bank |
-| rejection_a | <= -50 dB | -57.35 to -56.16 | -51.74 | ff_hot sample 2 | schematic blocks, extracted bank, mismatch |
-| rejection_b | <= -50 dB | -57.62 to -56.21 | -51.64 | ff_hot sample 2 | schematic blocks, extracted bank, mismatch |
-| rejection_a_before_trim | reported | -57.35 to -56.16 | -56.16 | tt sample 1 | schematic blocks, extracted bank, mismatch |
-| rejection_b_before_trim | reported | -57.62 to -56.21 | -56.21 | tt sample 1 | schematic blocks, extracted bank, mismatch |
-| rejection_a_stretch | stretch <= -58 dB | -57.35 to -56.16 | -51.74 | ff_hot sample 2 | schematic blocks, extracted bank, mismatch |
-| rejection_b_stretch | stretch <= -58 dB | -57.62 to -56.21 | -51.64 | ff_hot sample 2 | schematic blocks, extracted bank, mismatch |
-| bandwidth | >= 0.75 MHz | 1.228 | 1.166 | ss_cold | model, block parameters from schematic runs |
-| noise_figure | <= 14 dB | 9.588 to 12.83 | 13.72 | ss_cold temp=85 | model, block parameters from schematic runs |
-| noise_figure_stretch | stretch <= 10 dB | 11.36 | 12.62 | ff_hot | model, block parameters from schematic runs |
-| power | <= 5 mW | 4.678 | 4.678 | tt | schematic blocks, extracted bank, sequencer as kit cells |
-| model_agreement | <= 1 dB | 0.244 | 0.244 | tt | model against schematic blocks, extracted bank |
+| function_typical | >= 30 dB | 61.31 | 61.31 | tt | schematic blocks, extracted bank |
+| function | >= 30 dB | 61.31 | 57.97 | ss_cold | schematic blocks, extracted bank |
+| gain | >= 12 dB | 18.95 | 17.38 | ff_hot | schematic blocks, extracted bank |
+| rejection_a | <= -50 dB | -58.87 to -58.01 | -52.21 | ff_hot sample 2 | schematic blocks, extracted bank, mismatch |
+| rejection_b | <= -50 dB | -58.15 to -57.51 | -51.91 | ff_hot sample 2 | schematic blocks, extracted bank, mismatch |
+| rejection_a_before_trim | reported | -59.04 to -58.01 | -58.01 | tt sample 1 | schematic blocks, extracted bank, mismatch |
+| rejection_b_before_trim | reported | -58.04 to -57.51 | -57.51 | tt sample 1 | schematic blocks, extracted bank, mismatch |
+| rejection_a_stretch | stretch <= -58 dB | -58.87 to -58.01 | -52.21 | ff_hot sample 2 | schematic blocks, extracted bank, mismatch |
+| rejection_b_stretch | stretch <= -58 dB | -58.15 to -57.51 | -51.91 | ff_hot sample 2 | schematic blocks, extracted bank, mismatch |
+| bandwidth | >= 0.75 MHz | 1.229 | 1.166 | ss_cold | model, block parameters from schematic runs |
+| noise_figure | <= 14 dB | 9.646 to 12.94 | 13.87 | ss_cold temp=85 | model, block parameters from schematic runs |
+| noise_figure_stretch | stretch <= 10 dB | 11.45 | 12.75 | ff_hot | model, block parameters from schematic runs |
+| power | <= 5 mW | 4.72 | 4.72 | tt | schematic blocks, extracted bank, sequencer as kit cells |
+| model_agreement | <= 1 dB | 0.4136 | 0.5467 | ff_hot | model against schematic blocks, extracted bank |
 | bias_loop_stability | >= 45 deg | 92.88 | 92.32 | ss_cold | schematic |
 | startup | <= 200 us | 9.905 | 30 | ss_cold | schematic |
 | logic_bench | <= 0 | 0 | 0 | tt | RTL in Icarus |
 | logic_reset | <= 0 | 0 | 0 | tt | RTL in Icarus |
 | flow_routed | <= 0 | 0 | 0 | tt | routed sequencer, kit Liberty |
-| setup_slack_slow | >= 0 ns | -1.057 | -1.057 | tt | routed sequencer, kit Liberty |
-| hold_slack_slow | >= 0 ns | 0.1842 | 0.1842 | tt | routed sequencer, kit Liberty |
-| setup_slack_fast | >= 0 ns | 0.5439 | 0.5439 | tt | routed sequencer, kit Liberty |
-| hold_slack_fast | >= 0 ns | 0.1003 | 0.1003 | tt | routed sequencer, kit Liberty |
+| setup_slack_slow | >= 0 ns | 2.289 | 2.289 | tt | routed sequencer, kit Liberty |
+| hold_slack_slow | >= 0 ns | 0.6482 | 0.6482 | tt | routed sequencer, kit Liberty |
+| setup_slack_fast | >= 0 ns | 2.277 | 2.277 | tt | routed sequencer, kit Liberty |
+| hold_slack_fast | >= 0 ns | 0.1559 | 0.1559 | tt | routed sequencer, kit Liberty |
 
 <!-- results table ends -->
 
@@ -92,63 +92,42 @@ The chain figures at each corner are given below, from the same run.
 
 | corner | SNDR (dB) | gain (dB) | half peak-to-peak at CB (mV) | half peak-to-peak at one Cr (mV) |
 |---|---|---|---|---|
-| tt | 63.7 | 18.8 | 20.6 | 25.5 |
-| ss_cold | 65.2 | 17.5 | 17.6 | 20.9 |
-| ff_hot | 65.0 | 17.0 | 17.5 | 24.0 |
+| tt | 61.3 | 18.9 | 21.0 | 28.5 |
+| ss_cold | 58.0 | 17.6 | 17.7 | 23.9 |
+| ff_hot | 61.6 | 17.4 | 18.3 | 26.2 |
 
 The trim bench runs a record of three ngspice sessions from one reset for
 every corner and sample: a LO + 1 MHz reference at 0.1 mV in each, and the
 notch tone at 2 mV at 0 and 90 degrees in two of them, on one forced 14 ps
 grid that the truncation test never cuts, to 2.31 us (betsinc records,
-sections 15 and 19). It
-chooses the codes at typical with the sample's own draw, through the model
-core and the trim procedure, and verifies them with the record at its own
-corner. At tt it also gives the depth before trim, from the verification
-record where no code moved and from a record with every code at 4 where one
-did. The figures per corner and sample are given below, with codes listed
-capacitor 0 first. The records of this table and of the CI run on 9b7b110
-below ran at 14 ps to 3.2 us.
+sections 15 and 19). It chooses the codes at typical with the sample's own
+draw, through the model core and the trim procedure, and verifies them with
+the record at its own corner. At tt it also gives the depth before trim,
+from the verification record where no code moved and from a record with
+every code at 4 where one did. The figures per corner and sample are given
+below, with codes listed capacitor 0 first.
 
 | corner | sample | codes (bank A, bank B) | A1 (mV) | bank A (dB) | bank B (dB) | before trim, A and B (dB) |
 |---|---|---|---|---|---|---|
-| tt | 1 | 44444444, 44444444 | 21.48 | -56.2 | -56.2 | -56.2, -56.2 |
-| tt | 2 | 44444444, 44444444 | 22.04 | -57.2 | -57.1 | -57.2, -57.1 |
-| tt | 3 | 44444444, 44444444 | 21.89 | -57.3 | -57.6 | -57.3, -57.6 |
-| ss_cold | 1 | 44444444, 44444444 | 18.73 | -57.9 | -58.1 | |
-| ss_cold | 2 | 44444444, 44444444 | 19.07 | -58.0 | -57.4 | |
-| ss_cold | 3 | 44444444, 44444444 | 19.02 | -60.2 | -60.4 | |
-| ff_hot | 1 | 44444444, 44444444 | 17.80 | -52.1 | -52.1 | |
-| ff_hot | 2 | 44444444, 44444444 | 18.02 | -51.7 | -51.6 | |
-| ff_hot | 3 | 44444444, 44444444 | 17.68 | -51.8 | -51.8 | |
+| tt | 1 | 44444444, 44444444 | 21.82 | -58.0 | -57.5 | -58.0, -57.5 |
+| tt | 2 | 44444444, 34443444 | 22.46 | -58.9 | -58.1 | -59.0, -58.0 |
+| tt | 3 | 44444444, 44444444 | 22.27 | -58.7 | -58.0 | -58.7, -58.0 |
+| ss_cold | 1 | 44444444, 44444444 | 18.82 | -58.2 | -57.6 | |
+| ss_cold | 2 | 44444444, 34443444 | 19.18 | -57.8 | -56.6 | |
+| ss_cold | 3 | 44444444, 44444444 | 19.22 | -61.0 | -60.0 | |
+| ff_hot | 1 | 44444444, 44444444 | 18.35 | -52.4 | -52.1 | |
+| ff_hot | 2 | 44444444, 34443444 | 18.57 | -52.2 | -51.9 | |
+| ff_hot | 3 | 44444444, 44444444 | 18.21 | -52.5 | -52.2 | |
 
-The main figure is met at every corner and sample, closest at ff_hot
-(-51.6 dB), where it read -54.1 dB before the gm bias and the larger VCM
-replica. The -58 dB stretch is met only at ss_cold, in both banks of sample
-3, bank A of sample 2 and bank B of sample 1.
-The codes still come from .ac capacitances, which match to about 0.1 % on
-the drawn bank, so every code stays at 4; the trim that reads the chip's
-own first notch is not built yet (`signoff/pending`, `trim-chip-read`).
-
-The tables above are from the circuit before the rotation was retimed by
-LO. The clean-clone `.ci/run` on commit 9b7b110 (schematic blocks, extracted
-bank, the model from their block runs), which carries the
-retiming, passed every item of the spec check (18 of 18 in betsinc.toml,
-2 of 2 in bank.toml), missing only the stretch rows. The planted faults had
-not finished when this was written. Its power row read 4.7267 mW (47.9 uW
-in swdrv), the agree bench 0.33 to 0.49 dB, the model points a bandwidth
-of 1.166 MHz or more and a noise estimate of 13.87 dB or less, and the
-rows below.
-
-| row | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| chain SNDR (dB) | 61.9 | 61.2 | 66.1 |
-| chain gain (dB) | 18.9 | 17.5 | 17.3 |
-| rejection A, samples 1 to 3 (dB) | -57.7, -58.6, -58.4 | -58.4, -58.0, -61.3 | -52.4, -52.2, -52.5 |
-| rejection B, samples 1 to 3 (dB) | -57.3, -58.0, -57.8 | -57.6, -56.5, -60.1 | -52.1, -51.8, -52.1 |
-
-Sample 2 took code 3 for bank B's capacitors 0 and 4, so its depth before
-trim comes from a second record at tt: -58.8 and -57.9 dB. Every other
-sample kept every code at 4.
+The main figure is met at every corner and sample, closest at ff_hot sample
+2 (-51.9 dB). The -58 dB stretch is met at tt in bank A of every sample and
+bank B of samples 2 and 3, and at ss_cold in sample 3 and bank A of sample 1.
+The codes come from .ac capacitances, which match to about 0.1 % on the
+drawn bank, so only sample 2 takes code 3 for bank B's capacitors 0 and 4;
+the trim that reads the chip's own first notch is not built yet
+(`signoff/pending`, `trim-chip-read`). The power row read 4.7197 mW (47.8 uW
+in swdrv), the agree bench 0.37 to 0.55 dB, and the model points a
+bandwidth of 1.166 MHz or more and a noise estimate of 13.87 dB or less.
 
 The plot shows OUT at tt with the samples of both banks and the fitted sine,
 from the chain run at tt of the same sign-off run (doc/chain_tt.png, written
