@@ -68,11 +68,11 @@ module sequencer (
 
     // Output registers
     // In reset every rotation, read-out and precharge switch is closed, so
-    // CH, the sixteen capacitors and Cb all sit at VPRE when slot 0 opens
-    // and start within a few mV of their levels. FAST falls as frame 3
-    // opens, about twice the time ta's self-bias takes to settle at the
-    // slowest corner, and stays low, although the frame count wraps,
-    // because nothing but reset sets it again.
+    // CH, the sixteen capacitors and Cb all sit at VPRE when slot 0 opens,
+    // within about 10 mV of their levels (betsinc records, section 19.9).
+    // FAST falls as frame 3 opens, over twice the time ta's self-bias takes
+    // to settle at the slowest corner, and stays low, although the frame
+    // count wraps, because nothing but reset sets it again.
     always_ff @(posedge CLK8 or negedge reset_n) begin
         if (!reset_n) begin
             ROTA <= 8'hff;
