@@ -11,11 +11,8 @@ betsinc rejection record, one run of three
 .param fnotch={flo*65/64}
 .param vref=0.1m
 .param t_edge=50p
-* Reset holds every bank switch closed, which brings CH, the capacitors and
-* Cb to VPRE from the operating point in about 150 ns. Released at 170 ns,
-* slot 0 opens eight CLK8 periods later than after a 30 ns reset, so FAST,
-* falling as frame 3 opens, falls exactly four frames earlier than it did
-* at frame 8, and every later time is the earlier run's less four frames.
+* reset as in macro_stimulus.spice; the tone about 50 ns after FAST falls,
+* which the record command checks against its own TONE_START
 .param t_reset=170n
 .param t_tone=0.71403u
 .param t_ramp=20n

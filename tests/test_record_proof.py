@@ -110,6 +110,14 @@ def test_run_deck_keeps_its_own_settings(tmp_path):
     assert deck == (ROOT / "benches" / "record.sp").read_text()
 
 
+def test_run_deck_refuses_a_tone_start_the_command_does_not_count_from(tmp_path, monkeypatch):
+    monkeypatch.setattr("betsinc.record.TONE_START", 1.304e-6)
+
+    with pytest.raises(MeasurementError):
+        write_run(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.8,
+                  [4] * 8, [4] * 8, 2e-3, 0)
+
+
 def test_case_reader(tmp_path):
     (tmp_path / "header.spice").write_text("* tt sample 1\n.param vdd=1.8\n")
     (tmp_path / "cells.spice").write_text("* cells\n")

@@ -102,6 +102,8 @@ def write_run(folder, header, netlist, vdd, codes_a, codes_b, amplitude, phase,
     (folder / "setup.spice").write_text("\n".join(setup) + "\n")
     (folder / "trim.spice").write_text(macro_line(codes_a, codes_b))
     deck = (ROOT / "benches" / "record.sp").read_text()
+    # the deck's tone starts where the window and the quiet check count from
+    _replace_once(deck, f".param t_tone={TONE_START * 1e6:g}u", "")
     end = f"{RUN_END * 1e6:g}u"
     deck = _replace_once(deck, f"tran {STEP} {end} 0 {STEP}", f"tran {step} {end} 0 {step}")
     deck = _replace_once(deck, f".param vref={REFERENCE_V * 1e3:g}m",
