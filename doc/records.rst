@@ -3302,7 +3302,8 @@ functions with the three sessions side by side, outside any bench job.
 ------------------------------------------------
 
 The model bench ran outside CI with its clocked runs at reltol 1e-4 instead
-of 1e-5, on the headers of the CI run on 04ba0fa. A session took 92,600 to
+of 1e-5, on the headers and netlists of the CI run on 04ba0fa (schematic
+blocks, extracted bank). A session took 92,600 to
 96,400 timepoints against 119,900 to 128,300 and the bench about 34 % less
 CPU time. At ss, 85 C and 1.62 V nf_est_db read 13.874 against 13.867 dB
 and the gain moved by -0.030 dB; at tt the gain moved by +0.084 dB, nf_est_db
@@ -3316,7 +3317,8 @@ not taken.
 The clocked deck was run with CH, Cb and the sixteen capacitors set to
 VPRE's level at the operating point (.ic from the ta deck's VPRE), the
 injected tone from 150 ns and the run to 0.65 us, outside CI on the
-header of the CI run on 04ba0fa at ss, 85 C and 1.62 V. The bench took
+header and netlist of the CI run on 04ba0fa at ss, 85 C and 1.62 V
+(schematic blocks, extracted bank). The bench took
 622 s of CPU against 952 s, but refused run vpre: fitted from 150 ns, CH
 departed from a 1 MHz tone by 5.8 %, over the 5 % the bench allows. Fitted
 again from the same waves from 200 to 250 ns on, the misfit fell to 1.3 to
@@ -3328,8 +3330,9 @@ taken.
 19.12  CI run on eaa91d6
 ------------------------
 
-The clean-clone ``.ci/run`` on commit eaa91d6 (reset closing every bank
-switch, FAST to frame 3, benches four frames shorter; section 19.9)
+The clean-clone ``.ci/run`` on commit eaa91d6 (schematic blocks, extracted
+bank, the model from their block runs; reset closing every bank switch,
+FAST to frame 3, benches four frames shorter; section 19.9)
 printed SIGNOFF PASS for betsinc and for the bank, with 18 of 18 spec items
 met and 3 of 3 and 1 of 1 planted faults caught. The test run took 96.4
 minutes of wall time and 527.2 core-minutes on 8 cores: 68 minutes for the
