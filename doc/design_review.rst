@@ -362,10 +362,8 @@ says so and stands in ``signoff/pending``.
        proven, and FAST ends when ta's self-bias has settled.
      - The untrimmed bench has left the configuration and the lock reads
        the trim bench. The record runs at 14 ps on KLU with one grid for
-       its three runs (records, section 15). Reset closes every bank
-       switch and FAST falls as frame 3 opens, so the runs are four frames
-       shorter (records, section 19.9). Pending (``ci-time``,
-       ``record-proof``).
+       its three runs (records, section 15); the runs' start from reset
+       is shortened under DR44. Pending (``ci-time``, ``record-proof``).
    * - DR35
      - With the code step from the model, the sign and phase refusal tests
        nothing on the chip.
