@@ -3347,3 +3347,64 @@ sample 2 at every corner, every other code 4). Rejection after trim read
 61.3, 58.0 and 61.6 dB and a gain of 18.95, 17.58 and 17.38 dB at tt,
 ss_cold and ff_hot, the agree bench a gain error of 0.41, 0.37 and 0.55 dB,
 and the power bench 4.7197 mW at tt.
+
+19.13  Record proof on the shorter record
+-----------------------------------------
+
+The record proof's two comparisons ran outside CI on two trim jobs of the CI
+run on eaa91d6 (tt sample 1 and ss_cold sample 2, each with its header,
+cells and codes; schematic blocks, extracted bank), against the CI
+record of the same job (14 ps, reltol 1e-6, KLU). The finer records used
+the record command's own functions with their three sessions side by
+side; ``make record-proof`` itself, whose three records run their sessions
+one after another, was not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Job, record
+     - Rejection A / B (dB)
+     - A1 (mV)
+     - Figure moved A / B (dB)
+     - Residue moved A / B (dB of A1)
+   * - tt 1, CI (14 ps)
+     - -58.01 / -57.51
+     - 21.82
+     -
+     -
+   * - tt 1, reltol 1e-7, sparse
+     - -58.19 / -57.66
+     - 21.83
+     - 0.19 / 0.15
+     - -89.2 / -90.4
+   * - tt 1, 7 ps
+     - -58.64 / -58.13
+     - 21.96
+     - 0.64 / 0.62
+     - -79.2 / -78.7
+   * - ss_cold 2, CI (14 ps)
+     - -57.85 / -56.56
+     - 19.18
+     -
+     -
+   * - ss_cold 2, reltol 1e-7, sparse
+     - -57.85 / -56.56
+     - 19.18
+     - 0.000 / 0.000
+     - -151.7 / -152.6
+   * - ss_cold 2, 7 ps
+     - -59.91 / -58.17
+     - 19.21
+     - 2.07 / 1.60
+     - -70.3 / -70.3
+
+Every record kept its three runs' ROT and RD edges within 0.0 ps of each
+other, and every bank's drift in the window read -76.9 dB of A1 or less.
+The tighter solver holds within the proof's bounds (0.5 dB, -70 dB of A1).
+The half step now runs to its end, since the record stops at 2.31 us, before
+the 2.784 us where 7 ps stopped beside an LO edge (section 19.3), and it
+fails the 0.5 dB bound: at 7 ps both jobs read deeper, by 0.6 dB at tt and
+1.6 to 2.1 dB at ss_cold, with the samples placed 3.8 ps later. The 14 ps
+figures are therefore not proven; in these two jobs they sit on the
+shallow side of the finer step's. A 7 ps record takes 341,275 timepoints a
+session, 1.9 times the 14 ps one.
