@@ -473,9 +473,11 @@ says so and stands in ``signoff/pending``.
        records sections 19.1 and 19.3). The chain runs at 15 ps (``make
        dr17`` at three corners). Reset closes every bank switch and FAST
        falls as frame 3 opens, so the record ends at 2.31 us and the chain
-       at 3.01 us (records, section 19.9). The model bench's clocked runs
-       keep their length (records, sections 19.10 and 19.11). The budget is
-       not met (pending, ``ci-time``).
+       at 3.01 us (records, section 19.9). On that record the tighter
+       solver holds but the 7 ps half step reads 0.6 to 2.1 dB deeper
+       (records, section 19.13; pending, ``record-proof``). The model
+       bench's clocked runs keep their length (records, sections 19.10 and
+       19.11). The budget is not met (pending, ``ci-time``).
    * - DR45
      - No retiming on the nearest LO edges holds the ROT arrival spread.
      - blocker
