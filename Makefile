@@ -182,7 +182,7 @@ endef
 
 .PHONY: dr1 floor step5 level dr3 dr26
 
-# every code at 4, with the 180 and 270 degree runs as a diagnostic
+# every code at 4, with the 180 degree run that splits off the phase-free DC
 dr1: seq $(RECORD_CELLS)
 	$(call record_run,dr1,--opposite)
 
@@ -287,20 +287,34 @@ blocks:
 	    echo "== $$block $$1"; grep -E '^[a-z_0-9]+ = ' build/blocks/$${block}_$$1.log; \
 	done; done
 
-# Notch-tone rectification of ta and the sampler, the three corners at once
-.PHONY: rectify
-
-rectify:
+# One block bench at the three corners at once, each into its own log
+define corner_runs
 	@mkdir -p build/blocks
 	@for corner in $(CORNERS); do \
 	    set -- $$(echo $$corner | tr : ' '); \
 	    sed -e "s#^\.lib \(.*\) tt#.lib \1 $$1#" -e "s#^\.param vdd = 1.8#.param vdd = $$2#" \
 	        -e "s#^\.temp 27#.temp $$3#" -e "s#\.\./\.\./cells/#$(CURDIR)/cells/#" \
-	        benches/blocks/rectify_tb.sp > build/blocks/rectify_$$1.sp; \
-	    (cd build/blocks && ngspice -b rectify_$$1.sp > rectify_$$1.log 2>&1) & \
+	        benches/blocks/$(1)_tb.sp > build/blocks/$(1)_$$1.sp; \
+	    (cd build/blocks && ngspice -b $(1)_$$1.sp > $(1)_$$1.log 2>&1) & \
 	done; wait
+endef
+
+# Notch-tone rectification of ta and the sampler, the three corners at once
+.PHONY: rectify
+
+rectify:
+	$(call corner_runs,rectify)
 	@for process in tt ss ff; do \
 	    echo "== rectify $$process"; grep -E '^(gm_ms|ta_power_mw) = |^(run|mode)' build/blocks/rectify_$$process.log; \
+	done
+
+# Notch-tone DC of lodrv's steering switches on a free CH, the three corners
+.PHONY: steer
+
+steer:
+	$(call corner_runs,steer)
+	@for process in tt ss ff; do \
+	    echo "== steer $$process"; grep -E '^(ch_level_v|phase_free_dc_uv) = ' build/blocks/steer_$$process.log; \
 	done
 
 # -----------------------------------------------------------------------------
@@ -343,6 +357,7 @@ SIGNED := build/signoff/betsinc/spec
 datasheet:
 	@test -n "$(RUN)" || { echo "datasheet: RUN must name the sign-off run"; exit 1; }
 	PYTHONPATH=python python3 -m betsinc.datasheet_table $(SIGNED)/values.csv signoff/betsinc.limits.toml "$(RUN)" doc/datasheet.rst README.md
+	PYTHONPATH=python python3 -m betsinc.run_tables $(SIGNED) README.md
 	PYTHONPATH=python python3 -m betsinc.plot_rejection $(SIGNED)/values.csv doc/rejection.png
 	PYTHONPATH=python python3 -m betsinc.plot_chain $(SIGNED)/chain/tt doc/chain_tt.png
 	PYTHONPATH=python python3 -m betsinc.plot_response $(SIGNED) doc/if_response.png

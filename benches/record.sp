@@ -1,4 +1,4 @@
-betsinc rejection record, one run of three
+betsinc rejection record, one run
 * -----------------------------------------------------------------------------
 * record.sp            one run of a rejection record at a forced step
 * -----------------------------------------------------------------------------
@@ -31,7 +31,7 @@ rrst rst_src rstn 50
 
 * RF from 50 ohm: reference and notch tone
 * The notch tone is a B source in every run, zero amplitude in run n, so all
-* three runs hold the same elements. It is exactly zero before t_tone and
+* runs hold the same elements. It is exactly zero before t_tone and
 * fades in over t_ramp, because a SIN source holds its phase before its delay.
 vref ref 0 sin(0 {vref} {flo+fif})
 btone tone ref v = {tone_amp} * (0.5 - 0.5*cos(pi*min(max((time - {t_tone})/{t_ramp}, 0), 1)))
@@ -47,7 +47,7 @@ cload out 0 2p
 * Newton runs to 1e-6 of each node, so a 2 uV tone rises clear of the
 * solver. xtrtol is set so high that the truncation test never shortens a
 * step: every step is then the forced one or ends on a breakpoint, the same
-* in all three runs. Steps that the test chose moved with the tone and
+* in every run. Steps that the test chose moved with the tone and
 * parted the runs' grids by up to 1 ps from its start (records, section 15).
 * KLU takes about 9 % less time than the sparse solver and reads the same
 * record within 0.1 nV. Device bypass saved 29 % more but moved the residues

@@ -255,6 +255,18 @@ and the chain read 15.2 dB of conversion gain. The drivers are balanced
 again, which leaves a gap of 16 to 34 ps at tt; the transconductor current
 then charges IOUT briefly, and that charge is shared onward, not lost.
 
+2.3  Dummy switch against the notch tone's DC
+---------------------------------------------
+
+A shorted 16 um LVT dummy on CH, gated by LON, was to take up the sampling
+switch's channel charge and with it the DC that the notch tone leaves
+through the switch pair. At ff_hot sample 2 it took 14 uV off that DC, but
+at samples 1 and 3 it added 1.3 to 3.2 uV, so the rejection rows read -49.02
+to -48.60 dB there (CI run on 68ffb05, schematic blocks, extracted bank,
+mismatch; records section 22.5). Its share follows the sample's draw: it
+cancels one large charge against another. It was taken out. A mend that
+lowers the DC in the switches, rather than cancelling it, is not found yet.
+
 3  Output follower
 ==================
 

@@ -114,7 +114,8 @@ says so and stands in ``signoff/pending``.
      - minor
      - Unmix with x_A = (y_A - b y_B)/(1 - b).
      - ``tests/test_rejection.py``: bank A perfect, bank B at -40 dB, bank A
-       reads below -80 dB.
+       reads below -80 dB; A1 is taken at OUT, with Cb's memory, as the
+       gain is (records, section 21.4).
    * - DR11
      - Retiming ROT with two flip-flops misses the LO-low half at ss_cold.
      - minor
@@ -161,10 +162,11 @@ says so and stands in ``signoff/pending``.
      - The tone rectified by the inverter lands at DC like the alias and is
        read as notch residue.
      - major
-     - Runs at 180 and 270 degrees split it off, as a diagnostic only
-       (DR16); the row keeps the specification's figure.
-     - ``tests/test_rejection.py`` (four-run set removes a planted
-       rectified DC); ``make dr1`` and ``make level`` print the split.
+     - A run at 180 degrees splits it off, and the rejection rows read the
+       tone at its worst start phase (DR39).
+     - ``tests/test_rejection.py`` (the run at 180 degrees removes a
+       planted rectified DC); ``make dr1`` and ``make level`` print the
+       split.
    * - DR14
      - Runs of a comparison on the solver's own steps disagree by 0.02 to
        2.4 mV at OUT, because d_cosim takes CLK8's crossing at a solver
@@ -191,8 +193,8 @@ says so and stands in ``signoff/pending``.
      - The tone leaves a phase-independent DC of about 0.06 mV at OUT; the
        record reads -48 dB with no capacitor error.
      - blocker
-     - Bring the DC down in the circuit; runs at 180 and 270 degrees never
-       make the figure.
+     - Bring the DC down in the circuit; the rejection rows read it at the
+       tone's worst start phase.
      - The rejection rows at every corner (pending while missed at
        ss_cold); ``make dr1`` and ``make level`` record the split at 2 and
        1 mV (records, section 4). The cascode bias from a diode cut the DC
@@ -384,9 +386,8 @@ says so and stands in ``signoff/pending``.
      - Records, section 12: the split on the changed circuit reads a
        phase-free DC of -0.11 and +0.34 uV at tt and +3.39 and +3.73 uV at
        ss_cold sample 2 (+27.4 and +27.8 uV before), within 12 uV; the alias
-       sets both figures. ``make rectify`` (section 10.7) places the rest in
-       VCM's replica. The other corners and samples and the level step are
-       not run yet, pending (``phase-free-dc``).
+       sets both figures. At ff_hot sample 2 the level step places it in
+       lodrv's switches (section 20.2). Pending (``phase-free-dc``).
    * - DR37
      - The model does not describe CH's load with Cs.
      - minor
@@ -421,8 +422,13 @@ says so and stands in ``signoff/pending``.
      - major
      - The split at every corner, the level step at ff_hot, and the source
        mended.
-     - Belongs to the phase-free DC work on the trimmed circuit. Pending
-       (``phase-free-dc``).
+     - The trim bench reads the tone's worst start phase over A1 at OUT:
+       -49.29 and -48.91 dB at ff_hot sample 2, phase-free DC +18.4 and
+       +18.5 uV, born in lodrv's two switches (records, sections 20 and
+       21). A dummy switch on CH helped sample 2 alone and was taken out
+       (records, section 22.5). Missed at ff_hot and not mended, pending
+       (``phase-free-dc``, ``betsinc:spec:rejection_a`` and
+       ``rejection_b``).
    * - DR40
      - The trim never moves a code, since the .ac capacitances match to
        0.1 %, while the records' residues are the circuit's own.

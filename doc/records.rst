@@ -3408,3 +3408,569 @@ fails the 0.5 dB bound: at 7 ps both jobs read deeper, by 0.6 dB at tt and
 figures are therefore not proven; in these two jobs they sit on the
 shallow side of the finer step's. A 7 ps record takes 341,275 timepoints a
 session, 1.9 times the 14 ps one.
+
+
+20  Notch tone's start phase
+============================
+
+20.1  Worst start phase in the trim bench
+-----------------------------------------
+
+A tester's notch tone has no fixed phase to the frames, so the trim bench's
+records now add the tone at 180 and 270 degrees. Half the differences of
+opposite runs give the alias z, and the mean of the four tone runs less run
+n gives the phase-free DC Q. A tone that starts at phase p reads the pair
+z exp(-jp) + Q (1 + j), so the rows take (|z| + sqrt(2) |Q|) / A1, which
+no pair exceeds (``tests/test_rejection.py`` plants z and Q and sweeps the
+start phase in 5 degree steps).
+
+``signoff sim signoff/betsinc.toml trim --corner ff_hot`` ran on commit
+ea833d6 (schematic blocks, extracted bank). The trim chose the CI run's
+codes for sample 2 (bank A 44444444, bank B 34443444). Its run n took
+16.0 minutes with seven other ngspice sessions on the machine. To save
+time the job was stopped after run n, and its runs at 0, 90, 180 and 270
+degrees ran side by side in the same folders from the bench's own decks
+(13 minutes each). The record's own functions then measured the five runs:
+178,891 timepoints each, ROT and RD edges within 0.000 ps. A second record
+of the same job with the LO, CLK8 and RSTN edges at 100 ps instead of 50 ps
+ran outside the bench from the same decks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record, ff_hot sample 2
+     - 50 ps edges, A / B (dB)
+     - 100 ps edges, A / B (dB)
+   * - pair 0 and 90
+     - -52.21 / -51.91
+     - -51.86 / -51.59
+   * - pair 90 and 180
+     - -51.47 / -51.06
+     - -51.45 / -51.08
+   * - pair 180 and 270
+     - -57.57 / -56.96
+     - -58.20 / -57.64
+   * - pair 270 and 0
+     - -61.97 / -62.04
+     - -60.58 / -60.66
+   * - alias alone
+     - -57.19 / -56.52
+     - -57.21 / -56.49
+   * - phase-free DC (uV)
+     - +18.43 / +18.56
+     - +19.16 / +19.05
+   * - worst start phase
+     - -51.10 / -50.73
+     - -50.96 / -50.63
+
+A1 read 18.569 and 18.648 mV. The pair at 0 and 90 degrees equals the CI
+run on eaa91d6 to two decimals. The worst start phase is 1.1 dB shallower
+than that pair and holds the -50 dB row by 0.6 to 1.1 dB. The review's case
+of the same corner, sample and codes read an alias of -54.6 and -54.0 dB
+and a phase-free DC of +17.0 and +17.2 uV, and so -49.0 and -48.6 dB at the
+worst start phase. Per sample, the record's alias reads 24.9 to 28.1 uV
+from 1.69 us to 2.28 us, about -56.5 to -57.4 dB, so a later window does
+not explain the 2.6 dB, and neither do the LO edges. The review's case is
+not reproduced (pending ``rejection-review-case``).
+
+20.2  Where the phase-free DC is born
+-------------------------------------
+
+Runs of the same job's deck (n, and the tone at 0 and 180 degrees at 2 and
+1 mV) saved CH, CB, VCM, VPRE, IOUT and ta's nodes. The table gives
+(D0 + D180)/2 - Dn of each node, averaged over four frames from 1.664 us.
+Two more sets of runs, to 1.3 us and averaged over two frames from 1.0 us,
+replaced lodrv's sampling and dump switches, or the sampling switch alone,
+by ngspice switches of 40 ohm that turn on at half the supply, with 30 to
+60 fF in place of their junctions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - 2 mV (uV)
+     - 1 mV (uV)
+     - both switches ideal, 2 mV (uV)
+     - sampling switch ideal, 2 mV (uV)
+   * - CH
+     - +17.77
+     - +4.05
+     - -0.04
+     - -4.97
+   * - CB
+     - +20.48
+     - +4.60
+     - -0.72
+     - -3.10
+   * - VCM
+     - -1.48
+     - -0.36
+     - -1.04
+     - -1.05
+   * - VPRE
+     - +0.37
+     - +0.08
+     - -0.01
+     - -0.05
+   * - IOUT
+     - +8.64
+     - +1.97
+     - -0.38
+     - -1.91
+   * - TAO (ta's output)
+     - -38.67
+     - -7.89
+     - -50.77
+     - -27.98
+
+The DC at CH and CB grows as the square of the level (4.4 times for twice
+the level), and OUT reads it through sf. VCM and VPRE move too little to
+carry it, and ta's own rectification stays on TAO behind Cs. With both
+switches ideal CH does not move, so the DC comes from the two NMOS switches
+that steer the tone's current between CH and VCM: about +23 uV from the
+sampling switch and -5 uV from the dump switch. The switches also set CH's
+tone-free level 18 mV above the level with ideal switches. The switches'
+signal-dependent turn-on and turn-off against the LO edges and their
+charge are the candidates. No fix was tried in this run.
+
+20.3  Steering bench (``make steer``)
+-------------------------------------
+
+The steering bench (benches/blocks/steer_tb.sp) drives lodrv as drawn with
+the notch tone's current, 30 uA through Cs from a Norton stand-in for ta, and
+leaves CH free: 7 pF with 17.7 kohm to VPRE for the rotating capacitors'
+pull, and VCM behind 330 ohm and 5 pF. It prints CH's level and the phase-free
+DC from runs n, 0 and 180 degrees at the kit's tt, ss (1.62 V, -40 C) and ff
+(1.98 V, 85 C) sections. The rectify bench holds CH with a source, which takes
+away CH's RF swing and with it this DC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Section
+     - CH level (V)
+     - Phase-free DC at CH (uV)
+   * - tt
+     - 0.7696
+     - +35.2
+   * - ss
+     - 0.7494
+     - +39.3
+   * - ff
+     - 0.8029
+     - +66.7
+
+The bench reads 3.3 to 4.4 times the macro's records (+6.6 to +9.8 uV at tt,
++7.2 to +12.9 at ss_cold and +16.5 to +18.6 at ff_hot), since its tone
+current and CH's pull are stand-ins, but it orders the corners as the macro
+does. It is the bench on which remedies of the steering pair are tried.
+
+20.4  CI run on a0212e8
+-----------------------
+
+The clean-clone ``.ci/run`` on commit a0212e8 (the trim bench at the worst
+start phase, schematic blocks, extracted bank) printed SIGNOFF PASS for
+betsinc and for the bank, with 18 of 18 spec items met and 3 of 3 and 1 of 1
+planted faults caught. It ran on a day when a record session took 15 to 16
+minutes beside seven others, against 7.3 to 8.2 on eaa91d6's day: the chain
+runs took 17.2 to 17.7 minutes against 9.1 to 9.5. The test run took 195.1
+minutes of wall time and 1168.8 core-minutes on 8 cores, 150 minutes for the
+spec check and 44 for the planted faults. The trim jobs took 66.1 to 83.6
+minutes and tt sample 2, with its ten sessions, 143.8; the model bench's
+points 19.4 to 24.4, the agree bench 26.3 to 26.8 and the power bench 14.3.
+Scaled by the chain runs (1.85 times), the run would take about 105 minutes
+on eaa91d6's day. The codes equal those of eaa91d6, and the chain, power,
+model and agree rows read the figures that section 19.12 gives. The rejection rows
+read -51.10 and -50.73 dB at ff_hot sample 2 at the worst start phase, and
+-52.21 and -51.91 dB for the pair at 0 and 90 degrees, as on eaa91d6. The
+phase-free DC read +6.6 to +9.8 uV at tt, +7.2 to +12.9 uV at ss_cold and
++16.5 to +18.6 uV at ff_hot.
+
+21  Four-run record
+===================
+
+CI's own run of a0212e8 did not end within its 120 minutes, so the record was
+cut to the fewest sessions that still read the worst start phase. A tone at
+phase p leaves Re(z exp(-jp)) + Q at DC, so runs n, 0, 90 and 180 fix the
+four unknowns (the tone-free DC, both parts of the alias z and the
+phase-free DC Q), and run 270 only repeated them. The verification record
+now runs n, 0, 90 and 180, and the record before trim at tt, where a code
+moved, runs n, 0 and 90 and takes Q from the verification record.
+
+21.1  Re-measure of the stored runs
+-----------------------------------
+
+The nine trim jobs of the CI run on a0212e8 were measured again from their
+stored runs with the four-run estimator (``record.measure`` with reuse, no
+session started). The table compares the worst-phase figures with the
+five-run figures that the run printed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - job
+     - bank A, four runs (dB)
+     - bank B, four runs (dB)
+     - five runs, A and B (dB)
+     - Q, A and B, four runs (uV)
+     - Q, five runs (uV)
+   * - tt sample 1
+     - -56.42
+     - -55.99
+     - -56.42, -55.99
+     - +9.82, +9.77
+     - +9.81, +9.75
+   * - tt sample 2
+     - -57.45
+     - -56.85
+     - -57.46, -56.86
+     - +6.65, +6.47
+     - +6.67, +6.56
+   * - tt sample 3
+     - -57.15
+     - -56.57
+     - -57.14, -56.57
+     - +7.90, +8.00
+     - +7.88, +8.00
+   * - ss_cold sample 1
+     - -56.90
+     - -56.32
+     - -56.91, -56.31
+     - +12.63, +12.98
+     - +12.65, +12.87
+   * - ss_cold sample 2
+     - -56.43
+     - -55.01
+     - -56.44, -55.04
+     - +12.52, +12.49
+     - +12.60, +12.74
+   * - ss_cold sample 3
+     - -59.59
+     - -57.94
+     - -59.60, -57.94
+     - +7.17, +7.29
+     - +7.18, +7.33
+   * - ff_hot sample 1
+     - -51.33
+     - -51.04
+     - -51.33, -51.04
+     - +17.57, +17.73
+     - +17.58, +17.73
+   * - ff_hot sample 2
+     - -51.10
+     - -50.73
+     - -51.10, -50.73
+     - +18.42, +18.53
+     - +18.43, +18.56
+   * - ff_hot sample 3
+     - -51.41
+     - -51.12
+     - -51.41, -51.12
+     - +16.52, +16.69
+     - +16.52, +16.70
+
+The figures agree within 0.03 dB and Q within 0.25 uV (ss_cold sample 2,
+bank B). The difference is D90 + D270 - D0 - D180, the part of the tone's DC
+that is neither linear nor second order in its level, which the five-run
+record averaged and the four-run record leaves in the quadrature part.
+
+21.2  Phase-free DC before and after trim
+-----------------------------------------
+
+At tt sample 2 the CI run on a0212e8 ran both records in full, with bank B
+capacitors 0 and 4 at code 3 after trim and every code at 4 before it. From
+the stored runs, Q reads +6.669 and +6.559 uV before trim and +6.669 and
++6.562 uV after it (five-run estimator), while the tone-free DC of bank B
+moved by 14.5 uV with the codes. The phase-free DC does not move with a code,
+so the record before trim takes the verification record's Q in place of a
+run at 180 degrees. Measured that way from the same stored runs it reads
+-57.60 and -56.76 dB, against -57.61 and -56.76 dB from its own five runs.
+
+21.3  Shorter window, not taken
+-------------------------------
+
+The same stored runs were also measured over shorter records, by ending the
+window and the A1 fit earlier, which a shorter forced-step run reproduces.
+With A1 fitted from 0.3 us after FAST falls and the window from 0.78 us after
+the tone, the record could end at 2.15 us (7 % fewer timepoints), but the
+figures moved by up to 0.3 dB (tt sample 1, bank B) and A1 by 0.07 dB at
+ff_hot; with A1 from 0.2 us A1 read 0.4 dB low. The record keeps its 2.31 us.
+
+21.4  A1 at the buffered output
+-------------------------------
+
+The review's case at ff_hot sample 2 read an alias of -54.6 and -54.0 dB and
+-49.0 and -48.6 dB at the worst start phase, from each bank's own OUT samples
+over A1 at 1 MHz. The trim bench read -57.19 and -56.52 dB and -51.10 and
+-50.73 dB from the same codes. The bench fitted A1 after unmixing Cb's
+memory, beside the residues. Cb keeps b = 0.325 of the previous sample, which
+passes the alias at DC and lowers the 1 MHz reference by 1.8 dB, so A1 read
+18.57 mV before Cb and 15.07 mV at OUT, and the rows read 1.8 dB deeper than
+at the buffered output, where the conversion gain is taken. The rejection
+figures are now relative to A1 at OUT. The residues stay unmixed (DR10) and
+``a1_mv`` stays the A1 before Cb that the model core's comparisons use.
+
+The stored runs of the CI run on a0212e8, measured again with four runs and
+A1 at OUT, read as below (worst start phase, dB).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - sample 1, A and B
+     - sample 2, A and B
+     - sample 3, A and B
+   * - tt
+     - -54.49, -54.05
+     - -55.52, -54.91
+     - -55.22, -54.64
+   * - ss_cold
+     - -54.97, -54.38
+     - -54.50, -53.08
+     - -57.66, -56.00
+   * - ff_hot
+     - -49.54, -49.25
+     - -49.29, -48.91
+     - -49.60, -49.31
+
+At ff_hot sample 2 the alias reads -55.37 and -54.68 dB and the pair at 0 and
+90 degrees -50.40 and -50.09 dB. The review's case is reproduced within
+0.3 dB at the worst start phase; the rest is its 100 ps edges and later
+window and the residues, which it read at OUT without unmixing (-48.77 and
+-48.84 dB that way from the same runs). The rejection rows are missed at
+ff_hot at every sample, by up to 1.09 dB, and met at tt and ss_cold. Before
+trim, tt sample 2 reads -55.67 and -54.83 dB.
+
+22  Dummy switch on CH
+======================
+
+22.1  Steering bench
+--------------------
+
+The steering bench (section 20.3) ran with lodrv changed as below, one
+ngspice session at a time beside the CI run on 71985b1, at the kit's tt, ss
+(1.62 V, -40 C) and ff (1.98 V, 85 C) sections. The dummy is an LVT NMOS of
+the sampling switch's length with drain and source on CH and its gate on LON,
+so it takes up channel charge on CH as the sampling switch lets go. The
+capacitor is a 10 um by 10 um MIM unit from IOUT to VSS. The table gives
+the phase-free DC at CH (uV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - lodrv
+     - tt
+     - ss
+     - ff
+   * - as drawn
+     - +35.2
+     - +39.3
+     - +66.7
+   * - dummy, 12 um
+     - +35.8
+     - +46.8
+     - +53.9
+   * - dummy, 24 um
+     - +37.8
+     - +55.4
+     - +21.3
+   * - dummy, 36 um
+     - +38.5
+     - +64.4
+     - -9.1
+   * - MIM unit at IOUT
+     - +23.6
+     - +71.9
+     - +33.6
+
+The dummy cuts the DC at ff and crosses zero near 32 um, while at ss it adds
+about 0.75 uV an um and at tt little. The capacitor at IOUT lowers tt and ff
+but nearly doubles ss, and it pulls CH 11 to 26 mV towards VCM, since it
+carries charge between CH and VCM every half LO cycle. Scaled to the macro as
+the bench scales as drawn (3.1 to 3.6 times), the 24 um dummy would leave
+about 6 uV at ff_hot, 18 uV at ss_cold and 10 uV at tt.
+
+22.2  Macro records with a 24 um dummy
+--------------------------------------
+
+The 24 um dummy was added to lodrv in copies of the netlists of three trim
+jobs of the CI run on 71985b1 (header and extracted bank as in the jobs, codes
+as the trim chose them), and each four-run record ran as four ngspice
+sessions side by side, beside that CI run's planted-fault stage. The records
+are measured as the trim bench measures them (worst start phase, A1 at OUT).
+
+.. list-table::
+   :header-rows: 1
+
+   * - job
+     - as drawn, A and B (dB)
+     - 24 um dummy, A and B (dB)
+     - phase-free DC as drawn (uV)
+     - phase-free DC with the dummy (uV)
+   * - tt sample 1
+     - -54.49, -54.05
+     - -54.84, -55.19
+     - +9.82, +9.77
+     - +7.73, +7.57
+   * - ss_cold sample 2
+     - -54.50, -53.08
+     - -54.33, -54.10
+     - +12.52, +12.49
+     - +12.76, +12.85
+   * - ff_hot sample 2
+     - -49.29, -48.91
+     - -51.92, -51.38
+     - +18.42, +18.53
+     - -8.39, -9.50
+
+On the macro the dummy turns the DC at ff_hot over, to -8.4 and -9.5 uV,
+leaves ss_cold within 0.4 uV and lowers tt by a fifth, so the steering bench
+overstates its harm at ss and understates its effect at ff. The alias moved
+by 0.1 to 0.3 dB at ff_hot and tt; at ss_cold bank B read 2.7 dB less alias
+(-62.08 against -59.42 dB). The three records meet -50 dB with 1.4 dB to
+spare at ff_hot. A smaller dummy should bring the DC at ff_hot nearer zero.
+The dummy is not in the design yet: the other rows (gain, noise, power,
+bandwidth, agreement, stability and start-up) and the other six samples have
+not been run with it.
+
+22.3  CI run on 71985b1
+-----------------------
+
+The clean-clone ``.ci/run`` on commit 71985b1 (four-run records, A1 at OUT)
+printed SIGNOFF OPEN for betsinc, with the rejection rows missed at ff_hot
+and listed in signoff/pending, every other row met, and 3 of 3 planted
+faults caught; the bank printed SIGNOFF PASS. Every trim figure equals the
+re-measure of section 21.4 to the last digit printed. The run took
+211.3 minutes of wall time and 1179.9 core-minutes, on a day when the chain
+alone took 16.6 minutes (9.1 to 9.5 on eaa91d6's day). It shared the machine
+with the runs of sections 22.1 (one session from 16:20 to 17:13) and 22.2
+(five sessions from 18:43 to 19:39), which fell on the trim jobs' first hour,
+the agree bench and the planted-fault stage, so its times are high. The trim
+jobs took 64.6 to 74.4 core-minutes for four sessions and tt sample 2 115.6
+for seven, the agree bench 32.5 to 33.1 (26.2 to 26.8 on a0212e8) and the
+planted faults' model runs 25.7 to 29.0 (21.1 to 23.7).
+
+22.4  Macro records with a 16 um dummy
+--------------------------------------
+
+The same three jobs ran again with a 16 um dummy (eight sessions side by
+side, after the CI run of section 22.3). At ff_hot sample 2 the records read
+-53.18 and -53.29 dB at the worst start phase, with a phase-free DC of +4.8
+and +3.8 uV and an alias of -55.15 and -54.84 dB. At ss_cold sample 2 they
+read -54.41 and -54.10 dB, with +12.6 and +12.7 uV, and at tt sample 1
+-54.47 and -54.79 dB, with +8.7 and +8.6 uV. The 16 um dummy is not in the
+design yet, for the reasons section 22.2 gives.
+
+22.5  The 16 um dummy in the design (attempt 2)
+----------------------------------------------
+
+The 16 um dummy of section 22.4 went into cells/lodrv.spice in commit
+68ffb05. Runs made with it before the CI run, one ngspice session a bench
+beside the others, schematic blocks and the extracted bank:
+
+- ``make steer`` read a phase-free DC at CH of +35.7, +49.3 and +45.8 uV at
+  tt, ss and ff (+35.2, +39.3 and +66.7 as drawn, section 22.1).
+- The loop and startup benches at the three corners read what the CI run on
+  71985b1 read, to the digits printed: phase margin 92.88, 92.32 and
+  93.99 degrees, settling 9.9, 30.0 and 9.9 us.
+- The chain bench at tt read an SNDR of 57.04 dB (61.31 on 71985b1) and a
+  gain of 19.03 dB (18.95). Its fit takes 9 samples, and the banks' offsets
+  before Cb moved from 828.10 and 828.10 mV to 827.62 and 827.70 mV.
+- The model bench at ss_cold and 85 C, the noise row's worst point, read
+  nf_est_db 13.860 dB (13.867), bw_mhz 1.1817 (1.1833) and a model gain of
+  15.701 dB (15.669).
+
+The clean-clone ``.ci/run`` on 68ffb05 then ran every bench with it
+(schematic blocks, extracted bank; the trim bench with mismatch). The
+trim bench read the figures below at the tone's worst start phase, against
+the CI run on 71985b1 as drawn (section 22.3). With the dummy every code
+stayed at 4, sample 2 included: the leakage h at typical read 0.9521
+against 0.9517, and the model core's residue of bank B before trim
+-91.67 dB against -87.69, so no step improved it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - job
+     - as drawn, A and B (dB)
+     - phase-free DC as drawn (uV)
+     - 16 um dummy, A and B (dB)
+     - phase-free DC with the dummy (uV)
+   * - tt sample 1
+     - -54.5, -54.1
+     - +9.8, +9.8
+     - -54.47, -54.79
+     - +8.67, +8.55
+   * - tt sample 2
+     - -55.5, -54.9
+     - +6.6, +6.5
+     - -56.00, -55.73
+     - +5.74, +5.55
+   * - tt sample 3
+     - -55.2, -54.6
+     - +7.9, +8.0
+     - -54.14, -54.24
+     - +9.73, +9.74
+   * - ss_cold sample 1
+     - -55.0, -54.4
+     - +12.6, +13.0
+     - -53.71, -54.74
+     - +12.62, +12.73
+   * - ss_cold sample 2
+     - -54.5, -53.1
+     - +12.5, +12.5
+     - -54.59, -54.03
+     - +12.61, +12.72
+   * - ss_cold sample 3
+     - -57.7, -56.0
+     - +7.2, +7.3
+     - -55.71, -56.71
+     - +8.21, +8.09
+   * - ff_hot sample 1
+     - -49.5, -49.2
+     - +17.6, +17.7
+     - -49.02, -49.10
+     - +18.87, +19.19
+   * - ff_hot sample 2
+     - -49.3, -48.9
+     - +18.4, +18.5
+     - -53.25, -53.33
+     - +4.76, +3.77
+   * - ff_hot sample 3
+     - -49.6, -49.3
+     - +16.5, +16.7
+     - -48.60, -48.72
+     - +19.70, +19.47
+
+The dummy takes 13.6 and 14.7 uV off the phase-free DC at ff_hot sample 2,
+but adds 1.3 to 1.5 uV at sample 1 and 2.8 to 3.2 uV at sample 3, so the
+rows read -49.02 to -48.60 dB there, shallower than as drawn. At tt and
+ss_cold it moves the DC by -1.3 to +1.8 uV, again by sample. Its share of
+the DC follows the sample's draw, which the three jobs of section 22.4
+(sample 2 at ff_hot and ss_cold, sample 1 at tt) could not show. The cause
+within the draw (the dummy's own threshold or the timing of LON against LOP)
+was not isolated. The dummy is no mend, and lodrv is again as drawn before
+it.
+
+Every other row was met with the dummy: SNDR 57.04 to 63.17 dB, gain 17.48
+to 19.03 dB, bandwidth 1.161 MHz or more, noise estimate 13.86 dB or less,
+power 4.742 mW, model agreement 0.594 dB or less, and the loop, startup,
+logic and flow rows as on 71985b1.
+
+22.6  CI run on 68ffb05
+-----------------------
+
+The clean-clone ``.ci/run`` on commit 68ffb05 (the 16 um dummy in lodrv, the
+rejection rows taken off signoff/pending, the planted faults listed with the
+buffer capacitor's first) printed SIGNOFF FAIL for betsinc: rejection_a and
+rejection_b were missed at ff_hot samples 1 and 3 (section 22.5) and were
+not pending. Every other spec item was met, 3 of 3 planted faults were
+caught, and the bank printed SIGNOFF PASS. The run took 212.4 minutes of
+wall time and 1219.1 core-minutes on 8 cores, 155.6 minutes for the spec
+check and 56.3 for the planted faults, on a day when the chain took 18.9 to
+19.8 minutes. No code moved at any sample, so every trim job ran four record
+sessions (36 in all); they took 71.2 to 78.6 core-minutes, the model bench's
+points 27.0 to 32.9 and the agree bench 29.5 to 35.2. Listed first, the
+planted fault of the buffer capacitor still reran the model bench on two
+cores, tt and ss_cold beside each other and then ff_hot (27.5 to 28.9
+core-minutes a corner), so the listing order was taken back.

@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# record.py            Three-run rejection record on transistors
+# record.py            Rejection record on transistors, three or four runs
 # -----------------------------------------------------------------------------
 
 import argparse
@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from betsinc import MeasurementError
-from betsinc.rejection import rejection
+from betsinc.rejection import level_db, rejection
 from betsinc.sampling import B_DEFAULT, Samples, falling_edges, locate_samples
 from betsinc.trim import trim_pins, trim_word
 from betsinc.waves import read_raw
@@ -25,7 +25,7 @@ ROOT = Path(__file__).resolve().parents[2]
 # The tone and the reference mix to 1 MHz at CH, about 3 uV a sample at
 # ss_cold at 0.5 mV; 0.1 mV removes it (records, section 13).
 REFERENCE_V      = 0.1e-3            # LO + 1 MHz at the pin, every run
-TONE_V           = 2e-3              # notch tone at the pin, runs 0 and 90
+TONE_V           = 2e-3              # notch tone at the pin, peak, runs 0 to 180
 TONE_START       = 0.71403e-6        # s, about 50 ns after FAST falls
 # Every bank's samples are flat within -72 dB of A1 from 0.83 us after the
 # tone's start at tt, ss_cold and ff_hot (records, section 19), so the window
@@ -225,27 +225,33 @@ def fast_fall(run, vdd):
 # -----------------------------------------------------------------------------
 
 def record(folder, header, netlist, vdd, codes_a, codes_b, tone=TONE_V, b=B_DEFAULT,
-           step=STEP, reltol=RELTOL, opposite=False, reference_v=REFERENCE_V, solver=SOLVER):
+           step=STEP, reltol=RELTOL, opposite=False, reference_v=REFERENCE_V, solver=SOLVER,
+           phase_free=None):
     """Run the sessions and measure; returns the figures to print.
 
-    opposite adds runs at 180 and 270 degrees, whose half differences
-    split the alias from what the tone leaves at DC whatever its phase.
-    They are a diagnostic and never make the rejection figure.
+    Without opposite the rejection figure is the pair at 0 and 90 degrees.
+    opposite adds a run at 180 degrees, which with run 0 splits the alias
+    from what the tone leaves at DC whatever its phase; the rejection
+    figure is then the reading at the worst start phase. phase_free, that
+    DC per bank from a record of the same circuit with other codes, gives
+    the worst start phase from runs n, 0 and 90.
     """
     return measure(folder, header, netlist, vdd, codes_a, codes_b, tone, b, step, reltol,
-                   opposite, reference_v=reference_v, solver=solver)[0]
+                   opposite, reference_v=reference_v, solver=solver, phase_free=phase_free)[0]
 
 
 def measure(folder, header, netlist, vdd, codes_a, codes_b, tone=TONE_V, b=B_DEFAULT,
             step=STEP, reltol=RELTOL, opposite=False, reuse=False,
-            reference_v=REFERENCE_V, solver=SOLVER):
+            reference_v=REFERENCE_V, solver=SOLVER, phase_free=None):
     """The record's figures and its rejection result, samples in the window included.
 
     reuse keeps a finished run whose folder already holds the same files.
     """
+    if opposite and phase_free is not None:
+        raise MeasurementError("a record with a run at 180 degrees takes no given phase-free DC")
     plan = dict(RUNS)
     if opposite:
-        plan.update({"180": (None, 180), "270": (None, 270)})
+        plan["180"] = (None, 180)
     folders, pending = {}, []
     for name, (amplitude, phase) in plan.items():
         folders[name] = folder / f"run_{name}"
@@ -280,33 +286,46 @@ def measure(folder, header, netlist, vdd, codes_a, codes_b, tone=TONE_V, b=B_DEF
                        (released + A1_SETTLE, RUN_END), b=b)
     scale = tone / reference_v
     figures = {"step_ps": picoseconds(step), "reltol": reltol, "reference_mv": 1e3 * reference_v,
-               "a1_mv": 1e3 * result.amplitude * scale}
+               "a1_mv": 1e3 * result.amplitude * scale,
+               "a1_out_mv": 1e3 * result.output_amplitude * scale}
     figures.update({f"timepoints_{run.name}": run.timepoints for run in runs})
     figures.update({
         "edge_spread_ps": spread * 1e12,
         "gate_edge_shift_ps": gate_shift * 1e12,
         "tone_before_uv": quiet * 1e6,
     })
+    # Runs 0 and 90 alone give the specification's pair at this record's
+    # phase origin. With run 180, or the phase-free DC of another record,
+    # the rejection figure is the reading at the tone's worst start phase,
+    # which no pair exceeds.
+    split = None
+    if opposite:
+        split = rejection(reference, {phase: samples[str(phase)] for phase in (0, 90, 180)},
+                          window, (released + A1_SETTLE, RUN_END), b=b)
+    elif phase_free is not None:
+        split = rejection(reference, {0: samples["0"], 90: samples["90"]}, window,
+                          (released + A1_SETTLE, RUN_END), b=b, phase_free=phase_free)
     for bank in "AB":
+        key = bank.lower()
         residue = result.residue[bank]
-        figures[f"residue_{bank.lower()}_re_uv"] = 1e6 * residue.real
-        figures[f"residue_{bank.lower()}_im_uv"] = 1e6 * residue.imag
-        level = abs(residue) / (result.amplitude * scale)
-        figures[f"rejection_{bank.lower()}_db"] = 20 * math.log10(level) if level else -math.inf
+        figures[f"residue_{key}_re_uv"] = 1e6 * residue.real
+        figures[f"residue_{key}_im_uv"] = 1e6 * residue.imag
+        pair = level_db(abs(residue), result.output_amplitude * scale)
+        if split is None:
+            figures[f"rejection_{key}_db"] = pair
+            continue
+        worst = abs(split.residue[bank]) + math.sqrt(2) * abs(split.phase_free[bank])
+        figures[f"rejection_{key}_db"] = level_db(worst, split.output_amplitude * scale)
+        figures[f"alias_{key}_db"] = level_db(abs(split.residue[bank]),
+                                              split.output_amplitude * scale)
+        figures[f"phase_free_dc_{key}_uv"] = 1e6 * split.phase_free[bank]
+        for first, banks in split.pairs.items():
+            figures[f"pair_{first}_{key}_db"] = level_db(abs(banks[bank]),
+                                                         split.output_amplitude * scale)
 
     for bank in "AB":
         figures[f"drift_{bank.lower()}_db"] = drift_db(result.samples[bank][1],
-                                                       result.amplitude * scale)
-
-    if opposite:
-        split = rejection(reference, {phase: samples[str(phase)] for phase in (0, 90, 180, 270)},
-                          window, (released + A1_SETTLE, RUN_END), b=b)
-        for bank in "AB":
-            alias = split.residue[bank]
-            level = abs(alias) / (split.amplitude * scale)
-            figures[f"alias_{bank.lower()}_db"] = 20 * math.log10(level) if level else -math.inf
-            common = result.residue[bank] - alias
-            figures[f"phase_free_dc_{bank.lower()}_uv"] = 1e6 * (common.real + common.imag) / 2
+                                                       result.output_amplitude * scale)
     return figures, result, scale
 
 
@@ -368,7 +387,8 @@ def main():
                         help="LO + 1 MHz reference at the pin, V")
     parser.add_argument("--codes", help="sixteen codes, bank A first, comma separated")
     parser.add_argument("--opposite", action="store_true",
-                        help="add runs at 180 and 270 degrees as a diagnostic")
+                        help="add a run at 180 degrees; the rejection figure is then "
+                             "the reading at the worst start phase")
     options = parser.parse_args()
 
     if options.dir is None:

@@ -45,8 +45,11 @@ def main():
                   bits=chosen_at.units.mean(axis=(0, 2)))
     codes = np.array([result.codes_a, result.codes_b])
 
-    # the same draw at this corner
-    own = capacitance.measure(folder / "capacitance_own", header, netlist, vdd)
+    # the same draw at this corner; at typical the decks are the same
+    if header.read_text() == typical.read_text() and vdd == 1.8:
+        own = chosen_at
+    else:
+        own = capacitance.measure(folder / "capacitance_own", header, netlist, vdd)
     moved = np.abs(deviations(own) - deviations(chosen_at)).max()
     before = predicted_residue_db(*banks_at(own, UNTRIMMED), *UNTRIMMED, h=h)
     after = predicted_residue_db(*banks_at(own, UNTRIMMED), *codes, h=h)
@@ -63,16 +66,24 @@ def main():
     })
     print(f"trim word {trim_word(*codes):#014x}")
     print_figures(figures)
-    verified = record(folder, header, netlist, vdd, codes[0], codes[1], tone)
+    # the tone at 0, 90 and 180 degrees: the rejection figure is the
+    # reading at its worst start phase, since a tester's tone has no fixed
+    # phase to the frames
+    verified = record(folder, header, netlist, vdd, codes[0], codes[1], tone, opposite=True)
     print_figures(verified)
 
     # depth before trim, at typical only
-    # Where no code moved, the verification record is already the untrimmed one.
+    # Where no code moved, the verification record is already the untrimmed
+    # one. The phase-free DC does not move with a code (records, section 21),
+    # so the trimmed record's takes the place of a run at 180 degrees.
     if os.environ.get("SIGNOFF_CORNER") == "tt":
         if (codes == UNTRIMMED).all():
             untrimmed = verified
         else:
-            untrimmed = record(folder / "before", header, netlist, vdd, *UNTRIMMED, tone)
+            phase_free = {bank: 1e-6 * verified[f"phase_free_dc_{bank.lower()}_uv"]
+                          for bank in "AB"}
+            untrimmed = record(folder / "before", header, netlist, vdd, *UNTRIMMED, tone,
+                               phase_free=phase_free)
         print_figures({"before_a_db": untrimmed["rejection_a_db"],
                        "before_b_db": untrimmed["rejection_b_db"],
                        "before_a1_mv": untrimmed["a1_mv"]})

@@ -33,10 +33,12 @@ TRIM[47:0] --> trim switches, code 4 when untrimmed
 ## 2 Results
 
 The figures below come from the sign-off run of `make test` (`signoff run
-signoff/betsinc.toml`) in `bash .ci/run` on a clean clone of commit eaa91d6,
-which took 96.4 minutes of test-run wall time and 527.2 core-minutes on 8 cores
-and printed SIGNOFF PASS, with every spec item met and every planted fault
-caught (`signoff/bank.toml` SIGNOFF PASS). In the
+signoff/betsinc.toml`) in `bash .ci/run` on a clean clone of commit 71985b1,
+which took 211.3 minutes of test-run wall time and 1179.9 core-minutes on 8
+cores, on a slow day and beside other runs (betsinc records, section 22.3),
+and printed SIGNOFF OPEN: the rejection rows are missed at ff_hot and stand
+in `signoff/pending`, every other spec item is met, every planted fault is
+caught, and `signoff/bank.toml` printed SIGNOFF PASS. In the
 chain, power, trim and agree benches ta, lodrv, swdrv and sf are schematics and the bank is its extracted layout (capacitance only,
 layout/bank.tcl); signoff's own table labels these runs "on the schematic".
 The model bench takes its block parameters from the same netlists, and the
@@ -49,7 +51,7 @@ curves, is in the datasheet (section 4).
 <!-- results table begins: written by python/betsinc/datasheet_table.py -->
 
 The table below gives every row of the specification from .ci/run on a clean
-clone of commit eaa91d6. Typical is the figure at tt, worst the one nearest to
+clone of commit 71985b1. Typical is the figure at tt, worst the one nearest to
 its limit over the row's corners and samples, and the unit is the limit's.
 
 | parameter | limit | typical | worst | at | source |
@@ -57,12 +59,12 @@ its limit over the row's corners and samples, and the unit is the limit's.
 | function_typical | >= 30 dB | 61.31 | 61.31 | tt | schematic blocks, extracted bank |
 | function | >= 30 dB | 61.31 | 57.97 | ss_cold | schematic blocks, extracted bank |
 | gain | >= 12 dB | 18.95 | 17.38 | ff_hot | schematic blocks, extracted bank |
-| rejection_a | <= -50 dB | -58.87 to -58.01 | -52.21 | ff_hot sample 2 | schematic blocks, extracted bank, mismatch |
-| rejection_b | <= -50 dB | -58.15 to -57.51 | -51.91 | ff_hot sample 2 | schematic blocks, extracted bank, mismatch |
-| rejection_a_before_trim | reported | -59.04 to -58.01 | -58.01 | tt sample 1 | schematic blocks, extracted bank, mismatch |
-| rejection_b_before_trim | reported | -58.04 to -57.51 | -57.51 | tt sample 1 | schematic blocks, extracted bank, mismatch |
-| rejection_a_stretch | stretch <= -58 dB | -58.87 to -58.01 | -52.21 | ff_hot sample 2 | schematic blocks, extracted bank, mismatch |
-| rejection_b_stretch | stretch <= -58 dB | -58.15 to -57.51 | -51.91 | ff_hot sample 2 | schematic blocks, extracted bank, mismatch |
+| rejection_a | <= -50 dB | -55.52 to -54.49 | -49.29 | ff_hot sample 2 | schematic blocks, extracted bank, mismatch |
+| rejection_b | <= -50 dB | -54.91 to -54.05 | -48.91 | ff_hot sample 2 | schematic blocks, extracted bank, mismatch |
+| rejection_a_before_trim | reported | -55.67 to -54.49 | -54.49 | tt sample 1 | schematic blocks, extracted bank, mismatch |
+| rejection_b_before_trim | reported | -54.83 to -54.05 | -54.05 | tt sample 1 | schematic blocks, extracted bank, mismatch |
+| rejection_a_stretch | stretch <= -58 dB | -55.52 to -54.49 | -49.29 | ff_hot sample 2 | schematic blocks, extracted bank, mismatch |
+| rejection_b_stretch | stretch <= -58 dB | -54.91 to -54.05 | -48.91 | ff_hot sample 2 | schematic blocks, extracted bank, mismatch |
 | bandwidth | >= 0.75 MHz | 1.229 | 1.166 | ss_cold | model, block parameters from schematic runs |
 | noise_figure | <= 14 dB | 9.646 to 12.94 | 13.87 | ss_cold temp=85 | model, block parameters from schematic runs |
 | noise_figure_stretch | stretch <= 10 dB | 11.45 | 12.75 | ff_hot | model, block parameters from schematic runs |
@@ -90,44 +92,64 @@ run on the extracted bank alone.
 
 The chain figures at each corner are given below, from the same run.
 
+<!-- chain table begins: written by python/betsinc/run_tables.py -->
+
 | corner | SNDR (dB) | gain (dB) | half peak-to-peak at CB (mV) | half peak-to-peak at one Cr (mV) |
 |---|---|---|---|---|
 | tt | 61.3 | 18.9 | 21.0 | 28.5 |
 | ss_cold | 58.0 | 17.6 | 17.7 | 23.9 |
 | ff_hot | 61.6 | 17.4 | 18.3 | 26.2 |
 
-The trim bench runs a record of three ngspice sessions from one reset for
-every corner and sample: a LO + 1 MHz reference at 0.1 mV in each, and the
-notch tone at 2 mV at 0 and 90 degrees in two of them, on one forced 14 ps
-grid that the truncation test never cuts, to 2.31 us (betsinc records,
-sections 15 and 19). It chooses the codes at typical with the sample's own
-draw, through the model core and the trim procedure, and verifies them with
-the record at its own corner. At tt it also gives the depth before trim,
-from the verification record where no code moved and from a record with
-every code at 4 where one did. The figures per corner and sample are given
-below, with codes listed capacitor 0 first.
+<!-- chain table ends -->
 
-| corner | sample | codes (bank A, bank B) | A1 (mV) | bank A (dB) | bank B (dB) | before trim, A and B (dB) |
-|---|---|---|---|---|---|---|
-| tt | 1 | 44444444, 44444444 | 21.82 | -58.0 | -57.5 | -58.0, -57.5 |
-| tt | 2 | 44444444, 34443444 | 22.46 | -58.9 | -58.1 | -59.0, -58.0 |
-| tt | 3 | 44444444, 44444444 | 22.27 | -58.7 | -58.0 | -58.7, -58.0 |
-| ss_cold | 1 | 44444444, 44444444 | 18.82 | -58.2 | -57.6 | |
-| ss_cold | 2 | 44444444, 34443444 | 19.18 | -57.8 | -56.6 | |
-| ss_cold | 3 | 44444444, 44444444 | 19.22 | -61.0 | -60.0 | |
-| ff_hot | 1 | 44444444, 44444444 | 18.35 | -52.4 | -52.1 | |
-| ff_hot | 2 | 44444444, 34443444 | 18.57 | -52.2 | -51.9 | |
-| ff_hot | 3 | 44444444, 44444444 | 18.21 | -52.5 | -52.2 | |
+The trim bench runs a record of four ngspice sessions from one reset for
+every corner and sample, at peak levels: a LO + 1 MHz reference at 0.1 mV in
+each, and the notch tone at 2 mV at 0, 90 and 180 degrees in three of them,
+on one forced 14 ps grid that the truncation test never cuts, to 2.31 us
+(betsinc records, sections 15, 19, 20 and 21). The rejection rows read
+the tone at its worst start phase, the alias plus sqrt(2) times the DC that
+the tone leaves whatever its phase, over A1, the 1 MHz reference at OUT
+where the conversion gain is taken. The bench chooses the codes at typical
+with the sample's own draw, through the model core and the trim procedure,
+and verifies them with the record at its own corner. At tt it also gives the
+depth before trim, from the verification record where no code moved and
+from a record with every code at 4 where one did. That record runs without
+the tone at 180 degrees and takes the phase-free DC from the verification
+record, since no code moves it.
+The figures per corner and sample are given below, with codes listed
+capacitor 0 first.
 
-The main figure is met at every corner and sample, closest at ff_hot sample
-2 (-51.9 dB). The -58 dB stretch is met at tt in bank A of every sample and
-bank B of samples 2 and 3, and at ss_cold in sample 3 and bank A of sample 1.
-The codes come from .ac capacitances, which match to about 0.1 % on the
-drawn bank, so only sample 2 takes code 3 for bank B's capacitors 0 and 4;
-the trim that reads the chip's own first notch is not built yet
-(`signoff/pending`, `trim-chip-read`). The power row read 4.7197 mW (47.8 uW
-in swdrv), the agree bench 0.37 to 0.55 dB, and the model points a
-bandwidth of 1.166 MHz or more and a noise estimate of 13.87 dB or less.
+<!-- trim table begins: written by python/betsinc/run_tables.py -->
+
+| corner | sample | codes (bank A, bank B) | A1 at OUT (mV) | bank A (dB) | bank B (dB) | pair at 0 and 90 degrees, A and B (dB) | phase-free DC, A and B (uV) | before trim, A and B (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 44444444, 44444444 | 17.46 | -54.5 | -54.1 | -56.1, -55.6 | +9.8, +9.8 | -54.5, -54.1 |
+| tt | 2 | 44444444, 34443444 | 17.97 | -55.5 | -54.9 | -56.9, -56.2 | +6.6, +6.5 | -55.7, -54.8 |
+| tt | 3 | 44444444, 44444444 | 17.83 | -55.2 | -54.6 | -56.8, -56.1 | +7.9, +8.0 | -55.2, -54.6 |
+| ss_cold | 1 | 44444444, 44444444 | 15.06 | -55.0 | -54.4 | -56.3, -55.7 | +12.6, +13.0 |  |
+| ss_cold | 2 | 44444444, 34443444 | 15.36 | -54.5 | -53.1 | -55.9, -54.6 | +12.5, +12.5 |  |
+| ss_cold | 3 | 44444444, 44444444 | 15.38 | -57.7 | -56.0 | -59.1, -58.1 | +7.2, +7.3 |  |
+| ff_hot | 1 | 44444444, 44444444 | 14.92 | -49.5 | -49.2 | -50.6, -50.3 | +17.6, +17.7 |  |
+| ff_hot | 2 | 44444444, 34443444 | 15.07 | -49.3 | -48.9 | -50.4, -50.1 | +18.4, +18.5 |  |
+| ff_hot | 3 | 44444444, 44444444 | 14.79 | -49.6 | -49.3 | -50.7, -50.4 | +16.5, +16.7 |  |
+
+<!-- trim table ends -->
+
+The main figure is missed at ff_hot at the notch tone's worst start phase,
+at every sample and in both banks: -48.9 to -49.6 dB against -50 dB, short
+by up to 1.1 dB at ff_hot sample 2 in bank B. The alias alone reads -54.7 to
+-55.5 dB there. The phase-free DC of +16.5 to +18.5 uV at ff_hot, against
++6.5 to +9.8 uV at tt, sets the miss. No trim code removes it, and lodrv's
+steering switches, where it is born, are not mended yet (`signoff/pending`,
+`phase-free-dc`; betsinc records, sections 20 to 22). At tt and ss_cold the
+rows are met, closest at ss_cold sample 2 (-53.1 dB in bank B), and the
+-58 dB stretch is met nowhere. The codes come from .ac
+capacitances, which match to about 0.1 % on the drawn bank, so only sample 2
+takes code 3 for bank B's capacitors 0 and 4; the trim that reads the chip's
+own first notch is not built yet (`signoff/pending`, `trim-chip-read`). The
+power row read 4.7197 mW (47.8 uW in swdrv), the agree bench 0.37 to
+0.55 dB, and the model points a bandwidth of 1.166 MHz or more and a noise
+estimate of 13.87 dB or less.
 
 The plot shows OUT at tt with the samples of both banks and the fitted sine,
 from the chain run at tt of the same sign-off run (doc/chain_tt.png, written
