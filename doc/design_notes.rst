@@ -264,8 +264,21 @@ through the switch pair. At ff_hot sample 2 it took 14 uV off that DC, but
 at samples 1 and 3 it added 1.3 to 3.2 uV, so the rejection rows read -49.02
 to -48.60 dB there (CI run on 68ffb05, schematic blocks, extracted bank,
 mismatch; records section 22.5). Its share follows the sample's draw: it
-cancels one large charge against another. It was taken out. A mend that
-lowers the DC in the switches, rather than cancelling it, is not found yet.
+cancels one large charge against another. It was taken out.
+
+2.4  Capacitance at IOUT against the notch tone's DC
+----------------------------------------------------
+
+1 pF from IOUT to VSS lowered the notch tone's DC at ff_hot to a third, but
+IOUT then carries charge between CH and VCM every LO half cycle, a
+switched-capacitor leak of about 2.3 kohm. A1 halved, the rejection rows
+moved by 0.6 dB at most and stayed past -50 dB, the gain at tt fell to
+10.99 dB and the noise estimate at ss_cold and 85 C rose to 19.19 dB
+(``signoff sim`` runs on a copy of commit d82d75d, schematic blocks,
+extracted bank; records section 22.8). It was not taken. On the steering
+bench no sampling-switch width from 24 to 96 um, and no PMOS beside each
+switch, lowers the DC at ff by more than a seventh (records section 22.7).
+No mend at the source is known, so the rejection rows stand unmet at ff_hot.
 
 3  Output follower
 ==================

@@ -422,13 +422,10 @@ says so and stands in ``signoff/pending``.
      - major
      - The split at every corner, the level step at ff_hot, and the source
        mended.
-     - The trim bench reads the tone's worst start phase over A1 at OUT:
-       -49.29 and -48.91 dB at ff_hot sample 2, phase-free DC +18.4 and
-       +18.5 uV, born in lodrv's two switches (records, sections 20 and
-       21). A dummy switch on CH helped sample 2 alone and was taken out
-       (records, section 22.5). Missed at ff_hot and not mended, pending
-       (``phase-free-dc``, ``betsinc:spec:rejection_a`` and
-       ``rejection_b``).
+     - The trim bench reads the worst start phase over A1 at OUT: -48.91 dB
+       at ff_hot, DC born in lodrv's switches (records, sections 20 to 22).
+       Three attempts missed; unmet, pending (``phase-free-dc``,
+       ``betsinc:spec:rejection_a`` and ``rejection_b``).
    * - DR40
      - The trim never moves a code, since the .ac capacitances match to
        0.1 %, while the records' residues are the circuit's own.

@@ -3974,3 +3974,124 @@ points 27.0 to 32.9 and the agree bench 29.5 to 35.2. Listed first, the
 planted fault of the buffer capacitor still reran the model bench on two
 cores, tt and ss_cold beside each other and then ff_hot (27.5 to 28.9
 core-minutes a corner), so the listing order was taken back.
+
+22.7  Steering bench: switch width, transmission gate, IOUT capacitance
+-----------------------------------------------------------------------
+
+The steering bench (section 20.3) ran on copies of lodrv, three corner
+sessions at a time, with the commit d82d75d otherwise. The table gives the
+phase-free DC at CH (uV) at the kit's tt, ss (1.62 V, -40 C) and ff (1.98 V,
+85 C) sections. Source and drain areas were left as drawn for the 48 um
+switch; the PMOS devices are the kit's 1.8 V LVT PMOS at l = 0.35 um (the
+shortest length that the kit bins for it at this width), gate on LON beside
+the sampling switch and on LOP beside the dump switch, body on VDDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - lodrv
+     - tt
+     - ss
+     - ff
+   * - as drawn
+     - +35.2
+     - +39.3
+     - +66.7
+   * - sampling switch 24 um
+     - +26.2
+     - +42.7
+     - +60.1
+   * - sampling switch 36 um
+     - +31.7
+     - +48.0
+     - +57.6
+   * - sampling switch 96 um
+     - +49.3
+     - -112.8
+     - +171.1
+   * - both switches with a 24 um PMOS (transmission gates)
+     - +0.8
+     - -28.9
+     - +65.7
+   * - 0.5 pF from IOUT to VSS
+     - +16.6
+     - +80.9
+     - +16.9
+   * - 1 pF from IOUT to VSS
+     - +9.6
+     - +54.5
+     - +7.7
+   * - 2 pF from IOUT to VSS
+     - +4.2
+     - +16.7
+     - +2.6
+
+No width of the sampling switch lowers ff by more than a seventh. The
+transmission gates leave ff as drawn, so the DC at ff is not the NMOS
+conductance's curvature that a PMOS beside it would cancel. A capacitance at
+IOUT lowers tt and ff, but IOUT then carries its charge between CH and VCM
+every LO half cycle, a switched-capacitor resistor of about 2.3 kohm at
+1 pF, and CH settles at VCM's 0.75 V instead of 0.77 to 0.80 V; section 22.8
+shows what that does in the macro.
+
+22.8  1 pF at IOUT in the macro (attempt 3)
+-------------------------------------------
+
+A 1 pF MIM unit (22.2 um by 22.2 um, as the buffer capacitor's) from IOUT to
+VSS was added to lodrv in a copy of commit d82d75d, and three benches ran on
+it with ``signoff sim`` (schematic blocks, extracted bank), side by side:
+
+- ``trim --corner ff_hot``: the trim chose code 4 for all sixteen capacitors
+  at samples 1 and 2 (leakage h 0.901 at tt against 0.952 as drawn). The
+  jobs were stopped once their decks were written, and each four-run record
+  ran as four sessions side by side; the record's own functions then
+  measured them (``betsinc.record.measure`` with reuse, worst start phase,
+  A1 at OUT).
+- ``chain --corner tt``.
+- ``model --corner ss_cold --at temp=85``, the noise row's closest point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - as drawn (CI run on 71985b1)
+     - 1 pF at IOUT
+   * - ff_hot sample 1, rejection A and B (dB)
+     - -49.54, -49.25
+     - -49.53, -49.38
+   * - ff_hot sample 2, rejection A and B (dB)
+     - -49.29, -48.91
+     - -49.63, -49.51
+   * - ff_hot, alias alone (dB)
+     - -55.5 to -54.7 (samples 1 to 3)
+     - -53.5 to -52.9 (samples 1 and 2)
+   * - ff_hot, phase-free DC (uV)
+     - +16.5 to +18.5 (samples 1 to 3)
+     - +5.8 to +6.1 (samples 1 and 2)
+   * - ff_hot, A1 at OUT (mV)
+     - 18.57 and 18.65 (sample 2)
+     - 9.17 and 9.24 (samples 1 and 2)
+   * - chain at tt, gain (dB)
+     - 18.95
+     - 10.99 (row: 12 or more)
+   * - model at ss_cold and 85 C, noise estimate (dB)
+     - 13.87
+     - 19.19 (row: 14 or less)
+
+The capacitance lowers the phase-free DC by two thirds, but A1 halves with
+it and the alias rises 2 dB against A1, so the rows move by 0.0 to 0.6 dB
+and stay past -50 dB. The leak to VCM takes the gain below its row and
+raises the sampled kT/C part of the noise factor from 5.9 to 56.8. It is no
+mend and was not put into the design. With attempts 1 and 2 (sections 22.2
+and 22.5) this is the third recorded attempt on the phase-free DC at ff_hot.
+
+22.9  The buffer capacitor's planted fault against the chain
+------------------------------------------------------------
+
+To see whether a shorter bench than the model bench catches the planted
+fault of the buffer capacitor (its units drawn for the whole 4 pF), the
+chain ran with the fault's patch applied to copies of commit d82d75d,
+``signoff sim signoff/betsinc.toml chain`` at ff_hot and ss_cold (schematic
+blocks, extracted bank). The gain read 12.467 and 12.694 dB, within the
+12 dB row, and the SNDR 32.9 and 44.4 dB. The gain row does not catch the
+fault, so it stays aimed at the bandwidth row and its model bench reruns.

@@ -140,8 +140,9 @@ at every sample and in both banks: -48.9 to -49.6 dB against -50 dB, short
 by up to 1.1 dB at ff_hot sample 2 in bank B. The alias alone reads -54.7 to
 -55.5 dB there. The phase-free DC of +16.5 to +18.5 uV at ff_hot, against
 +6.5 to +9.8 uV at tt, sets the miss. No trim code removes it, and lodrv's
-steering switches, where it is born, are not mended yet (`signoff/pending`,
-`phase-free-dc`; betsinc records, sections 20 to 22). At tt and ss_cold the
+steering switches, where it is born, are not mended: three recorded
+attempts left the rows short (`signoff/pending`, `phase-free-dc`; betsinc
+records, sections 20 to 22). At tt and ss_cold the
 rows are met, closest at ss_cold sample 2 (-53.1 dB in bank B), and the
 -58 dB stretch is met nowhere. The codes come from .ac
 capacitances, which match to about 0.1 % on the drawn bank, so only sample 2
