@@ -4095,3 +4095,33 @@ chain ran with the fault's patch applied to copies of commit d82d75d,
 blocks, extracted bank). The gain read 12.467 and 12.694 dB, within the
 12 dB row, and the SNDR 32.9 and 44.4 dB. The gain row does not catch the
 fault, so it stays aimed at the bandwidth row and its model bench reruns.
+
+22.10  CI run on d76139d
+------------------------
+
+The clean-clone ``.ci/run`` on commit d76139d (lodrv as drawn, the
+configuration listing the trim bench first) printed SIGNOFF OPEN for
+betsinc: rejection_a and rejection_b were missed at ff_hot and are listed in
+signoff/pending, every other spec item was met, and 3 of 3 planted faults
+were caught; the bank printed SIGNOFF PASS. Every row's worst figure equals
+the run on 71985b1 (section 22.3) to the digits printed: rejection -49.288
+and -48.913 dB at ff_hot sample 2, SNDR 57.967 to 61.556 dB, gain 17.378 to
+18.948 dB, bandwidth 1.1659 MHz or more, noise estimate 13.867 dB or less,
+power 4.7197 mW and model agreement 0.5467 dB or less. The trim chose bank
+B capacitors 0 and 4 at 3 in tt sample 2 again, so that job ran seven record
+sessions and the others four (39 in all).
+
+The run took 137.8 minutes of wall time and 833.5 core-minutes on 8 cores,
+106.4 minutes for the spec check and 31.0 for the planted faults, on a day
+when the chain took 13.2 to 14.3 minutes (9.1 to 9.5 on eaa91d6's day, 18.9
+to 19.8 on 68ffb05's). The trim jobs took 47.0 to 52.8 core-minutes and tt
+sample 2 86.2, the model bench's points 17.0 to 21.8, the agree bench 20.6
+to 21.3, the power bench 14.6, and the planted fault's model reruns 15.1 to
+15.9 a corner, in two rounds. By the folders' creation times, signoff
+started the jobs in the order of the specification's rows, not of the
+configuration's listing: the three chain jobs and five trim jobs at once,
+the last trim jobs as cores came free, the nine model points from 06:46 to
+07:09, and the agree and power jobs only at 07:21, 36 minutes after the
+first trim jobs ended, so the agree bench's 21 minutes closed the spec
+check. Scaled by the chain (1.45 times), the run would take about
+95 minutes on eaa91d6's day, against 96.4 for that landed run.

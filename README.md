@@ -33,10 +33,9 @@ TRIM[47:0] --> trim switches, code 4 when untrimmed
 ## 2 Results
 
 The figures below come from the sign-off run of `make test` (`signoff run
-signoff/betsinc.toml`) in `bash .ci/run` on a clean clone of commit 71985b1,
-which took 211.3 minutes of test-run wall time and 1179.9 core-minutes on 8
-cores, on a slow day and beside other runs (betsinc records, section 22.3),
-and printed SIGNOFF OPEN: the rejection rows are missed at ff_hot and stand
+signoff/betsinc.toml`) in `bash .ci/run` on a clean clone of commit d76139d,
+which took 137.8 minutes of test-run wall time and 833.5 core-minutes on 8
+cores (betsinc records, section 22.10), and printed SIGNOFF OPEN: the rejection rows are missed at ff_hot and stand
 in `signoff/pending`, every other spec item is met, every planted fault is
 caught, and `signoff/bank.toml` printed SIGNOFF PASS. In the
 chain, power, trim and agree benches ta, lodrv, swdrv and sf are schematics and the bank is its extracted layout (capacitance only,
@@ -51,7 +50,7 @@ curves, is in the datasheet (section 4).
 <!-- results table begins: written by python/betsinc/datasheet_table.py -->
 
 The table below gives every row of the specification from .ci/run on a clean
-clone of commit 71985b1. Typical is the figure at tt, worst the one nearest to
+clone of commit d76139d. Typical is the figure at tt, worst the one nearest to
 its limit over the row's corners and samples, and the unit is the limit's.
 
 | parameter | limit | typical | worst | at | source |
