@@ -287,7 +287,8 @@ blocks:
 	    echo "== $$block $$1"; grep -E '^[a-z_0-9]+ = ' build/blocks/$${block}_$$1.log; \
 	done; done
 
-# One block bench at the three corners at once, each into its own log
+# One block bench at the three corners at once, each into its own log, then
+# the lines of each log that match the pattern given
 define corner_runs
 	@mkdir -p build/blocks
 	@for corner in $(CORNERS); do \
@@ -297,25 +298,22 @@ define corner_runs
 	        benches/blocks/$(1)_tb.sp > build/blocks/$(1)_$$1.sp; \
 	    (cd build/blocks && ngspice -b $(1)_$$1.sp > $(1)_$$1.log 2>&1) & \
 	done; wait
+	@for process in tt ss ff; do \
+	    echo "== $(1) $$process"; grep -E '$(2)' build/blocks/$(1)_$$process.log; \
+	done
 endef
 
 # Notch-tone rectification of ta and the sampler, the three corners at once
 .PHONY: rectify
 
 rectify:
-	$(call corner_runs,rectify)
-	@for process in tt ss ff; do \
-	    echo "== rectify $$process"; grep -E '^(gm_ms|ta_power_mw) = |^(run|mode)' build/blocks/rectify_$$process.log; \
-	done
+	$(call corner_runs,rectify,^(gm_ms|ta_power_mw) = |^(run|mode))
 
 # Notch-tone DC of lodrv's steering switches on a free CH, the three corners
 .PHONY: steer
 
 steer:
-	$(call corner_runs,steer)
-	@for process in tt ss ff; do \
-	    echo "== steer $$process"; grep -E '^(ch_level_v|phase_free_dc_uv) = ' build/blocks/steer_$$process.log; \
-	done
+	$(call corner_runs,steer,^(ch_level_v|phase_free_dc_uv) = )
 
 # -----------------------------------------------------------------------------
 # IF transfer            ta's 1 MHz current to CH and its noise resistance

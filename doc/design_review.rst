@@ -422,8 +422,8 @@ says so and stands in ``signoff/pending``.
      - major
      - The split at every corner, the level step at ff_hot, and the source
        mended.
-     - The trim bench reads the worst start phase over A1 at OUT: -48.91 dB
-       at ff_hot, DC born in lodrv's switches (records, sections 20 to 22).
+     - The trim bench (CI run on d76139d) reads the worst start phase over
+       A1 at OUT: -48.91 dB at ff_hot, DC born in lodrv's switches (records, sections 20 to 22).
        Three attempts missed; unmet, pending (``phase-free-dc``,
        ``betsinc:spec:rejection_a`` and ``rejection_b``).
    * - DR40

@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from betsinc import MeasurementError
-from betsinc.rejection import level_db, rejection
+from betsinc.rejection import rejection
 from betsinc.sampling import B_DEFAULT, Samples, falling_edges, locate_samples
 from betsinc.trim import trim_pins, trim_word
 from betsinc.waves import read_raw
@@ -305,23 +305,22 @@ def measure(folder, header, netlist, vdd, codes_a, codes_b, tone=TONE_V, b=B_DEF
     elif phase_free is not None:
         split = rejection(reference, {0: samples["0"], 90: samples["90"]}, window,
                           (released + A1_SETTLE, RUN_END), b=b, phase_free=phase_free)
+    # The records' dB figures are against A1, the reference's level; the
+    # rows are against the notch tone's, scale times higher.
+    to_tone = 20 * math.log10(scale)
     for bank in "AB":
         key = bank.lower()
         residue = result.residue[bank]
         figures[f"residue_{key}_re_uv"] = 1e6 * residue.real
         figures[f"residue_{key}_im_uv"] = 1e6 * residue.imag
-        pair = level_db(abs(residue), result.output_amplitude * scale)
         if split is None:
-            figures[f"rejection_{key}_db"] = pair
+            figures[f"rejection_{key}_db"] = result.db[bank] - to_tone
             continue
-        worst = abs(split.residue[bank]) + math.sqrt(2) * abs(split.phase_free[bank])
-        figures[f"rejection_{key}_db"] = level_db(worst, split.output_amplitude * scale)
-        figures[f"alias_{key}_db"] = level_db(abs(split.residue[bank]),
-                                              split.output_amplitude * scale)
+        figures[f"rejection_{key}_db"] = split.worst_db[bank] - to_tone
+        figures[f"alias_{key}_db"] = split.db[bank] - to_tone
         figures[f"phase_free_dc_{key}_uv"] = 1e6 * split.phase_free[bank]
-        for first, banks in split.pairs.items():
-            figures[f"pair_{first}_{key}_db"] = level_db(abs(banks[bank]),
-                                                         split.output_amplitude * scale)
+        for first, banks in split.pair_db.items():
+            figures[f"pair_{first}_{key}_db"] = banks[bank] - to_tone
 
     for bank in "AB":
         figures[f"drift_{bank.lower()}_db"] = drift_db(result.samples[bank][1],
